@@ -1,0 +1,65 @@
+"""TSCWLS: two-stage controlled Wilson current-mirror level shifter (the paper's Fig. 2(c) + output buffer).
+
+Topology (device names and nets fixed by the KULS brief; d g s b):
+  MI1P p VINB A    VDDL VDDL    MI1N n VINB A    VSS VSS     input inverter on VDDL
+  MC1  n VN   VINB VSS  VSS     MC2  n VC   A    VSS VSS
+  MC3  p VM   VM   VDD  VDD     MC4  p VC   VM   VDD VDD     mirror, MC3 diode-connected
+  MC5  p VN   VOB  VM   VDD                                 series device gated by VOB
+  MC6  n VZ   VINB VSS  VSS     MC7  p VZ   VC   VDD VDD     second stage
+  MB1P/MB1N inverter VZ -> VOB, MB2P/MB2N inverter VOB -> X  (on VDD)
+Ports: A X VDD VDDL VSS.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, fields
+
+import hdl21 as h
+
+from .pieces import NMOS, PMOS, MosSize, add_input_inverter, add_mos, add_output_buffer, level_shifter_module
+
+KINDS = {"MI1P": PMOS, "MI1N": NMOS, "MC1": NMOS, "MC2": NMOS, "MC3": PMOS, "MC4": PMOS, "MC5": PMOS,
+         "MC6": NMOS, "MC7": PMOS, "MB1P": PMOS, "MB1N": NMOS, "MB2P": PMOS, "MB2N": NMOS}
+
+
+@dataclass(frozen=True)
+class TscwlsSizes:
+    """Device sizes of one TSCWLS drive (um; w is the total width over ng fingers)."""
+
+    MI1P: MosSize
+    MI1N: MosSize
+    MC1: MosSize
+    MC2: MosSize
+    MC3: MosSize
+    MC4: MosSize
+    MC5: MosSize
+    MC6: MosSize
+    MC7: MosSize
+    MB1P: MosSize
+    MB1N: MosSize
+    MB2P: MosSize
+    MB2N: MosSize
+
+    def items(self):
+        return [(f.name, getattr(self, f.name)) for f in fields(self)]
+
+    def check(self) -> None:
+        for name, size in self.items():
+            size.check(KINDS[name], name)
+
+
+def tscwls(name: str, s: TscwlsSizes) -> h.Module:
+    """Build the flat TSCWLS module `name` with sizes `s` (generic primitives; compile with ihp_hdl21)."""
+    s.check()
+    m = level_shifter_module(name)
+    for net in ("VINB", "VM", "VN", "VC", "VZ", "VOB"):
+        setattr(m, net, h.Signal())
+    add_input_inverter(m, s.MI1P, s.MI1N, out=m.VINB)
+    add_mos(m, "MC1", NMOS, s.MC1, d=m.VN, g=m.VINB, s=m.VSS, b=m.VSS)
+    add_mos(m, "MC2", NMOS, s.MC2, d=m.VC, g=m.A, s=m.VSS, b=m.VSS)
+    add_mos(m, "MC3", PMOS, s.MC3, d=m.VM, g=m.VM, s=m.VDD, b=m.VDD)
+    add_mos(m, "MC4", PMOS, s.MC4, d=m.VC, g=m.VM, s=m.VDD, b=m.VDD)
+    add_mos(m, "MC5", PMOS, s.MC5, d=m.VN, g=m.VOB, s=m.VM, b=m.VDD)
+    add_mos(m, "MC6", NMOS, s.MC6, d=m.VZ, g=m.VINB, s=m.VSS, b=m.VSS)
+    add_mos(m, "MC7", PMOS, s.MC7, d=m.VZ, g=m.VC, s=m.VDD, b=m.VDD)
+    add_output_buffer(m, s.MB1P, s.MB1N, s.MB2P, s.MB2N, inp=m.VZ, mid=m.VOB)
+    return m

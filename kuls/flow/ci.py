@@ -1,0 +1,83 @@
+"""The sign-off run CI makes: every step in order, each timed, each failing the run on a miss.
+
+A step is a make target; its output goes to build/ci/<step>.log and its tail is printed when it fails.
+The run goes on after a failed step (later steps then fail on the missing input, which the log says),
+so that one CI run reports every miss. The pending list is printed first and last.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from kuls.flow import pending
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# (make target, what it proves) — the order is the data flow: source -> layout -> sign-off -> views -> block
+STEPS = [
+    ("netlists", "rebuild the schematics from the Hdl21 sources; committed CDL/SPICE equal them"),
+    ("cells", "rebuild every cell's GDS from its stick diagram"),
+    ("drc", "kit DRC (--no_density): cell alone and abutment arrays"),
+    ("lvs", "kit LVS (deep) against the Hdl21 schematic"),
+    ("pex", "parasitic extraction (klayout-pex)"),
+    ("bench", "paper bench on the extracted netlist, mos_tt and mos_ss"),
+    ("lefcheck", "LEF regenerated equals committed; pins lie on their shapes"),
+    ("viewcheck", "Liberty re-characterised within 1 %/0.5 ps; Verilog from it; OpenSTA reads it"),
+    ("indep", "independent re-simulation of the Liberty entries"),
+    ("pinaccess", ">= 2 on-grid Metal2 access points per signal pin"),
+    ("xor", "not a kit cell: Activ/GatPoly/Metal1 XOR against every sg13g2_stdcell cell"),
+    ("block", "OpenROAD block: route clean, kit DRC and LVS on the merged GDS"),
+    ("pytest", "unit tests, gate cases just past each limit, damaged copies"),
+]
+
+
+def run_step(target: str, logdir: Path, jobs: str) -> tuple[bool, float]:
+    log = logdir / f"{target}.log"
+    if target == "pytest":
+        cmd = [str(ROOT / "build/venv/bin/python"), "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests"]
+    else:
+        cmd = ["make", "--no-print-directory", target, f"NUM_CORES={jobs}"]
+    t0 = time.monotonic()
+    with log.open("w") as fh:
+        rc = subprocess.call(cmd, cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    dt = time.monotonic() - t0
+    if rc != 0 or target == "pytest":
+        lines = log.read_text(errors="replace").splitlines()
+        print(f"---- {target}: last lines of {log.relative_to(ROOT)}")
+        print("\n".join(lines[-40:]))
+    return rc == 0, dt
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--only", nargs="*", help="run only these steps")
+    ap.add_argument("--cores", default=os.environ.get("NUM_CORES", "2"))
+    args = ap.parse_args(argv)
+    logdir = ROOT / "build" / "ci"
+    logdir.mkdir(parents=True, exist_ok=True)
+    print(pending.render(pending.load()), flush=True)
+    results = []
+    for target, what in STEPS:
+        if args.only and target not in args.only:
+            continue
+        print(f"== {target}: {what}", flush=True)
+        ok, dt = run_step(target, logdir, args.cores)
+        results.append((target, ok, dt))
+        print(f"== {target}: {'PASS' if ok else 'FAIL'} in {dt:.1f} s", flush=True)
+    print("\nstep times:")
+    for target, ok, dt in results:
+        print(f"  {target:<10} {'PASS' if ok else 'FAIL'} {dt:8.1f} s")
+    print(f"  {'total':<10}      {sum(r[2] for r in results):8.1f} s")
+    print(pending.render(pending.load()))
+    npass = sum(1 for r in results if r[1])
+    nfail = len(results) - npass
+    print(f"steps: {npass} passed, {nfail} failed")
+    return 0 if nfail == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,16 @@
+# The two commands of the README, and the pending list.
+.PHONY: library test release pending benchmark
+
+# the main job: every view of every cell, rebuilt from source
+library: setup netlists cells lef pex char views
+
+# sign-off and tests, each step timed; CI calls this
+test: setup
+	$(PY) -m kuls.flow.ci --cores $(NUM_CORES)
+
+pending: setup
+	$(PY) -m kuls.flow.pending
+
+# no release while the pending list holds a row
+release: setup
+	$(PY) -m kuls.flow.pending --release

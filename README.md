@@ -1,0 +1,33 @@
+# KULS — level shifters and companion cells for IHP SG13G2
+
+KULS synthesises standard cells for the IHP SG13G2 open PDK from two sources per cell: an Hdl21 netlist and a
+stick diagram held as data. KLayout (`klayout.db`) turns the sticks into layout with every width, spacing and
+enclosure read from a rule table built from the kit's own DRC deck, under the kit's rule names. The first cell is
+`kuls_tscwls_x1`, a two-stage controlled Wilson current-mirror level shifter that takes a signal from a supply far
+below 1.2 V (VDDL) to 1.2 V sg13g2_stdcell logic.
+
+## On a fresh machine
+
+Build the library (tool environments from PyPI, schematics, layout, extraction, characterisation, views):
+
+    make library
+
+Run the sign-off and the tests (what CI runs, through `.ci/run`):
+
+    make test
+
+Both need `PDK_ROOT` (default `/opt/pdk`) holding `ihp-sg13g2`, and KLayout, ngspice, OpenROAD, OpenSTA and
+Yosys on PATH, with OpenROAD-flow-scripts in `FLOW_HOME`. `NUM_CORES` (default 2) bounds every parallel step.
+
+## Where things are
+
+- `cells/<cell>/` — one folder per cell: Hdl21 source, stick diagram, CDL and SPICE schematics, LEF, Liberty,
+  Verilog, datasheet.
+- `kuls/` — one package per concern: `rules` (the kit's DRC values), `circuits` (Hdl21), `sticks`, `layout`,
+  `views`, `char` (ngspice benches and characterisation), `signoff` (DRC, LVS, PEX, pin access, XOR), `block`
+  (OpenROAD-flow-scripts block), `flow` (the CI run and the pending list).
+- `block/` — the demonstration block; `docs/` — the frame, naming and tap policy every cell follows;
+  `docs/pending.yaml` — the one list of figures not yet met, printed by every CI run; `reports/` — short reports.
+
+Make targets: `netlists cells drc lvs pex bench char views lef lefcheck viewcheck indep pinaccess xor block mc
+report pending release`.
