@@ -14,3 +14,8 @@ pending: setup
 # no release while the pending list holds a row
 release: setup
 	$(PY) -m kuls.flow.pending --release
+
+.PHONY: report
+# the committed short report: sizes beside kit cells, bench figures, pin access
+report: setup
+	$(PY) -m kuls.flow.report $(CELL)

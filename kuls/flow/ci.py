@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[2]
 
 # (make target, what it proves) — the order is the data flow: source -> layout -> sign-off -> views -> block
 STEPS = [
-    ("netlists", "rebuild the schematics from the Hdl21 sources; committed CDL/SPICE equal them"),
+    ("netlist-check", "rebuild the schematics from the Hdl21 sources; committed CDL/SPICE equal them"),
     ("cells", "rebuild every cell's GDS from its stick diagram"),
     ("drc", "kit DRC (--no_density): cell alone and abutment arrays"),
     ("lvs", "kit LVS (deep) against the Hdl21 schematic"),
@@ -28,6 +28,7 @@ STEPS = [
     ("lefcheck", "LEF regenerated equals committed; pins lie on their shapes"),
     ("viewcheck", "Liberty re-characterised within 1 %/0.5 ps; Verilog from it; OpenSTA reads it"),
     ("indep", "independent re-simulation of the Liberty entries"),
+    ("indep-bench", "independent re-simulation of the report's bench figures"),
     ("pinaccess", ">= 2 on-grid Metal2 access points per signal pin"),
     ("xor", "not a kit cell: Activ/GatPoly/Metal1 XOR against every sg13g2_stdcell cell"),
     ("block", "OpenROAD block: route clean, kit DRC and LVS on the merged GDS"),

@@ -1,0 +1,209 @@
+"""Pure judges of the block's flow and sign-off reports. Each returns a dict with `pass` (bool) and the
+numbers it read; none of them runs a tool (kuls.block.run does), so tests feed them synthetic reports.
+"""
+from __future__ import annotations
+
+import re
+import xml.etree.ElementTree as ET
+
+# ------------------------------------------------------------------ (a) detailed route
+_DRT_VIOLATION = re.compile(r"^\s*violation type\s*:", re.MULTILINE)
+
+
+def count_drt_violations(report_text: str) -> int:
+    """Violations in OpenROAD's detailed-route DRC report (`-output_drc`, ORFS 5_route_drc.rpt): one
+    `violation type: <rule>` header per violation, followed by srcs/bbox lines."""
+    return len(_DRT_VIOLATION.findall(report_text))
+
+
+def judge_route(report_text: str | None, metric_drc_errors: int | None) -> dict:
+    """Zero violations in both the router's report and its metric `detailedroute__route__drc_errors`.
+    A missing report or metric is a failure (nothing proves the route clean)."""
+    reasons = []
+    count = None
+    if report_text is None:
+        reasons.append("no detailed-route DRC report")
+    else:
+        count = count_drt_violations(report_text)
+        if count != 0:
+            reasons.append(f"{count} violation(s) in the detailed-route DRC report")
+    if metric_drc_errors is None:
+        reasons.append("no detailedroute__route__drc_errors metric")
+    elif metric_drc_errors != 0:
+        reasons.append(f"metric detailedroute__route__drc_errors = {metric_drc_errors}")
+    return {"pass": not reasons, "report_violations": count, "metric_drc_errors": metric_drc_errors,
+            "reasons": reasons}
+
+
+# ------------------------------------------------------------------ (b) kit DRC
+def lyrdb_items(lyrdb_text: str) -> list[dict]:
+    """Items (violations) of a KLayout report database, as {category, cell} dicts."""
+    root = ET.fromstring(lyrdb_text)
+    items = root.find("items")
+    out = []
+    if items is None:
+        return out
+    for it in items.findall("item"):
+        out.append({"category": (it.findtext("category") or "").strip().strip("'"),
+                    "cell": (it.findtext("cell") or "").strip()})
+    return out
+
+
+def judge_kit_drc(lyrdb_text: str | None) -> dict:
+    if lyrdb_text is None:
+        return {"pass": False, "items": None, "by_rule": {}, "reasons": ["no kit DRC report (.lyrdb)"]}
+    items = lyrdb_items(lyrdb_text)
+    by_rule: dict[str, int] = {}
+    for it in items:
+        by_rule[it["category"]] = by_rule.get(it["category"], 0) + 1
+    reasons = [f"{len(items)} kit DRC item(s): {by_rule}"] if items else []
+    return {"pass": not items, "items": len(items), "by_rule": by_rule, "reasons": reasons}
+
+
+# ------------------------------------------------------------------ (c) kit LVS
+MATCH = "Congratulations! Netlists match."
+MISMATCH = "Netlists don't match"
+
+
+def _spice_lines(text: str) -> list[str]:
+    """SPICE lines with '+' continuations joined, comments dropped."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        if not line or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line.strip())
+    return out
+
+
+def subckts(text: str) -> dict[str, dict]:
+    """{name: {"ports": [...], "insts": [[tokens...], ...]}} of a SPICE/CDL netlist."""
+    out: dict[str, dict] = {}
+    cur = None
+    for line in _spice_lines(text):
+        tok = line.split()
+        head = tok[0].upper()
+        if head == ".SUBCKT":
+            cur = {"ports": tok[2:], "insts": []}
+            out[tok[1]] = cur
+        elif head.startswith(".ENDS"):
+            cur = None
+        elif cur is not None and head.startswith("X"):
+            nodes = [t for t in tok[1:] if "=" not in t]   # parameters (w=...) dropped
+            cur["insts"].append([tok[0]] + nodes)
+    return out
+
+
+def shifter_supplies(extracted_text: str, top: str, cell: str, supply: str = "VDDL") -> dict:
+    """Instances of `cell` in the extracted top circuit and the net on each one's `supply` pin."""
+    sub = subckts(extracted_text)
+    res = {"cell_extracted": cell in sub, "top_ports": sub.get(top, {}).get("ports", []), "instances": {}}
+    if cell not in sub or top not in sub:
+        return res
+    ports = sub[cell]["ports"]
+    if supply not in ports:
+        return res
+    k = ports.index(supply)
+    for inst in sub[top]["insts"]:
+        name, nodes = inst[0], inst[1:]
+        if nodes and nodes[-1] == cell and len(nodes) - 1 == len(ports):
+            res["instances"][name] = nodes[k]
+    return res
+
+
+def judge_lvs(log_text: str | None, extracted_text: str | None, top: str, cell: str, n_cells: int,
+              supply: str = "VDDL") -> dict:
+    """Kit LVS (run_lvs.py exits 0 on a mismatch, so the log is read) plus a proof that LVS saw the level
+    shifters: the extracted top must hold `n_cells` instances of `cell` with `supply` on their supply pin
+    and `supply` as a top-level port. An empty cell (no devices) is dropped by the extractor on both
+    sides, so a plain 'match' would say nothing about the shifters."""
+    reasons = []
+    matched = False
+    if log_text is None:
+        reasons.append("no LVS log")
+    else:
+        matched = MATCH in log_text and MISMATCH not in log_text
+        if not matched:
+            reasons.append("LVS: netlists don't match" if MISMATCH in log_text else "LVS: no match verdict")
+    sh = {"cell_extracted": False, "top_ports": [], "instances": {}}
+    if extracted_text is None:
+        reasons.append("no extracted netlist")
+    else:
+        sh = shifter_supplies(extracted_text, top, cell, supply)
+        if not sh["cell_extracted"]:
+            reasons.append(f"{cell} not in the extracted netlist (a cell without devices is invisible to LVS)")
+        n = len(sh["instances"])
+        if n != n_cells:
+            reasons.append(f"{n} extracted instance(s) of {cell}, expected {n_cells}")
+        bad = {i: net for i, net in sh["instances"].items() if net != supply}
+        if bad:
+            reasons.append(f"{supply} pin not on net {supply}: {bad}")
+        if supply not in sh["top_ports"]:
+            reasons.append(f"{supply} is not a port of the extracted {top}")
+    return {"pass": not reasons, "match": matched, "shifters": sh["instances"],
+            "top_ports": sh["top_ports"], "reasons": reasons}
+
+
+# ------------------------------------------------------------------ (d) VDDL reaches every shifter
+_INST = re.compile(r"^KULS inst (\S+) orient (\S+) row_orient (\S+) iterm_net (\S+)\s+pins (\d+) "
+                   r"covered (\d+) status (\S+)")
+
+
+def parse_vddl(text: str) -> dict:
+    """Facts printed by kuls/block/vddl_check.tcl."""
+    insts = {}
+    lonets = {}
+    psm = None
+    errors = []
+    for line in text.splitlines():
+        if line.startswith("KULS lonet "):
+            tok = line.split()
+            sinks = tok[6].split(",") if len(tok) > 6 and tok[6] else []
+            lonets[tok[2]] = {"net": tok[4], "sinks": sinks}
+            continue
+        m = _INST.match(line.strip())
+        if m:
+            insts[m.group(1)] = {"orient": m.group(2), "row_orient": m.group(3), "iterm_net": m.group(4),
+                                 "pins": int(m.group(5)), "covered": int(m.group(6)), "status": m.group(7)}
+        elif line.startswith("KULS psm_connected"):
+            psm = line.split()[-1] == "1"
+        elif line.startswith(("KULS psm_error", "KULS no_net")):
+            errors.append(line[5:].strip())
+    return {"instances": insts, "lo_nets": lonets, "psm_connected": psm, "errors": errors}
+
+
+def judge_vddl(facts: dict, n_cells: int, supply: str = "VDDL", need_mx: bool = True,
+               cell: str = "kuls_tscwls_x1", data_pin: str = "A", require_lo_nets: bool = False) -> dict:
+    """Every shifter: supply pin logically on the supply net, at least one of its supply pin shapes lying
+    inside a special-wire stripe of that net, sitting in a row of its own orientation; PSM finds the whole
+    net connected; at least one shifter in an MX row. Every low-domain input port (if reported) drives
+    exactly one sink, a shifter's data pin: no VDD-powered buffer sits on a VDDL-domain net."""
+    reasons = list(facts.get("errors", []))
+    lo = facts.get("lo_nets", {})
+    if (lo or require_lo_nets) and len(lo) != n_cells:
+        reasons.append(f"{len(lo)} low-domain input port(s) found, expected {n_cells}")
+    for port, f in sorted(lo.items()):
+        sinks = f["sinks"]
+        if len(sinks) != 1 or not sinks[0].endswith(f"/{data_pin}:{cell}"):
+            reasons.append(f"low-domain port {port} drives {sinks}, not one {cell}/{data_pin}")
+    insts = facts.get("instances", {})
+    if len(insts) != n_cells:
+        reasons.append(f"{len(insts)} shifter(s) found, expected {n_cells}")
+    for name, f in sorted(insts.items()):
+        if f["iterm_net"] != supply:
+            reasons.append(f"{name}: {supply} pin on net {f['iterm_net']}")
+        if f["pins"] == 0:
+            reasons.append(f"{name}: master has no {supply} pin shapes")
+        if f["covered"] < 1:
+            reasons.append(f"{name}: no {supply} pin shape lies on a {supply} stripe")
+        if f["row_orient"] != f["orient"]:
+            reasons.append(f"{name}: orientation {f['orient']} in a row of orientation {f['row_orient']}")
+    if need_mx and not any(f["orient"] == "MX" for f in insts.values()):
+        reasons.append("no shifter in an MX row")
+    if facts.get("psm_connected") is not True:
+        reasons.append(f"PSM check_power_grid: {supply} not fully connected")
+    return {"pass": not reasons, "instances": insts, "lo_nets": lo, "psm_connected": facts.get("psm_connected"),
+            "reasons": reasons}

@@ -1,0 +1,362 @@
+"""Driver of block lsbus4: ORFS flow on ihp-sg13g2, then the checks, each written as JSON under
+build/results/block_<step>.json and each failing (exit 1) on a miss.
+
+    build/venv/bin/python -m kuls.block.run all [--num-cores 2] [--lef L --gds G --lib B --cdl C]
+    steps: spec flow route drc lvs vddl (all = every step in that order; a failed step does not stop the
+    later ones, so every result is written; the exit code is non-zero if any failed)
+
+Views: all four of --lef/--gds/--lib/--cdl, or none (then the real views when all exist, else the stand-in,
+regenerated under build/block/standin). mk/block.mk maps the make variables KULS_LS_LEF/GDS/LIB/CDL here.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from kuls.block import judge, spec, views
+
+ROOT = Path(__file__).resolve().parents[2]
+BLOCK_DIR = ROOT / "block" / "lsbus4"
+BUILD = ROOT / "build" / "block"
+RESULTS = ROOT / "build" / "results"
+TOP = "kuls_lsbus4"
+NICK = "lsbus4"
+PLATFORM = "ihp-sg13g2"
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_TECH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
+KIT_CDL = FLOW_HOME / "platforms" / PLATFORM / "cdl" / "sg13g2_stdcell.cdl"
+PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+STEPS = ("spec", "flow", "route", "drc", "lvs", "vddl")
+
+
+class Ctx:
+    def __init__(self, a):
+        self.num_cores = int(a.num_cores)
+        given = {k: getattr(a, k) for k in views.VIEW_KEYS}
+        if any(given.values()) and not all(given.values()):
+            raise SystemExit("give all of --lef --gds --lib --cdl, or none")
+        if all(given.values()):
+            self.views = {k: Path(v).resolve() for k, v in given.items()}
+            std = views.standin_paths(BUILD / "standin")
+            self.kind = "standin" if self.views == {k: p.resolve() for k, p in std.items()} else "given"
+        else:
+            self.kind, self.views = views.resolve(ROOT, BUILD / "standin")
+        self.work = BUILD / "work"
+        self.res = self.work / "results" / PLATFORM / NICK / "base"
+        self.rep = self.work / "reports" / PLATFORM / NICK / "base"
+        self.logs = self.work / "logs" / PLATFORM / NICK / "base"
+        self.n = spec.load_spec()["n_shifters"]
+
+    def view_info(self) -> dict:
+        return {"kind": self.kind, **{k: str(v) for k, v in self.views.items()}}
+
+
+def _env() -> dict:
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    env["PDK_ROOT"] = str(PDK_ROOT)
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def _write(step: str, res: dict) -> bool:
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    res = {"step": step, **res}
+    (RESULTS / f"block_{step}.json").write_text(json.dumps(res, indent=1, default=str) + "\n")
+    verdict = "PASS" if res["pass"] else "FAIL"
+    print(f"[block {step}] {verdict}" + "".join(f"\n    {r}" for r in res.get("reasons", [])), flush=True)
+    return bool(res["pass"])
+
+
+def _read(p: Path) -> str | None:
+    return p.read_text(errors="replace") if p.exists() else None
+
+
+# ------------------------------------------------------------------ steps
+def step_spec(c: Ctx) -> bool:
+    if c.kind == "standin":
+        views.write_standin(BUILD / "standin")
+    r = spec.check_all(views={k: str(v) for k, v in c.views.items()})
+    vrows = views.check_views(c.views)
+    r["views"] = c.view_info()
+    r["view_checks"] = vrows
+    r["failures"] += [{"what": v["what"], "spec": True, "actual": v["actual"]} for v in vrows if not v["pass"]]
+    r["pass"] = not r["failures"]
+    r["reasons"] = [f"{f['what']}: spec {f['spec']!r} actual {f['actual']!r}" for f in r["failures"]]
+    return _write("spec", r)
+
+
+def lef_arg(c: Ctx) -> str:
+    """The cell LEF, preceded by a LEF of the frame's SITE when the cell LEF does not define it (OpenROAD
+    resolves a macro's SITE across LEF libraries read before it)."""
+    lef = c.views["lef"]
+    if lef.exists() and not views.lef_defines_site(lef.read_text(errors="replace")):
+        site = BUILD / "views" / f"{views.SITE}_site.lef"
+        site.parent.mkdir(parents=True, exist_ok=True)
+        site.write_text('VERSION 5.8 ;\n' + views.site_lef() + "END LIBRARY\n")
+        return f"{site} {lef}"
+    return str(lef)
+
+
+def flow_cmd(c: Ctx, target: str = "finish") -> list[str]:
+    v = c.views
+    return ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={BLOCK_DIR / 'config.mk'}",
+            f"WORK_HOME={c.work}", f"NUM_CORES={c.num_cores}", f"KULS_LS_LEF={lef_arg(c)}",
+            f"KULS_LS_GDS={v['gds']}", f"KULS_LS_LIB={v['lib']}", f"KULS_LS_CDL={v['cdl']}", target]
+
+
+def _metrics(path: Path) -> dict:
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError):
+        return {}
+
+
+def step_flow(c: Ctx) -> bool:
+    if c.kind == "standin":
+        views.write_standin(BUILD / "standin")
+    missing = [str(p) for p in c.views.values() if not p.exists()]
+    if missing:
+        return _write("flow", {"pass": False, "views": c.view_info(), "reasons": [f"missing view {m}" for m in missing]})
+    if c.work.exists():  # fresh WORK_HOME every run
+        shutil.rmtree(c.work)
+    c.work.mkdir(parents=True)
+    cmd = flow_cmd(c)
+    t0 = time.monotonic()
+    with open(c.work / "flow.log", "w") as log:
+        p = subprocess.run(cmd, cwd=ROOT, env=_env(), stdout=log, stderr=subprocess.STDOUT)
+    dt = time.monotonic() - t0
+    limit = spec.load_spec()["flow"]["max_runtime_s"]
+    reasons = []
+    if p.returncode != 0:
+        reasons.append(f"ORFS make exited {p.returncode} (see {c.work / 'flow.log'})")
+    for f in ("6_final.gds", "6_final.odb"):
+        if not (c.res / f).exists():
+            reasons.append(f"no {f}")
+    if dt > limit:
+        reasons.append(f"flow took {dt:.0f} s > {limit} s")
+    fin = _metrics(c.logs / "6_report.json")
+    timing = {k: fin.get(k) for k in ("finish__timing__setup__ws", "finish__timing__hold__ws",
+                                      "finish__timing__drv__max_slew", "finish__timing__drv__max_cap",
+                                      "finish__timing__drv__max_fanout", "finish__design__instance__count")}
+    return _write("flow", {"pass": not reasons, "runtime_s": round(dt, 1), "num_cores": c.num_cores,
+                           "command": " ".join(cmd), "views": c.view_info(), "finish_metrics": timing,
+                           "reasons": reasons})
+
+
+def step_route(c: Ctx) -> bool:
+    m = _metrics(c.logs / "5_2_route.json")
+    metric = m.get("detailedroute__route__drc_errors")
+    r = judge.judge_route(_read(c.rep / "5_route_drc.rpt"), None if metric is None else int(metric))
+    return _write("route", {**r, "report": str(c.rep / "5_route_drc.rpt")})
+
+
+def gds_for_drc(gds: Path, run_dir: Path) -> tuple[Path, int]:
+    """The GDS to give the kit deck: the flow's own, or (if it holds pin shapes on datatype 16, which the
+    deck does not read) a copy under run_dir with those shapes also on datatype 20. Returns (path, shapes
+    copied)."""
+    import klayout.db as db  # noqa: PLC0415
+
+    ly = db.Layout()
+    ly.read(str(gds))
+    src = [li for li in ly.layer_indexes() if ly.get_info(li).datatype == 16]
+    n = 0
+    for li in src:
+        info = ly.get_info(li)
+        dst = ly.layer(info.layer, 20)
+        for cell in ly.each_cell():
+            for sh in cell.shapes(li).each():
+                if not sh.is_text():
+                    cell.shapes(dst).insert(sh)
+                    n += 1
+    if n == 0:
+        return gds, 0
+    out = run_dir / gds.name
+    ly.write(str(out))
+    return out, n
+
+
+def step_drc(c: Ctx) -> bool:
+    run_dir = BUILD / "drc"
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    if not (c.res / "6_final.gds").exists():
+        return _write("drc", {"pass": False, "reasons": [f"no {c.res / '6_final.gds'}"]})
+    gds, copied = gds_for_drc(c.res / "6_final.gds", run_dir)
+    cmd = [PYTHON_EXE, str(KIT_TECH / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={TOP}",
+           "--no_density", f"--mp={c.num_cores}", "--density_thr=1", f"--run_dir={run_dir}"]
+    # --density_thr also sets every deck's KLayout `threads` (default: all CPUs): 1, so --mp is the load
+    t0 = time.monotonic()
+    with open(run_dir / "run_drc.out", "w") as log:
+        p = subprocess.run(cmd, cwd=run_dir, env=_env(), stdout=log, stderr=subprocess.STDOUT)
+    dt = time.monotonic() - t0
+    dbs = sorted(run_dir.glob(f"{gds.stem}_{TOP}_*.lyrdb"))
+    db = next((d for d in dbs if d.name.endswith("_full.lyrdb")), dbs[0] if dbs else None)
+    r = judge.judge_kit_drc(_read(db) if db else None)
+    if p.returncode != 0 and r["pass"]:
+        r = {**r, "pass": False, "reasons": [f"run_drc.py exited {p.returncode} with a clean report"]}
+    return _write("drc", {**r, "exit_code": p.returncode, "runtime_s": round(dt, 1), "report": str(db),
+                          "pin_datatype16_shapes_copied_to_20": copied, "command": " ".join(cmd)})
+
+
+def step_lvs(c: Ctx) -> bool:
+    odb, gds = c.res / "6_final.odb", c.res / "6_final.gds"
+    run_dir = BUILD / "lvs"
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    if not (odb.exists() and gds.exists()):
+        return _write("lvs", {"pass": False, "reasons": ["no 6_final.odb/.gds"]})
+    top_cdl = run_dir / f"{TOP}_top.cdl"
+    tcl = run_dir / "write_cdl.tcl"
+    tcl.write_text(f"read_db {{{odb}}}\n"
+                   f"write_cdl -include_fillers -masters {{{KIT_CDL} {c.views['cdl']}}} {{{top_cdl}}}\n")
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=run_dir, env=_env(),
+                       capture_output=True, text=True)
+    if p.returncode != 0 or not top_cdl.exists():
+        return _write("lvs", {"pass": False, "reasons": [f"write_cdl failed: {p.stdout[-500:]} {p.stderr[-500:]}"]})
+    ref = run_dir / f"{TOP}.cdl"
+    ref.write_text(top_cdl.read_text() + "\n" + KIT_CDL.read_text() + "\n" + c.views["cdl"].read_text())
+    cmd = [PYTHON_EXE, str(KIT_TECH / "lvs" / "run_lvs.py"), f"--layout={gds}", f"--netlist={ref}",
+           f"--topcell={TOP}", "--run_mode=deep", f"--run_dir={run_dir}"]
+    t0 = time.monotonic()
+    with open(run_dir / "run_lvs.out", "w") as log:
+        q = subprocess.run(cmd, cwd=run_dir, env=_env(), stdout=log, stderr=subprocess.STDOUT)
+    dt = time.monotonic() - t0
+    r = judge.judge_lvs(_read(run_dir / f"{gds.stem}.log"), _read(run_dir / f"{gds.stem}_extracted.cir"),
+                        TOP, views.CELL, c.n)
+    # control: the same LVS on a copy of the GDS without the top cell's VDDL stripes and straps must fail
+    ctrl_dir = run_dir / "control_no_vddl_stripes"
+    ctrl_dir.mkdir()
+    cut = cut_vddl_stripes(gds, ctrl_dir / f"{TOP}_nostripes.gds")
+    ctrl = None
+    if cut:
+        ccmd = [PYTHON_EXE, str(KIT_TECH / "lvs" / "run_lvs.py"), f"--layout={ctrl_dir / f'{TOP}_nostripes.gds'}",
+                f"--netlist={ref}", f"--topcell={TOP}", "--run_mode=deep", f"--run_dir={ctrl_dir}"]
+        with open(ctrl_dir / "run_lvs.out", "w") as log:
+            subprocess.run(ccmd, cwd=ctrl_dir, env=_env(), stdout=log, stderr=subprocess.STDOUT)
+        ctrl = judge.judge_lvs(_read(ctrl_dir / f"{TOP}_nostripes.log"),
+                               _read(ctrl_dir / f"{TOP}_nostripes_extracted.cir"), TOP, views.CELL, c.n)
+    reasons = list(r["reasons"])
+    if ctrl is None:
+        reasons.append("control: no VDDL stripe found to cut in the merged GDS")
+    elif ctrl["pass"]:
+        reasons.append("control (VDDL stripes and straps cut) passed LVS: LVS does not see the VDDL connection")
+    return _write("lvs", {**r, "pass": not reasons, "reasons": reasons, "exit_code": q.returncode,
+                          "runtime_s": round(dt, 1), "views": c.view_info(),
+                          "control_stripes_cut": cut, "control_failed_as_expected": bool(ctrl and not ctrl["pass"]),
+                          "control_reasons": ctrl["reasons"] if ctrl else None,
+                          "log": str(run_dir / f"{gds.stem}.log"), "command": " ".join(cmd)})
+
+
+def cut_vddl_stripes(gds: Path, out: Path) -> int:
+    """Copy of `gds` without the VDDL grid drawn in the top cell: the Metal3 stripes (height = spec
+    vddl_m3 width, longer than 10 rows) and the Metal4 straps (width = spec vddl_m4 width, taller than 10
+    rows). Both go: a shifter under a strap also meets it through a Via3 onto its own Metal3 pin.
+    Returns the number of shapes removed."""
+    import klayout.db as db  # noqa: PLC0415
+
+    st = spec.load_spec()["pdn"]["stripes"]
+    w3, w4 = st["vddl_m3"]["width"], st["vddl_m4"]["width"]
+    long_ = 10 * 7.56
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(TOP)
+    if top is None:
+        return 0
+    n = 0
+    for (lay, dt), pick in (((30, 0), lambda b: abs(b.height() - w3) < 1e-6 and b.width() > long_),
+                            ((50, 0), lambda b: abs(b.width() - w4) < 1e-6 and b.height() > long_)):
+        li = ly.find_layer(lay, dt)
+        if li is None:
+            continue
+        gone = [sh for sh in top.shapes(li).each()   # the writer draws stripes as paths (or boxes)
+                if (sh.is_box() or sh.is_path()) and pick(sh.dbbox())]
+        for sh in gone:
+            top.shapes(li).erase(sh)
+        n += len(gone)
+    ly.write(str(out))
+    return n
+
+
+def run_vddl_check(odb: Path, out_dir: Path, tag: str) -> dict:
+    env = _env()
+    env.update({"KULS_ODB": str(odb), "KULS_LS_MASTER": views.CELL, "KULS_SUPPLY": "VDDL",
+                "KULS_ERR": str(out_dir / f"vddl_psm_{tag}.rpt"), "KULS_LO_PORTS": "in_lo*"})
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(Path(__file__).with_name("vddl_check.tcl"))],
+                       cwd=out_dir, env=env, capture_output=True, text=True)
+    (out_dir / f"vddl_{tag}.log").write_text(p.stdout + p.stderr)
+    facts = judge.parse_vddl(p.stdout)
+    if p.returncode != 0:
+        facts.setdefault("errors", []).append(f"openroad exited {p.returncode}: {p.stderr.strip()[-300:]}")
+    return facts
+
+
+def step_vddl(c: Ctx) -> bool:
+    """(d) on 6_final.odb: pin-on-stripe geometry + PSM connectivity for every shifter, and the low-domain
+    input nets reach only shifter data pins (judge.judge_vddl). Then a control: the same check on a copy
+    with one shifter moved 0.42 um up (its VDDL pins off the stripes) must fail, else the step fails."""
+    odb = c.res / "6_final.odb"
+    out = BUILD / "vddl"
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    if not odb.exists():
+        return _write("vddl", {"pass": False, "reasons": [f"no {odb}"]})
+    r = judge.judge_vddl(run_vddl_check(odb, out, "final"), c.n, require_lo_nets=True)
+    bad = out / "control_displaced.odb"
+    tcl = out / "displace.tcl"
+    tcl.write_text(f"read_db {{{odb}}}\nset b [ord::get_db_block]\nset i [$b findInst u_ls0]\n"
+                   "set l [$i getLocation]\n$i setPlacementStatus PLACED\n"
+                   "$i setLocation [lindex $l 0] [expr {[lindex $l 1] + 420}]\n"
+                   f"write_db {{{bad}}}\n")
+    subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=out, env=_env(),
+                   capture_output=True, text=True)
+    ctrl = judge.judge_vddl(run_vddl_check(bad, out, "control"), c.n, require_lo_nets=True) if bad.exists() else None
+    reasons = list(r["reasons"])
+    if ctrl is None:
+        reasons.append("control odb not written")
+    elif ctrl["pass"]:
+        reasons.append("control (u_ls0 moved off the VDDL stripe) passed: the check does not discriminate")
+    return _write("vddl", {**r, "pass": not reasons, "reasons": reasons,
+                           "control_failed_as_expected": bool(ctrl and not ctrl["pass"]),
+                           "control_reasons": ctrl["reasons"] if ctrl else None,
+                           "method": "odb: each shifter's VDDL iterm on net VDDL and >=1 of its Metal3 VDDL pin "
+                                     "rects on a VDDL special-wire stripe; PSM check_power_grid -net VDDL; every "
+                                     "in_lo port drives one shifter A pin only; control with a displaced shifter "
+                                     "must fail. LVS (step lvs) shows each shifter's VDDL pin on the VDDL port, "
+                                     "with a control GDS whose VDDL stripes/straps are cut that must fail."})
+
+
+FUNCS = {"spec": step_spec, "flow": step_flow, "route": step_route, "drc": step_drc, "lvs": step_lvs,
+         "vddl": step_vddl}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="kuls.block.run")
+    ap.add_argument("steps", nargs="+", choices=(*STEPS, "all"))
+    ap.add_argument("--num-cores", default=os.environ.get("NUM_CORES", "2"))
+    for k in views.VIEW_KEYS:
+        ap.add_argument(f"--{k}", default=None)
+    a = ap.parse_args(argv)
+    c = Ctx(a)
+    steps = STEPS if "all" in a.steps else a.steps
+    print(f"[block] views: {c.view_info()}", flush=True)
+    ok = True
+    t0 = time.monotonic()
+    for s in steps:
+        ok = FUNCS[s](c) and ok
+    print(f"[block] {'PASS' if ok else 'FAIL'} ({time.monotonic() - t0:.0f} s)", flush=True)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,141 @@
+"""Abutment test arrays: our cell beside copies of itself and beside kit sg13g2 cells, placed like a real row.
+
+TEST ONLY: the array GDS instantiates kit cells (read from the kit's stdcell GDS); the cell itself never does.
+
+Arrays (names: <cell>_arr_stack, <cell>_arr_single):
+- stack : a row pair of our cells (R0, R0, MY) at y=0 and the same mirrored (MX, MX, R180) above it, kit
+          cells abutted at the left and right of both (kit R0 row at the VSS-bottom half, kit MX row at the
+          top half, as a placer puts single-height cells beside a double-height one), a kit MX row (VSS on
+          top) under the whole block and a kit R0 row (VSS at the bottom) over it;
+- single: one row of our cells (R0, MY, R0) with kit MX cells right under it and kit R0 cells right over it,
+          and kit cells left and right.
+
+    python -m kuls.layout.array --cell kuls_tscwls_x1 [--gds build/<cell>/<cell>.gds] [--out-dir build/<cell>]
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from pathlib import Path
+from typing import List, Tuple
+
+import klayout.db as db
+
+from kuls.layout import frame as F
+from kuls.rules import load_rules
+
+REPO = Path(__file__).resolve().parents[2]
+# kit cells used around our cell (varied wells/taps/edges); tiled to fill the kit rows
+KIT_CELLS = ("sg13g2_nand2_1", "sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_xor2_1", "sg13g2_tielo",
+             "sg13g2_decap_4", "sg13g2_buf_1", "sg13g2_a21oi_1")
+
+
+def kit_gds() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "gds" / \
+        "sg13g2_stdcell.gds"
+
+
+def _bnd_width(cell: db.Cell, bnd_layer: int) -> int:
+    return cell.bbox_per_layer(bnd_layer).width()
+
+
+def build_arrays(cell: str, gds: Path, out_dir: Path) -> List[Tuple[str, Path]]:
+    rules = load_rules()
+    bnd = rules.layers["prBoundary.bnd"]
+    out = []
+    for kind in ("stack", "single"):
+        ly = db.Layout()
+        ly.read(str(gds))
+        ours = ly.cell(cell)
+        if ours is None:
+            raise RuntimeError(f"{gds} has no cell {cell}")
+        kit = db.Layout()
+        kit.read(str(kit_gds()))
+        # copy the kit cells we use into our layout (test array only)
+        kitcells = {}
+        for n in KIT_CELLS:
+            src = kit.cell(n)
+            dst = ly.create_cell(n)
+            dst.copy_tree(src)
+            kitcells[n] = dst
+        bl = ly.layer(*bnd)
+        dbu = ly.dbu
+        W = _bnd_width(ours, bl)
+        H = int(round(F.CELL_H / dbu))
+        RH = int(round(F.ROW_H / dbu))
+        name = f"{cell}_arr_{kind}"
+        top = ly.create_cell(name)
+        k = [0]
+
+        def next_kit():
+            c = kitcells[KIT_CELLS[k[0] % len(KIT_CELLS)]]
+            k[0] += 1
+            return c
+
+        def place(c: db.Cell, x: int, y: int, rot: str) -> int:
+            """Place cell c with its boundary's lower-left at (x, y_row) in orientation rot; returns width."""
+            w = _bnd_width(c, bl)
+            h = c.bbox_per_layer(bl).height()
+            tr = {"R0": db.Trans(0, False, x, y), "MX": db.Trans(0, True, x, y + h),
+                  "MY": db.Trans(2, True, x + w, y), "R180": db.Trans(2, False, x + w, y + h)}[rot]
+            top.insert(db.CellInstArray(c.cell_index(), tr))
+            return w
+
+        def kit_row(x0: int, x1: int, y: int, rot: str) -> None:
+            x = x0
+            while x < x1:
+                x += place(next_kit(), x, y, rot)
+
+        def kit_side(x_right_edge: int, y: int, left: bool) -> int:
+            """Kit R0 cell (bottom half) and kit MX cell (top half) beside a double-height slot at y."""
+            ws = []
+            for dy, rot in ((0, "R0"), (RH, "MX")):
+                c = next_kit()
+                w = _bnd_width(c, bl)
+                place(c, x_right_edge - w if left else x_right_edge, y + dy, rot)
+                ws.append(w)
+            return max(ws)
+
+        if kind == "stack":
+            orients = [("R0", "R0", "MY"), ("MX", "MX", "R180")]
+        else:
+            orients = [("R0", "MY", "R0")]
+        n = len(orients[0])
+        xl = -2400 * 0  # block starts at x=0
+        margin = 0
+        for r_i, row in enumerate(orients):
+            y = r_i * H
+            for i, rot in enumerate(row):
+                place(ours, i * W, y, rot)
+            kit_side(0, y, left=True)
+            kit_side(n * W, y, left=False)
+        # kit rows below and above the whole block, spanning it and its side cells
+        span0, span1 = -int(round(14.4 / dbu)) - 2400, n * W + int(round(14.4 / dbu)) + 2400
+        kit_row(span0, span1, -RH, "MX")                 # VSS on top, meets our bottom edge
+        kit_row(span0, span1, len(orients) * H, "R0")    # VSS at the bottom, meets our top edge
+        # keep only the array hierarchy in this file
+        path = out_dir / f"{name}.gds"
+        out_dir.mkdir(parents=True, exist_ok=True)
+        opt = db.SaveLayoutOptions()
+        opt.add_cell(top.cell_index())
+        ly.write(str(path), opt)
+        out.append((name, path))
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--cell", default="kuls_tscwls_x1")
+    ap.add_argument("--gds", default=None)
+    ap.add_argument("--out-dir", default=None)
+    a = ap.parse_args(argv)
+    gds = Path(a.gds) if a.gds else REPO / "build" / a.cell / f"{a.cell}.gds"
+    out_dir = Path(a.out_dir) if a.out_dir else REPO / "build" / a.cell
+    for name, path in build_arrays(a.cell, gds, out_dir):
+        print(f"{path} (top {name})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

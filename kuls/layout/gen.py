@@ -1,0 +1,716 @@
+"""klayout.db layout generator: stick diagram (kuls.sticks) + CDL sizes + kit rules -> GDS in the KULS frame.
+
+Every dimension comes from the kit's rule table (kuls.rules) or from the frame constants (kuls.layout.frame);
+device sizes come from the CDL. Internally all numbers are integer nanometres (dbu 0.001 um).
+
+Usage: python -m kuls.layout.gen --cell kuls_tscwls_x1 [--cdl X.cdl] [--out build/<cell>/<cell>.gds]
+"""
+from __future__ import annotations
+
+import argparse
+import importlib.util
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Dict, List, Optional, Tuple
+
+import klayout.db as db
+
+from kuls.rules import Rules, load_rules
+from kuls.sticks import Chain, Gate, Route, Stick
+from kuls.layout import frame as F
+from kuls.layout.cdl import Device, read_cdl
+
+REPO = Path(__file__).resolve().parents[2]
+
+
+def nm(um: float) -> int:
+    return int(round(um * 1000))
+
+
+def snap(v: float, grid: int = 5) -> int:
+    return int(round(v / grid)) * grid
+
+
+def snap_up(v: float, grid: int = 5) -> int:
+    return int(math.ceil(v / grid - 1e-9)) * grid
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+@dataclass
+class Column:
+    """One diffusion (source/drain) contact column."""
+    x: int
+    net: str
+    row: str
+    ylo: int = 0           # Activ y-range shared by the adjacent fingers (contacts go here)
+    yhi: int = 0
+    terms: List[Tuple[str, str]] = field(default_factory=list)  # (device, "S"/"D")
+    conts: List[int] = field(default_factory=list)              # contact centre y's
+    m1lo: int = 0          # Metal1 strip y-range
+    m1hi: int = 0
+
+
+@dataclass
+class Finger:
+    dev: str
+    gx: int
+    l: int
+    ylo: int
+    yhi: int
+    row: str
+
+
+@dataclass
+class Pad:
+    dev: str
+    x: int
+    y: int
+    net: str
+
+
+@dataclass
+class RowSpec:
+    kind: str      # "n" / "p"
+    anchor: int    # Activ edge the fingers are aligned to
+    up: bool       # True: Activ grows up from anchor; False: grows down
+    wmax: int      # maximum finger width
+    rail: Optional[Tuple[str, int]]  # (net, rail y) the row's supply columns run to
+    gap_up: bool = True              # the row's gap ("in" side, away from its rail) lies above it
+
+
+class Gen:
+    def __init__(self, stick: Stick, devices: Dict[str, Device], rules: Rules):
+        self.s = stick
+        self.devs = devices
+        self.R = rules
+        self.L = rules.layers
+        r = rules.nm
+        self.ca = r("Cnt_a")
+        self.m1w = self.ca + 2 * r("M1_c1")            # Metal1 strip width over a contact column
+        self.m1_min_len = snap_up(rules.M1_d / (self.m1w / 1000) * 1000)   # M1.d area with a strip width
+        self.v1 = r("V1_a")
+        self.m2w = max(r("Mn_a"), self.v1 + 2 * r("Mn_c"))
+        self.m2_end = self.v1 // 2 + r("V1_c1")       # M2 / M1 beyond a via centre along a wire
+        self.rows = self._rows()
+        self.cols: List[Column] = []
+        self.fingers: List[Finger] = []
+        self.acts: List[Tuple[str, db.Box]] = []   # (row, box)
+        self.pads: Dict[str, Pad] = {}
+        self.shapes: Dict[Tuple[str, str], db.Region] = {}   # (layer name, net) -> region
+        self.width = 0
+        self.notes: List[str] = []
+        self.wires: List[Tuple[str, str, List[Tuple[int, int]]]] = []   # (net, layer, points) as drawn
+
+    # ------------------------------------------------------------------ frame rows from rules
+    def _rows(self) -> Dict[str, RowSpec]:
+        r = self.R.nm
+        H, RH = nm(F.CELL_H), nm(F.ROW_H)
+        nw_lo = nm(F.NW_LO)
+        tap_psd = nm(F.TAP_PSD_HALF)
+        psd_hi = RH - nm(F.TAP_ACT_HALF) - r("pSD_d1")          # band pSD stops short of the n-tap
+        nb_lo = tap_psd + r("pSD_j")                             # NFET gate clear of the tap's pSD
+        nb_hi = nw_lo - r("NW_d")                                 # N+Activ clear of the VDD NWell
+        pb_lo = max(nw_lo + r("NW_c"), nw_lo + r("pSD_i"))       # P gate inside well and pSD
+        pb_hi = psd_hi - r("pSD_c")
+        return {
+            "NB": RowSpec("n", nb_lo, True, nb_hi - nb_lo, ("VSS", 0), True),
+            "PB": RowSpec("p", pb_lo, True, pb_hi - pb_lo, ("VDD", RH), False),
+            "PT": RowSpec("p", H - pb_lo, False, pb_hi - pb_lo, ("VDD", RH), True),
+            "NT": RowSpec("n", H - nb_lo, False, nb_hi - nb_lo, ("VSS", H), False),
+            "VL": RowSpec("p", pb_lo, True, pb_hi - pb_lo, None, False),
+        }
+
+    # ------------------------------------------------------------------ helpers
+    def add(self, layer: str, net: str, box: db.Box) -> None:
+        self.shapes.setdefault((layer, net), db.Region()).insert(box)
+
+    def region(self, layer: str, net: Optional[str] = None) -> db.Region:
+        out = db.Region()
+        for (ly, n), reg in self.shapes.items():
+            if ly == layer and (net is None or n == net):
+                out += reg
+        return out
+
+    def pitch(self, l: int) -> int:
+        r = self.R.nm
+        return self.ca + 2 * r("Cnt_f") + l
+
+    def fingers_of(self, dev: Device, row: str) -> Tuple[int, int]:
+        """(number of fingers, finger width nm): ng from the CDL, more if a finger is too wide for the row."""
+        wmax = self.rows[row].wmax
+        w = nm(dev.w)
+        n = dev.ng
+        while True:
+            fw = w / n
+            if fw <= wmax and abs(fw - snap(fw)) < 1e-6:
+                return n, int(round(fw))
+            n += 1
+            if n > 16:
+                raise LayoutError(f"{dev.name}: W={dev.w} does not split into fingers of <= {wmax} nm")
+
+    # ------------------------------------------------------------------ placement
+    def half(self, fw: int) -> int:
+        """Column centre to gate edge: contact-to-gate rule, or (narrow 'dogbone' finger whose contact
+        column is wider than the channel) the widened Activ's Gat.d clearance."""
+        r = self.R.nm
+        h = self.ca // 2 + r("Cnt_f")
+        if fw < self.ca + 2 * r("Cnt_c"):
+            h = max(h, self.ca // 2 + r("Cnt_c") + r("Gat_d"))
+        return h
+
+    def place(self) -> None:
+        r = self.R.nm
+        enc = self.ca // 2 + r("Cnt_c")     # Activ beyond a column centre
+        padh = self.ca + 2 * r("Cnt_c")      # contact column height of a dogbone finger
+        for ch in self.s.chains:
+            spec = self.rows[ch.row]
+            cols: List[dict] = []              # local columns: x, net, terms, spans
+            fings: List[Tuple[str, int, int, int, int]] = []   # (dev, gx, l, ylo, yhi)
+            isl: List[dict] = []               # one per finger: x0 (left col), x1 (right col), ylo, yhi, half
+            x = 0
+            cur = ch.start
+            cols.append(dict(x=0, net=cur, terms=[], spans=[]))
+            for dn in ch.devices:
+                if dn not in self.devs:
+                    raise LayoutError(f"stick device {dn!r} is not in the CDL")
+                d = self.devs[dn]
+                if (d.kind == "n") != (spec.kind == "n"):
+                    raise LayoutError(f"{dn} is {d.kind}mos but row {ch.row} is {spec.kind}")
+                nf, fw = self.fingers_of(d, ch.row)
+                if cur not in (d.s, d.d):
+                    # diffusion break: a new island, starting with the source
+                    x += r("Act_b") + 2 * enc
+                    cur = d.s
+                    cols.append(dict(x=x, net=cur, terms=[], spans=[]))
+                ylo, yhi = (spec.anchor, spec.anchor + fw) if spec.up else (spec.anchor - fw, spec.anchor)
+                dog = fw < padh
+                clo, chi = (ylo, yhi)
+                if dog:
+                    clo, chi = (spec.anchor, spec.anchor + padh) if spec.up else (spec.anchor - padh, spec.anchor)
+                l = nm(d.l)
+                h = self.half(fw)
+                for _ in range(nf):
+                    right = d.d if cur == d.s else d.s
+                    cols[-1]["terms"].append((dn, "S" if cur == d.s else "D"))
+                    cols[-1]["spans"].append((clo, chi))
+                    fings.append((dn, x + h + l // 2, l, ylo, yhi))
+                    isl.append(dict(x0=x, x1=x + 2 * h + l, ylo=ylo, yhi=yhi, half=h, dog=dog, clo=clo, chi=chi))
+                    x += 2 * h + l
+                    cur = right
+                    cols.append(dict(x=x, net=cur, terms=[(dn, "S" if cur == d.s else "D")],
+                                     spans=[(clo, chi)]))
+            # absolute x
+            if ch.align:
+                mine, theirs = ch.align
+                if theirs.endswith("+"):   # right of that column's island, at the diffusion-break distance
+                    tx = self.term_cols(theirs[:-1])[0].x + r("Act_b") + 2 * enc
+                else:
+                    tx = self.term_cols(theirs)[0].x
+                md, mt = mine.split(".")
+                lx = next(c["x"] for c in cols if (md, mt) in c["terms"])
+                x0 = tx - lx
+            elif ch.x is not None:
+                x0 = snap(ch.x * nm(F.M2_PITCH))
+            else:
+                raise LayoutError(f"chain {ch} needs x or align")
+            for c in cols:
+                if not c["spans"]:
+                    raise LayoutError(f"chain {ch}: column {c['net']} has no device")
+                lo = max(s_[0] for s_ in c["spans"])
+                hi = min(s_[1] for s_ in c["spans"])
+                self.cols.append(Column(x0 + c["x"], c["net"], ch.row, lo, hi, list(c["terms"])))
+            for dn, gx, l, ylo, yhi in fings:
+                self.fingers.append(Finger(dn, x0 + gx, l, ylo, yhi, ch.row))
+            # Activ: each finger from column to column (+ enclosure); a wider finger stops Gat.d short of a
+            # narrower neighbour's gate on a shared column; a dogbone finger widens only at its columns
+            for i, f in enumerate(isl):
+                a, b = f["x0"] - enc, f["x1"] + enc
+                prv = isl[i - 1] if i > 0 and isl[i - 1]["x1"] == f["x0"] else None
+                nxt = isl[i + 1] if i + 1 < len(isl) and isl[i + 1]["x0"] == f["x1"] else None
+                if prv and not (f["ylo"] >= prv["ylo"] and f["yhi"] <= prv["yhi"]):
+                    a = f["x0"] - min(enc, prv["half"] - r("Gat_d"))
+                if nxt and not (f["ylo"] >= nxt["ylo"] and f["yhi"] <= nxt["yhi"]):
+                    b = f["x1"] + min(enc, nxt["half"] - r("Gat_d"))
+                if f["dog"]:
+                    self.acts.append((ch.row, db.Box(x0 + f["x0"], f["ylo"], x0 + f["x1"], f["yhi"])))
+                    for cx in (f["x0"], f["x1"]):
+                        self.acts.append((ch.row, db.Box(x0 + cx - enc, f["clo"], x0 + cx + enc, f["chi"])))
+                else:
+                    self.acts.append((ch.row, db.Box(x0 + a, f["ylo"], x0 + b, f["yhi"])))
+
+    def term_cols(self, ref: str) -> List[Column]:
+        """Columns of "DEV.D" / "DEV.S" (or "DEV.S[i]")."""
+        idx = None
+        if "[" in ref:
+            ref, i = ref[:-1].split("[")
+            idx = int(i)
+        dn, t = ref.split(".")
+        out = [c for c in self.cols if (dn, t) in c.terms]
+        if not out:
+            raise LayoutError(f"no column for terminal {ref!r}")
+        out.sort(key=lambda c: c.x)
+        return [out[idx]] if idx is not None else out
+
+    # ------------------------------------------------------------------ devices
+    def draw_devices(self) -> None:
+        r = self.R.nm
+        cc = self.ca
+        for row, box in self.acts:
+            self.add("Activ", "", box)
+        for c in self.cols:
+            h = c.yhi - c.ylo
+            inner = h - 2 * r("Cnt_c")
+            if inner < cc:
+                raise LayoutError(f"column {c.net} at x={c.x} too short for a contact ({h} nm)")
+            n = 1 + (inner - cc) // (cc + r("Cnt_b"))
+            span = n * cc + (n - 1) * r("Cnt_b")
+            y0 = snap(c.ylo + (h - span) / 2)
+            c.conts = [y0 + cc // 2 + i * (cc + r("Cnt_b")) for i in range(n)]
+            for yc in c.conts:
+                self.add("Cont", c.net, db.Box(c.x - cc // 2, yc - cc // 2, c.x + cc // 2, yc + cc // 2))
+            lo = c.conts[0] - cc // 2 - r("M1_c1")
+            hi = c.conts[-1] + cc // 2 + r("M1_c1")
+            spec = self.rows[c.row]
+            if spec.rail and c.net == spec.rail[0]:
+                ry = spec.rail[1]
+                lo, hi = min(lo, ry), max(hi, ry)
+            elif hi - lo < self.m1_min_len:     # a lone strip: long enough for the Metal1 area rule
+                mid = (lo + hi) // 2
+                lo, hi = snap(mid - self.m1_min_len / 2), snap(mid - self.m1_min_len / 2) + self.m1_min_len
+            c.m1lo, c.m1hi = lo, hi
+        # gate poly + pads
+        gate_of = {g.device: g for g in self.s.gates}
+        owners: Dict[str, List[str]] = {}
+        for g in self.s.gates:
+            if g.share:
+                owners.setdefault(g.share, []).append(g.device)
+        for dn in {f.dev for f in self.fingers}:
+            g = gate_of.get(dn, Gate(dn))
+            if g.share:
+                continue
+            self._gate(dn, g, owners.get(dn, []))
+
+    def _gate(self, dn: str, g: Gate, sharers: List[str]) -> None:
+        r = self.R.nm
+        d = self.devs[dn]
+        fs = [f for f in self.fingers if f.dev == dn]
+        spec = self.rows[fs[0].row]
+        # pad position
+        if g.over in ("L", "R"):
+            cs = sorted({c.x for c in self.cols if any(t[0] == dn for t in c.terms) and c.row == fs[0].row})
+            px = cs[0] if g.over == "L" else cs[-1]
+        elif g.over == "G":
+            px = min(f.gx for f in fs)
+        elif g.over.startswith("C"):   # C<i>: over the device's i-th column
+            cs = sorted({c.x for c in self.cols if any(t[0] == dn for t in c.terms) and c.row == fs[0].row})
+            px = cs[int(g.over[1:])]
+        else:
+            raise LayoutError(f"gate {dn}: bad 'over' {g.over!r}")
+        inward = spec.gap_up if g.side == "in" else not spec.gap_up   # pad above the Activ?
+        edge = max(f.yhi for f in fs) if inward else min(f.ylo for f in fs)
+        dmin = r("Cnt_e") + self.ca // 2
+        if g.y is not None:
+            py = snap(g.y * nm(F.M1_PITCH))
+            if (py - edge < dmin) if inward else (edge - py < dmin):
+                raise LayoutError(f"gate {dn}: contact at y={py} closer than Cnt.e to its Activ")
+        else:
+            py = edge + dmin if inward else edge - dmin
+        pp = self.ca // 2 + r("Cnt_d")    # poly half-size around the contact
+        allf = fs + [f for s in sharers for f in self.fingers if f.dev == s]
+        for f in allf:
+            lo = min(f.ylo - r("Gat_c"), py - pp)
+            hi = max(f.yhi + r("Gat_c"), py + pp)
+            self.add("GatPoly", d.g, db.Box(f.gx - f.l // 2, lo, f.gx + f.l // 2, hi))
+        x0 = min([px - pp] + [f.gx - f.l // 2 for f in allf])
+        x1 = max([px + pp] + [f.gx + f.l // 2 for f in allf])
+        self.add("GatPoly", d.g, db.Box(x0, py - pp, x1, py + pp))
+        cc = self.ca
+        self.add("Cont", d.g, db.Box(px - cc // 2, py - cc // 2, px + cc // 2, py + cc // 2))
+        self.pads[dn] = Pad(dn, px, py, d.g)
+        for s in sharers:
+            self.pads[s] = self.pads[dn]
+        # Metal1 pad: contact + endcap, long (in x) enough for the Metal1 area rule
+        w = self.m1w
+        ln = max(self.m1_min_len, w)
+        self.add("Metal1", d.g, db.Box(px - ln // 2, py - w // 2, px - ln // 2 + ln, py + w // 2))
+        # fingers of devices without a gate contact of their own get endcaps only (handled above)
+
+    def draw_plain_fingers(self) -> None:
+        r = self.R.nm
+        have = set(self.pads)
+        for f in self.fingers:
+            if f.dev not in have:
+                raise LayoutError(f"device {f.dev} has no gate contact (stick gates)")
+
+    # ------------------------------------------------------------------ routing
+    def xref(self, ref) -> int:
+        if isinstance(ref, (int, float)):
+            return snap(ref * nm(F.M2_PITCH))
+        if ref.startswith("@"):
+            ref = ref[1:]
+        if ref.endswith(".G"):
+            return self.pads[ref[:-2]].x
+        return self.term_cols(ref)[0].x
+
+    def yref(self, ref, xr=None) -> int:
+        if isinstance(ref, (int, float)):
+            return snap(ref * nm(F.M1_PITCH))
+        if ref.startswith("@"):
+            ref = ref[1:]
+        if ref.endswith(".G"):
+            return self.pads[ref[:-2]].y
+        c = self.term_cols(ref)[0]
+        return c.conts[len(c.conts) // 2] if c.conts else (c.ylo + c.yhi) // 2
+
+    def reach(self, ref: str, y: int, margin: int) -> None:
+        """Stretch a terminal's Metal1 so it covers y +- margin."""
+        if ref.endswith(".G"):
+            p = self.pads[ref[:-2]]
+            w = self.m1w
+            if y == p.y:
+                return          # the pad itself encloses a via / wire at its centre
+            self.add("Metal1", p.net, db.Box(p.x - w // 2, min(y - margin, p.y), p.x + w // 2,
+                                               max(y + margin, p.y)))
+            return
+        for c in self.term_cols(ref)[:1]:
+            c.m1lo = min(c.m1lo, y - margin)
+            c.m1hi = max(c.m1hi, y + margin)
+
+    def route(self, rt: Route) -> None:
+        stars = [p for p in rt.points if isinstance(p[0], str) and p[0].endswith("*")]
+        if stars:
+            return self._star_route(rt)
+        pts = []
+        for xr, yr in rt.points:
+            x = self.xref(xr)
+            y = self.yref(yr)
+            pts.append((x, y, xr if isinstance(xr, str) and not xr.startswith("@") else None))
+        if rt.layer not in ("M1", "M2"):
+            raise LayoutError(f"route {rt.net}: layer {rt.layer}")
+        self._seg(rt, pts)
+
+    def _star_route(self, rt: Route) -> None:
+        """"DEV.T*" stands for every column of that terminal.
+        - two star points: link the columns of both terminals that share an x (vertical Metal1 / Metal2);
+        - one star point (x) at a y: a bar through all its columns at that y (Metal1), or (Metal2) a wire
+          with a via on each column; other points of the route continue from the nearest column."""
+        pts = list(rt.points)
+        if len(pts) == 2 and all(isinstance(p[0], str) and p[0].endswith("*") for p in pts):
+            a = self.term_cols(pts[0][0][:-1])
+            b = self.term_cols(pts[1][0][:-1])
+            bx = {c.x: c for c in b}
+            n = 0
+            for c in a:
+                if c.x in bx:
+                    d = bx[c.x]
+                    ya = c.conts[len(c.conts) // 2]
+                    yb = d.conts[len(d.conts) // 2]
+                    self._seg(rt, [(c.x, ya, c), (c.x, yb, d)])
+                    n += 1
+            if n == 0:
+                raise LayoutError(f"route {rt.net}: no columns of {pts[0][0]} and {pts[1][0]} share an x")
+            return
+        out = []
+        for xr, yr in pts:
+            if isinstance(xr, str) and xr.endswith("*"):
+                cs = self.term_cols(xr[:-1])
+                y = self.yref(yr) if not (isinstance(yr, str) and yr.endswith("*")) else None
+                for c in cs:
+                    yy = y if y is not None else c.conts[len(c.conts) // 2]
+                    out.append((c.x, yy, c))
+            else:
+                x = self.xref(xr)
+                y = self.yref(yr)
+                t = xr if isinstance(xr, str) and not xr.startswith("@") else None
+                out.append((x, y, t))
+        self._seg(rt, out)
+
+    def _seg(self, rt: Route, pts) -> None:
+        """Draw a rectilinear wire through pts [(x, y, terminal-or-column-or-None)]."""
+        self.wires.append((rt.net, rt.layer, [(x, y) for x, y, _ in pts]))
+        if rt.layer == "M1":
+            w, e, lay = self.m1w, self.m1w // 2, "Metal1"
+        else:
+            w, e, lay = self.m2w, self.m2_end, "Metal2"
+        for (x0, y0, _), (x1, y1, _) in zip(pts, pts[1:]):
+            if x0 != x1 and y0 != y1:
+                raise LayoutError(f"route {rt.net}: diagonal segment ({x0},{y0})-({x1},{y1})")
+            if x0 == x1:
+                box = db.Box(x0 - w // 2, min(y0, y1) - e, x0 + w // 2, max(y0, y1) + e)
+            else:
+                box = db.Box(min(x0, x1) - e, y0 - w // 2, max(x0, x1) + e, y0 + w // 2)
+            self.add(lay, rt.net, box)
+        for x, y, t in pts:
+            if t is None:
+                continue
+            if rt.layer == "M2":
+                v = self.v1 // 2
+                self.add("Via1", rt.net, db.Box(x - v, y - v, x + v, y + v))
+                m = v + self.R.nm("V1_c1")
+            else:
+                m = self.m1w // 2
+            if isinstance(t, Column):
+                t.m1lo, t.m1hi = min(t.m1lo, y - m), max(t.m1hi, y + m)
+            else:
+                self.reach(t, y, m)
+
+    def draw_strips(self) -> None:
+        w = self.m1w
+        for c in self.cols:
+            self.add("Metal1", c.net, db.Box(c.x - w // 2, c.m1lo, c.x + w // 2, c.m1hi))
+
+    # ------------------------------------------------------------------ frame: wells, implants, taps, rails
+    def frame(self) -> None:
+        r = self.R.nm
+        H, RH = nm(F.CELL_H), nm(F.ROW_H)
+        right = max(b.right for _, b in self.acts)
+        pitch = nm(F.SITE_W)
+        if self.s.width_sites:
+            W = self.s.width_sites * pitch
+        else:
+            W = ((right + r("Act_b") // 2 + pitch - 1) // pitch) * pitch
+        self.width = W
+        nw_lo, nw_hi = nm(F.NW_LO), nm(F.NW_HI)
+        # VDD well: from the leftmost VDD PMOS, to beyond the right edge like a kit cell
+        pacts = [b for row, b in self.acts if row in ("PB", "PT")]
+        if pacts:
+            wl = min(b.left for b in pacts) - r("NW_c")
+            self.add("NWell", "VDD", db.Box(wl, nw_lo, W + nm(F.NW_OVER_EDGE), nw_hi))
+            psd_hi = RH - nm(F.TAP_ACT_HALF) - r("pSD_d1")
+            self.add("pSD", "", db.Box(wl, nw_lo, W + nm(F.PSD_OVER_EDGE), psd_hi))
+            self.add("pSD", "", db.Box(wl, H - psd_hi, W + nm(F.PSD_OVER_EDGE), nw_hi))
+            # n-tap under the VDD rail inside the VDD well
+            t = nm(F.TAP_ACT_HALF)
+            tap = db.Box(wl + r("NW_e"), RH - t, W, RH + t)
+            self.add("Activ", "VDD", tap)
+            self._tap_conts(tap, "VDD")
+            self.vdd_well_left = wl
+        # VDDL well with its own tap: above the VL Activ if it fits under the VDD rail, else above the rail
+        vacts = [b for row, b in self.acts if row == "VL"]
+        if vacts:
+            x0 = min(b.left for b in vacts)
+            x1 = max(b.right for b in vacts)
+            top = max(b.top for b in vacts)
+            bot = min(b.bottom for b in vacts)
+            self.add("pSD", "", db.Box(x0 - r("pSD_c"), bot - r("pSD_i"), x1 + r("pSD_c"), top + r("pSD_i")))
+            th = self.ca + 2 * r("Cnt_c")
+            rail_lo = RH - nm(F.RAIL_W) // 2
+            rail_hi = RH + nm(F.RAIL_W) // 2
+            ty0 = top + r("pSD_i") + r("pSD_d1")
+            if ty0 + th - r("Cnt_c") + r("M1_c1") + r("M1_b") > rail_lo:
+                # tap Metal1 clear of the wide rail (M1.e: a line wider than M1_e_w with a long run)
+                ty0 = rail_hi + max(r("M1_b"), r("M1_e")) + r("M1_c1") - r("Cnt_c")
+                self.notes.append("VDDL tap placed above the VDD rail (MI1P too tall to fit it below)")
+            tap = db.Box(x0, ty0, x1, ty0 + th)
+            self.add("Activ", "VDDL", tap)
+            n = 1 + (tap.width() - 2 * r("Cnt_c") - self.ca) // (self.ca + r("Cnt_b"))
+            span = n * self.ca + (n - 1) * r("Cnt_b")
+            cx0 = snap(tap.left + (tap.width() - span) / 2) + self.ca // 2
+            yc = tap.center().y
+            for i in range(n):
+                cx = cx0 + i * (self.ca + r("Cnt_b"))
+                self.add("Cont", "VDDL", db.Box(cx - self.ca // 2, yc - self.ca // 2, cx + self.ca // 2, yc + self.ca // 2))
+            m1 = db.Box(min(tap.left, cx0 - self.ca // 2 - r("M1_c1")), yc - self.ca // 2 - r("M1_c1"),
+                        max(tap.right, cx0 + (n - 1) * (self.ca + r("Cnt_b")) + self.ca // 2 + r("M1_c1")),
+                        yc + self.ca // 2 + r("M1_c1"))
+            self.add("Metal1", "VDDL", m1)
+            well = db.Box(x0 - r("NW_c"), nm(F.NW_LO), x1 + r("NW_c"), tap.top + r("NW_e"))
+            self.add("NWell", "VDDL", well)
+            self.vddl_tap_m1 = m1
+            self.vddl_well = well
+            # VDD well spacing check (a kit neighbour's well reaches NW_OVER_EDGE into the cell)
+            if well.left - nm(F.NW_OVER_EDGE) < r("NW_b1"):
+                raise LayoutError(f"VDDL well at x={well.left} nm closer than NW.b1 to a neighbour's well")
+            if pacts and self.vdd_well_left - well.right < r("NW_b1"):
+                raise LayoutError("VDDL well closer than NW.b1 to the VDD well")
+        # p-tap strips under the VSS rails
+        t, ps = nm(F.TAP_ACT_HALF), nm(F.TAP_PSD_HALF)
+        for y in (0, H):
+            tap = db.Box(0, y - t, W, y + t)
+            self.add("Activ", "VSS", tap)
+            self.add("pSD", "", db.Box(-nm(F.PSD_OVER_EDGE), y - ps, W + nm(F.PSD_OVER_EDGE), y + ps))
+            self._tap_conts(tap, "VSS")
+        # rails
+        rw = nm(F.RAIL_W) // 2
+        for y, net in ((0, "VSS"), (RH, "VDD"), (H, "VSS")):
+            self.add("Metal1", net, db.Box(0, y - rw, W, y + rw))
+        # VDDL stripes
+        vw = nm(F.VDDL_W) // 2
+        for y in F.VDDL_Y:
+            self.add("Metal3", "VDDL", db.Box(0, nm(y) - vw, W, nm(y) + vw))
+
+    def _tap_conts(self, tap: db.Box, net: str) -> None:
+        r = self.R.nm
+        p = nm(F.TAP_CONT_PITCH)
+        h = self.ca // 2
+        yc = tap.center().y
+        k = 0
+        while True:
+            cx = p // 2 + k * p
+            k += 1
+            if cx + h + r("Cnt_c") > tap.right:
+                break
+            if cx - h - r("Cnt_c") < tap.left:
+                continue
+            self.add("Cont", net, db.Box(cx - h, yc - h, cx + h, yc + h))
+
+    def vddl(self) -> None:
+        """Tie every VDDL terminal column to both Metal3 stripes (a Metal2 riser with Via2 at each stripe and
+        Via1 on the column) and to the VDDL tap (Metal1 if the tap is next to it, else Via1 on the riser)."""
+        r = self.R.nm
+        y0, y1 = (nm(v) for v in F.VDDL_Y)
+        e = r("Vn_a") // 2 + r("V2_c1") if "V2_c1" in self.R else r("Vn_a") // 2 + r("Vn_c1")
+        w = self.m2w
+        v2 = r("Vn_a") // 2
+        v = self.v1 // 2
+        tap = self.vddl_tap_m1
+        for ref in self.s.vddl:
+            for c in self.term_cols(ref):
+                self.add("Metal2", "VDDL", db.Box(c.x - w // 2, min(y0, tap.bottom) - e, c.x + w // 2,
+                                                   max(y1, tap.top) + e))
+                for y in (y0, y1):
+                    self.add("Via2", "VDDL", db.Box(c.x - v2, y - v2, c.x + v2, y + v2))
+                yv = c.conts[len(c.conts) // 2]
+                self.add("Via1", "VDDL", db.Box(c.x - v, yv - v, c.x + v, yv + v))
+                if tap.left + v + r("V1_c") <= c.x <= tap.right - v - r("V1_c"):
+                    yt = tap.center().y
+                    self.add("Via1", "VDDL", db.Box(c.x - v, yt - v, c.x + v, yt + v))
+                else:
+                    raise LayoutError(f"VDDL column at x={c.x} is not over the VDDL tap")
+
+    def pins(self) -> None:
+        for net, _ref in self.s.pins:
+            self._widen_for_access(net)
+
+    def _widen_for_access(self, net: str) -> None:
+        """If a vertical Metal1 strip of a pin net has no Metal2 track through it, widen it onto the nearest."""
+        r = self.R.nm
+        reg = self.region("Metal1", net).merged()
+        half = self.v1 // 2 + r("V1_c")
+        tp = nm(F.M2_PITCH)
+        xs = sorted({c.x for c in self.cols if c.net == net})
+        for x in xs:
+            k = round(x / tp)
+            tx = k * tp
+            if x - self.m1w // 2 <= tx - half and tx + half <= x + self.m1w // 2:
+                continue
+            # the whole vertical run of the pin at this x (strips and the Metal1 between them)
+            ylo = min(c.m1lo for c in self.cols if c.net == net and c.x == x)
+            yhi = max(c.m1hi for c in self.cols if c.net == net and c.x == x)
+            run = reg & db.Region(db.Box(x - self.m1w // 2, ylo, x + self.m1w // 2, yhi))
+            bb = run.bbox()
+            lo, hi = min(tx - half, x - self.m1w // 2), max(tx + half, x + self.m1w // 2)
+            self.add("Metal1", net, db.Box(lo, bb.bottom, hi, bb.top))
+            self.notes.append(f"pin {net}: Metal1 at x={x / 1000:.3f} widened to {lo / 1000:.3f}.."
+                              f"{hi / 1000:.3f} to hold Metal2 track x={tx / 1000:.3f}")
+
+    # ------------------------------------------------------------------ build
+    def build(self) -> "Gen":
+        self.place()
+        self.draw_devices()
+        self.draw_plain_fingers()
+        self.frame()
+        for rt in self.s.routes:
+            self.route(rt)
+        self.vddl()
+        self.draw_strips()
+        self.pins()
+        return self
+
+    def to_layout(self, name: str) -> db.Layout:
+        ly = db.Layout()
+        ly.dbu = 0.001
+        top = ly.create_cell(name)
+        self.fill_cell(ly, top)
+        return ly
+
+    def fill_cell(self, ly: db.Layout, top: db.Cell) -> None:
+        L = self.L
+        per_layer: Dict[str, db.Region] = {}
+        for (layer, net), reg in self.shapes.items():
+            per_layer.setdefault(layer, db.Region())
+            per_layer[layer] += reg
+        for layer, reg in per_layer.items():
+            li = ly.layer(*L[layer])
+            top.shapes(li).insert(reg.merged())
+        H, W = nm(F.CELL_H), self.width
+        rw = nm(F.RAIL_W) // 2
+        m1p, m1t = ly.layer(*L["Metal1.pin"]), ly.layer(*L["Metal1.text"])
+        for y, net in ((0, "VSS"), (nm(F.ROW_H), "VDD"), (H, "VSS")):
+            top.shapes(m1p).insert(db.Box(0, y - rw, W, y + rw))
+            top.shapes(m1t).insert(db.Text(net, db.Trans(db.Vector(W // 2, y))))
+        for net, ref in self.s.pins:
+            reg = self.region("Metal1", net).merged()
+            top.shapes(m1p).insert(reg)
+            # label on the named terminal
+            if ref.endswith(".G"):
+                p = self.pads[ref[:-2]]
+                lx, ly_ = p.x, p.y
+            else:
+                c = self.term_cols(ref)[0]
+                lx, ly_ = c.x, c.conts[len(c.conts) // 2]
+            top.shapes(m1t).insert(db.Text(net, db.Trans(db.Vector(lx, ly_))))
+        m3p, m3t = ly.layer(*L["Metal3.pin"]), ly.layer(*L["Metal3.text"])
+        vw = nm(F.VDDL_W) // 2
+        for y in F.VDDL_Y:
+            top.shapes(m3p).insert(db.Box(0, nm(y) - vw, W, nm(y) + vw))
+            top.shapes(m3t).insert(db.Text("VDDL", db.Trans(db.Vector(W // 2, nm(y)))))
+        top.shapes(ly.layer(*L["prBoundary.bnd"])).insert(db.Box(0, 0, W, H))
+
+
+def load_stick(cell: str) -> Stick:
+    path = REPO / "cells" / cell / "sticks.py"
+    spec = importlib.util.spec_from_file_location(f"kuls_cells_{cell}_sticks", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod.STICK
+
+
+def default_cdl(cell: str) -> Path:
+    p = REPO / "cells" / cell / f"{cell}.cdl"
+    if p.exists():
+        return p
+    prov = REPO / "build" / "layout" / "provisional.cdl"
+    if prov.exists():
+        return prov
+    raise FileNotFoundError(f"no CDL for {cell}: neither {p} nor {prov}")
+
+
+def generate(cell: str, cdl: Path | None = None, rules: Rules | None = None) -> Gen:
+    rules = rules or load_rules()
+    cdl = Path(cdl) if cdl else default_cdl(cell)
+    sub = read_cdl(cdl, cell)
+    g = Gen(load_stick(cell), sub.devices, rules).build()
+    g.cdl_path = cdl
+    return g
+
+
+def write_gds(g: Gen, path: Path, name: str) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    ly = g.to_layout(name)
+    ly.write(str(path))
+    return path
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--cell", default="kuls_tscwls_x1")
+    ap.add_argument("--cdl", default=None)
+    ap.add_argument("--out", default=None)
+    a = ap.parse_args(argv)
+    g = generate(a.cell, a.cdl)
+    out = Path(a.out) if a.out else REPO / "build" / a.cell / f"{a.cell}.gds"
+    write_gds(g, out, a.cell)
+    print(f"{out}: width {g.width / 1000:.2f} um ({g.width // nm(F.SITE_W)} sites), CDL {g.cdl_path}")
+    for n in g.notes:
+        print("  note:", n)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,31 @@
+# Layout and its kit sign-off (kuls/rules, kuls/sticks, kuls/layout, kuls/signoff/{drc,lvs}.py).
+#   make cells   GDS of every cell in CELLS: $(BUILD)/<cell>/<cell>.gds (from cells/<cell>/sticks.py, the sizes in
+#                cells/<cell>/<cell>.cdl and the kit rule deck)
+#   make drc     kit DRC (run_drc.py, full deck incl. maximal rules, --no_density) of each cell alone and of its
+#                abutment arrays (copies of itself, mirrored rows, kit cells on all sides):
+#                $(BUILD)/results/drc_<cell>.json, drc_<cell>_arr_{stack,single}.json
+#   make lvs     kit LVS (run_lvs.py --run_mode=deep) of each cell against cells/<cell>/<cell>.cdl:
+#                $(BUILD)/results/lvs_<cell>.json
+# Every target fails on the first violation / mismatch.
+.PHONY: cells drc lvs
+
+cells:
+	@for c in $(CELLS); do \
+	  $(PY) -m kuls.layout.gen --cell $$c --out $(BUILD)/$$c/$$c.gds || exit 1; \
+	done
+
+drc: cells
+	@rc=0; for c in $(CELLS); do \
+	  $(PY) -m kuls.signoff.drc --gds $(BUILD)/$$c/$$c.gds --top $$c --run-dir $(BUILD)/$$c/drc || rc=1; \
+	  $(PY) -m kuls.layout.array --cell $$c --gds $(BUILD)/$$c/$$c.gds --out-dir $(BUILD)/$$c || rc=1; \
+	  for a in stack single; do \
+	    $(PY) -m kuls.signoff.drc --gds $(BUILD)/$$c/$${c}_arr_$$a.gds --top $${c}_arr_$$a \
+	      --run-dir $(BUILD)/$$c/drc_arr_$$a || rc=1; \
+	  done; \
+	done; exit $$rc
+
+lvs: cells
+	@rc=0; for c in $(CELLS); do \
+	  $(PY) -m kuls.signoff.lvs --gds $(BUILD)/$$c/$$c.gds --cdl cells/$$c/$$c.cdl --top $$c \
+	    --run-dir $(BUILD)/$$c/lvs || rc=1; \
+	done; exit $$rc

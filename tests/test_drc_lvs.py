@@ -1,0 +1,130 @@
+"""Kit DRC and LVS gates on kuls_tscwls_x1, with the just-past-limit and damaged copies that must fail.
+
+Every case really runs the kit's deck (run_drc.py / run_lvs.py): the clean cell and its abutment arrays pass
+with zero violations; a copy with one spacing exactly one grid step (0.005 um) under its rule fails on that rule;
+LVS matches the committed CDL and each damaged copy (a node's only contact removed, the VOB -> MC5 feedback cut,
+A and VINB exchanged at MC2/MC1, an inner node cut) mismatches.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from kuls.layout import damage
+from kuls.layout.array import build_arrays
+from kuls.layout.gen import generate, write_gds
+from kuls.signoff.drc import run_drc
+from kuls.signoff.lvs import judge, run_lvs
+
+CELL = "kuls_tscwls_x1"
+ROOT = Path(__file__).resolve().parents[1]
+CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
+
+
+@pytest.fixture(scope="module")
+def gen():
+    return generate(CELL, CDL)
+
+
+@pytest.fixture(scope="module")
+def work(tmp_path_factory):
+    return tmp_path_factory.mktemp("drc_lvs")
+
+
+@pytest.fixture(scope="module")
+def cell_gds(gen, work):
+    return write_gds(gen, work / f"{CELL}.gds", CELL)
+
+
+def test_clean_cell_passes_drc(cell_gds, work):
+    res = run_drc(cell_gds, CELL, work / "drc_cell")
+    assert res["merged"], res.get("error")
+    assert res["violations"] == 0 and res["clean"], res["by_rule"]
+
+
+def test_abutment_arrays_pass_drc(cell_gds, work):
+    arrays = build_arrays(CELL, cell_gds, work)
+    assert [n for n, _ in arrays] == [f"{CELL}_arr_stack", f"{CELL}_arr_single"]
+    for name, path in arrays:
+        res = run_drc(path, name, work / f"drc_{name}")
+        assert res["merged"], res.get("error")
+        assert res["violations"] == 0, (name, res["by_rule"])
+
+
+@pytest.mark.parametrize("layer,rule,deck_name", [("Metal1", "M1_b", "M1.b"), ("GatPoly", "Gat_b", "Gat.b")])
+def test_spacing_one_grid_step_under_rule_fails(gen, work, layer, rule, deck_name):
+    d = damage.spacing_cut(gen, layer, rule)
+    assert d.damage["after"] == gen.R.nm(rule) - 5 and d.damage["before"] > d.damage["after"]
+    path = write_gds(d, work / f"cut_{rule}.gds", CELL)
+    res = run_drc(path, CELL, work / f"drc_cut_{rule}")
+    assert res["merged"], res.get("error")
+    assert not res["clean"]
+    assert res["by_rule"].get(deck_name, 0) >= 1, res["by_rule"]
+
+
+@pytest.mark.parametrize("layer,rule", [("Metal1", "M1_b"), ("GatPoly", "Gat_b")])
+def test_spacing_exactly_at_rule_passes(gen, work, layer, rule):
+    """The same shape grown to exactly the rule value is clean: the failing case above fails on the step."""
+    d = damage.spacing_cut(gen, layer, rule, grid=0)
+    assert d.damage["after"] == gen.R.nm(rule)
+    path = write_gds(d, work / f"at_{rule}.gds", CELL)
+    res = run_drc(path, CELL, work / f"drc_at_{rule}")
+    assert res["merged"], res.get("error")
+    assert res["violations"] == 0, res["by_rule"]
+
+
+def test_clean_cell_matches_lvs(cell_gds, work):
+    res = run_lvs(cell_gds, CDL, CELL, work / "lvs_cell")
+    assert res["verdict"] == "match", res
+
+
+@pytest.mark.parametrize("kind", ["no_contact", "feedback_cut", "inputs_swapped", "node_cut"])
+def test_damaged_copies_fail_lvs(gen, work, kind):
+    d = damage.DAMAGES[kind](gen)
+    path = write_gds(d, work / f"{kind}.gds", CELL)
+    res = run_lvs(path, CDL, CELL, work / f"lvs_{kind}")
+    assert res["verdict"] == "mismatch", (kind, d.notes[-1], res)
+
+
+def _devices(cir: str):
+    out = []
+    for l in cir.splitlines():
+        if not l.startswith("M"):
+            continue
+        t = l.split()
+        kv = dict(x.split("=", 1) for x in t[6:] if "=" in x)
+        out.append(dict(d=t[1], g=t[2], s=t[3], model=t[5], w=kv.get("W"), l=kv.get("L")))
+    return out
+
+
+def _a_gated_pulldown_drain_is_vc(run_dir: Path) -> bool:
+    """Is the 1 um NMOS gated by A the one whose drain is MC4's (the 1.5 um PMOS's) drain, i.e. MC2 in place?"""
+    devs = _devices(next(Path(run_dir).glob("*_extracted.cir")).read_text())
+    mc4 = [d for d in devs if "pmos" in d["model"] and d["w"] == "1.5u"]
+    assert len(mc4) == 1
+    vc = {mc4[0]["d"], mc4[0]["s"]} - {"VDD"}
+    pd = [d for d in devs if "nmos" in d["model"] and d["w"] == "1u" and d["g"] == "A"]
+    assert len(pd) == 1, pd
+    drain = {pd[0]["d"], pd[0]["s"]} - {"VSS"}
+    return bool(drain & vc)
+
+
+def test_swap_really_exchanges_the_gates(gen, cell_gds, work):
+    """In the swapped copy the 1 um pull-down gated by A is MC1 (drain VN), not MC2 (drain VC = MC4's drain),
+    and no nets are merged; in the clean cell it is MC2."""
+    clean = run_lvs(cell_gds, CDL, CELL, work / "lvs_swap_ref")
+    assert _a_gated_pulldown_drain_is_vc(Path(clean["run_dir"]))
+    d = damage.swap_inputs(gen)
+    path = write_gds(d, work / "swap.gds", CELL)
+    res = run_lvs(path, CDL, CELL, work / "lvs_swap")
+    assert res["verdict"] == "mismatch"
+    assert not _a_gated_pulldown_drain_is_vc(Path(res["run_dir"]))
+    cir = next(Path(res["run_dir"]).glob("*_extracted.cir")).read_text()
+    assert "|" not in cir, "nets merged by the damage"
+
+
+def test_lvs_verdict_text():
+    assert judge("... INFO : Congratulations! Netlists match.") == "match"
+    assert judge("ERROR : Netlists don't match") == "mismatch"
+    assert judge("Traceback ...") == "error"

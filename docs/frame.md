@@ -1,0 +1,90 @@
+# The KULS cell frame (double height, two supplies)
+
+Every KULS cell is drawn inside this frame, so that it abuts the kit's `sg13g2_stdcell` cells and itself in
+any placement a row-based placer makes. The numbers live in one place, `kuls/layout/frame.py`; every
+design-rule value the generator needs (spacings, widths, enclosures) comes from the kit's own DRC deck through
+`kuls/rules` (`load_rules()`), never from this page. All values in µm, origin at the cell's lower-left corner.
+
+## Size and site
+
+| what | value | why |
+|---|---|---|
+| height | **7.56** = 2 × 3.78 | two kit rows; the bottom half is like a kit R0 row, the top half like an MX row |
+| width | multiple of **0.48** | the kit's site width; kuls_tscwls_x1 is **9.60** (20 sites) |
+| SITE | `kuls_dh` 0.48 BY 7.56, CLASS CORE, SYMMETRY X Y | OpenROAD then makes double-height rows on the VSS-bottom CoreSite rows (declaring 7.56 on CoreSite lands cells on odd rows and shorts VDD to VSS) |
+| boundary | prBoundary (189/4) = (0, 0)–(W, 7.56) | like the kit cells |
+
+The cell may be placed R0, MX, MY or R180: it is symmetric at the frame level (VSS top and bottom, VDD in the
+middle, VDDL stripes symmetric about y = 3.78), and the checks below hold mirrored.
+
+## Supplies
+
+| net | shape | where | why |
+|---|---|---|---|
+| VSS | Metal1 rail 0.44 wide, full width, pin 8/2 + label 8/25 | centred on y = 0 and y = 7.56 | same as the kit's rails, so PDN follow-pins run through |
+| VDD | Metal1 rail 0.44 wide, full width, pin 8/2 + label 8/25 | centred on y = 3.78 | the kit's VDD rail of the R0 row below / MX row above the mid-line |
+| VDDL | two Metal3 stripes 0.40 wide, full width, pin 30/2 + label 30/25 | centred on y = 1.89 and y = 5.67 | symmetric about the mid-line: a PDN stripe set at pitch 7.56 meets one stripe in R0 and in MX rows; never over a Metal1 rail line (a VDDL stripe over a rail blocks the VDD via stacks, PDN-0179) |
+
+Inside the cell the two VDDL stripes are tied together (Metal2 risers with Via2 at each stripe), so the cell is
+one VDDL net on its own (LVS of the cell alone sees one VDDL pin).
+
+## Wells and implants
+
+| layer | extent | why |
+|---|---|---|
+| VDD NWell | y = **1.75 … 5.81**, from the VDD PMOS region to **0.24 beyond the right edge** | the merged wells of a kit R0 row (1.75 … 4.17) and MX row (3.39 … 5.81); a kit cell's well reaches 0.24 beyond its boundary, ours does the same |
+| pSD (PMOS) | y = 1.75 … 3.60 and 3.96 … 5.81 over the VDD well, to 0.07 beyond the right edge | stops pSD.d1 (0.03) short of the n-tap under the VDD rail, like the kit's (1.76 … 3.60) |
+| p-tap | Activ 0.30 high under each VSS rail (±0.15), pSD ±0.18, full width (pSD 0.07 beyond both edges) | kit-style substrate tie strip, contacts every 0.48 at x = (k + ½)·0.48 |
+| n-tap | Activ 0.30 high under the VDD rail, inside the VDD well (from NW.e inside its left edge to the right edge) | kit-style well tie, contacts on the same 0.48 grid |
+| VDDL NWell | its own island around the VDDL PMOS (MI1P) and its tap | must stay **≥ NW.b1 = 1.80** of p-substrate from every VDD well: from ours, and from a kit neighbour's well that reaches **0.24** into our cell at either side, so its left edge is at x ≥ 0.24 + 1.80 = **2.04** (same on the right in an MY placement, by symmetry of the argument: the cell's right side is our own VDD well) |
+
+So the left **2.04** of a cell (zone L) holds no NWell in the band 1.75 … 5.81: only NMOS and routing go
+there. The kit's DRC checks NW.b1 with the wells' *nets* (`nwell_nets.space(..., props_ne)`): the VDDL well
+is a different net from the VDD well only because it is tied to VDDL, hence the tie rule below.
+
+### Device rows (from the rules, per the frame)
+
+| row | Activ y | limit from |
+|---|---|---|
+| NB (NMOS, bottom) | 0.48 … 1.44 (finger ≤ 0.96) | pSD.j 0.30 from the tap's pSD (0.18); NW.d 0.31 below the well (1.75) |
+| PB (PMOS, bottom half of the band) | 2.06 … 3.42 (finger ≤ 1.36) | NW.c / pSD.i inside the well; pSD.c under the pSD edge 3.60 |
+| PT / NT | mirror images of PB / NB about y = 3.78 | |
+| VL (PMOS in the VDDL well) | from 2.06 up | as PB |
+
+An NMOS finger wider than 0.96 does not fit a row: the generator splits the device into more fingers (LVS
+compares the total W; the kit's LVS ignores ng). Fingers narrower than a contact (W < 0.30) get a "dogbone"
+(Activ widened to 0.30 at the contacts, Gat.d from the gate).
+
+## Tap policy (how each body is tied)
+
+- **Substrate (VSS)**: the p-tap strips under both VSS rails, full width, contacted every 0.48 to the rail.
+  Every NMOS is within LU.b of them (the cell is 7.56 high).
+- **VDD well**: the n-tap strip under the VDD rail, contacted every 0.48 to the rail.
+- **VDDL well**: an n-tap inside the VDDL well, on the same Metal2 risers that carry VDDL from the stripes to
+  MI1P's source. When the VDDL PMOS is too tall for the tap to sit between it and the VDD rail (as in
+  kuls_tscwls_x1, MI1P 3 × 1.0 µm), the VDDL well continues over the rail line (no Activ is under the rail
+  there) and the tap sits just above the rail, its Metal1 M1.e = 0.22 from it.
+- The cell carries all its own ties: no tap cell is needed next to it.
+
+## Signal pins and routing grid
+
+- Metal2 tracks run vertically at x = k·0.48 (offset 0), Metal1 tracks horizontally at y = k·0.42 (7.56 =
+  18 tracks); the cell origin is on both grids.
+- Signal pins are **Metal1 only** (pin 8/2 + label 8/25), each with ≥ 2 on-grid Metal2 access points (a Via1
+  with its Metal1 enclosure inside the pin, and a router's Metal2 landing ≥ Mn.b from the cell's own Metal2).
+  Internal Metal2 (and its Via1) is allowed and goes into the LEF as OBS; the cell uses Metal3 only for the
+  VDDL stripes.
+- kuls_tscwls_x1 pins (µm): **A** = Metal1 (1.19, 1.55)–(2.675, 1.81), access points (1.44, 1.68) and
+  (1.92, 1.68); **X** = Metal1 (6.615, 4.53)–(6.88, 7.01), access points (6.72, 5.88), (6.72, 6.30),
+  (6.72, 6.72). Regenerate with `make cells` and read the generator's notes if the layout changes.
+- Metal2 of the cell crosses the VDD rail line at a few places (the VDDL risers at x = 2.50 and 3.52, and the
+  VC / VZ / VOB risers of kuls_tscwls_x1): a PDN via stack dropped on the VDD rail exactly there would be
+  blocked by the OBS.
+
+## Checks that hold the frame
+
+- `make drc`: the kit deck on the cell alone and on two abutment arrays built by `kuls/layout/array.py`
+  (copies side by side incl. MY, a mirrored MX row above, kit cells left and right of both rows, a kit MX row
+  (VSS on top) under our bottom edge and a kit R0 row over our top edge).
+- `tests/test_layout.py`: rails, stripes, labels, boundary, the NW.b1 distances (incl. a neighbour's well
+  0.24 into either side) and the pins' access points.
