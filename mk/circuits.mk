@@ -16,4 +16,4 @@ netlist-check:
 	done; echo "netlists up to date"
 
 sizing-bench:
-	$(PY) -m kuls.circuits.bench cells/$(CELL)/$(CELL).spice --corner mos_tt --temp 27 --vddl 0.4
+	$(PY) -m kuls.char.bench --cell $(CELL) --netlist cells/$(CELL)/$(CELL).spice --kind schematic --corners mos_tt mos_ss

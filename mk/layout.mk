@@ -29,3 +29,10 @@ lvs: cells
 	  $(PY) -m kuls.signoff.lvs --gds $(BUILD)/$$c/$$c.gds --cdl cells/$$c/$$c.cdl --top $$c \
 	    --run-dir $(BUILD)/$$c/lvs || rc=1; \
 	done; exit $$rc
+
+# damaged copies of $(CELL) for negative tests and benches (kuls/layout/damage.py), in $(BUILD)/$(CELL)/damaged/:
+# spacing_m1 / spacing_poly (one spacing 0.005 under its rule), no_contact, feedback_cut (VOB -> MC5 gate cut),
+# inputs_swapped (A and VINB exchanged at MC2/MC1), node_cut (VZ cut)
+.PHONY: damaged
+damaged: cells
+	$(PY) -m kuls.layout.damage --cell $(CELL) --out-dir $(BUILD)/$(CELL)/damaged

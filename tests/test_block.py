@@ -380,3 +380,12 @@ def test_view_checks_catch_a_broken_view(tmp_path, key, old, new, what):
     assert old in text
     p[key].write_text(text.replace(old, new, 1))
     assert what in _bad_views(views.check_views(p))
+
+
+def test_view_checks_catch_stale_liberty_area(tmp_path):
+    p = _standin_set(tmp_path)
+    text = p["lib"].read_text()
+    area = round(views.STANDIN_W * views.CELL_H, 4)
+    assert f"area : {area};" in text
+    p["lib"].write_text(text.replace(f"area : {area};", f"area : {round(area * 1.01, 4)};"))
+    assert "views.lib.area_matches_lef_size" in _bad_views(views.check_views(p))

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from kuls.circuits import bench
+from kuls.char import bench
 
 ROOT = Path(__file__).resolve().parents[1]
 PYH = ROOT / "build" / "venv-hdl21" / "bin" / "python"
@@ -146,13 +146,14 @@ def test_generator_rejects_oversized_finger(tmp_path):
     assert p.returncode != 0 and "finger width" in p.stderr
 
 
-def test_sizing_bench_passes_at_tt_0v4():
-    r = bench.run(SPICE, CELL, vddl=0.4, corner="mos_tt", temp=27.0, vdd=1.2)
-    assert r.ok, r.why
-    assert 0.45 <= r.duty <= 0.55
-    assert r.x_high >= 0.9 * 1.2 and r.x_low <= 0.1 * 1.2
-    assert 0 < r.delay < 100e-9
-    assert 0 < r.energy < 1e-12 and 0 < r.static < 100e-9
+def test_sizing_bench_passes_at_tt_0v4(tmp_path):
+    r = bench.bench_result(SPICE, CELL, "mos_tt", tmp_path, kind="schematic", vddl=0.4)
+    f = r["figures"]
+    assert r["judge"]["pass"], r["judge"]["reasons"]
+    assert 0.45 <= f["duty"] <= 0.55
+    assert f["x_at_a_high_v"] >= 0.9 * 1.2 and f["x_at_a_low_v"] <= 0.1 * 1.2
+    assert 0 < f["delay_s"] < 100e-9
+    assert 0 < f["energy_j"] < 1e-12 and 0 < f["static_w"] < 100e-9
 
 
 def test_sizing_bench_catches_a_broken_cell(tmp_path):
@@ -162,5 +163,5 @@ def test_sizing_bench_catches_a_broken_cell(tmp_path):
     assert broken != txt
     f = tmp_path / f"{CELL}.spice"
     f.write_text(broken)
-    r = bench.run(f, CELL, vddl=0.4, corner="mos_tt", temp=27.0, vdd=1.2)
-    assert not r.ok
+    r = bench.bench_result(f, CELL, "mos_tt", tmp_path, kind="schematic", vddl=0.4)
+    assert not r["judge"]["pass"]

@@ -56,6 +56,7 @@ def test_abutment_arrays_pass_drc(cell_gds, work):
 def test_spacing_one_grid_step_under_rule_fails(gen, work, layer, rule, deck_name):
     d = damage.spacing_cut(gen, layer, rule)
     assert d.damage["after"] == gen.R.nm(rule) - 5 and d.damage["before"] > d.damage["after"]
+    assert d.damage["before"] >= gen.R.nm(rule)      # a legal spacing, cut by one grid step
     path = write_gds(d, work / f"cut_{rule}.gds", CELL)
     res = run_drc(path, CELL, work / f"drc_cut_{rule}")
     assert res["merged"], res.get("error")
@@ -79,7 +80,7 @@ def test_clean_cell_matches_lvs(cell_gds, work):
     assert res["verdict"] == "match", res
 
 
-@pytest.mark.parametrize("kind", ["no_contact", "feedback_cut", "inputs_swapped", "node_cut"])
+@pytest.mark.parametrize("kind", ["no_contact", "feedback_cut", "feedback_cut_vss", "inputs_swapped", "node_cut"])
 def test_damaged_copies_fail_lvs(gen, work, kind):
     d = damage.DAMAGES[kind](gen)
     path = write_gds(d, work / f"{kind}.gds", CELL)
@@ -128,3 +129,33 @@ def test_lvs_verdict_text():
     assert judge("... INFO : Congratulations! Netlists match.") == "match"
     assert judge("ERROR : Netlists don't match") == "mismatch"
     assert judge("Traceback ...") == "error"
+
+
+def test_other_sizes_from_the_cdl_stay_clean(work):
+    """The generator takes W/L/ng from the CDL: a variant (input PMOS in 2 fingers of 1.36 um, MC7 L=0.5 um)
+    regenerates clean and matching, and narrower than with the committed sizes."""
+    import dataclasses
+
+    from kuls.layout.cdl import read_cdl, write_cdl
+
+    sub = read_cdl(CDL, CELL)
+    devs = [d for k, d in sub.devices.items() if k == d.name]
+    new = []
+    for d in devs:
+        if d.name.endswith("MI1P"):
+            d = dataclasses.replace(d, w=2.72, ng=2)
+        if d.name.endswith("MC7"):
+            d = dataclasses.replace(d, l=0.5)
+        new.append(d)
+    cdl = work / "variant.cdl"
+    write_cdl(cdl, CELL, sub.ports, new)
+    g = generate(CELL, cdl)
+    mi1p = [f for f in g.fingers if f.dev == "MI1P"]
+    assert len(mi1p) == 2 and all(f.yhi - f.ylo == 1360 for f in mi1p)
+    assert {f.l for f in g.fingers if f.dev == "MC7"} == {500}
+    path = write_gds(g, work / "variant" / f"{CELL}.gds", CELL)
+    res = run_drc(path, CELL, work / "drc_variant")
+    assert res["merged"] and res["violations"] == 0, res["by_rule"]
+    lvs = run_lvs(path, cdl, CELL, work / "lvs_variant")
+    assert lvs["verdict"] == "match"
+    assert g.width < generate(CELL, CDL).width

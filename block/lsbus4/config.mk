@@ -36,6 +36,8 @@ export CORE_AREA = 24.00 26.46 86.40 71.82
 export PDN_TCL            = $(KULS_BLOCK_DIR)/pdn.tcl
 export POST_FLOORPLAN_TCL = $(KULS_BLOCK_DIR)/floorplan.tcl
 export PLACE_DENSITY      = 0.45
+# tracks on the technology LEF's grid, where our pins' access points are (the core origin is on it)
+export MAKE_TRACKS        = $(KULS_BLOCK_DIR)/make_tracks.tcl
 
 # fill cells only: kit decaps next to router vias gave M1.b in the kit deck
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

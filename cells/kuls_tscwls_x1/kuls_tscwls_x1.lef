@@ -13,7 +13,7 @@ MACRO kuls_tscwls_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN kuls_tscwls_x1 0 0 ;
-  SIZE 9.6 BY 7.56 ;
+  SIZE 10.08 BY 7.56 ;
   SYMMETRY X Y ;
   SITE kuls_dh ;
   PIN A
@@ -43,9 +43,9 @@ MACRO kuls_tscwls_x1
       LAYER Metal1 ;
         RECT 7.64 2.08 7.9 3.56 ;
         RECT 6.62 2.135 6.88 3.56 ;
-        RECT 0 3.56 9.6 4 ;
+        RECT 0 3.56 10.08 4 ;
         RECT 7.13 4 7.39 5.47 ;
-        RECT 8.58 4 8.84 5.48 ;
+        RECT 9.08 4 9.34 5.48 ;
     END
   END VDD
   PIN VDDL
@@ -53,8 +53,8 @@ MACRO kuls_tscwls_x1
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 1.69 9.6 2.09 ;
-        RECT 0 5.47 9.6 5.87 ;
+        RECT 0 1.69 10.08 2.09 ;
+        RECT 0 5.47 10.08 5.87 ;
     END
   END VDDL
   PIN VSS
@@ -63,7 +63,7 @@ MACRO kuls_tscwls_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 9.6 0.22 ;
+        RECT 0 -0.22 10.08 0.22 ;
         RECT 1.35 0.22 1.61 0.86 ;
         RECT 2.37 0.22 2.63 0.86 ;
         RECT 3.39 0.22 3.65 1.155 ;
@@ -73,8 +73,8 @@ MACRO kuls_tscwls_x1
         RECT 6.96 0.22 7.22 0.86 ;
         RECT 7.98 0.22 8.24 0.86 ;
         RECT 7.13 6.41 7.39 7.34 ;
-        RECT 8.52 6.8 8.78 7.34 ;
-        RECT 0 7.34 9.6 7.78 ;
+        RECT 8.15 6.8 8.41 7.34 ;
+        RECT 0 7.34 10.08 7.78 ;
     END
   END VSS
   OBS
@@ -82,9 +82,10 @@ MACRO kuls_tscwls_x1
       RECT 1.86 0.405 2.12 0.905 ;
       RECT 2.88 0.555 3.14 1.55 ;
       RECT 3.9 0.555 4.16 1.55 ;
-      RECT 5.43 0.555 5.69 1.195 ;
-      RECT 6.45 0.555 6.71 1.195 ;
+      RECT 5.43 0.555 5.69 1.04 ;
+      RECT 6.45 0.555 6.71 1.3 ;
       RECT 7.47 0.555 7.73 1.83 ;
+      RECT 5.43 1.04 6.45 1.3 ;
       RECT 4.875 1.07 5.225 1.33 ;
       RECT 4.92 1.33 5.18 1.81 ;
       RECT 2.88 1.55 4.92 1.81 ;
@@ -92,47 +93,44 @@ MACRO kuls_tscwls_x1
       RECT 8.72 1.57 8.98 2.385 ;
       RECT 2.88 1.81 3.14 3.03 ;
       RECT 3.9 1.81 4.16 3.03 ;
-      RECT 8.21 2.035 8.47 3.05 ;
+      RECT 8.21 2.035 8.47 3.045 ;
       RECT 2.37 2.09 2.63 3.03 ;
       RECT 3.39 2.09 3.65 3.03 ;
       RECT 7.13 2.135 7.39 2.75 ;
-      RECT 8.675 2.57 9.025 2.83 ;
-      RECT 8.165 3.05 8.515 3.31 ;
+      RECT 8.675 2.565 9.025 2.825 ;
+      RECT 8.165 3.045 8.515 3.305 ;
       RECT 2.35 4.22 4.18 4.48 ;
       RECT 7.595 4.49 7.945 4.75 ;
       RECT 7.64 5.175 7.9 6.14 ;
-      RECT 9.09 5.175 9.35 7.105 ;
+      RECT 9.59 5.175 9.85 7.105 ;
       RECT 7.085 5.88 7.435 6.14 ;
-      RECT 7.9 5.88 8.885 6.14 ;
+      RECT 7.9 5.88 9.385 6.14 ;
     LAYER Via1 ;
       RECT 1.895 0.455 2.085 0.645 ;
       RECT 5.465 0.955 5.655 1.145 ;
-      RECT 6.485 0.955 6.675 1.145 ;
       RECT 2.405 2.465 2.595 2.655 ;
       RECT 3.425 2.465 3.615 2.655 ;
       RECT 7.165 2.51 7.355 2.7 ;
-      RECT 8.755 2.605 8.945 2.795 ;
+      RECT 8.755 2.6 8.945 2.79 ;
       RECT 2.405 4.255 2.595 4.445 ;
       RECT 3.425 4.255 3.615 4.445 ;
       RECT 7.675 4.525 7.865 4.715 ;
       RECT 7.675 5.255 7.865 5.445 ;
       RECT 7.165 5.915 7.355 6.105 ;
-      RECT 9.125 5.915 9.315 6.105 ;
+      RECT 9.625 5.915 9.815 6.105 ;
     LAYER Metal2 ;
       RECT 7.16 0.405 7.36 4.765 ;
       RECT 1.845 0.45 7.16 0.65 ;
       RECT 7.36 0.45 7.405 0.65 ;
-      RECT 5.46 0.905 5.66 0.95 ;
-      RECT 5.415 0.95 6.725 1.15 ;
-      RECT 5.46 1.15 5.66 5.495 ;
+      RECT 5.46 0.905 5.66 5.495 ;
       RECT 2.4 1.745 2.6 5.815 ;
       RECT 3.42 1.745 3.62 5.815 ;
-      RECT 8.75 2.555 8.95 5.91 ;
+      RECT 8.75 2.55 8.95 5.91 ;
       RECT 7.115 4.52 7.16 4.72 ;
       RECT 7.36 4.52 7.915 4.72 ;
       RECT 5.415 5.25 5.46 5.45 ;
       RECT 5.66 5.25 7.915 5.45 ;
-      RECT 7.115 5.91 9.365 6.11 ;
+      RECT 7.115 5.91 9.865 6.11 ;
       RECT 8.75 6.11 8.95 6.155 ;
     LAYER Via2 ;
       RECT 2.405 1.795 2.595 1.985 ;

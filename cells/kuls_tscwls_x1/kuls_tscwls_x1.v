@@ -16,7 +16,7 @@ module kuls_tscwls_x1 (
 );
   buf (X, A);
   specify
-    (A => X) = (5899:9984:9984, 9281:13209:13209);
+    (A => X) = (8504:12722:12722, 10150:14116:14116);
   endspecify
 endmodule
 `endcelldefine

@@ -51,7 +51,7 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
     index_2 ("2, 20, 100");
   }
   cell (kuls_tscwls_x1) {
-    area : 72.576;
+    area : 76.2048;
     is_level_shifter : true;
     level_shifter_type : LH;
     pg_pin (VDD) {
@@ -69,12 +69,12 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
     }
     leakage_power () {
       when : "!A";
-      value : 0.121599;
+      value : 0.175829;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 1.05828;
+      value : 1.22303;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -94,9 +94,9 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
       level_shifter_data_pin : true;
       input_signal_level : VDDL;
       input_voltage_range (0.4, 0.4);
-      capacitance : 15.0266;
-      rise_capacitance : 15.0266;
-      fall_capacitance : 15.0197;
+      capacitance : 15.0278;
+      rise_capacitance : 15.0261;
+      fall_capacitance : 15.0278;
       max_transition : 6;
     }
     pin (X) {
@@ -115,36 +115,36 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "5.89897, 6.01943, 6.28602", \
-            "6.91551, 7.03591, 7.30246", \
-            "9.59744, 9.71783, 9.98436" \
+            "8.50447, 8.66782, 9.0261", \
+            "9.52148, 9.68485, 10.0431", \
+            "12.2009, 12.3642, 12.7225" \
           );
         }
         cell_fall (kuls_delay_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "9.28071, 9.4146, 9.6668", \
-            "10.2372, 10.3711, 10.6233", \
-            "12.8228, 12.9567, 13.2089" \
+            "10.1496, 10.2973, 10.5764", \
+            "11.1054, 11.2531, 11.5322", \
+            "13.689, 13.8366, 14.1157" \
           );
         }
         rise_transition (kuls_delay_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "0.103624, 0.176693, 0.477236", \
-            "0.103573, 0.176655, 0.477198", \
-            "0.103554, 0.176585, 0.47719" \
+            "0.184491, 0.279665, 0.598149", \
+            "0.184482, 0.27965, 0.598135", \
+            "0.184512, 0.279691, 0.598174" \
           );
         }
         fall_transition (kuls_delay_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "0.147545, 0.212518, 0.386891", \
-            "0.147544, 0.212518, 0.38689", \
-            "0.147538, 0.212506, 0.386918" \
+            "0.180124, 0.250232, 0.424579", \
+            "0.180127, 0.250232, 0.42458", \
+            "0.180123, 0.250238, 0.424579" \
           );
         }
       }
@@ -155,18 +155,18 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "68.9184, 68.461, 68.9568", \
-            "68.8741, 68.4179, 68.9067", \
-            "68.7682, 68.3123, 68.7994" \
+            "78.1703, 76.152, 76.3624", \
+            "78.1442, 76.1323, 76.3378", \
+            "78.0585, 76.0407, 76.2512" \
           );
         }
         fall_power (kuls_energy_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "25.0522, 23.4777, 23.1202", \
-            "25.0287, 23.4541, 23.0967", \
-            "24.9939, 23.4194, 23.0604" \
+            "29.1107, 26.9436, 26.168", \
+            "29.0865, 26.9197, 26.1439", \
+            "29.0468, 26.8787, 26.1069" \
           );
         }
       }
@@ -177,18 +177,18 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "-0.171209, -0.172436, -0.172662", \
-            "-0.217049, -0.218304, -0.218488", \
-            "-0.271996, -0.27332, -0.273532" \
+            "-0.163949, -0.16336, -0.163832", \
+            "-0.209781, -0.209216, -0.209652", \
+            "-0.264792, -0.264208, -0.264676" \
           );
         }
         fall_power (kuls_energy_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "3.18837, 3.18819, 3.18804", \
-            "3.15917, 3.15898, 3.15884", \
-            "3.1145, 3.11431, 3.1142" \
+            "3.19169, 3.19153, 3.19144", \
+            "3.16237, 3.16221, 3.16213", \
+            "3.11779, 3.11763, 3.11755" \
           );
         }
       }

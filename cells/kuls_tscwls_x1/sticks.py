@@ -1,16 +1,20 @@
 """Stick diagram of kuls_tscwls_x1 (units only: Metal2 tracks of 0.48 um in x, Metal1 tracks of 0.42 um in y).
 
-Floorplan (left to right; the device sizes come from the CDL):
-- zone L (left): p-substrate, must stay clear of wells (a kit neighbour's VDD NWell reaches into it).
-  NB row: MC2 (2 fingers, gate A) sharing its source with MI1N.
-- zone V: the VDDL NWell with MI1P (row VL) over MI1N (row NB), one poly line (gate A, contact in the gap,
-  which is also the pin A); VDDL tap above MI1P; a Metal2 riser ties MI1P's source to both VDDL stripes.
-- zone G: p-substrate gap (>= NW.b1) between the VDDL well and the VDD well. NB row: MC6 + MC1 (gate VINB,
-  one poly bar, contact in the gap fed by a Metal1 bar from the input inverter's output).
-- zone P: the VDD NWell. PB row: MC4 MC3 MC5 (VC VDD VM VN); PT row: MC7 MB1P | MB2P;
-  NT row: MB1N | MB2N under MB1P | MB2P (one poly line each, contact in the top gap).
-Nets across the halves go on Metal2 risers: VC (MC2 -> MC4 -> MC7 gate), VZ (MC6 -> MC7/MB1 gate),
-VOB (MC5 gate <- MB1 drain -> MB2 gate), VDDL (both stripes).
+Floorplan (left to right; device sizes and finger counts come from the CDL):
+- zone L (left 2.04 um): p-substrate, no well (a kit neighbour's VDD NWell reaches 0.24 into it).
+  NB row: MC2 (gate A), sharing its source column with MI1N.
+- zone V: the VDDL NWell. MI1P (row VL) over MI1N (row NB): one poly bar in the gap joins every input gate
+  (MI1P, MI1N, MC2) with one contact, which is also the start of pin A (Metal1, running left over MC2).
+  MI1P's drains and MI1N's drains meet through the gap (VINB); a Metal1 bar in the gap carries VINB right.
+  The VDDL tap sits in the same well (above the VDD rail when MI1P is too tall for it below); Metal2 risers
+  from every MI1P source tie it and both VDDL stripes.
+- zone G (>= NW.b1 = 1.8 um of p-substrate): NB row MC6 + MC1 (gate VINB, one poly bar, contact low in the gap).
+- zone P: the VDD NWell, starting NW.b1 right of the VDDL well (``VDDL_WELL+``).
+  PB row: MC4 (2 fingers) MC3 MC5 -> VDD VC VDD VM VN; the MC3/MC4 (VM) contact stacked over MC5's (VOB).
+  PT row: MB2P (X, the pin) | MC7 MB1P; NT row: MB2N (one poly with MB2P) | MB1N (contact bar shared with MB1P).
+Nets across the halves ride Metal2 risers over the VDD rail: VC (MC2 -> MC4 -> MC7 gate), VZ (MC6 -> MC7 drain,
+then Metal1 to MB1's gate), VOB (MC5 gate <- MB1 drain, MB2 gate), VDDL (both stripes). VN runs on Metal1 in
+the bottom gap from MC1 to MC5.
 """
 from kuls.sticks import Gate, Stick, chain, route
 
@@ -18,16 +22,11 @@ from kuls.sticks import Gate, Stick, chain, route
 # contact/poly rules around them. Metal2 x positions are tracks of 0.48 um.
 Y_A = 4            # bottom gap: input poly bar, pin A bar and the VINB bar (1.68 um)
 Y_VC = 1.3095      # Metal2 VC run along the bottom NMOS row (0.55 um)
-Y_VZ_LO = 2.5      # Metal2 joining MC6's drain columns (1.05 um)
-Y_VINB = 2.857     # MC6/MC1 gate contact, low in the gap so PB's poly clears it (1.20 um)
+Y_VZ_LO = 2.5      # VZ leaves MC6's first drain column for Metal2 here (1.05 um)
 Y_VN = 4.05        # Metal1 VN run under the PB row (1.70 um)
-Y_VZ_TOP = 12.74   # VZ Metal2 run onto MC7's drain (5.35 um)
-Y_MC5 = 6.4286     # MC5 gate contact, above the PB row (2.70 um)
-Y_VM = 7.5714      # MC3/MC4 gate contact, above MC5's (3.18 um)
 Y_MC7 = 11         # MC7 gate contact, below the PT row (4.62 um)
 Y_TOPGAP = 14.31   # top gap: MB1 / MB2 gate contacts (6.01 um)
 X_VL = 5.21        # MI1P's first column: its Activ NW.c inside a VDDL well NW.b1 from a neighbour's well
-X_P = 14.0625      # first PMOS column of the VDD well (NW.b1 right of the VDDL well)
 X_A_END = 2.75     # pin A's Metal1 runs left past Metal2 track 3 (endcap room for a Via1 on track 3)
 
 STICK = Stick(
@@ -36,8 +35,8 @@ STICK = Stick(
         chain("VL", "VDDL", "MI1P", x=X_VL),
         chain("NB", "VSS", "MC2", "MI1N", align=("MI1N.S", "MI1P.S")),
         chain("NB", "VSS", "MC6", "MC1", align=("MC6.S", "MI1N.S[-1]+")),
-        chain("PB", "VDD", "MC4", "MC3", "MC5", x=X_P),
-        chain("PT", "X", "MB2P", x=X_P),
+        chain("PB", "VDD", "MC4", "MC3", "MC5", align=("MC4.S", "VDDL_WELL+")),
+        chain("PT", "X", "MB2P", align=("MB2P.D", "MC4.S")),
         chain("PT", "VZ", "MC7", "MB1P", align=("MC7.D", "MB2P.S+")),
         chain("NT", "X", "MB2N", align=("MB2N.D", "MB2P.D")),
         chain("NT", "VSS", "MB1N", align=("MB1N.D", "MB1P.D")),
@@ -46,11 +45,11 @@ STICK = Stick(
         Gate("MI1N", side="in", over="L", y=Y_A),
         Gate("MI1P", share="MI1N"),
         Gate("MC2", share="MI1N"),
-        Gate("MC6", side="in", over="L", y=Y_VINB),
+        Gate("MC6", side="in", over="L"),
         Gate("MC1", share="MC6"),
-        Gate("MC3", side="out", over="R", y=Y_VM),
+        Gate("MC3", side="out", over="R", above="MC5"),
         Gate("MC4", share="MC3"),
-        Gate("MC5", side="out", over="R", y=Y_MC5),
+        Gate("MC5", side="out", over="R"),
         Gate("MC7", side="out", over="L", y=Y_MC7),
         Gate("MB1P", side="in", over="L", y=Y_TOPGAP),
         Gate("MB1N", share="MB1P"),
@@ -64,8 +63,8 @@ STICK = Stick(
         route("VC", "M2", ("MC2.D", Y_VC), ("@MC4.D", Y_VC), ("MC4.D", "MC4.D"), ("@MC4.D", "MC7.G"),
               ("MC7.G", "MC7.G")),
         route("VN", "M1", ("MC1.D", "MC1.D"), ("MC1.D", Y_VN), ("MC5.D", Y_VN), ("MC5.D", "MC5.D")),
-        route("VZ", "M2", ("MC6.D*", Y_VZ_LO)),
-        route("VZ", "M2", ("@MC6.D", Y_VZ_LO), ("@MC6.D", Y_VZ_TOP), ("MC7.D", Y_VZ_TOP)),
+        route("VZ", "M1", ("MC6.D*", "clear")),
+        route("VZ", "M2", ("MC6.D", Y_VZ_LO), ("@MC6.D", "MC7.D"), ("MC7.D", "MC7.D")),
         route("VZ", "M1", ("MC7.D", "MC7.D"), ("MC7.D", Y_TOPGAP), ("MB1P.G", Y_TOPGAP)),
         route("VM", "M1", ("MC3.D", "MC3.D"), ("MC3.G", "MC3.G")),
         route("VOB", "M2", ("MC5.G", "MC5.G"), ("@MC5.G", Y_TOPGAP), ("MB1P.D", Y_TOPGAP)),

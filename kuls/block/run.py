@@ -246,15 +246,35 @@ def step_lvs(c: Ctx) -> bool:
         ctrl = judge.judge_lvs(_read(ctrl_dir / f"{TOP}_nostripes.log"),
                                _read(ctrl_dir / f"{TOP}_nostripes_extracted.cir"), TOP, views.CELL, c.n)
     reasons = list(r["reasons"])
+    circuits = lvs_circuit_status(run_dir / f"{gds.stem}.lvsdb")
+    bad = {k: v for k, v in circuits.items() if v not in ("Match", "Skipped")}
+    if bad:
+        reasons.append(f"LVS circuits not matching: {bad}")
     if ctrl is None:
         reasons.append("control: no VDDL stripe found to cut in the merged GDS")
     elif ctrl["pass"]:
         reasons.append("control (VDDL stripes and straps cut) passed LVS: LVS does not see the VDDL connection")
     return _write("lvs", {**r, "pass": not reasons, "reasons": reasons, "exit_code": q.returncode,
-                          "runtime_s": round(dt, 1), "views": c.view_info(),
+                          "runtime_s": round(dt, 1), "views": c.view_info(), "circuits": circuits,
                           "control_stripes_cut": cut, "control_failed_as_expected": bool(ctrl and not ctrl["pass"]),
                           "control_reasons": ctrl["reasons"] if ctrl else None,
                           "log": str(run_dir / f"{gds.stem}.log"), "command": " ".join(cmd)})
+
+
+def lvs_circuit_status(lvsdb: Path) -> dict[str, str]:
+    """Per-circuit verdict of a KLayout LVS database (layout name -> Match/NoMatch/Skipped/...), to tell a
+    block-level mismatch from one inside a cell."""
+    if not lvsdb.exists():
+        return {}
+    import klayout.db as db  # noqa: PLC0415
+
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    out = {}
+    for cp in lvs.xref().each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        out[(a or b).name] = str(cp.status()).split(".")[-1]
+    return out
 
 
 def cut_vddl_stripes(gds: Path, out: Path) -> int:

@@ -315,6 +315,10 @@ def check_views(paths: dict[str, Path]) -> list[dict]:
                       ("voltage_map_VDDL", r"voltage_map\s*\(\s*\"?VDDL\"?\s*,"),
                       ("A_related_power_VDDL", r"related_power_pin\s*:\s*\"?VDDL\"?")):
         row(f"lib.{what}", re.search(pat, lib) is not None)
+    am = re.search(rf"cell\s*\(\s*\"?{CELL}\"?\s*\)\s*\{{[^}}]*?area\s*:\s*([\d.eE+-]+)", lib, re.S)
+    lib_area = float(am.group(1)) if am else None
+    row("lib.area_matches_lef_size", lib_area is not None and abs(lib_area - w * h) < 1e-3,
+        {"lib_area": lib_area, "lef_w_x_h": round(w * h, 4)})
     cdl = paths["cdl"].read_text(errors="replace") if paths["cdl"].exists() else ""
     m = re.search(rf"^\.SUBCKT\s+{CELL}\s+(.*)$", cdl, re.M | re.I)
     ports = set(m.group(1).split()) if m else set()
@@ -332,7 +336,8 @@ def check_views(paths: dict[str, Path]) -> list[dict]:
             prb = [s.dbox for li in ly.layer_indexes() if (ly.get_info(li).layer, ly.get_info(li).datatype)
                    in ((189, 4), (189, 0)) for s in c.shapes(li).each() if s.is_box()]
             gds_w = [round(prb[0].width(), 4), round(prb[0].height(), 4)] if prb else None
-    row("gds.top_cell_and_boundary_match_lef", gds_w == [round(w, 4), round(h, 4)], gds_w)
+    row("gds.top_cell_and_boundary_match_lef", gds_w == [round(w, 4), round(h, 4)],
+        {"gds_prboundary": gds_w, "lef_size": [round(w, 4), round(h, 4)]})
     return rows
 
 

@@ -67,8 +67,11 @@ class BenchSetup:
     cload_f: float = 100e-15
     periods: int = 3
     td_s: float = 100e-9
-    hold_s: float = 0.1  # static: each input level held this long (A-low state settles in ~1 ms tt, ~30 ms ss)
-    max_step_s: float = 0.1e-9  # 0.5 ns hid an output oscillation at mos_ss that 0.1 and 0.02 ns both show
+    # static: each input level is held this long (an earlier sizing's A-low state took ~1 ms at tt, ~30 ms at ss
+    # to settle; the static_*_drift figures show whether it did)
+    hold_s: float = 0.1
+    # 0.5 ns hid an output oscillation (starting sizes, schematic, mos_ss) that 0.1 ns and 0.02 ns both showed
+    max_step_s: float = 0.1e-9
 
     @property
     def period_s(self) -> float:
@@ -90,19 +93,19 @@ def _header(netlist: Path, s: BenchSetup, title: str) -> str:
             f".include {Path(netlist).resolve()}\n"
             f".temp {s.temp_c:g}\n"
             f".option method=gear\n"
-            f"VDD vdd 0 DC {s.vdd:g}\n"
-            f"VDDL vddl 0 DC {s.vddl:g}\n")
+            f"VDD vdd 0 DC {s.vdd:.12g}\n"
+            f"VDDL vddl 0 DC {s.vddl:.12g}\n")
 
 
 def tran_deck(netlist: Path, cell: str, s: BenchSetup) -> str:
     T = s.period_s
     pw = T / 2 - s.edge_s  # 50 % duty at the 50 % points
     return (_header(netlist, s, f"{cell} transient {s.corner} {s.temp_c:g}C")
-            + f"VA a 0 PULSE(0 {s.vddl:g} {s.td_s:g} {s.edge_s:g} {s.edge_s:g} {pw:g} {T:g})\n"
+            + f"VA a 0 PULSE(0 {s.vddl:.12g} {s.td_s:.12g} {s.edge_s:.12g} {s.edge_s:.12g} {pw:.12g} {T:.12g})\n"
             f"CL x 0 {s.cload_f:g}\n"
             f"XDUT a x vdd vddl 0 {cell}\n"
             ".control\n" + spice.control_header()
-            + f"tran {s.max_step_s / 5:g} {s.tstop:g} 0 {s.max_step_s:g}\n"
+            + f"tran {s.max_step_s / 5:g} {s.tstop:.12g} 0 {s.max_step_s:g}\n"
             "wrdata tran.txt v(a) v(x) i(vdd) i(vddl)\n"
             ".endc\n.end\n")
 
@@ -110,13 +113,14 @@ def tran_deck(netlist: Path, cell: str, s: BenchSetup) -> str:
 def static_deck(netlist: Path, cell: str, s: BenchSetup) -> str:
     """A held high for hold_s after a rising edge, then low for hold_s after a falling edge (edges as the bench)."""
     h, td, tr = s.hold_s, s.td_s, s.edge_s
-    pwl = f"0 0 {td:g} 0 {td + tr:g} {s.vddl:g} {td + tr + h:g} {s.vddl:g} {td + 2 * tr + h:g} 0 {td + 2 * (tr + h):g} 0"
+    pts = [(0, 0), (td, 0), (td + tr, s.vddl), (td + tr + h, s.vddl), (td + 2 * tr + h, 0), (td + 2 * (tr + h), 0)]
+    pwl = " ".join(f"{t:.12g} {v:.12g}" for t, v in pts)  # 12 digits: 0.1 s + 10 ns must stay apart
     return (_header(netlist, s, f"{cell} static (long holds) {s.corner} {s.temp_c:g}C")
             + f"VA a 0 PWL({pwl})\n"
             f"CL x 0 {s.cload_f:g}\n"
             f"XDUT a x vdd vddl 0 {cell}\n"
             ".control\n" + spice.control_header()
-            + f"tran {s.max_step_s:g} {td + 2 * (tr + h):g} 0 {h / 4000:g}\n"
+            + f"tran {s.max_step_s:g} {td + 2 * (tr + h):.12g} 0 {h / 4000:g}\n"
             "wrdata static.txt v(a) v(x) i(vdd) i(vddl)\n"
             ".endc\n.end\n")
 

@@ -102,8 +102,6 @@ def build_arrays(cell: str, gds: Path, out_dir: Path) -> List[Tuple[str, Path]]:
         else:
             orients = [("R0", "MY", "R0")]
         n = len(orients[0])
-        xl = -2400 * 0  # block starts at x=0
-        margin = 0
         for r_i, row in enumerate(orients):
             y = r_i * H
             for i, rot in enumerate(row):
@@ -111,7 +109,8 @@ def build_arrays(cell: str, gds: Path, out_dir: Path) -> List[Tuple[str, Path]]:
             kit_side(0, y, left=True)
             kit_side(n * W, y, left=False)
         # kit rows below and above the whole block, spanning it and its side cells
-        span0, span1 = -int(round(14.4 / dbu)) - 2400, n * W + int(round(14.4 / dbu)) + 2400
+        widest = max(_bnd_width(c, bl) for c in kitcells.values())   # reach past the side cells
+        span0, span1 = -widest, n * W + widest
         kit_row(span0, span1, -RH, "MX")                 # VSS on top, meets our bottom edge
         kit_row(span0, span1, len(orients) * H, "R0")    # VSS at the bottom, meets our top edge
         # keep only the array hierarchy in this file

@@ -10,6 +10,7 @@ DRC:
 LVS:
 - ``remove_contact(g, "MC5.D")``: removes the contact(s) of one terminal column (MC5's drain has one);
 - ``cut_feedback(g)``: cuts the VOB wire to MC5's gate contact (MC5's gate then floats: VOB -> MC5 cut);
+  ``cut_feedback(g, tie="VSS")`` also ties MC5's gate to VSS (series PMOS always on, for benches);
 - ``swap_inputs(g)``: MC2's gate is cut off A and wired to VINB, MC1's gate cut off VINB and wired to A;
 - ``cut_node(g, "VZ")``: cuts an inner node's Metal2 run in two.
 
@@ -52,7 +53,8 @@ def _sub(g: Gen, layer: str, box: db.Box, net: str | None = None) -> int:
 
 # ---------------------------------------------------------------------------------------------- DRC
 def spacing_cut(g: Gen, layer: str = "Metal1", rule: str = "M1_b", grid: int = 5) -> Gen:
-    """Bring the closest different-net pair of `layer` shapes to exactly rule - grid apart."""
+    """Bring the closest different-net pair of `layer` shapes (not already under rule - grid) to exactly
+    rule - grid apart (grid=0: to exactly the rule, which may be a pair already there)."""
     d = _clone(g)
     target = g.R.nm(rule) - grid
     nets = sorted({n for (ly, n) in g.shapes if ly == layer})
@@ -61,13 +63,14 @@ def spacing_cut(g: Gen, layer: str = "Metal1", rule: str = "M1_b", grid: int = 5
     act = g.region("Activ").merged()
     for i, a in enumerate(nets):
         for b in nets[i + 1:]:
-            eps = regs[a].separation_check(regs[b], g.R.nm(rule) + 400, False, db.Metrics.Projection)
+            # candidates: pairs within three times the rule (the closest one is moved)
+            eps = regs[a].separation_check(regs[b], 3 * g.R.nm(rule), False, db.Metrics.Projection)
             for ep in eps.each():
                 e1, e2 = ep.first, ep.second
                 if e1.dx() != 0 and e1.dy() != 0:
                     continue
                 dist = ep.distance()
-                if dist <= target:
+                if dist < target or (grid > 0 and dist == target):
                     continue
                 # keep off the transistors: the grown strip must not touch Activ
                 if act.interacting(db.Region(ep.bbox())).count() and layer == "GatPoly":
@@ -127,7 +130,7 @@ def _wire_segments(g: Gen, net: str, layer: str) -> List[Tuple[Tuple[int, int], 
 def _cut_at(d: Gen, net: str, layer: str, seg, gap: int) -> db.Box:
     (x0, y0), (x1, y1) = seg
     lay = "Metal2" if layer == "M2" else "Metal1"
-    half_w = 400
+    half_w = 2 * d.m2w          # wider than the wire: the cut takes it whole
     if x0 == x1:
         ym = (y0 + y1) // 2
         box = db.Box(x0 - half_w, ym - gap // 2, x0 + half_w, ym + gap // 2)
@@ -139,8 +142,10 @@ def _cut_at(d: Gen, net: str, layer: str, seg, gap: int) -> db.Box:
     return box
 
 
-def cut_feedback(g: Gen, device: str = "MC5", net: str = "VOB") -> Gen:
-    """Cut the wire that brings `net` to `device`'s gate contact (its Metal2 riser), mid-way."""
+def cut_feedback(g: Gen, device: str = "MC5", net: str = "VOB", tie: str | None = None) -> Gen:
+    """Cut the wire that brings `net` to `device`'s gate contact (its Metal2 riser), mid-way. The gate then
+    floats; with tie="VSS" its stub is also wired (Metal2 straight down, Via1 on the VSS rail) to VSS, so the
+    series PMOS stays on (the mirror without its VOB control)."""
     d = _clone(g)
     p = g.pads[device]
     segs = [s for s in _wire_segments(g, net, "M2") if p.x == s[0][0] == s[1][0] and p.y in (s[0][1], s[1][1])]
@@ -148,7 +153,14 @@ def cut_feedback(g: Gen, device: str = "MC5", net: str = "VOB") -> Gen:
         raise LayoutError(f"no {net} Metal2 riser on {device}'s gate contact")
     box = _cut_at(d, net, "M2", segs[0], 2 * g.R.nm("Mn_b"))
     d.notes.append(f"damage: {net} -> {device} gate cut at {box}")
-    d.damage = dict(kind="cut_feedback", device=device, net=net, at=str(box))
+    if tie is not None:
+        if tie != "VSS":
+            raise LayoutError("cut_feedback: tie must be None or 'VSS'")
+        lbl = "dmg_tie"
+        _jumper(d, lbl, [(p.x, p.y), (p.x, 0)], "Metal2")
+        _via(d, "Via1", lbl, p.x, 0, g.v1)
+        d.notes.append(f"damage: {device} gate tied to VSS")
+    d.damage = dict(kind="cut_feedback", device=device, net=net, at=str(box), tie=tie)
     return d
 
 
@@ -187,7 +199,7 @@ def _isolate_gate(d: Gen, dev: str) -> Tuple[int, int, int, int]:
 
 
 def _jumper(d: Gen, net_label: str, pts: List[Tuple[int, int]], layer: str) -> None:
-    w = 200
+    w = d.m2w
     for (x0, y0), (x1, y1) in zip(pts, pts[1:]):
         d.add(layer, net_label, db.Box(min(x0, x1) - w // 2, min(y0, y1) - w // 2,
                                        max(x0, x1) + w // 2, max(y0, y1) + w // 2))
@@ -205,9 +217,9 @@ def _gate_tap(d: Gen, dev: str, x: int, y: int, island: Tuple[int, int, int, int
     d.add("GatPoly", "dmg_" + dev, db.Box(min(lo, x - pp), ylo, max(hi, x + pp), yhi))
     d.add("GatPoly", "dmg_" + dev, db.Box(x - pp, min(y, ylo) - pp, x + pp, max(y, yhi) + pp))
     _via(d, "Cont", net, x, y, d.ca)
-    _via(d, "Metal1", net, x, y, d.m1w + 100)
+    _via(d, "Metal1", net, x, y, d.ca + 2 * d.R.nm("M1_c1") + 2 * d.R.nm("V1_c1"))
     _via(d, "Via1", net, x, y, d.v1)
-    _via(d, "Metal2", net, x, y, d.m2w + 100)
+    _via(d, "Metal2", net, x, y, d.v1 + 2 * d.R.nm("M2_c1"))
 
 
 def swap_inputs(g: Gen, a_dev: str = "MC2", b_dev: str = "MC1") -> Gen:
@@ -219,8 +231,9 @@ def swap_inputs(g: Gen, a_dev: str = "MC2", b_dev: str = "MC1") -> Gen:
     ib = _isolate_gate(d, b_dev)
     H = nm(F.CELL_H)
     # tap points: beside each island, just outside the leftmost / rightmost cell content
-    xa = min(c.x for c in g.cols) - 700            # left of everything
-    xb = max(c.x for c in g.cols) + 500
+    clear = g.m1w + g.R.nm("M1_b") + g.R.nm("Cnt_a") + 2 * g.R.nm("Cnt_d")   # a tap clear of the outer columns
+    xa = min(c.x for c in g.cols) - clear - g.R.nm("M1_b")  # left of everything
+    xb = max(c.x for c in g.cols) + clear
     ya = (ia[2] + ia[3]) // 2
     yb = (ib[2] + ib[3]) // 2
     _gate_tap(d, a_dev, xa, ya, ia, "dmg_a")
@@ -228,7 +241,10 @@ def swap_inputs(g: Gen, a_dev: str = "MC2", b_dev: str = "MC1") -> Gen:
     # wire a_dev's new contact to the other net (nb) and b_dev's to na, on Metal3 (free but the VDDL stripes),
     # landing on Metal1 of the target nets through Via2/Metal2/Via1 stacks
     v2 = g.R.nm("Vn_a")
-    ylane_a, ylane_b = 1000, 1350          # two Metal3 lanes under the first VDDL stripe
+    # two Metal3 lanes under the first VDDL stripe, a Metal3 space apart
+    ylo_stripe = nm(F.VDDL_Y[0]) - nm(F.VDDL_W) // 2
+    ylane_b = ylo_stripe - g.R.nm("Mn_b") - g.m2w
+    ylane_a = ylane_b - g.R.nm("Mn_b") - g.m2w
     tgt_b = next(c for c in g.cols if c.net == nb and c.row == "NB")   # a column of nb (VINB) in the NB row
     # na (A) is reached at the far (left) end of its Metal1 wire, away from other nets' Metal2
     wa = min((pt for n, ly, pts in g.wires if n == na and ly == "M1" for pt in pts), key=lambda p: p[0])
@@ -250,6 +266,7 @@ DAMAGES = {
     "spacing_poly": lambda g: spacing_cut(g, "GatPoly", "Gat_b"),
     "no_contact": lambda g: remove_contact(g, "MC5.D"),
     "feedback_cut": cut_feedback,
+    "feedback_cut_vss": lambda g: cut_feedback(g, tie="VSS"),
     "inputs_swapped": swap_inputs,
     "node_cut": lambda g: cut_node(g, "VZ"),
 }

@@ -207,7 +207,14 @@ class Gen:
             # absolute x
             if ch.align:
                 mine, theirs = ch.align
-                if theirs.endswith("+"):   # right of that column's island, at the diffusion-break distance
+                if theirs == "VDDL_WELL+":
+                    # first VDD PMOS: its Activ NW.c inside a VDD well NW.b1 right of the VDDL well (whose edge
+                    # is NW.c beyond the VDDL PMOS' Activ)
+                    vl = [b for row, b in self.acts if row == "VL"]
+                    if not vl:
+                        raise LayoutError(f"chain {ch}: VDDL_WELL+ needs the VL chain placed first")
+                    tx = max(b.right for b in vl) + r("NW_c") + r("NW_b1") + r("NW_c") + enc
+                elif theirs.endswith("+"):   # right of that column's island, at the diffusion-break distance
                     tx = self.term_cols(theirs[:-1])[0].x + r("Act_b") + 2 * enc
                 else:
                     tx = self.term_cols(theirs)[0].x
@@ -289,7 +296,13 @@ class Gen:
         for g in self.s.gates:
             if g.share:
                 owners.setdefault(g.share, []).append(g.device)
-        for dn in {f.dev for f in self.fingers}:
+        order = [g.device for g in self.s.gates if not g.above] + [g.device for g in self.s.gates if g.above] \
+            + sorted({f.dev for f in self.fingers})
+        seen = set()
+        for dn in order:
+            if dn in seen or dn not in {f.dev for f in self.fingers}:
+                continue
+            seen.add(dn)
             g = gate_of.get(dn, Gate(dn))
             if g.share:
                 continue
@@ -312,7 +325,9 @@ class Gen:
         else:
             raise LayoutError(f"gate {dn}: bad 'over' {g.over!r}")
         inward = spec.gap_up if g.side == "in" else not spec.gap_up   # pad above the Activ?
-        edge = max(f.yhi for f in fs) if inward else min(f.ylo for f in fs)
+        # the contact bar spans the fingers of the devices sharing it in the same row: clear all their Activ
+        rowf = fs + [f for s_ in sharers for f in self.fingers if f.dev == s_ and f.row == fs[0].row]
+        edge = max(f.yhi for f in rowf) if inward else min(f.ylo for f in rowf)
         dmin = r("Cnt_e") + self.ca // 2
         if g.y is not None:
             py = snap(g.y * nm(F.M1_PITCH))
@@ -320,6 +335,18 @@ class Gen:
                 raise LayoutError(f"gate {dn}: contact at y={py} closer than Cnt.e to its Activ")
         else:
             py = edge + dmin if inward else edge - dmin
+            # Metal1 pad clear of the strip of the (other-net) column it sits over
+            sgn = 1 if inward else -1
+            for c in self.cols:
+                if c.row == fs[0].row and c.x == px and c.net != d.g:
+                    lim = (c.m1hi if inward else c.m1lo) + sgn * (r("M1_b") + self.m1w // 2)
+                    py = max(py, lim) if inward else min(py, lim)
+            # poly bar a poly space beyond another device's contact bar (stacked contacts)
+            if g.above:
+                o = self.pads[g.above]
+                lim = o.y + sgn * (2 * (self.ca // 2 + r("Cnt_d")) + r("Gat_b"))
+                py = max(py, lim) if inward else min(py, lim)
+            py = snap_up(py) if inward else snap(py)
         pp = self.ca // 2 + r("Cnt_d")    # poly half-size around the contact
         allf = fs + [f for s in sharers for f in self.fingers if f.dev == s]
         for f in allf:
@@ -419,6 +446,14 @@ class Gen:
         for xr, yr in pts:
             if isinstance(xr, str) and xr.endswith("*"):
                 cs = self.term_cols(xr[:-1])
+                if yr == "clear":   # a Metal1 bar just above the other nets' strips between its columns
+                    x0, x1 = cs[0].x, cs[-1].x
+                    tops = [c.m1hi for c in self.cols if c.row == cs[0].row and x0 <= c.x <= x1
+                            and c.net != rt.net]
+                    y = snap_up(max(tops) + self.R.nm("M1_b") + self.m1w // 2) if tops else cs[0].conts[-1]
+                    for c in cs:
+                        out.append((c.x, y, c))
+                    continue
                 y = self.yref(yr) if not (isinstance(yr, str) and yr.endswith("*")) else None
                 for c in cs:
                     yy = y if y is not None else c.conts[len(c.conts) // 2]
@@ -620,7 +655,21 @@ class Gen:
         self.vddl()
         self.draw_strips()
         self.pins()
+        self.check_shorts()
         return self
+
+    def check_shorts(self) -> None:
+        """Different nets must not touch on a conducting layer (a stick whose wires cross would short them);
+        the kit deck's LVS would find it too, this names the nets at once."""
+        for layer in ("GatPoly", "Metal1", "Metal2", "Metal3"):
+            nets = sorted({n for (ly, n) in self.shapes if ly == layer and n})
+            regs = {n: self.region(layer, n).merged() for n in nets}
+            for i, a in enumerate(nets):
+                for b in nets[i + 1:]:
+                    if regs[a].interacting(regs[b]).count():
+                        hit = (regs[a] & regs[b]).bbox() if not (regs[a] & regs[b]).is_empty() else \
+                            regs[a].interacting(regs[b]).bbox()
+                        raise LayoutError(f"{layer}: nets {a} and {b} touch near {hit} (stick routes cross)")
 
     def to_layout(self, name: str) -> db.Layout:
         ly = db.Layout()
@@ -697,6 +746,33 @@ def write_gds(g: Gen, path: Path, name: str) -> Path:
     return path
 
 
+def summary(g: Gen, cell: str, path: Path) -> Path:
+    """What other views need to know about the generated cell, in um: size, pin shapes, VDDL stripes, wells,
+    device placement (finger gate x, Activ y-range), internal Metal2 (LEF OBS) and the generator's notes."""
+    import json
+
+    def box(b):
+        return [round(b.left / 1000, 3), round(b.bottom / 1000, 3), round(b.right / 1000, 3), round(b.top / 1000, 3)]
+
+    pins = {}
+    for net, _ref in g.s.pins:
+        pins[net] = {"layer": "Metal1", "boxes": [box(p.bbox()) for p in g.region("Metal1", net).merged().each()]}
+    dev = {}
+    for f in g.fingers:
+        dev.setdefault(f.dev, {"row": f.row, "fingers": []})["fingers"].append(
+            {"gate_x": round(f.gx / 1000, 3), "l": round(f.l / 1000, 3), "y": [round(f.ylo / 1000, 3), round(f.yhi / 1000, 3)]})
+    data = {
+        "cell": cell, "cdl": str(getattr(g, "cdl_path", "")), "width": g.width / 1000, "height": F.CELL_H,
+        "sites": g.width // nm(F.SITE_W), "pins": pins,
+        "vddl_stripes": {"layer": "Metal3", "y": list(F.VDDL_Y), "width": F.VDDL_W},
+        "vddl_well": box(g.vddl_well) if hasattr(g, "vddl_well") else None,
+        "metal2_rects": [box(p.bbox()) for p in g.region("Metal2").each()],   # as drawn (rectangles)
+        "devices": dev, "notes": g.notes,
+    }
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--cell", default="kuls_tscwls_x1")
@@ -706,6 +782,7 @@ def main(argv=None) -> int:
     g = generate(a.cell, a.cdl)
     out = Path(a.out) if a.out else REPO / "build" / a.cell / f"{a.cell}.gds"
     write_gds(g, out, a.cell)
+    summary(g, a.cell, out.with_name(f"{a.cell}_layout.json"))
     print(f"{out}: width {g.width / 1000:.2f} um ({g.width // nm(F.SITE_W)} sites), CDL {g.cdl_path}")
     for n in g.notes:
         print("  note:", n)

@@ -41,6 +41,7 @@ precision (half a unit of the last printed digit), both corners present, "conver
 conditions in the table's heading.
 
     python -m kuls.signoff.indep_bench --cell kuls_tscwls_x1 [--netlist N] [--jobs 2] [--report R] [--results D]
+                                       [--json OUT] [--no-cache]
 Run folders build/indep_bench/<cell>/<corner>/ (one per corner, the corners run in parallel, one ngspice thread
 each); simulated figures cached in build/indep_bench/<cell>/sim.json by the hash of netlist + templates + setup.
 Writes build/results/indep_bench_<cell>.json; exit 1 on any failed comparison.
@@ -82,21 +83,24 @@ AVG_FRAC = 0.1
 STATIC_TSTEP_US, STATIC_TMAX_US = 1.0, 10.0
 
 # tolerances (rel, abs in SI units); the tolerance is taken on the bench JSON's figure.  Why:
-#  - both benches simulate the same netlist with the same models and the same definitions, so a correct figure
-#    agrees to well under 1 % (time step and integration method only: see the "agreement" in the result); the
-#    tolerances leave room for a bench re-run with other step settings, and stay well below the smallest gap
-#    between a figure and the wrong values it must reject (rise/fall delay at mos_ss differ by 11 %; energy of
-#    the falling edge at tt vs ss by 13 %, static A high/A low by a factor 8 or more).
+#  - both benches simulate the same netlist with the same models and the same figure definitions, so a correct
+#    figure agrees to far better than these: measured on the extracted netlist (and on the schematic), delays to
+#    0.01 %, energies to 0.3 % (0.5 % schematic), duty to 1e-5, uncontaminated static powers to 0.001 %, plateau
+#    levels to 1 uV (see "agreement" in the result: this bench's own integrator vs .meas INTEG 0.08 %, last vs
+#    previous period <= 0.12 ps). The tolerances leave >= 4x room for a bench re-run with other step settings;
+#  - and they stay below the gaps they must resolve: rise vs fall delay at mos_ss is only 2.5 % apart on the
+#    extracted netlist (so not 5 %: 1 %), energy VDDL tt vs ss 2.7 %, duty vs 1 - duty 2.6e-3 (tt);
+#  - static power: 10 % (not 20 %): the cell's static states are settled at the end of the 0.1 s holds (drift
+#    last vs earlier window 1.000000 here), so there is no settling noise to absorb; 0.1 pW floor for the VDDL
+#    parts at mos_ss (0.75 pW), where x0.5 must still show.
 TOL = {
-    "delay": (0.05, 2e-12),     # 5 % or 2 ps; catches x2, the other edge (>= 11 % apart), tt<->ss (x5)
-    "duty": (0.0, 1e-3),        # 0.001 = 1 ns of the 1 us period; duty - 0.5 = (fall - rise delay) / T, so 1 - duty
-                                # (sense swapped) lies 2 x |duty - 0.5| = 6.4e-3 (tt) / 13e-3 (ss) away
-    "energy": (0.05, 0.05e-15), # 5 % or 0.05 fJ; rise/fall differ x8, tt/ss >= 13 %, VDD/VDDL x80
-    "edp": (0.10, 0.0),         # product of a delay and an energy: the two relative tolerances added
-    "static": (0.20, 0.5e-12),  # 20 % or 0.5 pW: static currents are pA-level, set by slowly settling floating
-                                # nodes (the A-high state still drifts ~5 % between 50 % and 100 % of the hold at ss);
-                                # A high / A low differ x8 (tt) and x10 (ss), tt/ss x8
-    "level": (0.0, 0.02),       # 20 mV on an output level (1.7 % of VDD); the other level is 1.2 V away
+    "delay": (0.01, 2e-12),      # 1 % or 2 ps
+    "duty": (0.0, 1e-3),         # 1e-3 = 1 ns of the 1 us period; duty - 0.5 = (fall - rise delay) / T, so the
+                                 # 1 % delay tolerance maps to <= 1.4e-3 at mos_ss
+    "energy": (0.02, 0.01e-15),  # 2 % or 0.01 fJ
+    "edp": (0.03, 0.0),          # a delay times an energy: the two relative tolerances added
+    "static": (0.10, 0.1e-12),   # 10 % or 0.1 pW
+    "level": (0.0, 0.02),        # 20 mV on an output level (1.7 % of VDD); the other level is 1.2 V away
 }
 SWING_FRAC, DUTY_MIN, DUTY_MAX = 0.10, 0.45, 0.55
 CONSIST_REL = 1e-6             # the JSON's own arithmetic (mean, product) to 1 ppm
@@ -199,7 +203,7 @@ def run_corner(netlist: Path, cell: str, corner: str, folder: Path) -> dict:
     t = time.monotonic()
     st = _ngspice(folder, "bench_static", static_deck(netlist, cell, corner))
     t_st = time.monotonic() - t
-    for n in ("ta_r", "ta_f", "qhi_t0", "qhi_th", "qhi_t1", "qlo_t0", "qlo_th", "qlo_t1", "x_hi", "x_lo",
+    for n in ("ta_r", "ta_f", "dqhi_rise", "dqhi_fall", "dqlo_rise", "dqlo_fall", "x_hi", "x_lo",
               "ihi_rise", "ihi_fall", "ilo_rise", "ilo_fall"):
         if n not in sw:
             raise RuntimeError(f"{corner}: measure {n} missing (see {folder}/bench_switch.out)")
@@ -216,24 +220,26 @@ def figures(raw: dict) -> dict:
     t0 = TD_S + (NPER - 1) * T
     th, t1, a50 = t0 + T / 2, t0 + T, t0 + EDGE_S / 2
     f: dict = {"vdd_v": VDD, "vddl_v": VDDL, "period_s": T}
-    tx_r, tx_f = sw.get("tx_r"), sw.get("tx_f")
-    f["delay_rise_s"] = tx_r - sw["ta_r"] if tx_r is not None and sw["ta_r"] < tx_r < th else None
-    f["delay_fall_s"] = tx_f - sw["ta_f"] if tx_f is not None and sw["ta_f"] < tx_f < t1 else None
+    # a delay counts when X answers A's edge in the same half period (A crossing < X crossing < A's next edge)
+    ok_r = all(sw.get(k) is not None for k in ("d_rise", "ta_r", "tx_r")) and sw["ta_r"] < sw["tx_r"] < th
+    ok_f = all(sw.get(k) is not None for k in ("d_fall", "ta_f", "tx_f")) and sw["ta_f"] < sw["tx_f"] < t1
+    f["delay_rise_s"] = sw["d_rise"] if ok_r else None
+    f["delay_fall_s"] = sw["d_fall"] if ok_f else None
     f["delay_s"] = (f["delay_rise_s"] + f["delay_fall_s"]) / 2 \
         if f["delay_rise_s"] is not None and f["delay_fall_s"] is not None else None
     cr = [sw.get(k) for k in ("tx_c1", "tx_c2", "tx_c3")]
     inside = [c for c in cr if c is not None and c < a50 + T]
     f["x_edges"] = len(inside)          # 3 means "3 or more"
-    if len(inside) == 2 and tx_r is not None and math.isclose(inside[0], tx_r, abs_tol=1e-15):
-        f["duty"] = (inside[1] - inside[0]) / T          # X low at a50, one rise then one fall
-    elif not inside:
-        f["duty"] = 1.0 if sw["x_hi"] > VDD / 2 and sw["x_lo"] > VDD / 2 else 0.0 if sw["x_hi"] < VDD / 2 else None
+    if len(inside) == 2 and sw.get("tx_r") is not None and abs(inside[0] - sw["tx_r"]) < 1e-11 \
+            and sw.get("x_high_time") is not None:
+        f["duty"] = sw["x_high_time"] / T               # X low at a50, one rise then one fall in the window
+    elif not inside:                                    # no edge: stuck high (1) or stuck low (0)
+        f["duty"] = 1.0 if sw["x_lo"] > VDD / 2 else 0.0 if sw["x_hi"] < VDD / 2 else None
     else:
         f["duty"] = None
     f["x_at_a_high_v"], f["x_at_a_low_v"] = sw["x_hi"], sw["x_lo"]
-    e = {"rise_vdd": VDD * (sw["qhi_th"] - sw["qhi_t0"]) * CQ_HI_F, "fall_vdd": VDD * (sw["qhi_t1"] - sw["qhi_th"]) * CQ_HI_F,
-         "rise_vddl": VDDL * (sw["qlo_th"] - sw["qlo_t0"]) * CQ_LO_F,
-         "fall_vddl": VDDL * (sw["qlo_t1"] - sw["qlo_th"]) * CQ_LO_F}
+    e = {"rise_vdd": VDD * sw["dqhi_rise"] * CQ_HI_F, "fall_vdd": VDD * sw["dqhi_fall"] * CQ_HI_F,
+         "rise_vddl": VDDL * sw["dqlo_rise"] * CQ_LO_F, "fall_vddl": VDDL * sw["dqlo_fall"] * CQ_LO_F}
     f["energy_rise_j"] = e["rise_vdd"] + e["rise_vddl"]
     f["energy_fall_j"] = e["fall_vdd"] + e["fall_vddl"]
     f["energy_j"] = (f["energy_rise_j"] + f["energy_fall_j"]) / 2
@@ -245,9 +251,7 @@ def figures(raw: dict) -> dict:
     integ_fall = -VDD * sw["ihi_fall"] - VDDL * sw["ilo_fall"]
     f["check_energy_integ_rise_j"], f["check_energy_integ_fall_j"] = integ_rise, integ_fall
     # steady state: the period before the measured one
-    if all(sw.get(k) is not None for k in ("pa_r", "pa_f", "px_r", "px_f")):
-        f["check_prev_delay_rise_s"] = sw["px_r"] - sw["pa_r"]
-        f["check_prev_delay_fall_s"] = sw["px_f"] - sw["pa_f"]
+    f["check_prev_delay_rise_s"], f["check_prev_delay_fall_s"] = sw.get("p_rise"), sw.get("p_fall")
     for lvl, k in (("a_high", "a1"), ("a_low", "a0")):
         pv, pl = -VDD * st[f"i_hi_{k}"], -VDDL * st[f"i_lo_{k}"]
         f[f"static_{lvl}_vdd_w"], f[f"static_{lvl}_vddl_w"] = pv, pl
@@ -600,7 +604,8 @@ def agreement(sim: dict) -> dict:
         a = {"energy_integrator_vs_integ_pct": {
                 e: (f[f"energy_{e}_j"] / f[f"check_energy_integ_{e}_j"] - 1) * 100 for e in ("rise", "fall")},
              "static_drift_last_vs_earlier": {lvl: f.get(f"check_static_{lvl}_drift") for lvl in ("a_high", "a_low")}}
-        if "check_prev_delay_rise_s" in f and f.get("delay_rise_s") and f.get("delay_fall_s"):
+        if None not in (f.get("check_prev_delay_rise_s"), f.get("check_prev_delay_fall_s"), f.get("delay_rise_s"),
+                        f.get("delay_fall_s")):
             a["delay_last_vs_previous_period_ps"] = {
                 "rise": (f["delay_rise_s"] - f["check_prev_delay_rise_s"]) * 1e12,
                 "fall": (f["delay_fall_s"] - f["check_prev_delay_fall_s"]) * 1e12}
@@ -643,6 +648,7 @@ def main(argv=None) -> int:
     ap.add_argument("--report", type=Path)
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--no-cache", action="store_true")
+    ap.add_argument("--json", type=Path, help="result file (default build/results/indep_bench_<cell>.json)")
     a = ap.parse_args(argv)
     netlist = a.netlist or default_netlist(a.cell)
     if not netlist.is_file():
@@ -650,9 +656,8 @@ def main(argv=None) -> int:
         return 2
     report = a.report or ROOT / "reports" / f"{a.cell}.md"
     rep = run(a.cell, netlist, a.results, report, a.jobs, use_cache=not a.no_cache)
-    dest = ROOT / "build" / "results"
-    dest.mkdir(parents=True, exist_ok=True)
-    path = dest / f"indep_bench_{a.cell}.json"
+    path = a.json or ROOT / "build" / "results" / f"indep_bench_{a.cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(rep, indent=1) + "\n")
     for c in rep["checks"]:
         line = f"{'PASS' if c['pass'] else 'FAIL'} [{c['corner'] or '-'}] {c['name']}: bench {_fmt(c.get('bench'))}"

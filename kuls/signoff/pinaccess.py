@@ -271,7 +271,7 @@ def openroad_check(lef_path: Path, cell: str, pins: list[str], w: int, h: int, w
         cj.write_text(json.dumps(cfg))
         try:
             r = subprocess.run(["openroad", "-python", "-exit", str(workdir / "pa.py"), str(cj)], cwd=workdir,
-                               capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+                               capture_output=True, text=True, timeout=1800, stdin=subprocess.DEVNULL)
         except subprocess.TimeoutExpired:
             out["configs"][name] = {"error": "timeout"}
             continue

@@ -15,11 +15,13 @@ from the cell's CDL and the dimensions from the kit's rule table, and turns thes
 - a :class:`Gate` says where a device's gate contact goes: ``side`` "in" (toward the row's gap, away from the
   rail) or "out" (toward the rail), over which of the device's outer diffusion columns (``over`` "L"/"R")
   or over the gate itself ("G"), at Metal1 track ``y`` (y * 0.42 um) or, if None, as close to the Activ as
-  the contact rules allow. ``share`` names a device of the facing row whose gate is the same poly line
+  the contact rules allow and clear of the Metal1 strip of the column it sits over (``above`` = a device
+  whose contact bar this one must clear by a poly space). ``share`` names a device of the facing row whose gate is the same poly line
   (kit inverter style); the contact then sits in the gap between the two rows.
 - a :class:`Route` is a net's wire on one layer through points (x-ref, y-ref): x-ref is a column/terminal
   ("MC2.D", "MC2.G" for its gate contact) or a Metal2 track number (float); y-ref is a Metal1 track number or
-  a terminal (its contact / pad height). Points on a terminal get the via (Metal2 routes) and the terminal's
+  a terminal (its contact / pad height); ``"DEV.T*"`` stands for all columns of a terminal (y "clear": a
+  Metal1 bar just above the other nets' strips it crosses). Points on a terminal get the via (Metal2 routes) and the terminal's
   Metal1 is stretched to reach them.
 - ``pins``: Metal1 pin of a signal net = named terminal's Metal1 (strip or pad+bar).
 """
@@ -47,6 +49,7 @@ class Gate:
     over: str = "G"
     y: Optional[float] = None
     share: Optional[str] = None
+    above: Optional[str] = None   # stack this contact's poly bar a poly space beyond that device's
 
 
 @dataclass(frozen=True)

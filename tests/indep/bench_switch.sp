@@ -21,26 +21,35 @@ FQLO nqlo 0 VLO 1
 CQLO nqlo 0 ${cq_lo_ff}f
 .ic v(nqhi)=0 v(nqlo)=0
 .tran ${tstep_ps}p ${tstop_ns}n 0 ${tmax_ps}p
-* last period: A 50 % crossings, X 50 % crossings (first after t0), X crossings counted from A's 50 % rise
+* last period: delays by TRIG/TARG (printed to 7 digits of the delay itself), the first crossings after t0
+.meas tran d_rise TRIG v(nin) VAL=${vin50} RISE=1 TD=${t0_ns}n TARG v(nout) VAL=${vout50} RISE=1 TD=${t0_ns}n
+.meas tran d_fall TRIG v(nin) VAL=${vin50} FALL=1 TD=${t0_ns}n TARG v(nout) VAL=${vout50} FALL=1 TD=${t0_ns}n
+* order checks (10 ps print resolution is enough): A and X crossing times
 .meas tran ta_r WHEN v(nin)=${vin50} RISE=1 TD=${t0_ns}n
 .meas tran ta_f WHEN v(nin)=${vin50} FALL=1 TD=${t0_ns}n
 .meas tran tx_r WHEN v(nout)=${vout50} RISE=1 TD=${t0_ns}n
 .meas tran tx_f WHEN v(nout)=${vout50} FALL=1 TD=${t0_ns}n
+* duty window: one period from A's 50 % rise (${a50_ns} ns); X crossings in it counted, X high time measured
 .meas tran tx_c1 WHEN v(nout)=${vout50} CROSS=1 TD=${a50_ns}n
 .meas tran tx_c2 WHEN v(nout)=${vout50} CROSS=2 TD=${a50_ns}n
 .meas tran tx_c3 WHEN v(nout)=${vout50} CROSS=3 TD=${a50_ns}n
+.meas tran x_high_time TRIG v(nout) VAL=${vout50} RISE=1 TD=${a50_ns}n TARG v(nout) VAL=${vout50} FALL=1 TD=${a50_ns}n
 * the period before (steady state)
-.meas tran pa_r WHEN v(nin)=${vin50} RISE=1 TD=${tp_ns}n
-.meas tran pa_f WHEN v(nin)=${vin50} FALL=1 TD=${tp_ns}n
-.meas tran px_r WHEN v(nout)=${vout50} RISE=1 TD=${tp_ns}n
-.meas tran px_f WHEN v(nout)=${vout50} FALL=1 TD=${tp_ns}n
-* supply charge at the window edges (t0: A starts to rise; th: A starts to fall; t1: end of the period)
+.meas tran p_rise TRIG v(nin) VAL=${vin50} RISE=1 TD=${tp_ns}n TARG v(nout) VAL=${vout50} RISE=1 TD=${tp_ns}n
+.meas tran p_fall TRIG v(nin) VAL=${vin50} FALL=1 TD=${tp_ns}n TARG v(nout) VAL=${vout50} FALL=1 TD=${tp_ns}n
+* supply charge (integrator voltage) at the window edges: t0 A starts to rise, th A starts to fall, t1 period end;
+* the differences are taken inside ngspice (PARAM, full precision) and printed
 .meas tran qhi_t0 FIND v(nqhi) AT=${t0_ns}n
 .meas tran qhi_th FIND v(nqhi) AT=${th_ns}n
 .meas tran qhi_t1 FIND v(nqhi) AT=${t1_ns}n
 .meas tran qlo_t0 FIND v(nqlo) AT=${t0_ns}n
 .meas tran qlo_th FIND v(nqlo) AT=${th_ns}n
 .meas tran qlo_t1 FIND v(nqlo) AT=${t1_ns}n
+.meas tran dqhi_rise PARAM='qhi_th-qhi_t0'
+.meas tran dqhi_fall PARAM='qhi_t1-qhi_th'
+.meas tran dqlo_rise PARAM='qlo_th-qlo_t0'
+.meas tran dqlo_fall PARAM='qlo_t1-qlo_th'
+* second reading: ngspice's own integral of the supply currents over the same windows
 .meas tran ihi_rise INTEG i(VHI) FROM=${t0_ns}n TO=${th_ns}n
 .meas tran ihi_fall INTEG i(VHI) FROM=${th_ns}n TO=${t1_ns}n
 .meas tran ilo_rise INTEG i(VLO) FROM=${t0_ns}n TO=${th_ns}n

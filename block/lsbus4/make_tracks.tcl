@@ -1,0 +1,10 @@
+# Routing tracks on the kit's technology-LEF grid (sg13g2_tech.lef: Metal1/3/5 horizontal pitch 0.42,
+# Metal2/4 vertical pitch 0.48), which is the grid KULS cells put their pin access points on
+# (docs/frame.md). The platform's own make_tracks.tcl swaps the two pitches. TopMetal tracks as the platform's.
+make_tracks Metal1    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42
+make_tracks Metal2    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42
+make_tracks Metal3    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42
+make_tracks Metal4    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42
+make_tracks Metal5    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0  -x_pitch 4.0  -y_offset 2.0  -y_pitch 4.0

@@ -10,7 +10,7 @@ design-rule value the generator needs (spacings, widths, enclosures) comes from 
 | what | value | why |
 |---|---|---|
 | height | **7.56** = 2 × 3.78 | two kit rows; the bottom half is like a kit R0 row, the top half like an MX row |
-| width | multiple of **0.48** | the kit's site width; kuls_tscwls_x1 is **9.60** (20 sites) |
+| width | multiple of **0.48** | the kit's site width; kuls_tscwls_x1 is **10.08** (21 sites) with the current CDL (the generator sizes it from the CDL: see `build/<cell>/<cell>_layout.json`) |
 | SITE | `kuls_dh` 0.48 BY 7.56, CLASS CORE, SYMMETRY X Y | OpenROAD then makes double-height rows on the VSS-bottom CoreSite rows (declaring 7.56 on CoreSite lands cells on odd rows and shorts VDD to VSS) |
 | boundary | prBoundary (189/4) = (0, 0)–(W, 7.56) | like the kit cells |
 
@@ -74,9 +74,10 @@ compares the total W; the kit's LVS ignores ng). Fingers narrower than a contact
   with its Metal1 enclosure inside the pin, and a router's Metal2 landing ≥ Mn.b from the cell's own Metal2).
   Internal Metal2 (and its Via1) is allowed and goes into the LEF as OBS; the cell uses Metal3 only for the
   VDDL stripes.
-- kuls_tscwls_x1 pins (µm): **A** = Metal1 (1.19, 1.55)–(2.675, 1.81), access points (1.44, 1.68) and
-  (1.92, 1.68); **X** = Metal1 (6.615, 4.53)–(6.88, 7.01), access points (6.72, 5.88), (6.72, 6.30),
-  (6.72, 6.72). Regenerate with `make cells` and read the generator's notes if the layout changes.
+- kuls_tscwls_x1 pins (µm, current CDL): **A** = Metal1 (1.19, 1.55)–(2.675, 1.81), access points
+  (1.44, 1.68) and (1.92, 1.68); **X** = Metal1 (6.615, 4.53)–(6.88, 7.01), access points (6.72, 5.88),
+  (6.72, 6.30), (6.72, 6.72). `make cells` writes them (and the Metal2 that becomes OBS, the device
+  placement and the generator's notes) to `build/<cell>/<cell>_layout.json`.
 - Metal2 of the cell crosses the VDD rail line at a few places (the VDDL risers at x = 2.50 and 3.52, and the
   VC / VZ / VOB risers of kuls_tscwls_x1): a PDN via stack dropped on the VDD rail exactly there would be
   blocked by the OBS.

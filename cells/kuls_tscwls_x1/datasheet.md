@@ -5,55 +5,55 @@ Low-to-high: A in the VDDL domain (0.4 V) -> X in the VDD domain (1.2 V), X foll
 
 | item | value |
 |---|---|
-| size | 9.60 x 7.56 um (double-height site kuls_dh 0.48 x 7.56 um) |
-| area (Liberty) | 72.5760 um2 |
+| size | 10.08 x 7.56 um (double-height site kuls_dh 0.48 x 7.56 um) |
+| area (Liberty) | 76.2048 um2 |
 | pins | A (input, VDDL domain), X (output, VDD domain), VDD, VDDL, VSS |
 | Liberty | `kuls_tscwls_x1_typ_1p20V_0p40V_27C.lib`: is_level_shifter, level_shifter_type LH, pg_pins VDD/VDDL/VSS |
 | conditions | typ_1p20V_0p40V_27C: mos_tt, 27 C, VDD 1.2 V, VDDL 0.4 V |
 | thresholds | delay 50 % of VDDL (A) to 50 % of VDD (X); transitions 20-80 % |
-| input capacitance A | rise 15.027 fF, fall 15.020 fF |
+| input capacitance A | rise 15.026 fF, fall 15.028 fF |
 | characterised range | input transition 6 ns max, load 100 fF max |
 
 ## A -> X (Liberty NLDM; rows: input transition 20-80 %, columns: load on X)
 
 | delay (ns), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | 5.899 / 9.281 | 6.019 / 9.415 | 6.286 / 9.667 |
-| 2 ns | 6.916 / 10.237 | 7.036 / 10.371 | 7.302 / 10.623 |
-| 6 ns | 9.597 / 12.823 | 9.718 / 12.957 | 9.984 / 13.209 |
+| 0.5 ns | 8.504 / 10.150 | 8.668 / 10.297 | 9.026 / 10.576 |
+| 2 ns | 9.521 / 11.105 | 9.685 / 11.253 | 10.043 / 11.532 |
+| 6 ns | 12.201 / 13.689 | 12.364 / 13.837 | 12.723 / 14.116 |
 
 | transition (ns), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | 0.104 / 0.148 | 0.177 / 0.213 | 0.477 / 0.387 |
-| 2 ns | 0.104 / 0.148 | 0.177 / 0.213 | 0.477 / 0.387 |
-| 6 ns | 0.104 / 0.148 | 0.177 / 0.213 | 0.477 / 0.387 |
+| 0.5 ns | 0.184 / 0.180 | 0.280 / 0.250 | 0.598 / 0.425 |
+| 2 ns | 0.184 / 0.180 | 0.280 / 0.250 | 0.598 / 0.425 |
+| 6 ns | 0.185 / 0.180 | 0.280 / 0.250 | 0.598 / 0.425 |
 
 Energy per output edge, per supply (Liberty internal power; the load's C*VDD^2 is not included):
 
 | VDD energy (fJ), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | 68.92 / 25.05 | 68.46 / 23.48 | 68.96 / 23.12 |
-| 2 ns | 68.87 / 25.03 | 68.42 / 23.45 | 68.91 / 23.10 |
-| 6 ns | 68.77 / 24.99 | 68.31 / 23.42 | 68.80 / 23.06 |
+| 0.5 ns | 78.17 / 29.11 | 76.15 / 26.94 | 76.36 / 26.17 |
+| 2 ns | 78.14 / 29.09 | 76.13 / 26.92 | 76.34 / 26.14 |
+| 6 ns | 78.06 / 29.05 | 76.04 / 26.88 | 76.25 / 26.11 |
 
 | VDDL energy (fJ), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | -0.17 / 3.19 | -0.17 / 3.19 | -0.17 / 3.19 |
-| 2 ns | -0.22 / 3.16 | -0.22 / 3.16 | -0.22 / 3.16 |
-| 6 ns | -0.27 / 3.11 | -0.27 / 3.11 | -0.27 / 3.11 |
+| 0.5 ns | -0.16 / 3.19 | -0.16 / 3.19 | -0.16 / 3.19 |
+| 2 ns | -0.21 / 3.16 | -0.21 / 3.16 | -0.21 / 3.16 |
+| 6 ns | -0.26 / 3.12 | -0.26 / 3.12 | -0.26 / 3.12 |
 
 ## Leakage (DC operating point, nW)
 
 | state | VDD | VDDL |
 |---|---|---|
-| !A | 0.1216 | 0.01394 |
-| A | 1.058 | 0.02588 |
+| !A | 0.1758 | 0.01394 |
+| A | 1.223 | 0.02588 |
 
 ## Paper bench (1 MHz, 10 ns edges, 100 fF, extracted netlist; kuls.char.bench)
 
 | corner | delay (ns) | rise / fall (ns) | energy/transition (fJ) | static (nW) | EDP (fJ*ns) | duty | judge |
 |---|---|---|---|---|---|---|---|
-| mos_tt (pex) | 11.602 | 9.994 / 13.209 | 119.6 | 0.61 | 1387.6 | 0.503 | pass |
-| mos_ss (pex) | 58.566 | 55.202 / 61.930 | 148.9 | 0.08 | 8723.4 | 0.507 | pass |
+| mos_tt (pex) | 13.421 | 12.728 / 14.115 | 124.7 | 0.72 | 1674.3 | 0.501 | pass |
+| mos_ss (pex) | 67.579 | 66.389 / 68.768 | 178.0 | 0.10 | 12029.8 | 0.502 | pass |
 
 Liberty and bench differ in method: the Liberty tables give the edge's own energy per supply without the load; the bench's energy per transition includes the 100 fF load and both supplies.

@@ -1,6 +1,6 @@
 # kuls_tscwls_x1 sizing (schematic, ngspice 45, kit models)
 
-Bench: `kuls/circuits/bench.py` (the paper's bench: A 1 MHz 50 % 0..VDDL with 10 ns edges, 100 fF on X, VDD 1.2 V;
+Bench: `kuls/char/bench.py` (the paper's bench: A 1 MHz 50 % 0..VDDL with 10 ns edges, 100 fF on X, VDD 1.2 V;
 pass = duty 0.45..0.55, X settled within 10 % of each rail, exactly one rising and one falling X edge per period).
 Sizes (um, w = total width of ng fingers), from `cells/kuls_tscwls_x1/kuls_tscwls_x1.py`:
 
@@ -34,7 +34,5 @@ sf 0.425 V; at sf 0.40 V MI1N -20 % or MC4 -20 % glitch (sf 0.4 V has 12.5 mV of
 Reproduce:
 
     build/venv-hdl21/bin/python -m kuls.circuits.export kuls_tscwls_x1
-    build/venv/bin/python -m kuls.circuits.bench cells/kuls_tscwls_x1/kuls_tscwls_x1.spice --vddl 0.4
-    build/venv/bin/python -m kuls.circuits.bench cells/kuls_tscwls_x1/kuls_tscwls_x1.spice --lowest --corner mos_ss
-    build/venv/bin/python -m kuls.circuits.bench cells/kuls_tscwls_x1/kuls_tscwls_x1.spice --lowest \
-        --corner mos_sf --temp -25 --vdd 1.32 --vddl-scale 0.9
+    make sizing-bench     # the paper's bench on the schematic, mos_tt and mos_ss
+    build/venv/bin/python -m kuls.char.bench --netlist cells/kuls_tscwls_x1/kuls_tscwls_x1.spice --vmin
