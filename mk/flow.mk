@@ -2,7 +2,7 @@
 .PHONY: library test release pending benchmark
 
 # the main job: every view of every cell, rebuilt from source
-library: setup netlists cells lef pex char views
+library: setup netlists cells lef pex bench char views report
 
 # sign-off and tests, each step timed; CI calls this
 test: setup
@@ -19,3 +19,7 @@ release: setup
 # the committed short report: sizes beside kit cells, bench figures, pin access
 report: setup
 	$(PY) -m kuls.flow.report $(CELL)
+
+# speed of the library rebuild, step by step (reported, never asserted)
+benchmark: setup
+	$(PY) -m kuls.flow.benchmark --cores $(NUM_CORES)

@@ -172,19 +172,27 @@ def test_live_damaged_liberty_fails(live, name):
 
 
 def test_tolerances_discriminate(live):
-    """Each comparison's tolerance rejects x2, x0.5 and the other edge's / state's / supply's entry; the
-    one exception is rise vs fall input capacitance, which are equal within 1 % (a swap is harmless there)."""
+    """Each comparison's tolerance rejects x2 and x0.5; for each entry type, the other edge's / state's /
+    supply's entry is rejected at one compared table point at least (two points can lie close: rise and fall
+    transition at 2 fF differ by ~2 % only, at 100 fF by ~40 %). The one exception is rise vs fall input
+    capacitance, which are equal within 1 % (a swap is harmless there)."""
     text, lib, sim = live
+    caught, swaps, table_min = {}, {}, {}
     for c in indep.compare(lib, sim):
         if c["kind"] in ("sense", "conditions"):
             continue
         assert "x2" in c["catches"] and "x0.5" in c["catches"], c
-        swaps = [w for w in c["catches"] + c["does_not_catch"] if "swapped" in w]
-        assert swaps, c
+        entry = c["name"].split("@")[0].split(" (run")[0]
+        caught.setdefault(entry, set()).update(c["catches"])
+        swaps.setdefault(entry, set()).update(w for w in c["catches"] + c["does_not_catch"] if "swapped" in w)
         if c["kind"] == "capacitance":
             assert abs(lib["cap"]["rise"] - lib["cap"]["fall"]) < 0.01 * lib["cap"]["rise"]
-            continue
-        assert all(w in c["catches"] for w in swaps), c
+            swaps[entry] = set()
         if c["kind"] == "delay":
             # min-for-max: the delay entry at each point is far from the table's other extreme
             assert "table min" in c["catches"], c
+    assert len(caught) >= 9, sorted(caught)
+    for entry, sw in swaps.items():
+        assert sw <= caught[entry], (entry, sw - caught[entry])
+        if not entry.startswith("A."):
+            assert sw, entry
