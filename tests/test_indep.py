@@ -6,11 +6,11 @@ The simulation runs once per netlist/template version (about 4 min with 2 jobs o
 cached in build/indep/<cell>/indep.json under the hash of the netlist, the deck templates and the table points."""
 from __future__ import annotations
 
-import ast
 import re
 from pathlib import Path
 
 import pytest
+from helpers import imported_modules
 
 from kuls.signoff import indep
 
@@ -21,13 +21,7 @@ CELL = "kuls_tscwls_x1"
 # ----------------------------------------------------------------------------------------- independence
 
 def test_indep_imports_neither_char_nor_views():
-    tree = ast.parse((ROOT / "kuls" / "signoff" / "indep.py").read_text())
-    mods = set()
-    for node in ast.walk(tree):
-        if isinstance(node, ast.Import):
-            mods.update(a.name for a in node.names)
-        elif isinstance(node, ast.ImportFrom):
-            mods.add(("." * node.level) + (node.module or ""))
+    mods = imported_modules(ROOT / "kuls" / "signoff" / "indep.py")
     assert not [m for m in mods if m.startswith("kuls") or m.startswith(".")], mods
     for t in ("arc.sp", "leak.sp"):
         text = (ROOT / "tests" / "indep" / t).read_text()

@@ -7,13 +7,13 @@ The simulation (both corners in parallel, about 1 min on the extracted netlist) 
 version and is cached in build/indep_bench/<cell>/sim.json under the hash of the netlist, templates and setup."""
 from __future__ import annotations
 
-import ast
 import copy
 import json
 import re
 from pathlib import Path
 
 import pytest
+from helpers import imported_modules
 
 from kuls.signoff import indep_bench as ib
 
@@ -24,13 +24,7 @@ CELL = "kuls_tscwls_x1"
 # ----------------------------------------------------------------------------------------- independence
 
 def test_imports_nothing_from_kuls():
-    tree = ast.parse((ROOT / "kuls" / "signoff" / "indep_bench.py").read_text())
-    mods = set()
-    for node in ast.walk(tree):
-        if isinstance(node, ast.Import):
-            mods.update(a.name for a in node.names)
-        elif isinstance(node, ast.ImportFrom):
-            mods.add(("." * node.level) + (node.module or ""))
+    mods = imported_modules(ROOT / "kuls" / "signoff" / "indep_bench.py")
     assert not [m for m in mods if m.startswith("kuls") or m.startswith(".")], mods
     for t in ib.TEMPLATE_FILES:
         text = (ROOT / "tests" / "indep" / t).read_text()

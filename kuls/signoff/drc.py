@@ -19,6 +19,8 @@ from collections import Counter
 from pathlib import Path
 from typing import Dict, Optional
 
+from kuls.signoff import write_result
+
 REPO = Path(__file__).resolve().parents[2]
 
 
@@ -86,14 +88,6 @@ def _run_drc_once(gds: Path, top: str, run_dir: Path, mp: int, timeout: int) -> 
     }
 
 
-def write_result(name: str, res: Dict, results: Optional[Path] = None) -> Path:
-    results = results or (REPO / "build" / "results")
-    results.mkdir(parents=True, exist_ok=True)
-    out = results / f"drc_{name}.json"
-    out.write_text(json.dumps(dict(res, name=name), indent=2) + "\n")
-    return out
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--gds", required=True)
@@ -106,7 +100,7 @@ def main(argv=None) -> int:
     name = a.name or a.top
     run_dir = Path(a.run_dir) if a.run_dir else REPO / "build" / "drc" / name
     res = run_drc(Path(a.gds), a.top, run_dir, mp=a.mp)
-    out = write_result(name, res, Path(a.results_dir) if a.results_dir else None)
+    out = write_result("drc", name, res, Path(a.results_dir) if a.results_dir else None)
     status = "CLEAN" if res["clean"] else "FAIL"
     print(f"DRC {name}: {status}, {res['violations']} violation(s) {res['by_rule']} ({res['seconds']} s) -> {out}")
     if res.get("error"):

@@ -18,6 +18,8 @@ import time
 from pathlib import Path
 from typing import Dict, Optional
 
+from kuls.signoff import write_result
+
 REPO = Path(__file__).resolve().parents[2]
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "Netlists don't match"
@@ -84,14 +86,6 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, timeout: int = 900) -
     }
 
 
-def write_result(name: str, res: Dict, results: Optional[Path] = None) -> Path:
-    results = results or (REPO / "build" / "results")
-    results.mkdir(parents=True, exist_ok=True)
-    out = results / f"lvs_{name}.json"
-    out.write_text(json.dumps(dict(res, name=name), indent=2) + "\n")
-    return out
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--gds", required=True)
@@ -104,7 +98,7 @@ def main(argv=None) -> int:
     name = a.name or a.top
     run_dir = Path(a.run_dir) if a.run_dir else REPO / "build" / "lvs" / name
     res = run_lvs(Path(a.gds), Path(a.cdl), a.top, run_dir)
-    out = write_result(name, res, Path(a.results_dir) if a.results_dir else None)
+    out = write_result("lvs", name, res, Path(a.results_dir) if a.results_dir else None)
     print(f"LVS {name}: {res['verdict'].upper()} ({res['seconds']} s) -> {out}")
     return 0 if res["match"] else 1
 
