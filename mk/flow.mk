@@ -2,7 +2,7 @@
 .PHONY: library test release pending benchmark
 
 # the main job: every view of every cell, rebuilt from source
-library: setup netlists cells lef pex bench char views report
+library: setup netlists cells lef pex bench char views pinaccess report
 
 # sign-off and tests, each step timed; CI calls this
 test: setup

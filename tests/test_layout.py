@@ -141,3 +141,72 @@ def test_sizes_follow_the_cdl(tmp_path):
     a1, a2 = gate_area(g1, "MB2N"), gate_area(g2, "MB2N")
     assert a1 == round(base.w * 1000) * round(base.l * 1000)
     assert a2 == round(new_w * 1000) * round(base.l * 1000)
+
+
+@pytest.mark.parametrize("net", ["A", "X"])
+def test_signal_pin_two_metal2_tracks(built, net):
+    """Each signal pin is reachable from two different Metal2 tracks (not only several points on one)."""
+    g, ly, c = built
+    pts = access_points(ly, c, net, load_rules(), g.width)
+    assert len({x for x, _ in pts}) >= 2, f"pin {net}: access points {pts} on one Metal2 track"
+
+
+def _numbers(obj):
+    """Every number held in a stick (dataclasses, tuples), with its path."""
+    import dataclasses
+    if isinstance(obj, bool) or obj is None or isinstance(obj, str):
+        return []
+    if isinstance(obj, (int, float)):
+        return [obj]
+    if dataclasses.is_dataclass(obj):
+        return [n for f in dataclasses.fields(obj) for n in _numbers(getattr(obj, f.name))]
+    if isinstance(obj, (tuple, list)):
+        return [n for o in obj for n in _numbers(o)]
+    raise TypeError(type(obj))
+
+
+def test_stick_holds_integer_tracks_only():
+    from kuls.layout.gen import load_stick
+    nums = _numbers(load_stick(CELL))
+    assert nums, "the stick holds no track at all"
+    assert all(isinstance(n, int) for n in nums), [n for n in nums if not isinstance(n, int)]
+
+
+def test_fractional_track_refused():
+    import dataclasses
+    from kuls.layout.gen import Gen, LayoutError, default_cdl, load_stick
+    s = load_stick(CELL)
+    devs = read_cdl(default_cdl(CELL), CELL).devices
+    R = load_rules()
+    bad_route = dataclasses.replace(s, routes=s.routes[:1] + (dataclasses.replace(
+        s.routes[0], points=(s.routes[0].points[0], (s.routes[0].points[1][0], 4.05))),) + s.routes[1:])
+    with pytest.raises(LayoutError, match="integer track"):
+        Gen(bad_route, devs, R).build()
+    gates = tuple(dataclasses.replace(gt, y=14.31) if gt.device == "MB1P" else gt for gt in s.gates)
+    with pytest.raises(LayoutError, match="integer track"):
+        Gen(dataclasses.replace(s, gates=gates), devs, R).build()
+
+
+def test_symbolic_positions_follow_the_rules(built):
+    """The stick's symbolic positions resolve to the rule distances they name."""
+    g, ly, c = built
+    R = load_rules()
+    # "NBR_WELL+": the VDDL well's left edge NW.b1 from a kit neighbour's well reaching 0.24 into the cell
+    assert g.vddl_well.left == nm(F.NW_OVER_EDGE) + R.nm("NW_b1")
+    # "above:VSS": the VC Via1 next to MC2's drain has its Metal1 end cap exactly M1.b above the VSS rail
+    vc = g.term_cols("MC2.D")[0]
+    assert vc.m1lo == nm(F.RAIL_W) // 2 + R.nm("M1_b")
+    vias = [p.bbox() for p in g.region("Via1", "VC").each() if p.bbox().center().x == vc.x]
+    assert vias and vias[0].bottom - R.nm("V1_c1") == vc.m1lo
+    # "above:VC": VZ's Metal2 riser keeps exactly Mn.b from the VC run under it
+    m2vc, m2vz = g.region("Metal2", "VC").merged(), g.region("Metal2", "VZ").merged()
+    assert m2vz.separation_check(m2vc, R.nm("Mn_b")).is_empty()
+    assert not m2vz.separation_check(m2vc, R.nm("Mn_b") + 5).is_empty()
+    # gap position of MB1's contact: its poly bar exactly Gat.b above MC7's gate poly; MB2's on the same line
+    assert g.pads["MB2P"].y == g.pads["MB1P"].y
+    pvz, pvc = g.region("GatPoly", "VZ").merged(), g.region("GatPoly", "VC").merged()
+    assert pvz.separation_check(pvc, R.nm("Gat_b")).is_empty()
+    assert not pvz.separation_check(pvc, R.nm("Gat_b") + 5).is_empty()
+    # "via:K": pin A's Metal1 ends V1.c1 beyond a Via1 on Metal2 track 3
+    pin_a = g.region("Metal1", "A").merged().bbox()
+    assert pin_a.left == 3 * nm(F.M2_PITCH) - R.nm("V1_a") // 2 - R.nm("V1_c1")

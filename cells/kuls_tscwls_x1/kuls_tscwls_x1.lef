@@ -23,7 +23,7 @@ MACRO kuls_tscwls_x1
       ANTENNAGATEAREA 0.91 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.19 1.55 2.675 1.81 ;
+        RECT 1.295 1.55 2.675 1.81 ;
     END
   END A
   PIN X
@@ -33,6 +33,7 @@ MACRO kuls_tscwls_x1
     PORT
       LAYER Metal1 ;
         RECT 6.615 4.53 6.88 7.01 ;
+        RECT 6.095 6.59 6.615 6.85 ;
     END
   END X
   PIN VDD
@@ -79,18 +80,18 @@ MACRO kuls_tscwls_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.86 0.405 2.12 0.905 ;
+      RECT 1.86 0.4 2.12 0.905 ;
       RECT 2.88 0.555 3.14 1.55 ;
       RECT 3.9 0.555 4.16 1.55 ;
       RECT 5.43 0.555 5.69 1.04 ;
       RECT 6.45 0.555 6.71 1.3 ;
-      RECT 7.47 0.555 7.73 1.83 ;
+      RECT 7.47 0.555 7.73 1.81 ;
       RECT 5.43 1.04 6.45 1.3 ;
       RECT 4.875 1.07 5.225 1.33 ;
       RECT 4.92 1.33 5.18 1.81 ;
       RECT 2.88 1.55 4.92 1.81 ;
-      RECT 7.73 1.57 8.72 1.83 ;
-      RECT 8.72 1.57 8.98 2.385 ;
+      RECT 7.73 1.55 8.72 1.81 ;
+      RECT 8.72 1.55 8.98 2.385 ;
       RECT 2.88 1.81 3.14 3.03 ;
       RECT 3.9 1.81 4.16 3.03 ;
       RECT 8.21 2.035 8.47 3.045 ;
@@ -106,8 +107,8 @@ MACRO kuls_tscwls_x1
       RECT 7.085 5.88 7.435 6.14 ;
       RECT 7.9 5.88 9.385 6.14 ;
     LAYER Via1 ;
-      RECT 1.895 0.455 2.085 0.645 ;
-      RECT 5.465 0.955 5.655 1.145 ;
+      RECT 1.895 0.45 2.085 0.64 ;
+      RECT 5.465 0.905 5.655 1.095 ;
       RECT 2.405 2.465 2.595 2.655 ;
       RECT 3.425 2.465 3.615 2.655 ;
       RECT 7.165 2.51 7.355 2.7 ;
@@ -119,10 +120,10 @@ MACRO kuls_tscwls_x1
       RECT 7.165 5.915 7.355 6.105 ;
       RECT 9.625 5.915 9.815 6.105 ;
     LAYER Metal2 ;
-      RECT 7.16 0.405 7.36 4.765 ;
-      RECT 1.845 0.45 7.16 0.65 ;
-      RECT 7.36 0.45 7.405 0.65 ;
-      RECT 5.46 0.905 5.66 5.495 ;
+      RECT 7.16 0.4 7.36 4.765 ;
+      RECT 1.845 0.445 7.16 0.645 ;
+      RECT 7.36 0.445 7.405 0.645 ;
+      RECT 5.46 0.855 5.66 5.495 ;
       RECT 2.4 1.745 2.6 5.815 ;
       RECT 3.42 1.745 3.62 5.815 ;
       RECT 8.75 2.55 8.95 5.91 ;

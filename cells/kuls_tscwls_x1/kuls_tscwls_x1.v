@@ -16,7 +16,7 @@ module kuls_tscwls_x1 (
 );
   buf (X, A);
   specify
-    (A => X) = (8504:12722:12722, 10150:14116:14116);
+    (A => X) = (8519:12737:12737, 10156:14122:14122);
   endspecify
 endmodule
 `endcelldefine

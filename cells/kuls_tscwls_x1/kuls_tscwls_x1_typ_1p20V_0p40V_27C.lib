@@ -94,9 +94,9 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
       level_shifter_data_pin : true;
       input_signal_level : VDDL;
       input_voltage_range (0.4, 0.4);
-      capacitance : 15.0278;
-      rise_capacitance : 15.0261;
-      fall_capacitance : 15.0278;
+      capacitance : 15.0191;
+      rise_capacitance : 15.0173;
+      fall_capacitance : 15.0191;
       max_transition : 6;
     }
     pin (X) {
@@ -115,36 +115,36 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "8.50447, 8.66782, 9.0261", \
-            "9.52148, 9.68485, 10.0431", \
-            "12.2009, 12.3642, 12.7225" \
+            "8.5193, 8.68233, 9.04053", \
+            "9.5363, 9.69933, 10.0575", \
+            "12.2158, 12.3788, 12.7371" \
           );
         }
         cell_fall (kuls_delay_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "10.1496, 10.2973, 10.5764", \
-            "11.1054, 11.2531, 11.5322", \
-            "13.689, 13.8366, 14.1157" \
+            "10.1561, 10.3034, 10.5825", \
+            "11.1119, 11.2592, 11.5383", \
+            "13.6955, 13.8428, 14.1218" \
           );
         }
         rise_transition (kuls_delay_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "0.184491, 0.279665, 0.598149", \
-            "0.184482, 0.27965, 0.598135", \
-            "0.184512, 0.279691, 0.598174" \
+            "0.184992, 0.280037, 0.598472", \
+            "0.184982, 0.280021, 0.598455", \
+            "0.185014, 0.280062, 0.598496" \
           );
         }
         fall_transition (kuls_delay_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "0.180124, 0.250232, 0.424579", \
-            "0.180127, 0.250232, 0.42458", \
-            "0.180123, 0.250238, 0.424579" \
+            "0.180455, 0.250418, 0.424757", \
+            "0.180458, 0.250419, 0.424757", \
+            "0.18045, 0.250424, 0.424756" \
           );
         }
       }
@@ -155,18 +155,18 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "78.1703, 76.152, 76.3624", \
-            "78.1442, 76.1323, 76.3378", \
-            "78.0585, 76.0407, 76.2512" \
+            "78.1982, 76.1977, 76.3933", \
+            "78.1754, 76.1736, 76.3695", \
+            "78.0891, 76.0869, 76.2827" \
           );
         }
         fall_power (kuls_energy_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "29.1107, 26.9436, 26.168", \
-            "29.0865, 26.9197, 26.1439", \
-            "29.0468, 26.8787, 26.1069" \
+            "29.1243, 26.9731, 26.1993", \
+            "29.0998, 26.9487, 26.1753", \
+            "29.0603, 26.9079, 26.1382" \
           );
         }
       }
@@ -177,18 +177,18 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "-0.163949, -0.16336, -0.163832", \
-            "-0.209781, -0.209216, -0.209652", \
-            "-0.264792, -0.264208, -0.264676" \
+            "-0.165166, -0.164558, -0.165039", \
+            "-0.210977, -0.210398, -0.210857", \
+            "-0.265993, -0.265399, -0.265871" \
           );
         }
         fall_power (kuls_energy_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "3.19169, 3.19153, 3.19144", \
-            "3.16237, 3.16221, 3.16213", \
-            "3.11779, 3.11763, 3.11755" \
+            "3.1931, 3.19294, 3.19285", \
+            "3.16379, 3.16362, 3.16354", \
+            "3.1192, 3.11917, 3.11896" \
           );
         }
       }

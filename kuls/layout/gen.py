@@ -41,6 +41,13 @@ class LayoutError(RuntimeError):
     pass
 
 
+def track(ref, pitch_um: float, what: str) -> int:
+    """An integer track of a stick -> nm. A fractional track would be a raw coordinate in disguise: refused."""
+    if isinstance(ref, bool) or not isinstance(ref, (int, float)) or (isinstance(ref, float) and not ref.is_integer()):
+        raise LayoutError(f"{what}: {ref!r} is not an integer track (use an integer track or a symbolic position)")
+    return int(ref) * nm(pitch_um)
+
+
 @dataclass
 class Column:
     """One diffusion (source/drain) contact column."""
@@ -207,7 +214,13 @@ class Gen:
             # absolute x
             if ch.align:
                 mine, theirs = ch.align
-                if theirs == "VDDL_WELL+":
+                if theirs == "NBR_WELL+":
+                    # leftmost PMOS in a well of its own: its Activ NW.c inside an NWell NW.b1 right of a kit
+                    # neighbour's VDD well reaching NW_OVER_EDGE into the cell
+                    if spec.kind != "p":
+                        raise LayoutError(f"chain {ch}: NBR_WELL+ places a PMOS row, not {ch.row}")
+                    tx = nm(F.NW_OVER_EDGE) + r("NW_b1") + r("NW_c") + enc
+                elif theirs == "VDDL_WELL+":
                     # first VDD PMOS: its Activ NW.c inside a VDD well NW.b1 right of the VDDL well (whose edge
                     # is NW.c beyond the VDDL PMOS' Activ)
                     vl = [b for row, b in self.acts if row == "VL"]
@@ -222,7 +235,7 @@ class Gen:
                 lx = next(c["x"] for c in cols if (md, mt) in c["terms"])
                 x0 = tx - lx
             elif ch.x is not None:
-                x0 = snap(ch.x * nm(F.M2_PITCH))
+                x0 = track(ch.x, F.M2_PITCH, f"chain {ch.row}/{ch.start} x")
             else:
                 raise LayoutError(f"chain {ch} needs x or align")
             for c in cols:
@@ -329,10 +342,21 @@ class Gen:
         rowf = fs + [f for s_ in sharers for f in self.fingers if f.dev == s_ and f.row == fs[0].row]
         edge = max(f.yhi for f in rowf) if inward else min(f.ylo for f in rowf)
         dmin = r("Cnt_e") + self.ca // 2
+        pp = self.ca // 2 + r("Cnt_d")    # poly half-size around the contact
+        allf = fs + [f for s in sharers for f in self.fingers if f.dev == s]
+        bx0 = min([px - pp] + [f.gx - f.l // 2 for f in allf])     # x extent of the contact's poly bar
+        bx1 = max([px + pp] + [f.gx + f.l // 2 for f in allf])
         if g.y is not None:
-            py = snap(g.y * nm(F.M1_PITCH))
+            if isinstance(g.y, str):
+                if not g.y.startswith("with:") or g.y[5:] not in self.pads:
+                    raise LayoutError(f"gate {dn}: y {g.y!r} is not 'with:DEV' of a device whose contact is placed")
+                py = self.pads[g.y[5:]].y
+            else:
+                py = track(g.y, F.M1_PITCH, f"gate {dn} y")
             if (py - edge < dmin) if inward else (edge - py < dmin):
                 raise LayoutError(f"gate {dn}: contact at y={py} closer than Cnt.e to its Activ")
+            if self._poly_clear(d.g, bx0, bx1, py, pp, inward) != py:
+                raise LayoutError(f"gate {dn}: contact bar at y={py} closer than Gat.b to another net's poly")
         else:
             py = edge + dmin if inward else edge - dmin
             # Metal1 pad clear of the strip of the (other-net) column it sits over
@@ -346,16 +370,14 @@ class Gen:
                 o = self.pads[g.above]
                 lim = o.y + sgn * (2 * (self.ca // 2 + r("Cnt_d")) + r("Gat_b"))
                 py = max(py, lim) if inward else min(py, lim)
+            # poly bar a poly space beyond other nets' poly (finger end caps, contact bars placed so far)
+            py = self._poly_clear(d.g, bx0, bx1, py, pp, inward)
             py = snap_up(py) if inward else snap(py)
-        pp = self.ca // 2 + r("Cnt_d")    # poly half-size around the contact
-        allf = fs + [f for s in sharers for f in self.fingers if f.dev == s]
         for f in allf:
             lo = min(f.ylo - r("Gat_c"), py - pp)
             hi = max(f.yhi + r("Gat_c"), py + pp)
             self.add("GatPoly", d.g, db.Box(f.gx - f.l // 2, lo, f.gx + f.l // 2, hi))
-        x0 = min([px - pp] + [f.gx - f.l // 2 for f in allf])
-        x1 = max([px + pp] + [f.gx + f.l // 2 for f in allf])
-        self.add("GatPoly", d.g, db.Box(x0, py - pp, x1, py + pp))
+        self.add("GatPoly", d.g, db.Box(bx0, py - pp, bx1, py + pp))
         cc = self.ca
         self.add("Cont", d.g, db.Box(px - cc // 2, py - cc // 2, px + cc // 2, py + cc // 2))
         self.pads[dn] = Pad(dn, px, py, d.g)
@@ -367,6 +389,25 @@ class Gen:
         self.add("Metal1", d.g, db.Box(px - ln // 2, py - w // 2, px - ln // 2 + ln, py + w // 2))
         # fingers of devices without a gate contact of their own get endcaps only (handled above)
 
+    def _poly_clear(self, net: str, x0: int, x1: int, py: int, pp: int, up: bool) -> int:
+        """Move a contact's poly bar (x0..x1, py +- pp) away from its Activ (up: to higher y) until it keeps
+        Gat.b from every other net's poly near it in x: the fingers' poly (Activ + Gat.c end caps) and the poly
+        drawn so far (earlier contacts' bars)."""
+        r = self.R.nm
+        gb = r("Gat_b")
+        obs = [(f.gx - f.l // 2, f.ylo - r("Gat_c"), f.gx + f.l // 2, f.yhi + r("Gat_c"))
+               for f in self.fingers if self.devs[f.dev].g != net]
+        for (ly, n), reg in self.shapes.items():
+            if ly == "GatPoly" and n != net:
+                obs += [(b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in reg.each())]
+        obs = [o for o in obs if o[0] < x1 + gb and o[2] > x0 - gb]
+        for _ in range(len(obs) + 1):
+            hit = [o for o in obs if o[1] < py + pp + gb and o[3] > py - pp - gb]
+            if not hit:
+                return py
+            py = max(o[3] for o in hit) + gb + pp if up else min(o[1] for o in hit) - gb - pp
+        raise LayoutError(f"gate of net {net}: no poly-clear contact position near x={x0}..{x1}")
+
     def draw_plain_fingers(self) -> None:
         r = self.R.nm
         have = set(self.pads)
@@ -376,17 +417,21 @@ class Gen:
 
     # ------------------------------------------------------------------ routing
     def xref(self, ref) -> int:
-        if isinstance(ref, (int, float)):
-            return snap(ref * nm(F.M2_PITCH))
+        if not isinstance(ref, str):
+            return track(ref, F.M2_PITCH, "route x")
         if ref.startswith("@"):
             ref = ref[1:]
         if ref.endswith(".G"):
             return self.pads[ref[:-2]].x
         return self.term_cols(ref)[0].x
 
-    def yref(self, ref, xr=None) -> int:
-        if isinstance(ref, (int, float)):
-            return snap(ref * nm(F.M1_PITCH))
+    def yref(self, ref, rt: Optional[Route] = None, x: Optional[int] = None) -> int:
+        if not isinstance(ref, str):
+            return track(ref, F.M1_PITCH, "route y")
+        if ref.startswith(("above:", "below:")):
+            if rt is None or x is None:
+                raise LayoutError(f"y {ref!r} is a route position (needs the route and the point's x)")
+            return self._side_y(ref, rt, x)
         if ref.startswith("@"):
             ref = ref[1:]
         if ref.endswith(".G"):
@@ -408,17 +453,75 @@ class Gen:
             c.m1lo = min(c.m1lo, y - margin)
             c.m1hi = max(c.m1hi, y + margin)
 
+    def _side_y(self, ref: str, rt: Route, x: int) -> int:
+        """"above:NET" / "below:NET": the nearest y above / below NET at which this route's point keeps its
+        spacing from NET (a frame rail, or NET's wire already drawn on the route's layer near x)."""
+        r = self.R.nm
+        side, net = ref.split(":", 1)
+        up = side == "above"
+        if net in ("VSS", "VDD"):
+            rw = nm(F.RAIL_W) // 2
+            c = nm(F.ROW_H) if net == "VDD" else (0 if up else nm(F.CELL_H))
+            edge = c + rw if up else c - rw
+            if rt.layer == "M2":     # the point's Via1 with its Metal1 end cap along the column
+                half, sp = self.v1 // 2 + r("V1_c1"), r("M1_b")
+            else:                    # a Metal1 wire, possibly running along the (wide) rail
+                half, sp = self.m1w // 2, max(r("M1_b"), r("M1_e"))
+        else:
+            if rt.layer == "M2":
+                lay, half, wx, sp = "Metal2", self.m2_end, self.m2w // 2, r("Mn_b")
+            else:
+                lay, half, wx, sp = "Metal1", self.m1w // 2, self.m1w // 2, r("M1_b")
+            reg = self.region(lay, net)
+            if lay == "Metal1":
+                for c in self.cols:
+                    if c.net == net:
+                        reg.insert(db.Box(c.x - self.m1w // 2, c.m1lo, c.x + self.m1w // 2, c.m1hi))
+            near = reg & db.Region(db.Box(x - wx - sp + 1, -nm(F.CELL_H), x + wx + sp - 1, 2 * nm(F.CELL_H)))
+            if near.is_empty():
+                raise LayoutError(f"route {rt.net}: y {ref!r}: no {lay} of net {net} near x={x}")
+            edge = near.bbox().top if up else near.bbox().bottom
+        y = edge + sp + half if up else edge - sp - half
+        return snap_up(y) if up else snap(y)
+
+    def _via_end(self, ref: str, rt: Route, nx: int) -> int:
+        """"via:K" as a Metal1 wire's end: the point x at which the wire (end cap m1w/2 beyond the point)
+        holds a Via1 on Metal2 track K with its V1.c1 end cap along the wire; nx = the wire's other point.
+        "via:-N" / "via:+N": track K = N tracks left / right of the Metal2 track nearest nx."""
+        if rt.layer != "M1":
+            raise LayoutError(f"route {rt.net}: x {ref!r} ends a Metal1 wire only")
+        spec = ref[4:]
+        try:
+            k = int(spec)
+        except ValueError:
+            raise LayoutError(f"route {rt.net}: x {ref!r} is not 'via:K' / 'via:+N' / 'via:-N'") from None
+        if spec[:1] in "+-":    # relative: N tracks right/left of the Metal2 track nearest the other point
+            k += int(round(nx / nm(F.M2_PITCH)))
+        tx = track(k, F.M2_PITCH, f"route {rt.net} x")
+        reach = self.v1 // 2 + self.R.nm("V1_c1") - self.m1w // 2
+        if nx == tx:
+            raise LayoutError(f"route {rt.net}: x {ref!r} on the wire's own x")
+        return tx - reach if nx > tx else tx + reach
+
     def route(self, rt: Route) -> None:
         stars = [p for p in rt.points if isinstance(p[0], str) and p[0].endswith("*")]
         if stars:
             return self._star_route(rt)
-        pts = []
-        for xr, yr in rt.points:
-            x = self.xref(xr)
-            y = self.yref(yr)
-            pts.append((x, y, xr if isinstance(xr, str) and not xr.startswith("@") else None))
         if rt.layer not in ("M1", "M2"):
             raise LayoutError(f"route {rt.net}: layer {rt.layer}")
+        isvia = [isinstance(xr, str) and xr.startswith("via:") for xr, _ in rt.points]
+        xs = [None if v else self.xref(xr) for v, (xr, _) in zip(isvia, rt.points)]
+        for i, (xr, _) in enumerate(rt.points):
+            if isvia[i]:
+                nb = [xs[j] for j in (i - 1, i + 1) if 0 <= j < len(xs) and xs[j] is not None]
+                if not nb:
+                    raise LayoutError(f"route {rt.net}: x {xr!r} needs a neighbouring point with a known x")
+                xs[i] = self._via_end(xr, rt, nb[0])
+        pts = []
+        for i, (xr, yr) in enumerate(rt.points):
+            y = self.yref(yr, rt, xs[i])
+            term = xr if isinstance(xr, str) and not xr.startswith("@") and not isvia[i] else None
+            pts.append((xs[i], y, term))
         self._seg(rt, pts)
 
     def _star_route(self, rt: Route) -> None:
@@ -454,13 +557,13 @@ class Gen:
                     for c in cs:
                         out.append((c.x, y, c))
                     continue
-                y = self.yref(yr) if not (isinstance(yr, str) and yr.endswith("*")) else None
+                y = self.yref(yr, rt, cs[0].x) if not (isinstance(yr, str) and yr.endswith("*")) else None
                 for c in cs:
                     yy = y if y is not None else c.conts[len(c.conts) // 2]
                     out.append((c.x, yy, c))
             else:
                 x = self.xref(xr)
-                y = self.yref(yr)
+                y = self.yref(yr, rt, x)
                 t = xr if isinstance(xr, str) and not xr.startswith("@") else None
                 out.append((x, y, t))
         self._seg(rt, out)

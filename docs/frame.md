@@ -74,10 +74,12 @@ compares the total W; the kit's LVS ignores ng). Fingers narrower than a contact
   with its Metal1 enclosure inside the pin, and a router's Metal2 landing ≥ Mn.b from the cell's own Metal2).
   Internal Metal2 (and its Via1) is allowed and goes into the LEF as OBS; the cell uses Metal3 only for the
   VDDL stripes.
-- kuls_tscwls_x1 pins (µm, current CDL): **A** = Metal1 (1.19, 1.55)–(2.675, 1.81), access points
-  (1.44, 1.68) and (1.92, 1.68); **X** = Metal1 (6.615, 4.53)–(6.88, 7.01), access points (6.72, 5.88),
-  (6.72, 6.30), (6.72, 6.72). `make cells` writes them (and the Metal2 that becomes OBS, the device
-  placement and the generator's notes) to `build/<cell>/<cell>_layout.json`.
+- kuls_tscwls_x1 pins (µm, current CDL): **A** = Metal1 (1.295, 1.55)–(2.675, 1.81), access points
+  (1.44, 1.68) and (1.92, 1.68) on Metal2 tracks x = 1.44 and 1.92; **X** = Metal1 (6.615, 4.53)–(6.88, 7.01)
+  plus (6.095, 6.59)–(6.615, 6.85) (two LEF PORT rectangles), access points (6.24, 6.72), (6.72, 5.88),
+  (6.72, 6.30), (6.72, 6.72) on Metal2 tracks x = 6.24 and 6.72. `make cells` writes the pins' bounding boxes
+  (and the Metal2 that becomes OBS, the device placement and the generator's notes) to
+  `build/<cell>/<cell>_layout.json`; `make pinaccess` writes the access points.
 - Metal2 of the cell crosses the VDD rail line at a few places (the VDDL risers at x = 2.50 and 3.52, and the
   VC / VZ / VOB risers of kuls_tscwls_x1): a PDN via stack dropped on the VDD rail exactly there would be
   blocked by the OBS.

@@ -11,36 +11,36 @@ Low-to-high: A in the VDDL domain (0.4 V) -> X in the VDD domain (1.2 V), X foll
 | Liberty | `kuls_tscwls_x1_typ_1p20V_0p40V_27C.lib`: is_level_shifter, level_shifter_type LH, pg_pins VDD/VDDL/VSS |
 | conditions | typ_1p20V_0p40V_27C: mos_tt, 27 C, VDD 1.2 V, VDDL 0.4 V |
 | thresholds | delay 50 % of VDDL (A) to 50 % of VDD (X); transitions 20-80 % |
-| input capacitance A | rise 15.026 fF, fall 15.028 fF |
+| input capacitance A | rise 15.017 fF, fall 15.019 fF |
 | characterised range | input transition 6 ns max, load 100 fF max |
 
 ## A -> X (Liberty NLDM; rows: input transition 20-80 %, columns: load on X)
 
 | delay (ns), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | 8.504 / 10.150 | 8.668 / 10.297 | 9.026 / 10.576 |
-| 2 ns | 9.521 / 11.105 | 9.685 / 11.253 | 10.043 / 11.532 |
-| 6 ns | 12.201 / 13.689 | 12.364 / 13.837 | 12.723 / 14.116 |
+| 0.5 ns | 8.519 / 10.156 | 8.682 / 10.303 | 9.041 / 10.582 |
+| 2 ns | 9.536 / 11.112 | 9.699 / 11.259 | 10.057 / 11.538 |
+| 6 ns | 12.216 / 13.695 | 12.379 / 13.843 | 12.737 / 14.122 |
 
 | transition (ns), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | 0.184 / 0.180 | 0.280 / 0.250 | 0.598 / 0.425 |
-| 2 ns | 0.184 / 0.180 | 0.280 / 0.250 | 0.598 / 0.425 |
+| 0.5 ns | 0.185 / 0.180 | 0.280 / 0.250 | 0.598 / 0.425 |
+| 2 ns | 0.185 / 0.180 | 0.280 / 0.250 | 0.598 / 0.425 |
 | 6 ns | 0.185 / 0.180 | 0.280 / 0.250 | 0.598 / 0.425 |
 
 Energy per output edge, per supply (Liberty internal power; the load's C*VDD^2 is not included):
 
 | VDD energy (fJ), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | 78.17 / 29.11 | 76.15 / 26.94 | 76.36 / 26.17 |
-| 2 ns | 78.14 / 29.09 | 76.13 / 26.92 | 76.34 / 26.14 |
-| 6 ns | 78.06 / 29.05 | 76.04 / 26.88 | 76.25 / 26.11 |
+| 0.5 ns | 78.20 / 29.12 | 76.20 / 26.97 | 76.39 / 26.20 |
+| 2 ns | 78.18 / 29.10 | 76.17 / 26.95 | 76.37 / 26.18 |
+| 6 ns | 78.09 / 29.06 | 76.09 / 26.91 | 76.28 / 26.14 |
 
 | VDDL energy (fJ), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | -0.16 / 3.19 | -0.16 / 3.19 | -0.16 / 3.19 |
+| 0.5 ns | -0.17 / 3.19 | -0.16 / 3.19 | -0.17 / 3.19 |
 | 2 ns | -0.21 / 3.16 | -0.21 / 3.16 | -0.21 / 3.16 |
-| 6 ns | -0.26 / 3.12 | -0.26 / 3.12 | -0.26 / 3.12 |
+| 6 ns | -0.27 / 3.12 | -0.27 / 3.12 | -0.27 / 3.12 |
 
 ## Leakage (DC operating point, nW)
 
@@ -53,7 +53,7 @@ Energy per output edge, per supply (Liberty internal power; the load's C*VDD^2 i
 
 | corner | delay (ns) | rise / fall (ns) | energy/transition (fJ) | static (nW) | EDP (fJ*ns) | duty | judge |
 |---|---|---|---|---|---|---|---|
-| mos_tt (pex) | 13.421 | 12.728 / 14.115 | 124.7 | 0.72 | 1674.3 | 0.501 | pass |
-| mos_ss (pex) | 67.579 | 66.389 / 68.768 | 178.0 | 0.10 | 12029.8 | 0.502 | pass |
+| mos_tt (pex) | 13.432 | 12.742 / 14.121 | 124.8 | 0.72 | 1676.0 | 0.501 | pass |
+| mos_ss (pex) | 67.610 | 66.417 / 68.804 | 177.6 | 0.10 | 12007.5 | 0.502 | pass |
 
 Liberty and bench differ in method: the Liberty tables give the edge's own energy per supply without the load; the bench's energy per transition includes the 100 fF load and both supplies.
