@@ -437,9 +437,10 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--vmin-steps", type=int, default=6)
     args = ap.parse_args(argv)
     build = Path(args.build)
-    netlist = Path(args.netlist or build / args.cell / "pex" / f"{args.cell}.pex.spice")
-    if not netlist.is_file():
-        print(f"bench: netlist {netlist} missing (run `make pex` first)", file=sys.stderr)
+    try:
+        netlist = spice.cell_netlist(build, args.cell, args.netlist)
+    except FileNotFoundError as e:
+        print(f"bench: {e}", file=sys.stderr)
         return 2
     kind = args.kind or ("pex" if ".pex." in netlist.name else "schematic")
     if args.vmin:

@@ -98,9 +98,10 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--build", default=str(ROOT / "build"))
     args = ap.parse_args(argv)
     build = Path(args.build)
-    netlist = Path(args.netlist or build / args.cell / "pex" / f"{args.cell}.pex.spice")
-    if not netlist.is_file():
-        print(f"mc: netlist {netlist} missing (run `make pex` first)", file=sys.stderr)
+    try:
+        netlist = spice.cell_netlist(build, args.cell, args.netlist)
+    except FileNotFoundError as e:
+        print(f"mc: {e}", file=sys.stderr)
         return 2
     corner = "mos_tt_stat" if args.stat else "mos_tt_mismatch"
     r = run_mc(netlist, args.cell, args.runs, args.seed, corner, args.vddl, args.jobs,

@@ -155,3 +155,11 @@ def simulate(folder: str | os.PathLike, text: str, timeout: float = 1800.0,
     write_deck(run_dir, text)
     log = run_ngspice(run_dir, timeout=timeout)
     return parse_measures(log, names), log
+
+
+def cell_netlist(build: str | os.PathLike, cell: str, given: str | None = None) -> Path:
+    """The netlist a bench runs on: `given`, else the cell's extracted one; a clear error when it is missing."""
+    netlist = Path(given or Path(build) / cell / "pex" / f"{cell}.pex.spice")
+    if not netlist.is_file():
+        raise FileNotFoundError(f"netlist {netlist} missing (run `make pex` first)")
+    return netlist
