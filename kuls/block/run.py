@@ -20,6 +20,8 @@ import time
 from pathlib import Path
 
 from kuls.block import judge, spec, views
+from kuls.signoff import drc as signoff_drc
+from kuls.signoff import lvs as signoff_lvs
 
 ROOT = Path(__file__).resolve().parents[2]
 BLOCK_DIR = ROOT / "block" / "lsbus4"
@@ -30,9 +32,7 @@ NICK = "lsbus4"
 PLATFORM = "ihp-sg13g2"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_TECH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
 KIT_CDL = FLOW_HOME / "platforms" / PLATFORM / "cdl" / "sg13g2_stdcell.cdl"
-PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 STEPS = ("spec", "flow", "route", "drc", "lvs", "vddl")
 
 
@@ -184,27 +184,22 @@ def gds_for_drc(gds: Path, run_dir: Path) -> tuple[Path, int]:
 
 
 def step_drc(c: Ctx) -> bool:
-    run_dir = BUILD / "drc"
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
     if not (c.res / "6_final.gds").exists():
         return _write("drc", {"pass": False, "reasons": [f"no {c.res / '6_final.gds'}"]})
-    gds, copied = gds_for_drc(c.res / "6_final.gds", run_dir)
-    cmd = [PYTHON_EXE, str(KIT_TECH / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={TOP}",
-           "--no_density", f"--mp={c.num_cores}", "--density_thr=1", f"--run_dir={run_dir}"]
-    # --density_thr also sets every deck's KLayout `threads` (default: all CPUs): 1, so --mp is the load
-    t0 = time.monotonic()
-    with open(run_dir / "run_drc.out", "w") as log:
-        p = subprocess.run(cmd, cwd=run_dir, env=_env(), stdout=log, stderr=subprocess.STDOUT)
-    dt = time.monotonic() - t0
-    dbs = sorted(run_dir.glob(f"{gds.stem}_{TOP}_*.lyrdb"))
-    db = next((d for d in dbs if d.name.endswith("_full.lyrdb")), dbs[0] if dbs else None)
+    gds_dir = BUILD / "drc_in"
+    if gds_dir.exists():
+        shutil.rmtree(gds_dir)
+    gds_dir.mkdir(parents=True)
+    gds, copied = gds_for_drc(c.res / "6_final.gds", gds_dir)
+    res = signoff_drc.run_drc(gds, TOP, BUILD / "drc", mp=c.num_cores)
+    db = next((Path(d) for d in res["reports"] if d.endswith("_full.lyrdb")),
+              Path(res["reports"][0]) if res["reports"] else None)
     r = judge.judge_kit_drc(_read(db) if db else None)
-    if p.returncode != 0 and r["pass"]:
-        r = {**r, "pass": False, "reasons": [f"run_drc.py exited {p.returncode} with a clean report"]}
-    return _write("drc", {**r, "exit_code": p.returncode, "runtime_s": round(dt, 1), "report": str(db),
-                          "pin_datatype16_shapes_copied_to_20": copied, "command": " ".join(cmd)})
+    if res["exit_code"] != 0 and r["pass"]:
+        r = {**r, "pass": False, "reasons": [f"run_drc.py exited {res['exit_code']} with a clean report"]}
+    return _write("drc", {**r, "exit_code": res["exit_code"], "runtime_s": res["seconds"], "report": str(db),
+                          "attempts": res["attempts"], "pin_datatype16_shapes_copied_to_20": copied,
+                          "command": res["command"]})
 
 
 def step_lvs(c: Ctx) -> bool:
@@ -225,28 +220,22 @@ def step_lvs(c: Ctx) -> bool:
         return _write("lvs", {"pass": False, "reasons": [f"write_cdl failed: {p.stdout[-500:]} {p.stderr[-500:]}"]})
     ref = run_dir / f"{TOP}.cdl"
     ref.write_text(top_cdl.read_text() + "\n" + KIT_CDL.read_text() + "\n" + c.views["cdl"].read_text())
-    cmd = [PYTHON_EXE, str(KIT_TECH / "lvs" / "run_lvs.py"), f"--layout={gds}", f"--netlist={ref}",
-           f"--topcell={TOP}", "--run_mode=deep", f"--run_dir={run_dir}"]
-    t0 = time.monotonic()
-    with open(run_dir / "run_lvs.out", "w") as log:
-        q = subprocess.run(cmd, cwd=run_dir, env=_env(), stdout=log, stderr=subprocess.STDOUT)
-    dt = time.monotonic() - t0
-    r = judge.judge_lvs(_read(run_dir / f"{gds.stem}.log"), _read(run_dir / f"{gds.stem}_extracted.cir"),
+    res = signoff_lvs.run_lvs(gds, ref, TOP, BUILD / "lvs" / "run")
+    run = Path(res["run_dir"])
+    r = judge.judge_lvs(_read(run / f"{gds.stem}.log"), _read(run / f"{gds.stem}_extracted.cir"),
                         TOP, views.CELL, c.n)
     # control: the same LVS on a copy of the GDS without the top cell's VDDL stripes and straps must fail
-    ctrl_dir = run_dir / "control_no_vddl_stripes"
-    ctrl_dir.mkdir()
-    cut = cut_vddl_stripes(gds, ctrl_dir / f"{TOP}_nostripes.gds")
+    ctrl_in = run_dir / "control_in"
+    ctrl_in.mkdir()
+    cut = cut_vddl_stripes(gds, ctrl_in / f"{TOP}_nostripes.gds")
     ctrl = None
     if cut:
-        ccmd = [PYTHON_EXE, str(KIT_TECH / "lvs" / "run_lvs.py"), f"--layout={ctrl_dir / f'{TOP}_nostripes.gds'}",
-                f"--netlist={ref}", f"--topcell={TOP}", "--run_mode=deep", f"--run_dir={ctrl_dir}"]
-        with open(ctrl_dir / "run_lvs.out", "w") as log:
-            subprocess.run(ccmd, cwd=ctrl_dir, env=_env(), stdout=log, stderr=subprocess.STDOUT)
-        ctrl = judge.judge_lvs(_read(ctrl_dir / f"{TOP}_nostripes.log"),
-                               _read(ctrl_dir / f"{TOP}_nostripes_extracted.cir"), TOP, views.CELL, c.n)
+        cres = signoff_lvs.run_lvs(ctrl_in / f"{TOP}_nostripes.gds", ref, TOP, run_dir / "control_no_vddl_stripes")
+        cdir = Path(cres["run_dir"])
+        ctrl = judge.judge_lvs(_read(cdir / f"{TOP}_nostripes.log"),
+                               _read(cdir / f"{TOP}_nostripes_extracted.cir"), TOP, views.CELL, c.n)
     reasons = list(r["reasons"])
-    circuits = lvs_circuit_status(run_dir / f"{gds.stem}.lvsdb")
+    circuits = lvs_circuit_status(run / f"{gds.stem}.lvsdb")
     bad = {k: v for k, v in circuits.items() if v not in ("Match", "Skipped")}
     if bad:
         reasons.append(f"LVS circuits not matching: {bad}")
@@ -254,11 +243,11 @@ def step_lvs(c: Ctx) -> bool:
         reasons.append("control: no VDDL stripe found to cut in the merged GDS")
     elif ctrl["pass"]:
         reasons.append("control (VDDL stripes and straps cut) passed LVS: LVS does not see the VDDL connection")
-    return _write("lvs", {**r, "pass": not reasons, "reasons": reasons, "exit_code": q.returncode,
-                          "runtime_s": round(dt, 1), "views": c.view_info(), "circuits": circuits,
+    return _write("lvs", {**r, "pass": not reasons, "reasons": reasons, "exit_code": res["exit_code"],
+                          "runtime_s": res["seconds"], "views": c.view_info(), "circuits": circuits,
                           "control_stripes_cut": cut, "control_failed_as_expected": bool(ctrl and not ctrl["pass"]),
                           "control_reasons": ctrl["reasons"] if ctrl else None,
-                          "log": str(run_dir / f"{gds.stem}.log"), "command": " ".join(cmd)})
+                          "log": str(run / f"{gds.stem}.log"), "command": res["command"]})
 
 
 def lvs_circuit_status(lvsdb: Path) -> dict[str, str]:

@@ -65,7 +65,8 @@ def _run_drc_once(gds: Path, top: str, run_dir: Path, mp: int, timeout: int) -> 
     run_dir.mkdir(parents=True)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     cmd = [python_exe(), str(kit_tech() / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={top}",
-           "--no_density", f"--mp={mp}", f"--density_thr={mp}", f"--run_dir={run_dir}"]
+           "--no_density", f"--mp={mp}", "--density_thr=1", f"--run_dir={run_dir}"]
+    # --density_thr also sets each deck's KLayout `threads` (default: all CPUs): 1, so --mp is the load
     t0 = time.time()
     p = subprocess.run(cmd, cwd=run_dir, env=env, capture_output=True, text=True, timeout=timeout)
     (run_dir / "run_drc.stdout.txt").write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)

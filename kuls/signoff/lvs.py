@@ -11,6 +11,7 @@ from __future__ import annotations
 import argparse
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -33,25 +34,33 @@ def python_exe() -> str:
     return os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 
+DEVICE_MODEL = re.compile(r"\bsg13_(lv|hv)_(n|p)mos\b", re.I)
+
+
 def check_cdl(cdl: Path, top: str) -> None:
-    """The kit's LVS reads X-instance device lines as empty circuits: insist on M device lines."""
-    text = Path(cdl).read_text()
-    inside = False
-    n_m = 0
-    for ln in text.splitlines():
+    """The kit's LVS reads X-instance device lines (Hdl21's form) as empty circuits: insist that every device
+    is an M line. Instances of subcircuits (a block's cells) may be X lines."""
+    lines: list[str] = []
+    for raw in Path(cdl).read_text().splitlines():  # join '+' continuations: a model name may sit on one
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    subckts, n_m = set(), 0
+    for ln in lines:
         t = ln.split()
         if not t:
             continue
         if t[0].upper() == ".SUBCKT":
-            inside = t[1] == top
-        elif t[0].upper() == ".ENDS":
-            inside = False
-        elif inside and t[0][0] in "xX":
-            raise ValueError(f"{cdl}: {top} has X-instance line {t[0]!r}; the kit LVS needs M-style devices")
-        elif inside and t[0][0] in "mM":
+            subckts.add(t[1])
+        elif t[0][0] in "xX" and DEVICE_MODEL.search(ln):
+            raise ValueError(f"{cdl}: X-instance device line {t[0]!r}; the kit LVS needs M-style devices")
+        elif t[0][0] in "mM":
             n_m += 1
+    if top not in subckts:
+        raise ValueError(f"{cdl}: no subckt {top}")
     if n_m == 0:
-        raise ValueError(f"{cdl}: no M device lines in subckt {top}")
+        raise ValueError(f"{cdl}: no M device lines")
 
 
 def judge(log_text: str) -> str:
