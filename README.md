@@ -29,5 +29,6 @@ Yosys on PATH, with OpenROAD-flow-scripts in `FLOW_HOME`. `NUM_CORES` (default 2
 - `block/` — the demonstration block; `docs/` — the frame, naming and tap policy every cell follows;
   `docs/pending.yaml` — the one list of figures not yet met, printed by every CI run; `reports/` — short reports.
 
-Make targets: `netlists cells drc lvs pex bench char views lef lefcheck viewcheck indep pinaccess xor block mc
-report pending release`.
+Make targets: `netlists cells drc lvs pex bench char views lef lefcheck viewcheck indep indep-bench pinaccess
+xor block report` (each a CI step or a view), `mc` (small Monte Carlo, fixed seed), `vmin` (lowest converting
+VDDL, for the pending list), `benchmark` (speed of the library rebuild), `pending` and `release`.
