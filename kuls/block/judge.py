@@ -4,7 +4,8 @@ numbers it read; none of them runs a tool (kuls.block.run does), so tests feed t
 from __future__ import annotations
 
 import re
-import xml.etree.ElementTree as ET
+
+from kuls.signoff.drc import count_lyrdb_text
 
 # ------------------------------------------------------------------ (a) detailed route
 _DRT_VIOLATION = re.compile(r"^\s*violation type\s*:", re.MULTILINE)
@@ -36,28 +37,13 @@ def judge_route(report_text: str | None, metric_drc_errors: int | None) -> dict:
 
 
 # ------------------------------------------------------------------ (b) kit DRC
-def lyrdb_items(lyrdb_text: str) -> list[dict]:
-    """Items (violations) of a KLayout report database, as {category, cell} dicts."""
-    root = ET.fromstring(lyrdb_text)
-    items = root.find("items")
-    out = []
-    if items is None:
-        return out
-    for it in items.findall("item"):
-        out.append({"category": (it.findtext("category") or "").strip().strip("'"),
-                    "cell": (it.findtext("cell") or "").strip()})
-    return out
-
-
 def judge_kit_drc(lyrdb_text: str | None) -> dict:
     if lyrdb_text is None:
         return {"pass": False, "items": None, "by_rule": {}, "reasons": ["no kit DRC report (.lyrdb)"]}
-    items = lyrdb_items(lyrdb_text)
-    by_rule: dict[str, int] = {}
-    for it in items:
-        by_rule[it["category"]] = by_rule.get(it["category"], 0) + 1
-    reasons = [f"{len(items)} kit DRC item(s): {by_rule}"] if items else []
-    return {"pass": not items, "items": len(items), "by_rule": by_rule, "reasons": reasons}
+    by_rule = dict(sorted(count_lyrdb_text(lyrdb_text).items()))
+    n = sum(by_rule.values())
+    reasons = [f"{n} kit DRC item(s): {by_rule}"] if n else []
+    return {"pass": not n, "items": n, "by_rule": by_rule, "reasons": reasons}
 
 
 # ------------------------------------------------------------------ (c) kit LVS

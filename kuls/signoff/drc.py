@@ -34,7 +34,12 @@ def python_exe() -> str:
 
 def count_lyrdb(path: Path) -> Counter:
     """Violations per rule (category) in a KLayout report database."""
-    root = ET.parse(path).getroot()
+    return count_lyrdb_text(Path(path).read_text())
+
+
+def count_lyrdb_text(text: str) -> Counter:
+    """Violations per rule (category) in the text of a KLayout report database."""
+    root = ET.fromstring(text)
     c: Counter = Counter()
     items = root.find("items")
     if items is None:
