@@ -41,6 +41,18 @@ class LayoutError(RuntimeError):
     pass
 
 
+def pin_rects(reg: db.Region) -> List[db.Box]:
+    """A pin's merged region as non-overlapping rectangles, cut as the LEF writer cuts its PORT
+    (kuls.views.lef.rects_of): Magic makes no port from a label on a non-rectangular pin polygon."""
+    out = []
+    for poly in reg.merged().each():
+        for t in poly.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            if not t.is_box():
+                raise LayoutError(f"pin shape {poly} is not Manhattan")
+            out.append(t.bbox())
+    return sorted(out, key=lambda b: (b.bottom, b.left, b.top, b.right))
+
+
 def track(ref, pitch_um: float, what: str) -> int:
     """An integer track of a stick -> nm. A fractional track would be a raw coordinate in disguise: refused."""
     if isinstance(ref, bool) or not isinstance(ref, (int, float)) or (isinstance(ref, float) and not ref.is_integer()):
@@ -797,8 +809,8 @@ class Gen:
             top.shapes(m1p).insert(db.Box(0, y - rw, W, y + rw))
             top.shapes(m1t).insert(db.Text(net, db.Trans(db.Vector(W // 2, y))))
         for net, ref in self.s.pins:
-            reg = self.region("Metal1", net).merged()
-            top.shapes(m1p).insert(reg)
+            for b in pin_rects(self.region("Metal1", net)):
+                top.shapes(m1p).insert(b)
             # label on the named terminal
             if ref.endswith(".G"):
                 p = self.pads[ref[:-2]]
@@ -859,7 +871,7 @@ def summary(g: Gen, cell: str, path: Path) -> Path:
 
     pins = {}
     for net, _ref in g.s.pins:
-        pins[net] = {"layer": "Metal1", "boxes": [box(p.bbox()) for p in g.region("Metal1", net).merged().each()]}
+        pins[net] = {"layer": "Metal1", "boxes": [box(b) for b in pin_rects(g.region("Metal1", net))]}
     dev = {}
     for f in g.fingers:
         dev.setdefault(f.dev, {"row": f.row, "fingers": []})["fingers"].append(

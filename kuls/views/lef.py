@@ -4,7 +4,8 @@ What the LEF holds, all read from the GDS:
 - MACRO <cell> CLASS CORE, ORIGIN 0 0, FOREIGN, SIZE from the PR boundary (189/4), SYMMETRY X Y, SITE kuls_dh.
   The SITE itself (0.48 BY 7.56, CLASS CORE, SYMMETRY X Y) is declared once, at the head of the same file, so
   that OpenROAD reads it together with the macro (ORFS: ADDITIONAL_LEFS + ADDITIONAL_SITES = kuls_dh).
-- PINs from the pin-purpose shapes (<layer>/2) that carry a label (<layer>/25 or <layer>/2 text). A pin lives
+- PINs from the pin-purpose shapes (<layer>/2) that carry a label (<layer>/25 or <layer>/2 text); every pin shape
+  must be a rectangle as drawn (Magic makes no port of an L-shaped pin polygon). A pin lives
   on exactly one layer (the frame: A, X, VDD, VSS on Metal1; VDDL on Metal3); a label of the same name on
   another layer is an error. The PORT is the drawn metal (<layer>/0) of that net on that layer: every drawn
   polygon that touches a labelled pin shape (connectivity on the layer), cut into rectangles.
@@ -175,6 +176,36 @@ def boundary(ly, c, L) -> tuple[int, int]:
     return b.right, b.top
 
 
+def pin_shape_faults_in(ly, c, L) -> list[str]:
+    """Pin-purpose shapes (<metal>/2) of the cell that are not rectangles, each as drawn (never merged: two
+    touching rectangles are fine, their union as one L polygon is not). Magic 8.3.629 keeps the port of a label
+    on a non-rectangular pin polygon only if the label sits in the polygon's topmost piece; otherwise its
+    extraction, and Netgen, lose the pin."""
+    out = []
+    for m in METALS:
+        ld = L.get(m + ".pin")
+        li = ly.find_layer(ld[0], ld[1]) if ld else None
+        if li is None:
+            continue
+        it = c.begin_shapes_rec(li)
+        while not it.at_end():
+            sh = it.shape()
+            if not sh.is_text() and not sh.is_box():
+                poly = sh.polygon
+                if poly is None:
+                    out.append(f"{m}.pin shape {sh} is not a rectangle")
+                elif not poly.transformed(it.trans()).is_box():
+                    poly = poly.transformed(it.trans())
+                    out.append(f"{m}.pin shape {poly} is not a rectangle ({poly.num_points()} points)")
+            it.next()
+    return out
+
+
+def pin_shape_faults(gds: Path, cell: str) -> list[str]:
+    ly, c = read_layout(Path(gds), cell)
+    return pin_shape_faults_in(ly, c, layer_map())
+
+
 def net_on_layer(metal, pin_shapes, points):
     """Drawn polygons of `metal` that touch a pin shape containing one of the label points."""
     db = _db()
@@ -271,6 +302,10 @@ def extract(gds: Path, cell: str, directions: dict[str, str] | None = None) -> M
         for poly in pr.each():
             if not any(poly.inside(db.Point(x, y)) for x, y in pts):
                 raise LefError(f"pin shape {poly} on {m} carries no label")
+
+    bad = pin_shape_faults_in(ly, c, L)
+    if bad:
+        raise LefError("; ".join(bad))
 
     port_regions: dict[str, db.Region] = {m: db.Region() for m in METALS}
     directions = dict(directions or {})
