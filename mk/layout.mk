@@ -6,8 +6,10 @@
 #                $(BUILD)/results/drc_<cell>.json, drc_<cell>_arr_{stack,single}.json
 #   make lvs     kit LVS (run_lvs.py --run_mode=deep) of each cell against cells/<cell>/<cell>.cdl:
 #                $(BUILD)/results/lvs_<cell>.json
+#   make lvs-magic  LVS through Magic extraction and Netgen (kit magicrc and netgen setup) of each cell against
+#                cells/<cell>/<cell>.spice, every pin shape a rectangle: $(BUILD)/results/lvs_magic_<cell>.json
 # Every target fails on the first violation / mismatch.
-.PHONY: cells drc lvs
+.PHONY: cells drc lvs lvs-magic
 
 cells:
 	@for c in $(CELLS); do \
@@ -28,6 +30,13 @@ lvs: cells
 	@rc=0; for c in $(CELLS); do \
 	  $(PY) -m kuls.signoff.lvs --gds $(BUILD)/$$c/$$c.gds --cdl cells/$$c/$$c.cdl --top $$c \
 	    --run-dir $(BUILD)/$$c/lvs || rc=1; \
+	done; exit $$rc
+
+# one Magic job at a time, each in its own run folder (Magic writes <cell>.ext into it)
+lvs-magic: cells
+	@rc=0; for c in $(CELLS); do \
+	  $(PY) -m kuls.signoff.lvs_magic --gds $(BUILD)/$$c/$$c.gds --spice cells/$$c/$$c.spice --top $$c \
+	    --run-dir $(BUILD)/$$c/lvs_magic || rc=1; \
 	done; exit $$rc
 
 # damaged copies of $(CELL) for negative tests and benches (kuls/layout/damage.py), in $(BUILD)/$(CELL)/damaged/:

@@ -23,6 +23,7 @@ STEPS = [
     ("cells", "rebuild every cell's GDS from its stick diagram"),
     ("drc", "kit DRC (--no_density): cell alone and abutment arrays"),
     ("lvs", "kit LVS (deep) against the Hdl21 schematic"),
+    ("lvs-magic", "Magic extraction + Netgen LVS (kit setup) against the Hdl21 SPICE; pin shapes rectangles"),
     ("pex", "parasitic extraction (klayout-pex)"),
     ("bench", "paper bench on the extracted netlist, mos_tt and mos_ss"),
     ("lefcheck", "LEF regenerated equals committed; pins lie on their shapes"),

@@ -16,8 +16,9 @@ Run the sign-off and the tests (what CI runs, through `.ci/run`):
 
     make test
 
-Both need `PDK_ROOT` (default `/opt/pdk`) holding `ihp-sg13g2`, and KLayout, ngspice, OpenROAD, OpenSTA and
-Yosys on PATH, with OpenROAD-flow-scripts in `FLOW_HOME`. `NUM_CORES` (default 2) bounds every parallel step.
+Both need `PDK_ROOT` (default `/opt/pdk`) holding `ihp-sg13g2`, and KLayout, Magic, Netgen, ngspice, OpenROAD,
+OpenSTA and Yosys on PATH, with OpenROAD-flow-scripts in `FLOW_HOME`. `NUM_CORES` (default 2) bounds every
+parallel step.
 
 ## Where things are
 
@@ -29,6 +30,6 @@ Yosys on PATH, with OpenROAD-flow-scripts in `FLOW_HOME`. `NUM_CORES` (default 2
 - `block/` — the demonstration block; `docs/` — the frame, naming and tap policy every cell follows;
   `docs/pending.yaml` — the one list of figures not yet met, printed by every CI run; `reports/` — short reports.
 
-Make targets: `netlists cells drc lvs pex bench char views lef lefcheck viewcheck indep indep-bench pinaccess
-xor block report` (each a CI step or a view), `mc` (small Monte Carlo, fixed seed), `vmin` (lowest converting
-VDDL, for the pending list), `benchmark` (speed of the library rebuild), `pending` and `release`.
+Make targets: `netlists cells drc lvs lvs-magic pex bench char views lef lefcheck viewcheck indep indep-bench
+pinaccess xor block report` (each a CI step or a view), `mc` (small Monte Carlo, fixed seed), `vmin` (lowest
+converting VDDL, for the pending list), `benchmark` (speed of the library rebuild), `pending` and `release`.
