@@ -8,10 +8,14 @@ library: setup netlists cells lef pex bench char views pinaccess report
 test: setup
 	$(PY) -m kuls.flow.ci --cores $(NUM_CORES)
 
+# the one pending list: regenerate docs/pending.yaml (commit it) from docs/catalogue.yaml (every cell, view,
+# corner, damage kind and block use the library owes), docs/targets.yaml and the committed results
+# (reports/results/*.json, cells/*/*.lef), and print it
 pending: setup
 	$(PY) -m kuls.flow.pending
 
-# no release while the pending list holds a row
+# no release while the pending list holds a row, or while docs/pending.yaml is not its regeneration (a deleted
+# or edited row); writes nothing
 release: setup
 	$(PY) -m kuls.flow.pending --release
 

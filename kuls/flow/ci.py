@@ -53,6 +53,20 @@ def run_step(target: str, logdir: Path, jobs: str) -> tuple[bool, float]:
     return rc == 0, dt
 
 
+def pending_list() -> tuple[str, bool]:
+    """The pending list as the catalogue and results give it, and whether docs/pending.yaml is that list.
+    A catalogue or result file that cannot be read is printed and fails the run, without stopping the steps."""
+    try:
+        rows = pending.generate()
+        text = pending.render(rows)
+        path = ROOT / pending.PENDING
+        if not path.is_file() or path.read_text() != pending.dump(rows):
+            return text + f"\n{pending.PENDING} is stale: run `make pending` and commit it", False
+        return text, True
+    except (ValueError, OSError) as e:
+        return f"PENDING: the list cannot be generated: {type(e).__name__}: {e}", False
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--only", nargs="*", help="run only these steps")
@@ -60,7 +74,8 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     logdir = ROOT / "build" / "ci"
     logdir.mkdir(parents=True, exist_ok=True)
-    print(pending.render(pending.load()), flush=True)
+    text, _ = pending_list()
+    print(text, flush=True)
     results = []
     for target, what in STEPS:
         if args.only and target not in args.only:
@@ -73,11 +88,13 @@ def main(argv: list[str] | None = None) -> int:
     for target, ok, dt in results:
         print(f"  {target:<10} {'PASS' if ok else 'FAIL'} {dt:8.1f} s")
     print(f"  {'total':<10}      {sum(r[2] for r in results):8.1f} s")
-    print(pending.render(pending.load()))
+    text, pending_ok = pending_list()
+    print(text)
     npass = sum(1 for r in results if r[1])
     nfail = len(results) - npass
-    print(f"steps: {npass} passed, {nfail} failed")
-    return 0 if nfail == 0 else 1
+    stale = "" if pending_ok else "; the pending list is stale or unreadable"
+    print(f"steps: {npass} passed, {nfail} failed{stale}")
+    return 0 if nfail == 0 and pending_ok else 1
 
 
 if __name__ == "__main__":

@@ -26,9 +26,24 @@ Yosys on PATH, with OpenROAD-flow-scripts in `FLOW_HOME`. `NUM_CORES` (default 2
 - `kuls/` — one package per concern: `rules` (the kit's DRC values), `circuits` (Hdl21), `sticks`, `layout`,
   `views`, `char` (ngspice benches and characterisation), `signoff` (DRC, LVS, PEX, pin access, XOR), `block`
   (OpenROAD-flow-scripts block), `flow` (the CI run and the pending list).
-- `block/` — the demonstration block; `docs/` — the frame, naming and tap policy every cell follows;
-  `docs/pending.yaml` — the one list of figures not yet met, printed by every CI run; `reports/` — short reports.
+- `block/` — the demonstration block; `docs/` — the frame, naming and tap policy every cell follows, the
+  catalogue and the figure targets; `reports/` — short reports; `reports/results/` — the committed results the
+  targets are read from (`make vmin`, `make mc`, `make bench`).
+
+## The pending list
+
+`docs/pending.yaml` is the one list of what is not done, printed first and last by every CI run. It is generated,
+never edited: one row per item of `docs/catalogue.yaml` (every cell, view, Liberty corner, damage kind and block
+use the library owes) that is not built, and one per target of `docs/targets.yaml` not met, with the value
+measured and the result file it was read from (a missing result is "not measured yet"). How "built" is decided
+for each kind of item is written in the catalogue; `kuls/flow/catalogue.py` and `kuls/flow/targets.py` read it.
+
+    make pending     # regenerate docs/pending.yaml and print it; commit the file with the change that moved it
+    make release     # refuses while a row remains, or while docs/pending.yaml differs from its regeneration
+
+The report's table of figures against targets comes from the same evaluation.
 
 Make targets: `netlists cells drc lvs pex bench char views lef lefcheck viewcheck indep indep-bench pinaccess
 xor block report` (each a CI step or a view), `mc` (small Monte Carlo, fixed seed), `vmin` (lowest converting
-VDDL, for the pending list), `benchmark` (speed of the library rebuild), `pending` and `release`.
+VDDL, for the pending list), `benchmark` (speed of the library rebuild), `pending` (regenerate the pending list)
+and `release` (refused while the list holds a row or is stale).
