@@ -63,7 +63,7 @@ def pending_list() -> tuple[str, bool]:
         if not path.is_file() or path.read_text() != pending.dump(rows):
             return text + f"\n{pending.PENDING} is stale: run `make pending` and commit it", False
         return text, True
-    except (ValueError, OSError) as e:
+    except Exception as e:      # printed, and the run fails
         return f"PENDING: the list cannot be generated: {type(e).__name__}: {e}", False
 
 
