@@ -254,11 +254,11 @@ def test_mc_seed_is_repeatable(extracted: Path, tmp_path: Path):
     from kuls.char import mc
 
     s = BenchSetup(corner="mos_tt_mismatch", periods=2, max_step_s=0.5e-9)
-    a = mc.one_run(extracted, CELL, s, 5, tmp_path / "a")
-    b = mc.one_run(extracted, CELL, s, 5, tmp_path / "b")
-    c = mc.one_run(extracted, CELL, s, 6, tmp_path / "c")
-    assert a["delay_s"] is not None and a["delay_s"] == b["delay_s"]
-    assert c["delay_s"] != a["delay_s"]
+    a = mc.one_sample(extracted, CELL, s, 5, tmp_path / "a", static=False)
+    b = mc.one_sample(extracted, CELL, s, 5, tmp_path / "b", static=False)
+    c = mc.one_sample(extracted, CELL, s, 6, tmp_path / "c", static=False)
+    assert a["delay_s"] is not None and a["delay_s"] == b["delay_s"] and a["draw"] == b["draw"]
+    assert c["delay_s"] != a["delay_s"] and c["draw"] != a["draw"]
 
 
 def test_parse_measures():

@@ -334,84 +334,19 @@ def bench_result(netlist: str | Path, cell: str, corner: str, build: Path, kind:
             "runtime_s": res["runtime_s"]}
 
 
-# ---------------------------------------------------------------- lowest converting VDDL (not a gate)
-
-VMIN_CASES = {
-    # name: (corner, temp_c, vdd, factor applied to the swept VDDL)
-    "tt_27C": ("mos_tt", 27.0, 1.2, 1.0),
-    "sf_m25C_vddl-10pc_vdd+10pc": ("mos_sf", -25.0, 1.32, 0.9),  # the paper's worst PVT corner
-}
-
-
-def lowest_vddl(netlist: str | Path, cell: str, corner: str = "mos_tt", temp_c: float = 27.0, vdd: float = 1.2,
-                vddl_factor: float = 1.0, lo: float = 0.10, hi: float = 0.60, steps: int = 6,
-                run_root: str | Path = "build/vmin") -> dict:
-    """Lowest nominal VDDL in [lo, hi] at which the cell converts (judge passes on the bench's transient: duty,
-    full swing, X follows A), by bisection with at most steps + 2 simulations. The applied VDDL (supply and A's
-    high level) is nominal x vddl_factor. Assumes one pass/fail boundary in [lo, hi]."""
-    run_root = Path(run_root)
-    points: list[dict] = []
-
-    def converts(vnom: float) -> bool:
-        s = BenchSetup(corner=corner, temp_c=temp_c, vdd=vdd, vddl=round(vnom * vddl_factor, 6))
-        t = time.monotonic()
-        try:
-            f = run_bench(netlist, cell, s, run_root / f"vddl_{vnom:.4f}", static=False)["figures"]
-            v = judge(f)
-            ok, why, paper = v.ok, v.reasons, judge(f, edges=False).ok
-        except spice.SpiceError as e:
-            f, ok, paper, why = {}, False, False, [f"simulation failed: {str(e).splitlines()[0]}"]
-        points.append({"vddl_nominal_v": round(vnom, 6), "vddl_applied_v": s.vddl, "pass": ok,
-                       "pass_paper_criterion": paper,
-                       "duty": f.get("duty"), "delay_s": f.get("delay_s"), "x_edges": f.get("x_edges"),
-                       "reasons": why, "runtime_s": round(time.monotonic() - t, 2)})
-        return ok
-
-    res = {"corner": corner, "temp_c": temp_c, "vdd_v": vdd, "vddl_factor": vddl_factor, "range_v": [lo, hi],
-           "lowest_vddl_nominal_v": None, "lowest_vddl_applied_v": None, "resolution_v": None, "note": "",
-           "points": points}
-    if not converts(hi):
-        res["note"] = f"does not convert at the top of the range ({hi} V nominal)"
-        return res
-    if converts(lo):
-        res.update(lowest_vddl_nominal_v=lo, lowest_vddl_applied_v=round(lo * vddl_factor, 6),
-                   note=f"converts at the bottom of the range: lowest VDDL <= {lo} V nominal")
-        return res
-    a, b = lo, hi  # a fails, b passes
-    for _ in range(steps):
-        m = (a + b) / 2
-        if converts(m):
-            b = m
-        else:
-            a = m
-    res.update(lowest_vddl_nominal_v=round(b, 6), lowest_vddl_applied_v=round(b * vddl_factor, 6),
-               resolution_v=round(b - a, 6),
-               note="lowest passing point of the bisection; the boundary lies in (last fail, this]")
-    return res
-
-
-def vmin_main(netlist: Path, cell: str, build: Path, kind: str, steps: int) -> int:
-    cases = {}
-    for name, (corner, temp_c, vdd, fac) in VMIN_CASES.items():
-        t = time.monotonic()
-        r = lowest_vddl(netlist, cell, corner, temp_c, vdd, fac, steps=steps,
-                        run_root=build / cell / "char" / f"vmin_{kind}_{name}")
-        r["runtime_s"] = round(time.monotonic() - t, 1)
-        cases[name] = r
-        print(f"vmin {cell} {name}: lowest VDDL nominal {r['lowest_vddl_nominal_v']} V "
-              f"(applied {r['lowest_vddl_applied_v']} V, resolution {r['resolution_v']} V) {r['note']} "
-              f"[{len(r['points'])} runs, {r['runtime_s']} s]")
-    out = build / "results"
-    out.mkdir(parents=True, exist_ok=True)
-    suffix = "" if kind == "pex" else f"_{kind}"
-    path = out / f"vmin_{cell}{suffix}.json"
-    path.write_text(json.dumps({"schema": "kuls.vmin/1", "cell": cell, "netlist": str(netlist),
-                                "netlist_kind": kind, "criterion": "bench transient judged by judge(): duty "
-                                "0.45..0.55, X within 10 % of each rail, X follows A, 2 X edges per period; "
-                                "pass_paper_criterion per point = the same without the edge count",
-                                "cases": cases}, indent=1) + "\n")
-    print(f"-> {path}")
-    return 0
+def report_copy(r: dict) -> dict:
+    """The committed copy of a bench result: the same kuls.bench/1 fields, without raw per-point arrays
+    (any list longer than 4 values) and with the netlist path relative to the repository."""
+    def short(x):
+        if isinstance(x, dict):
+            return {k: short(v) for k, v in x.items() if not (isinstance(v, (list, tuple)) and len(v) > 4)}
+        return x
+    out = short(r)
+    try:
+        out["netlist"] = str(Path(r["netlist"]).resolve().relative_to(ROOT))
+    except ValueError:
+        pass
+    return out
 
 
 def _fmt(f: dict) -> str:
@@ -433,9 +368,16 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--vddl", type=float, default=0.4)
     ap.add_argument("--vdd", type=float, default=1.2)
     ap.add_argument("--temp", type=float, default=27.0)
-    ap.add_argument("--vmin", action="store_true", help="instead: lowest converting VDDL (VMIN_CASES), not a gate")
-    ap.add_argument("--vmin-steps", type=int, default=6)
-    args = ap.parse_args(argv)
+    ap.add_argument("--report", help="also copy each corner's result to DIR/bench_<cell>_<corner>.json "
+                    "(the committed copy; pex netlist only)")
+    ap.add_argument("--vmin", action="store_true", help="instead: kuls.char.vmin (lowest converting VDDL)")
+    args, rest = ap.parse_known_args(argv)
+    if args.vmin:  # kept for the sizing notes' command line; kuls.char.vmin is the tool
+        from kuls.char import vmin
+        fwd = ["--cell", args.cell, "--build", args.build] + (["--netlist", args.netlist] if args.netlist else [])
+        return vmin.main(fwd + (["--kind", args.kind] if args.kind else []) + rest)
+    if rest:
+        ap.error(f"unrecognized arguments: {' '.join(rest)}")
     build = Path(args.build)
     try:
         netlist = spice.cell_netlist(build, args.cell, args.netlist)
@@ -443,8 +385,9 @@ def main(argv: list[str] | None = None) -> int:
         print(f"bench: {e}", file=sys.stderr)
         return 2
     kind = args.kind or ("pex" if ".pex." in netlist.name else "schematic")
-    if args.vmin:
-        return vmin_main(netlist, args.cell, build, kind, args.vmin_steps)
+    if args.report and kind != "pex":
+        print(f"bench: --report takes the extracted netlist's figures only (this one is {kind})", file=sys.stderr)
+        return 2
     out = build / "results"
     out.mkdir(parents=True, exist_ok=True)
     nfail = 0
@@ -455,6 +398,10 @@ def main(argv: list[str] | None = None) -> int:
         path.write_text(json.dumps(r, indent=1) + "\n")
         ok = r["judge"]["pass"]
         nfail += not ok
+        if args.report:
+            rp = Path(args.report) / f"bench_{args.cell}_{corner}.json"
+            rp.parent.mkdir(parents=True, exist_ok=True)
+            rp.write_text(json.dumps(report_copy(r), indent=1) + "\n")
         print(f"bench {args.cell} {corner} ({kind}): {'PASS' if ok else 'FAIL'}  {_fmt(r['figures'])}"
               f"  [{sum(r['runtime_s'].values()):.1f} s] -> {path}")
         for why in r["judge"]["reasons"]:

@@ -25,6 +25,8 @@ STEPS = [
     ("lvs", "kit LVS (deep) against the Hdl21 schematic"),
     ("pex", "parasitic extraction (klayout-pex)"),
     ("bench", "paper bench on the extracted netlist, mos_tt and mos_ss"),
+    ("mc-ci", "local-mismatch Monte Carlo, 20 samples at tt VDDL 0.30 V, fixed seed: every sample converts"),
+    ("vmin-check", "lowest converting VDDL re-run (3 cases): within the resolution of the committed figures"),
     ("lefcheck", "LEF regenerated equals committed; pins lie on their shapes"),
     ("viewcheck", "Liberty re-characterised within 1 %/0.5 ps; Verilog from it; OpenSTA reads it"),
     ("indep", "independent re-simulation of the Liberty entries"),

@@ -29,6 +29,9 @@ Yosys on PATH, with OpenROAD-flow-scripts in `FLOW_HOME`. `NUM_CORES` (default 2
 - `block/` — the demonstration block; `docs/` — the frame, naming and tap policy every cell follows;
   `docs/pending.yaml` — the one list of figures not yet met, printed by every CI run; `reports/` — short reports.
 
-Make targets: `netlists cells drc lvs pex bench char views lef lefcheck viewcheck indep indep-bench pinaccess
-xor block report` (each a CI step or a view), `mc` (small Monte Carlo, fixed seed), `vmin` (lowest converting
-VDDL, for the pending list), `benchmark` (speed of the library rebuild), `pending` and `release`.
+Make targets: `netlists cells drc lvs pex bench mc-ci vmin-check char views lef lefcheck viewcheck indep
+indep-bench pinaccess xor block report` (each a CI step or a view), `mc` (local-mismatch Monte Carlo: `MC_CASE`
+tt_0p30 / sf_0p35, `MC_RUNS`, `MC_SEED`), `vmin` (lowest converting VDDL at tt, ss and the worst corner, by
+bisection to 5 mV with a spot check above it), `benchmark` (speed of the library rebuild), `pending` and
+`release`. `bench`, `vmin` and `mc` write their short figures to `reports/results/` (committed) and every point
+or sample to `build/results/`; `mc-ci` and `vmin-check` are CI's gates on them.
