@@ -44,7 +44,10 @@ for each kind of item is written in the catalogue; `kuls/flow/catalogue.py` and 
 
 The report's table of figures against targets comes from the same evaluation.
 
-Make targets: `netlists cells drc lvs lvs-magic pex bench char views lef lefcheck viewcheck indep indep-bench
-pinaccess xor block report` (each a CI step or a view), `mc` (small Monte Carlo, fixed seed), `vmin` (lowest
-converting VDDL, for the pending list), `benchmark` (speed of the library rebuild), `pending` (regenerate the
-pending list) and `release` (refused while the list holds a row or is stale).
+Make targets: `netlists cells drc lvs lvs-magic pex bench mc-ci vmin-check char views lef lefcheck viewcheck
+indep indep-bench pinaccess xor block report` (each a CI step or a view), `mc` (local-mismatch Monte Carlo:
+`MC_CASE` tt_0p30 / sf_0p35, `MC_RUNS`, `MC_SEED`), `vmin` (lowest converting VDDL at tt, ss and the worst corner,
+by bisection to 5 mV with a spot check above it), `sizing` (the seeded sizing search on the schematic),
+`benchmark` (speed of the library rebuild), `pending` (regenerate the pending list) and `release` (refused while
+the list holds a row or is stale). `bench`, `vmin` and `mc` write their short figures to `reports/results/`
+(committed) and every point or sample to `build/results/`; `mc-ci` and `vmin-check` are CI's gates on them.
