@@ -3,7 +3,10 @@
 # (Hdl21 x-style, for ngspice) for every cell in CELLS; subckt ports A X VDD VDDL VSS.
 # `make netlist-check` exports to $(BUILD)/circuit/export and fails if the committed files differ.
 # `make sizing-bench` runs the paper's bench (mos_tt 27 C, VDDL 0.4 V) on the committed .spice.
-.PHONY: netlists netlist-check sizing-bench
+# `make sizing` runs the seeded sizing search of $(CELL) on its schematic (cells/$(CELL)/search.yaml: space,
+# counts, seed) -> build/sizing/$(CELL)/search.json and the committed reports/sizing_$(CELL).md; a design step,
+# not a CI one (about 15 min at 5 parallel runs).
+.PHONY: netlists netlist-check sizing-bench sizing
 
 netlists:
 	$(PYH) -m kuls.circuits.export $(CELLS)
@@ -17,3 +20,6 @@ netlist-check:
 
 sizing-bench:
 	$(PY) -m kuls.char.bench --cell $(CELL) --netlist cells/$(CELL)/$(CELL).spice --kind schematic --corners mos_tt mos_ss
+
+sizing:
+	$(PY) -m kuls.char.sizing --cell $(CELL) --jobs $(NUM_CORES)

@@ -25,8 +25,10 @@ PORTS = ["A", "X", "VDD", "VDDL", "VSS"]
 TOPOLOGY = {
     "MI1P": ("p", "VINB", "A", "VDDL", "VDDL"),
     "MI1N": ("n", "VINB", "A", "VSS", "VSS"),
+    "MI2P": ("p", "VIN", "VINB", "VDDL", "VDDL"),
+    "MI2N": ("n", "VIN", "VINB", "VSS", "VSS"),
     "MC1": ("n", "VN", "VINB", "VSS", "VSS"),
-    "MC2": ("n", "VC", "A", "VSS", "VSS"),
+    "MC2": ("n", "VC", "VIN", "VSS", "VSS"),
     "MC3": ("p", "VM", "VM", "VDD", "VDD"),
     "MC4": ("p", "VC", "VM", "VDD", "VDD"),
     "MC5": ("p", "VN", "VOB", "VM", "VDD"),

@@ -66,9 +66,9 @@ def test_wells(built):
     vdd = nwell - db.Region(vddl)
     # VDDL well apart (>= NW.b1) from the VDD well and from a kit neighbour's well reaching into the cell
     assert vdd.separation_check(db.Region(vddl), R.nm("NW_b1")).is_empty()
-    neighbour = db.Region(db.Box(-1000, nm(F.NW_LO), nm(F.NW_OVER_EDGE), nm(F.NW_HI)))
+    neighbour = db.Region(db.Box(-1000, nm(F.NW_LO), nm(F.KIT_NW_REACH), nm(F.NW_HI)))
     assert neighbour.separation_check(db.Region(vddl), R.nm("NW_b1")).is_empty()
-    right = db.Region(db.Box(g.width - nm(F.NW_OVER_EDGE), nm(F.NW_LO), g.width + 1000, nm(F.NW_HI)))
+    right = db.Region(db.Box(g.width - nm(F.KIT_NW_REACH), nm(F.NW_LO), g.width + 1000, nm(F.NW_HI)))
     assert right.separation_check(db.Region(vddl), R.nm("NW_b1")).is_empty()
     # VDD well band where the PMOS sit, out to the kit's overhang beyond the right edge
     band = vdd.bbox()
@@ -210,3 +210,14 @@ def test_symbolic_positions_follow_the_rules(built):
     # "via:K": pin A's Metal1 ends V1.c1 beyond a Via1 on Metal2 track 3
     pin_a = g.region("Metal1", "A").merged().bbox()
     assert pin_a.left == 3 * nm(F.M2_PITCH) - R.nm("V1_a") // 2 - R.nm("V1_c1")
+
+
+def test_kit_nwell_reach_is_the_kits_farthest():
+    """KIT_NW_REACH is what the kit's cells really do: no kit cell's NWell reaches farther beyond its boundary
+    (a VDDL well placed from a smaller figure would break NW.b1 beside that cell), and some cell reaches exactly
+    that far (a larger figure would waste width)."""
+    from kuls.layout.array import kit_nwell_reach
+    reach = kit_nwell_reach()
+    worst = max(max(v) for v in reach.values())
+    assert worst == nm(F.KIT_NW_REACH)
+    assert nm(F.NW_OVER_EDGE) <= worst

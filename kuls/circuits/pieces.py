@@ -16,9 +16,10 @@ from hdl21.prefix import MICRO
 
 NMOS, PMOS = "n", "p"
 
-# Layout constraints of the KULS cells (see the brief): finger width, finger count, length, in um.
+# Layout constraints of the KULS cells: finger width, finger count, length, in um. A finger is at most as wide
+# as the frame's device rows are high (docs/frame.md: NMOS rows 0.48..1.44, PMOS rows 2.06..3.42).
 FINGER_W_MIN = Decimal("0.15")
-FINGER_W_MAX = {NMOS: Decimal("1.0"), PMOS: Decimal("1.0")}
+FINGER_W_MAX = {NMOS: Decimal("0.96"), PMOS: Decimal("1.36")}
 NG_MAX = 4
 L_MIN, L_MAX = Decimal("0.13"), Decimal("1.0")
 GRID = Decimal("0.005")  # kit manufacturing grid, um

@@ -2,12 +2,19 @@
 
 Topology (device names and nets fixed by the KULS brief; d g s b):
   MI1P p VINB A    VDDL VDDL    MI1N n VINB A    VSS VSS     input inverter on VDDL
-  MC1  n VN   VINB VSS  VSS     MC2  n VC   A    VSS VSS
+  MI2P p VIN  VINB VDDL VDDL    MI2N n VIN  VINB VSS VSS     second VDDL inverter: VIN, the paper's buffered input
+  MC1  n VN   VINB VSS  VSS     MC2  n VC   VIN  VSS VSS
   MC3  p VM   VM   VDD  VDD     MC4  p VC   VM   VDD VDD     mirror, MC3 diode-connected
   MC5  p VN   VOB  VM   VDD                                 series device gated by VOB
   MC6  n VZ   VINB VSS  VSS     MC7  p VZ   VC   VDD VDD     second stage
   MB1P/MB1N inverter VZ -> VOB, MB2P/MB2N inverter VOB -> X  (on VDD)
 Ports: A X VDD VDDL VSS.
+
+Why MC2 takes VIN (A through two VDDL inverters) and not A itself: the falling input reaches the core only after
+VINB has been pulled up by MI1P, a PMOS in sub-threshold on VDDL; the rising input reached MC2 at once. The two
+edges' delays then differ by that PMOS stage, whose strength against the NMOS changes by orders of magnitude
+between mos_sf cold and mos_ss, so no sizing kept the duty within 0.45..0.55 at every corner near 0.3 V. With
+MI2P on the rising path each edge passes one VDDL PMOS pull-up and VDDL-gated NMOS: the delays track over corners.
 """
 from __future__ import annotations
 
@@ -15,10 +22,11 @@ from dataclasses import dataclass, fields
 
 import hdl21 as h
 
-from .pieces import NMOS, PMOS, MosSize, add_input_inverter, add_mos, add_output_buffer, level_shifter_module
+from .pieces import (NMOS, PMOS, MosSize, add_input_inverter, add_inverter, add_mos, add_output_buffer,
+                     level_shifter_module)
 
-KINDS = {"MI1P": PMOS, "MI1N": NMOS, "MC1": NMOS, "MC2": NMOS, "MC3": PMOS, "MC4": PMOS, "MC5": PMOS,
-         "MC6": NMOS, "MC7": PMOS, "MB1P": PMOS, "MB1N": NMOS, "MB2P": PMOS, "MB2N": NMOS}
+KINDS = {"MI1P": PMOS, "MI1N": NMOS, "MI2P": PMOS, "MI2N": NMOS, "MC1": NMOS, "MC2": NMOS, "MC3": PMOS,
+         "MC4": PMOS, "MC5": PMOS, "MC6": NMOS, "MC7": PMOS, "MB1P": PMOS, "MB1N": NMOS, "MB2P": PMOS, "MB2N": NMOS}
 
 
 @dataclass(frozen=True)
@@ -27,6 +35,8 @@ class TscwlsSizes:
 
     MI1P: MosSize
     MI1N: MosSize
+    MI2P: MosSize
+    MI2N: MosSize
     MC1: MosSize
     MC2: MosSize
     MC3: MosSize
@@ -51,11 +61,12 @@ def tscwls(name: str, s: TscwlsSizes) -> h.Module:
     """Build the flat TSCWLS module `name` with sizes `s` (generic primitives; compile with ihp_hdl21)."""
     s.check()
     m = level_shifter_module(name)
-    for net in ("VINB", "VM", "VN", "VC", "VZ", "VOB"):
+    for net in ("VINB", "VIN", "VM", "VN", "VC", "VZ", "VOB"):
         setattr(m, net, h.Signal())
     add_input_inverter(m, s.MI1P, s.MI1N, out=m.VINB)
+    add_inverter(m, "MI2P", "MI2N", s.MI2P, s.MI2N, inp=m.VINB, out=m.VIN, vdd=m.VDDL, vss=m.VSS)
     add_mos(m, "MC1", NMOS, s.MC1, d=m.VN, g=m.VINB, s=m.VSS, b=m.VSS)
-    add_mos(m, "MC2", NMOS, s.MC2, d=m.VC, g=m.A, s=m.VSS, b=m.VSS)
+    add_mos(m, "MC2", NMOS, s.MC2, d=m.VC, g=m.VIN, s=m.VSS, b=m.VSS)
     add_mos(m, "MC3", PMOS, s.MC3, d=m.VM, g=m.VM, s=m.VDD, b=m.VDD)
     add_mos(m, "MC4", PMOS, s.MC4, d=m.VC, g=m.VM, s=m.VDD, b=m.VDD)
     add_mos(m, "MC5", PMOS, s.MC5, d=m.VN, g=m.VOB, s=m.VM, b=m.VDD)

@@ -5,7 +5,8 @@ TEST ONLY: the array GDS instantiates kit cells (read from the kit's stdcell GDS
 Arrays (names: <cell>_arr_stack, <cell>_arr_single):
 - stack : a row pair of our cells (R0, R0, MY) at y=0 and the same mirrored (MX, MX, R180) above it, kit
           cells abutted at the left and right of both (kit R0 row at the VSS-bottom half, kit MX row at the
-          top half, as a placer puts single-height cells beside a double-height one), a kit MX row (VSS on
+          top half, as a placer puts single-height cells beside a double-height one; the bottom one is the
+          kit cell whose NWell reaches farthest toward us), a kit MX row (VSS on
           top) under the whole block and a kit R0 row (VSS at the bottom) over it;
 - single: one row of our cells (R0, MY, R0) with kit MX cells right under it and kit R0 cells right over it,
           and kit cells left and right.
@@ -34,6 +35,21 @@ KIT_CELLS = ("sg13g2_nand2_1", "sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_xor2_1"
 def kit_gds() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "gds" / \
         "sg13g2_stdcell.gds"
+
+
+def kit_nwell_reach(kit: db.Layout | None = None) -> dict:
+    """{kit cell: (nm its NWell reaches beyond its left boundary, beyond its right boundary)}."""
+    if kit is None:
+        kit = db.Layout()
+        kit.read(str(kit_gds()))
+    L = load_rules().layers
+    nw, bnd = kit.layer(*L["NWell"]), kit.layer(*L["prBoundary.bnd"])
+    out = {}
+    for c in kit.each_cell():
+        wb, bb = c.bbox_per_layer(nw), c.bbox_per_layer(bnd)
+        if c.name.startswith("sg13g2_") and not wb.empty() and not bb.empty():
+            out[c.name] = (bb.left - wb.left, wb.right - bb.right)
+    return out
 
 
 def _bnd_width(cell: db.Cell, bnd_layer: int) -> int:
@@ -87,11 +103,20 @@ def build_arrays(cell: str, gds: Path, out_dir: Path) -> List[Tuple[str, Path]]:
             while x < x1:
                 x += place(next_kit(), x, y, rot)
 
+        # beside our cells: the kit cells whose wells reach farthest toward us (NW.b1 from our VDDL well)
+        reach = kit_nwell_reach(kit)
+        toward_right = kit.cell(max(reach, key=lambda n: (reach[n][1], n))).name
+        toward_left = kit.cell(max(reach, key=lambda n: (reach[n][0], n))).name
+        for n in {toward_right, toward_left} - set(kitcells):
+            kitcells[n] = ly.create_cell(n)
+            kitcells[n].copy_tree(kit.cell(n))
+
         def kit_side(x_right_edge: int, y: int, left: bool) -> int:
-            """Kit R0 cell (bottom half) and kit MX cell (top half) beside a double-height slot at y."""
+            """Kit R0 cell (bottom half) and kit MX cell (top half) beside a double-height slot at y: one the
+            farthest-reaching well cell, one from the tiled set."""
             ws = []
             for dy, rot in ((0, "R0"), (RH, "MX")):
-                c = next_kit()
+                c = kitcells[toward_right if left else toward_left] if dy == 0 else next_kit()
                 w = _bnd_width(c, bl)
                 place(c, x_right_edge - w if left else x_right_edge, y + dy, rot)
                 ws.append(w)

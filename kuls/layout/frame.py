@@ -16,7 +16,10 @@ RAIL_W = 0.44          # Metal1 VSS/VDD rails, like the kit's (VSS on y=0 and 7.
 # VDD NWell band (kit R0 row's well 1.75..4.17 merged with the MX row's 3.39..5.81)
 NW_LO = 1.75
 NW_HI = CELL_H - NW_LO  # 5.81
-NW_OVER_EDGE = 0.24    # a kit cell's NWell reaches 0.24 beyond its boundary (so into a neighbour)
+NW_OVER_EDGE = 0.24    # our VDD well reaches 0.24 beyond the right edge, as most kit cells' wells do
+# the farthest any kit cell's NWell reaches beyond its boundary into a neighbour (sg13g2_slgcp_1: 0.30 on both
+# sides; most cells 0.24): a VDDL well keeps NW.b1 from this (tests/test_layout.py measures the kit's GDS)
+KIT_NW_REACH = 0.30
 PSD_OVER_EDGE = 0.07   # a kit cell's pSD reaches 0.07 beyond its boundary
 
 # tap strips under the rails, like the kit's: Activ +-0.15 about the rail centre, pSD +-0.18 for the p-tap

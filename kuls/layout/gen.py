@@ -228,10 +228,10 @@ class Gen:
                 mine, theirs = ch.align
                 if theirs == "NBR_WELL+":
                     # leftmost PMOS in a well of its own: its Activ NW.c inside an NWell NW.b1 right of a kit
-                    # neighbour's VDD well reaching NW_OVER_EDGE into the cell
+                    # neighbour's VDD well reaching KIT_NW_REACH into the cell
                     if spec.kind != "p":
                         raise LayoutError(f"chain {ch}: NBR_WELL+ places a PMOS row, not {ch.row}")
-                    tx = nm(F.NW_OVER_EDGE) + r("NW_b1") + r("NW_c") + enc
+                    tx = nm(F.KIT_NW_REACH) + r("NW_b1") + r("NW_c") + enc
                 elif theirs == "VDDL_WELL+":
                     # first VDD PMOS: its Activ NW.c inside a VDD well NW.b1 right of the VDDL well (whose edge
                     # is NW.c beyond the VDDL PMOS' Activ)
@@ -243,8 +243,15 @@ class Gen:
                     tx = self.term_cols(theirs[:-1])[0].x + r("Act_b") + 2 * enc
                 else:
                     tx = self.term_cols(theirs)[0].x
+                idx = 0
+                if mine.endswith("]"):          # "DEV.T[i]": the i-th column of that terminal, left to right
+                    mine, i = mine[:-1].split("[")
+                    idx = int(i)
                 md, mt = mine.split(".")
-                lx = next(c["x"] for c in cols if (md, mt) in c["terms"])
+                xs = sorted(c["x"] for c in cols if (md, mt) in c["terms"])
+                if not -len(xs) <= idx < len(xs):
+                    raise LayoutError(f"chain {ch}: no column {mine}[{idx}]")
+                lx = xs[idx]
                 x0 = tx - lx
             elif ch.x is not None:
                 x0 = track(ch.x, F.M2_PITCH, f"chain {ch.row}/{ch.start} x")
@@ -455,10 +462,11 @@ class Gen:
         """Stretch a terminal's Metal1 so it covers y +- margin."""
         if ref.endswith(".G"):
             p = self.pads[ref[:-2]]
-            w = self.m1w
             if y == p.y:
                 return          # the pad itself encloses a via / wire at its centre
-            self.add("Metal1", p.net, db.Box(p.x - w // 2, min(y - margin, p.y), p.x + w // 2,
+            # as wide as the pad: a narrower stub leaves a notch (M1.b) between the pad and the wire it meets
+            w = max(self.m1_min_len, self.m1w)
+            self.add("Metal1", p.net, db.Box(p.x - w // 2, min(y - margin, p.y), p.x - w // 2 + w,
                                                max(y + margin, p.y)))
             return
         for c in self.term_cols(ref)[:1]:
@@ -531,7 +539,12 @@ class Gen:
                 xs[i] = self._via_end(xr, rt, nb[0])
         pts = []
         for i, (xr, yr) in enumerate(rt.points):
-            y = self.yref(yr, rt, xs[i])
+            if yr == "=":      # the previous point's height: a horizontal run whose height is symbolic
+                if not pts:
+                    raise LayoutError(f"route {rt.net}: y '=' on its first point")
+                y = pts[-1][1]
+            else:
+                y = self.yref(yr, rt, xs[i])
             term = xr if isinstance(xr, str) and not xr.startswith("@") and not isvia[i] else None
             pts.append((xs[i], y, term))
         self._seg(rt, pts)
@@ -673,8 +686,8 @@ class Gen:
             self.add("NWell", "VDDL", well)
             self.vddl_tap_m1 = m1
             self.vddl_well = well
-            # VDD well spacing check (a kit neighbour's well reaches NW_OVER_EDGE into the cell)
-            if well.left - nm(F.NW_OVER_EDGE) < r("NW_b1"):
+            # VDD well spacing check (a kit neighbour's well reaches KIT_NW_REACH into the cell)
+            if well.left - nm(F.KIT_NW_REACH) < r("NW_b1"):
                 raise LayoutError(f"VDDL well at x={well.left} nm closer than NW.b1 to a neighbour's well")
             if pacts and self.vdd_well_left - well.right < r("NW_b1"):
                 raise LayoutError("VDDL well closer than NW.b1 to the VDD well")

@@ -15,13 +15,14 @@ resolves from the frame (kuls.layout.frame) and the rule table (kuls.rules). A f
   shares its first column with the previous device when the nets agree, else the chain breaks (a diffusion
   gap). Columns are addressed as ``"MC2.D"`` / ``"MC2.S"`` (all columns of that terminal of the device).
 - x placement: ``x`` = the first column's centre on Metal2 track ``x`` (an integer), or ``align`` =
-  (my terminal, target): my column is placed on the target's x. Targets:
+  (my terminal, target): my column (``"DEV.T"``, or ``"DEV.T[i]"`` for its i-th column) is placed on the
+  target's x. Targets:
 
   - ``"DEV.T"`` / ``"DEV.T[i]"``: that (already placed) column's x;
   - ``"DEV.T+"``: right of that column's diffusion island, at the diffusion-break distance (Act.b);
   - ``"NBR_WELL+"``: the leftmost position of a PMOS in a well of its own at the cell's left edge: my column's
     Activ is NW.c inside an NWell whose left edge keeps NW.b1 from a kit neighbour's VDD well reaching
-    ``NW_OVER_EDGE`` into the cell (x = NW_OVER_EDGE + NW.b1 + NW.c + Activ beyond a column centre);
+    ``KIT_NW_REACH`` into the cell (x = KIT_NW_REACH + NW.b1 + NW.c + Activ beyond a column centre);
   - ``"VDDL_WELL+"``: the first VDD PMOS: its Activ NW.c inside a VDD well NW.b1 right of the VDDL well (whose
     edge is NW.c beyond the VDDL PMOS' Activ; the VL chain must be placed first).
 - a :class:`Gate` says where a device's gate contact goes: ``side`` "in" (toward the row's gap, away from the
@@ -50,6 +51,7 @@ resolves from the frame (kuls.layout.frame) and the rule table (kuls.rules). A f
     end cap; a Metal1 route's wire, M1.e as for a wide line) keeps M1.b from the rail. Any other NET is a wire
     already drawn on the route's layer: the point's end (Metal2: the Via1's Mn.c1 end cap; Metal1: half the
     wire) keeps Mn.b / M1.b from NET's shapes within that spacing of the point in x.
+  - y ``"="``: the previous point's height (a horizontal run at a symbolic height, e.g. after "above:NET").
   - x ``"via:K"`` (K an integer Metal2 track), as the end point of a Metal1 wire: the wire ends just far enough
     past track K for a Via1 there with its V1.c1 end cap along the wire (so the pin gets an access point on
     track K). ``"via:-N"`` / ``"via:+N"``: track K is N tracks left / right of the Metal2 track nearest the
