@@ -13,27 +13,27 @@ MACRO kuls_tscwls_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN kuls_tscwls_x1 0 0 ;
-  SIZE 10.08 BY 7.56 ;
+  SIZE 9.12 BY 7.56 ;
   SYMMETRY X Y ;
   SITE kuls_dh ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.91 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.7085 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 1.55 2.675 1.81 ;
+        RECT 1.295 1.55 2.565 1.81 ;
     END
   END A
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.5916 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.2822 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.615 4.53 6.88 7.01 ;
-        RECT 6.095 6.59 6.615 6.85 ;
+        RECT 8.72 5.065 8.98 7.095 ;
+        RECT 8.535 5.55 8.72 6.61 ;
     END
   END X
   PIN VDD
@@ -42,11 +42,10 @@ MACRO kuls_tscwls_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 7.64 2.08 7.9 3.56 ;
-        RECT 6.62 2.135 6.88 3.56 ;
-        RECT 0 3.56 10.08 4 ;
-        RECT 7.13 4 7.39 5.47 ;
-        RECT 9.08 4 9.34 5.48 ;
+        RECT 7.19 2.15 7.45 3.56 ;
+        RECT 0 3.56 9.12 4 ;
+        RECT 7.19 4 7.45 5.48 ;
+        RECT 8.21 4 8.47 5.37 ;
     END
   END VDD
   PIN VDDL
@@ -54,8 +53,8 @@ MACRO kuls_tscwls_x1
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 1.69 10.08 2.09 ;
-        RECT 0 5.47 10.08 5.87 ;
+        RECT 0 1.69 9.12 2.09 ;
+        RECT 0 5.47 9.12 5.87 ;
     END
   END VDDL
   PIN VSS
@@ -64,80 +63,81 @@ MACRO kuls_tscwls_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 10.08 0.22 ;
-        RECT 1.35 0.22 1.61 0.86 ;
-        RECT 2.37 0.22 2.63 0.86 ;
-        RECT 3.39 0.22 3.65 1.155 ;
-        RECT 4.41 0.22 4.67 1.155 ;
-        RECT 4.92 0.22 5.18 0.86 ;
-        RECT 5.94 0.22 6.2 0.86 ;
-        RECT 6.96 0.22 7.22 0.86 ;
-        RECT 7.98 0.22 8.24 0.86 ;
-        RECT 7.13 6.41 7.39 7.34 ;
-        RECT 8.15 6.8 8.41 7.34 ;
-        RECT 0 7.34 10.08 7.78 ;
+        RECT 0 -0.22 9.12 0.22 ;
+        RECT 2.26 0.22 2.52 1.105 ;
+        RECT 3.62 0.22 3.88 0.76 ;
+        RECT 5.95 0.22 6.21 0.82 ;
+        RECT 3.96 6.66 4.22 7.34 ;
+        RECT 8.21 6.79 8.47 7.34 ;
+        RECT 7.13 6.8 7.39 7.34 ;
+        RECT 0 7.34 9.12 7.78 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.86 0.4 2.12 0.905 ;
-      RECT 2.88 0.555 3.14 1.55 ;
-      RECT 3.9 0.555 4.16 1.55 ;
-      RECT 5.43 0.555 5.69 1.04 ;
-      RECT 6.45 0.555 6.71 1.3 ;
-      RECT 7.47 0.555 7.73 1.81 ;
-      RECT 5.43 1.04 6.45 1.3 ;
-      RECT 4.875 1.07 5.225 1.33 ;
-      RECT 4.92 1.33 5.18 1.81 ;
-      RECT 2.88 1.55 4.92 1.81 ;
-      RECT 7.73 1.55 8.72 1.81 ;
-      RECT 8.72 1.55 8.98 2.385 ;
-      RECT 2.88 1.81 3.14 3.03 ;
-      RECT 3.9 1.81 4.16 3.03 ;
-      RECT 8.21 2.035 8.47 3.045 ;
-      RECT 2.37 2.09 2.63 3.03 ;
-      RECT 3.39 2.09 3.65 3.03 ;
-      RECT 7.13 2.135 7.39 2.75 ;
-      RECT 8.675 2.565 9.025 2.825 ;
-      RECT 8.165 3.045 8.515 3.305 ;
-      RECT 2.35 4.22 4.18 4.48 ;
-      RECT 7.595 4.49 7.945 4.75 ;
-      RECT 7.64 5.175 7.9 6.14 ;
-      RECT 9.59 5.175 9.85 7.105 ;
-      RECT 7.085 5.88 7.435 6.14 ;
-      RECT 7.9 5.88 9.385 6.14 ;
+      RECT 4.56 0.455 4.82 0.805 ;
+      RECT 2.94 0.505 3.2 3.14 ;
+      RECT 5.07 0.515 5.33 0.865 ;
+      RECT 6.63 0.57 6.89 0.92 ;
+      RECT 7.655 1.42 8.005 1.68 ;
+      RECT 3.2 1.55 6.595 1.81 ;
+      RECT 7.7 1.68 7.96 2.435 ;
+      RECT 8.21 1.955 8.47 2.435 ;
+      RECT 3.45 2.14 3.71 3.08 ;
+      RECT 3.96 2.14 4.22 3.08 ;
+      RECT 6.68 2.185 6.94 2.8 ;
+      RECT 2.43 2.2 2.69 3.14 ;
+      RECT 7.655 2.875 8.005 3.135 ;
+      RECT 2.41 4.22 4.24 4.48 ;
+      RECT 8.675 4.625 9.025 4.885 ;
+      RECT 3.08 4.735 3.34 6.965 ;
+      RECT 3.34 4.735 6.985 4.995 ;
+      RECT 6.68 5.175 6.94 6.155 ;
+      RECT 7.7 5.175 7.96 7.105 ;
+      RECT 6.94 5.88 7.495 6.14 ;
+      RECT 3.915 6.145 4.265 6.405 ;
     LAYER Via1 ;
-      RECT 1.895 0.45 2.085 0.64 ;
-      RECT 5.465 0.905 5.655 1.095 ;
-      RECT 2.405 2.465 2.595 2.655 ;
-      RECT 3.425 2.465 3.615 2.655 ;
-      RECT 7.165 2.51 7.355 2.7 ;
-      RECT 8.755 2.6 8.945 2.79 ;
-      RECT 2.405 4.255 2.595 4.445 ;
-      RECT 3.425 4.255 3.615 4.445 ;
-      RECT 7.675 4.525 7.865 4.715 ;
-      RECT 7.675 5.255 7.865 5.445 ;
-      RECT 7.165 5.915 7.355 6.105 ;
-      RECT 9.625 5.915 9.815 6.105 ;
+      RECT 4.595 0.535 4.785 0.725 ;
+      RECT 5.105 0.595 5.295 0.785 ;
+      RECT 6.665 0.65 6.855 0.84 ;
+      RECT 8.245 2.005 8.435 2.195 ;
+      RECT 3.485 2.515 3.675 2.705 ;
+      RECT 3.995 2.515 4.185 2.705 ;
+      RECT 6.715 2.56 6.905 2.75 ;
+      RECT 2.465 2.575 2.655 2.765 ;
+      RECT 7.735 2.91 7.925 3.1 ;
+      RECT 2.465 4.255 2.655 4.445 ;
+      RECT 3.485 4.255 3.675 4.445 ;
+      RECT 8.755 4.66 8.945 4.85 ;
+      RECT 6.715 4.77 6.905 4.96 ;
+      RECT 7.735 5.255 7.925 5.445 ;
+      RECT 6.715 5.915 6.905 6.105 ;
+      RECT 3.995 6.18 4.185 6.37 ;
     LAYER Metal2 ;
-      RECT 7.16 0.4 7.36 4.765 ;
-      RECT 1.845 0.445 7.16 0.645 ;
-      RECT 7.36 0.445 7.405 0.645 ;
-      RECT 5.46 0.855 5.66 5.495 ;
-      RECT 2.4 1.745 2.6 5.815 ;
-      RECT 3.42 1.745 3.62 5.815 ;
-      RECT 8.75 2.55 8.95 5.91 ;
-      RECT 7.115 4.52 7.16 4.72 ;
-      RECT 7.36 4.52 7.915 4.72 ;
-      RECT 5.415 5.25 5.46 5.45 ;
-      RECT 5.66 5.25 7.915 5.45 ;
-      RECT 7.115 5.91 9.865 6.11 ;
-      RECT 8.75 6.11 8.95 6.155 ;
+      RECT 3.99 0.275 4.19 0.32 ;
+      RECT 4.59 0.275 4.79 0.775 ;
+      RECT 3.945 0.32 4.59 0.52 ;
+      RECT 4.79 0.32 4.835 0.52 ;
+      RECT 3.99 0.52 4.19 6.42 ;
+      RECT 5.1 0.545 5.3 6.155 ;
+      RECT 6.66 0.6 6.86 0.74 ;
+      RECT 8.24 0.695 8.44 2.245 ;
+      RECT 6.615 0.74 8.24 0.94 ;
+      RECT 8.44 0.74 8.485 0.94 ;
+      RECT 6.66 0.94 6.86 0.985 ;
+      RECT 2.46 1.745 2.66 5.815 ;
+      RECT 3.48 1.745 3.68 5.815 ;
+      RECT 6.71 2.51 6.91 5.01 ;
+      RECT 7.73 2.86 7.93 5.495 ;
+      RECT 7.685 4.655 7.73 4.855 ;
+      RECT 7.93 4.655 8.995 4.855 ;
+      RECT 5.055 5.91 5.1 6.11 ;
+      RECT 5.3 5.91 6.955 6.11 ;
     LAYER Via2 ;
-      RECT 2.405 1.795 2.595 1.985 ;
-      RECT 3.425 1.795 3.615 1.985 ;
-      RECT 2.405 5.575 2.595 5.765 ;
-      RECT 3.425 5.575 3.615 5.765 ;
+      RECT 2.465 1.795 2.655 1.985 ;
+      RECT 3.485 1.795 3.675 1.985 ;
+      RECT 2.465 5.575 2.655 5.765 ;
+      RECT 3.485 5.575 3.675 5.765 ;
   END
 END kuls_tscwls_x1
 

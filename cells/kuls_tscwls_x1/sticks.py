@@ -14,15 +14,17 @@ Floorplan (left to right; device sizes and finger counts come from the CDL):
 """
 from kuls.sticks import Gate, Stick, chain, route
 
-Y_VINB = 4          # VINB's Metal1 run in the bottom gap, from MI1's drains to the gates of MI2, MC6 and MC1
+Y_VINB = 4          # the bottom gap's Metal1 track: pin A (running left) and VINB's run (from MI1's drains
+                    # right to the gates of MI2, MC6 and MC1) on one line, on the router's Metal1 grid
 Y_VIN_LO = 1        # VIN's Metal2 jog from MI2N's drain to MI2P's, low in the NB row
-Y_VN = 2            # VN's Metal2 run under the PB row, from MC1's drain to MC5's
+Y_VN = 2            # VN's Metal2 run low in the NB row, from MC1's drain to under MC5's
+Y_VN_UP = 5         # ... and its Via1 onto MC5's drain below the PB row, clear of VOB's Via1 on MC5's gate above
 X_A_END = "via:-2"  # pin A's Metal1 runs left (zone L is free) far enough for Via1s on two Metal2 tracks
 
 STICK = Stick(
     cell="kuls_tscwls_x1",
     chains=(
-        chain("VL", "VINB", "MI1P", "MI2P", align=("MI1P.D", "NBR_WELL+")),
+        chain("VL", "VDDL", "MI1P", "MI2P", align=("MI1P.S[0]", "NBR_WELL+")),
         chain("NB", "VSS", "MI1N", "MI2N", align=("MI1N.D", "MI1P.D")),
         chain("NB", "VZ", "MC6", "MC1", align=("MC6.D", "MI2N.D+")),
         chain("PB", "VC", "MC4", "MC3", "MC5", align=("MC4.D", "VDDL_WELL+")),
@@ -33,7 +35,7 @@ STICK = Stick(
         chain("NT", "VSS", "MB2N", align=("MB2N.D", "MB2P.D")),
     ),
     gates=(
-        Gate("MI1N", side="in", over="L"),
+        Gate("MI1N", side="in", over="L", y=Y_VINB),
         Gate("MI1P", share="MI1N"),
         Gate("MI2N", side="in", over="G", y=Y_VINB),
         Gate("MI2P", share="MI2N"),
@@ -42,11 +44,11 @@ STICK = Stick(
         Gate("MC2", side="in", over="R"),
         Gate("MC3", side="in", over="R"),
         Gate("MC4", share="MC3"),
-        Gate("MC5", side="out", over="R"),
+        Gate("MC5", side="out", over="L"),
         Gate("MC7", side="out", over="L"),
         Gate("MB1P", side="in", over="L"),
         Gate("MB1N", share="MB1P"),
-        Gate("MB2P", side="in", over="L", y="with:MB1P"),
+        Gate("MB2P", side="out", over="R"),
         Gate("MB2N", share="MB2P"),
     ),
     routes=(
@@ -57,13 +59,13 @@ STICK = Stick(
         route("VINB", "M1", ("@MI1N.D", Y_VINB), ("MI2N.G", Y_VINB), ("MC1.G", Y_VINB)),
         route("VC", "M1", ("MC2.D", "MC2.D"), ("MC2.D", "MC7.G"), ("MC7.G", "MC7.G")),
         route("VC", "M2", ("MC7.G", "MC7.G"), ("MC4.D", "MC4.D")),
-        route("VN", "M2", ("MC1.D", "MC1.D"), ("@MC1.D", Y_VN), ("@MC5.D", Y_VN), ("MC5.D", "MC5.D")),
+        route("VN", "M2", ("MC1.D", "MC1.D"), ("@MC1.D", Y_VN), ("@MC5.D", Y_VN), ("MC5.D", Y_VN_UP)),
         route("VZ", "M2", ("MC6.D", "MC6.D"), ("@MC6.D", "MB1P.G"), ("MC7.D", "MB1P.G")),
         route("VZ", "M1", ("MC7.D", "MB1P.G"), ("MB1P.G", "MB1P.G")),
         route("VM", "M1", ("MC3.D", "MC3.D"), ("MC3.D", "MC3.G")),
-        route("VOB", "M2", ("MC5.G", "MC5.G"), ("@MC5.G", "MB1P.G"), ("MB1P.D", "MB1P.G")),
+        route("VOB", "M2", ("MC5.G", "MC5.G"), ("MB1P.D", "MB1P.D")),
         route("VOB", "M1", ("MB1P.D", "MB1P.D"), ("MB1N.D", "MB1N.D")),
-        route("VOB", "M2", ("MB2P.G", "MB2P.G"), ("@MB1P.D", "MB2P.G")),
+        route("VOB", "M2", ("@MB1P.D", "MB2P.G"), ("MB2P.G", "MB2P.G")),
         route("X", "M1", ("MB2P.D", "MB2P.D"), ("MB2N.D", "MB2N.D")),
     ),
     pins=(("A", "MI1N.G"), ("X", "MB2P.D")),

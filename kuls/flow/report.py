@@ -49,6 +49,38 @@ def figures_table(cell: str, root: Path = ROOT) -> list[str]:
     return out
 
 
+MC_CASES = (("tt_0p30", "mos_tt, 27 °C, VDD 1.2 V, VDDL 0.30 V"),
+            ("sf_0p35", "mos_sf, −25 °C, VDD 1.32 V, VDDL 0.35 V nominal (0.315 V applied)"))
+
+
+def committed(name: str, root: Path = ROOT) -> dict | None:
+    p = root / "reports" / "results" / f"{name}.json"
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+def mc_table(cell: str, root: Path = ROOT) -> list[str]:
+    """The local-mismatch Monte Carlo distributions, from the committed summaries of `make mc`."""
+    out = ["## Monte Carlo (local mismatch, kit *_mismatch models, fixed seeds)", "",
+           "| case | samples (seeds) | converted | delay ns mean / sigma / min / max | static nW median / p95 / max |",
+           "|---|---|---|---|---|"]
+    for case, what in MC_CASES:
+        m = committed(f"mc_{cell}_{case}", root)
+        if m is None:
+            out.append(f"| {what} | not run (`make mc MC_CASE={case}`) | | | |")
+            continue
+        d, s = m["delay_s"], m["static_w"]
+
+        def ns(k):
+            return "-" if d.get(k) is None else f"{d[k] * 1e9:.2f}"
+
+        def nw(k):
+            return "-" if not s or s.get(k) is None else f"{s[k] * 1e9:.3f}"
+        out.append(f"| {what} | {m['runs']} ({m['seed']}..{m['seed'] + m['runs'] - 1}) | {m['converted']} | "
+                   f"{ns('mean')} / {ns('sigma')} / {ns('min')} / {ns('max')} | {nw('median')} / {nw('p95')} / "
+                   f"{nw('max')} |")
+    return out
+
+
 def render(cell: str) -> str:
     rows = [(cell, *lef_size(ROOT / "cells" / cell / f"{cell}.lef", cell))]
     rows += [(k, *lef_size(KIT_LEF, k)) for k in KIT_CELLS]
@@ -68,6 +100,7 @@ def render(cell: str) -> str:
             f"| {corner} | {f['delay_s'] * 1e9:.2f} ({f['delay_rise_s'] * 1e9:.2f} / {f['delay_fall_s'] * 1e9:.2f}) "
             f"| {f['energy_j'] * 1e15:.1f} | {f['static_w'] * 1e9:.3f} | {f['edp_js'] * 1e24:.0f} "
             f"| {f['duty']:.3f} | {'yes' if b['judge']['pass'] else 'NO'} |")
+    out += ["", *mc_table(cell)]
     pa = result(f"pinaccess_{cell}")
     out += ["", "## Pin access (on-grid Metal2 access points)", "", "| pin | points |", "|---|---|"]
     for pin, p in sorted(pa["pins"].items()):

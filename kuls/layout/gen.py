@@ -751,7 +751,9 @@ class Gen:
             self._widen_for_access(net)
 
     def _widen_for_access(self, net: str) -> None:
-        """If a vertical Metal1 strip of a pin net has no Metal2 track through it, widen it onto the nearest."""
+        """If a vertical Metal1 strip of a pin net has no Metal2 track through it, widen it onto the nearest,
+        along the part of its run that keeps M1.b from every other net's Metal1 (a pin column between
+        neighbours gets its widening in the row gap only, not beside them)."""
         r = self.R.nm
         reg = self.region("Metal1", net).merged()
         half = self.v1 // 2 + r("V1_c")
@@ -768,9 +770,26 @@ class Gen:
             run = reg & db.Region(db.Box(x - self.m1w // 2, ylo, x + self.m1w // 2, yhi))
             bb = run.bbox()
             lo, hi = min(tx - half, x - self.m1w // 2), max(tx + half, x + self.m1w // 2)
-            self.add("Metal1", net, db.Box(lo, bb.bottom, hi, bb.top))
-            self.notes.append(f"pin {net}: Metal1 at x={x / 1000:.3f} widened to {lo / 1000:.3f}.."
-                              f"{hi / 1000:.3f} to hold Metal2 track x={tx / 1000:.3f}")
+            others = db.Region()
+            for (ly, n), rg in self.shapes.items():
+                if ly == "Metal1" and n != net:
+                    others += rg
+            # the heights at which the whole widening [lo, hi] keeps M1.b from other nets, each interval tall
+            # enough for a Via1 with its end caps
+            near = others.sized(r("M1_b")) & db.Region(db.Box(lo, bb.bottom, hi, bb.top))
+            blocked = sorted((q.bbox().bottom, q.bbox().top) for q in near.merged().each())
+            keep, y = [], bb.bottom
+            for b0, b1 in blocked + [(bb.top, bb.top)]:
+                if b0 - y >= self.v1 + 2 * r("V1_c1"):
+                    keep.append(db.Box(lo, y, hi, b0))
+                y = max(y, b1)
+            if not keep:
+                raise LayoutError(f"pin {net}: no room to widen its Metal1 at x={x} onto Metal2 track {tx}")
+            for b in keep:
+                self.add("Metal1", net, db.Box(lo, b.bottom, hi, b.top))
+                self.notes.append(f"pin {net}: Metal1 at x={x / 1000:.3f} widened to {lo / 1000:.3f}.."
+                                  f"{hi / 1000:.3f}, y {b.bottom / 1000:.3f}..{b.top / 1000:.3f}, to hold "
+                                  f"Metal2 track x={tx / 1000:.3f}")
 
     # ------------------------------------------------------------------ build
     def build(self) -> "Gen":
