@@ -34,6 +34,7 @@ TOPOLOGY = {
     "MC5": ("p", "VN", "VOB", "VM", "VDD"),
     "MC6": ("n", "VZ", "VINB", "VSS", "VSS"),
     "MC7": ("p", "VZ", "VC", "VDD", "VDD"),
+    "MCK": ("n", "VM", "VSS", "VN", "VSS"),
     "MB1P": ("p", "VOB", "VZ", "VDD", "VDD"),
     "MB1N": ("n", "VOB", "VZ", "VSS", "VSS"),
     "MB2P": ("p", "X", "VOB", "VDD", "VDD"),

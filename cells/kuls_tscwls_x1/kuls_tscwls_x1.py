@@ -24,6 +24,9 @@ SIZES = TscwlsSizes(
     MC3=S(0.435, 0.13), MC4=S(0.85, 0.13), MC5=S(0.40, 0.13),
     # second-stage pull-up, turned off by the mirror before MC6 pulls VZ down
     MC7=S(0.30, 0.13),
+    # VC's keeper while A is low: an off NMOS from VM to VN, as long as MC2 so that its leakage (x the mirror's
+    # gain 1.95) tracks MC2's; 0.75 um holds VC with a margin of about 2.5 (kuls/circuits/tscwls.py says why)
+    MCK=S(0.75, 0.50),
     # output buffer: MB1 gives VOB (MC5's gate), MB2 drives X (100 fF in the bench)
     MB1P=S(0.30, 0.13), MB1N=S(0.23, 0.13),
     MB2P=S(0.515, 0.13), MB2N=S(0.315, 0.13),

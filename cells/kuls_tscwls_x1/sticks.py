@@ -18,6 +18,7 @@ Y_VINB = 4          # the bottom gap's Metal1 track: pin A (running left) and VI
                     # right to the gates of MI2, MC6 and MC1) on one line, on the router's Metal1 grid
 Y_VIN_LO = 1        # VIN's Metal2 jog from MI2N's drain to MI2P's, low in the NB row
 Y_VN = 2            # VN's Metal2 run low in the NB row, from MC1's drain to under MC5's
+Y_VSS_RAIL = 0      # MCK's gate contact tied down to the VSS rail
 Y_VN_UP = 5         # ... and its Via1 onto MC5's drain below the PB row, clear of VOB's Via1 on MC5's gate above
 X_A_END = "via:-2"  # pin A's Metal1 runs left (zone L is free) far enough for Via1s on two Metal2 tracks
 
@@ -28,6 +29,7 @@ STICK = Stick(
         chain("NB", "VSS", "MI1N", "MI2N", align=("MI1N.D", "MI1P.D")),
         chain("NB", "VZ", "MC6", "MC1", align=("MC6.D", "MI2N.D+")),
         chain("PB", "VC", "MC4", "MC3", "MC5", align=("MC4.D", "VDDL_WELL+")),
+        chain("NB", "VM", "MCK", align=("MCK.D", "MC3.D")),
         chain("NT", "VC", "MC2", align=("MC2.S", "MI2P.D")),
         chain("PT", "VZ", "MC7", "MB1P", align=("MC7.D", "MC4.D")),
         chain("PT", "VDD", "MB2P", align=("MB2P.S", "MB1P.D+")),
@@ -42,10 +44,11 @@ STICK = Stick(
         Gate("MC6", side="in", over="G", y=Y_VINB),
         Gate("MC1", side="in", over="G", y=Y_VINB),
         Gate("MC2", side="in", over="R"),
-        Gate("MC3", side="in", over="R"),
+        Gate("MC3", side="in", over="G"),
         Gate("MC4", share="MC3"),
         Gate("MC5", side="out", over="L"),
         Gate("MC7", side="out", over="L"),
+        Gate("MCK", side="in", over="G", pad="v"),
         Gate("MB1P", side="in", over="L"),
         Gate("MB1N", share="MB1P"),
         Gate("MB2P", side="out", over="R"),
@@ -59,7 +62,10 @@ STICK = Stick(
         route("VINB", "M1", ("@MI1N.D", Y_VINB), ("MI2N.G", Y_VINB), ("MC1.G", Y_VINB)),
         route("VC", "M1", ("MC2.D", "MC2.D"), ("MC2.D", "MC7.G"), ("MC7.G", "MC7.G")),
         route("VC", "M2", ("MC7.G", "MC7.G"), ("MC4.D", "MC4.D")),
-        route("VN", "M2", ("MC1.D", "MC1.D"), ("@MC1.D", Y_VN), ("@MC5.D", Y_VN), ("MC5.D", Y_VN_UP)),
+        route("VN", "M2", ("MC1.D", Y_VN), ("MCK.S", Y_VN)),
+        route("VN", "M2", ("@MC5.D", Y_VN), ("MC5.D", Y_VN_UP)),
+        route("VM", "M1", ("MCK.D", "MCK.D"), ("MC3.D", "MC3.D")),
+        route("VSS", "M1", ("MCK.G", "MCK.G"), ("@MCK.G", Y_VSS_RAIL)),
         route("VZ", "M2", ("MC6.D", "MC6.D"), ("@MC6.D", "MB1P.G"), ("MC7.D", "MB1P.G")),
         route("VZ", "M1", ("MC7.D", "MB1P.G"), ("MB1P.G", "MB1P.G")),
         route("VM", "M1", ("MC3.D", "MC3.D"), ("MC3.D", "MC3.G")),

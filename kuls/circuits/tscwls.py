@@ -7,6 +7,7 @@ Topology (device names and nets fixed by the KULS brief; d g s b):
   MC3  p VM   VM   VDD  VDD     MC4  p VC   VM   VDD VDD     mirror, MC3 diode-connected
   MC5  p VN   VOB  VM   VDD                                 series device gated by VOB
   MC6  n VZ   VINB VSS  VSS     MC7  p VZ   VC   VDD VDD     second stage
+  MCK  n VM   VSS  VN   VSS                                 leak keeper of VC (added, see below)
   MB1P/MB1N inverter VZ -> VOB, MB2P/MB2N inverter VOB -> X  (on VDD)
 Ports: A X VDD VDDL VSS.
 
@@ -15,6 +16,13 @@ VINB has been pulled up by MI1P, a PMOS in sub-threshold on VDDL; the rising inp
 edges' delays then differ by that PMOS stage, whose strength against the NMOS changes by orders of magnitude
 between mos_sf cold and mos_ss, so no sizing kept the duty within 0.45..0.55 at every corner near 0.3 V. With
 MI2P on the rising path each edge passes one VDDL PMOS pull-up and VDDL-gated NMOS: the delays track over corners.
+
+Why MCK (an NMOS held off, gate at VSS, from VM to VN): while A is low VC only floats (MC2 off, MC5 off so the
+mirror carries no current) and MC2's off-current, large for the long NMOS the low VDDL needs, pulled it down in
+about 0.1 s; MC7 then turned on against MC6 and the cell drew 5.8 uW (mos_tt, VDDL 0.4 V). MCK leaks from VM
+into VN, which MC1 holds at VSS while A is low, so the mirror copies an NMOS off-current of the same length into
+VC: it tracks MC2's leakage over process and temperature and holds VC high. While A is high MC5 is on, VM = VN
+and MCK carries nothing.
 """
 from __future__ import annotations
 
@@ -26,7 +34,7 @@ from .pieces import (NMOS, PMOS, MosSize, add_input_inverter, add_inverter, add_
                      level_shifter_module)
 
 KINDS = {"MI1P": PMOS, "MI1N": NMOS, "MI2P": PMOS, "MI2N": NMOS, "MC1": NMOS, "MC2": NMOS, "MC3": PMOS,
-         "MC4": PMOS, "MC5": PMOS, "MC6": NMOS, "MC7": PMOS, "MB1P": PMOS, "MB1N": NMOS, "MB2P": PMOS, "MB2N": NMOS}
+         "MC4": PMOS, "MC5": PMOS, "MC6": NMOS, "MCK": NMOS, "MC7": PMOS, "MB1P": PMOS, "MB1N": NMOS, "MB2P": PMOS, "MB2N": NMOS}
 
 
 @dataclass(frozen=True)
@@ -44,6 +52,7 @@ class TscwlsSizes:
     MC5: MosSize
     MC6: MosSize
     MC7: MosSize
+    MCK: MosSize
     MB1P: MosSize
     MB1N: MosSize
     MB2P: MosSize
@@ -72,5 +81,6 @@ def tscwls(name: str, s: TscwlsSizes) -> h.Module:
     add_mos(m, "MC5", PMOS, s.MC5, d=m.VN, g=m.VOB, s=m.VM, b=m.VDD)
     add_mos(m, "MC6", NMOS, s.MC6, d=m.VZ, g=m.VINB, s=m.VSS, b=m.VSS)
     add_mos(m, "MC7", PMOS, s.MC7, d=m.VZ, g=m.VC, s=m.VDD, b=m.VDD)
+    add_mos(m, "MCK", NMOS, s.MCK, d=m.VM, g=m.VSS, s=m.VN, b=m.VSS)
     add_output_buffer(m, s.MB1P, s.MB1N, s.MB2P, s.MB2N, inp=m.VZ, mid=m.VOB)
     return m

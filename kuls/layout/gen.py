@@ -90,6 +90,7 @@ class Pad:
     x: int
     y: int
     net: str
+    half_x: int = 0        # half the Metal1 pad's extent in x
 
 
 @dataclass
@@ -402,10 +403,18 @@ class Gen:
         self.pads[dn] = Pad(dn, px, py, d.g)
         for s in sharers:
             self.pads[s] = self.pads[dn]
-        # Metal1 pad: contact + endcap, long (in x) enough for the Metal1 area rule
+        # Metal1 pad: contact + endcap, long (in x, or in y for pad "v") enough for the Metal1 area rule
         w = self.m1w
         ln = max(self.m1_min_len, w)
-        self.add("Metal1", d.g, db.Box(px - ln // 2, py - w // 2, px - ln // 2 + ln, py + w // 2))
+        if g.pad == "v":
+            box = db.Box(px - w // 2, py - ln // 2, px + w // 2, py - ln // 2 + ln)
+        elif g.pad == "h":
+            box = db.Box(px - ln // 2, py - w // 2, px - ln // 2 + ln, py + w // 2)
+        else:
+            raise LayoutError(f"gate {dn}: pad {g.pad!r} is not 'h' or 'v'")
+        self.add("Metal1", d.g, box)
+        for s in [dn] + sharers:
+            self.pads[s].half_x = box.width() // 2
         # fingers of devices without a gate contact of their own get endcaps only (handled above)
 
     def _poly_clear(self, net: str, x0: int, x1: int, py: int, pp: int, up: bool) -> int:
@@ -465,8 +474,7 @@ class Gen:
             if y == p.y:
                 return          # the pad itself encloses a via / wire at its centre
             # as wide as the pad: a narrower stub leaves a notch (M1.b) between the pad and the wire it meets
-            w = max(self.m1_min_len, self.m1w)
-            self.add("Metal1", p.net, db.Box(p.x - w // 2, min(y - margin, p.y), p.x - w // 2 + w,
+            self.add("Metal1", p.net, db.Box(p.x - p.half_x, min(y - margin, p.y), p.x + p.half_x,
                                                max(y + margin, p.y)))
             return
         for c in self.term_cols(ref)[:1]:

@@ -38,7 +38,8 @@ resolves from the frame (kuls.layout.frame) and the rule table (kuls.rules). A f
   - ``"with:DEV"``: the same height as DEV's contact (DEV listed before it; one line of contacts in a gap).
 
   ``share`` names a device of the facing row whose gate is the same poly line (kit inverter style); the
-  contact then sits in the gap between the two rows.
+  contact then sits in the gap between the two rows. ``pad`` "v" draws the contact's Metal1 pad (long enough for
+  the Metal1 area rule) along y instead of x, for a contact between two columns' strips.
 - a :class:`Route` is a net's wire on one layer through points (x-ref, y-ref): x-ref is a column/terminal
   ("MC2.D", "MC2.G" for its gate contact, "@MC2.D" for its x without a via/stretch) or an integer Metal2 track;
   y-ref is an integer Metal1 track or a terminal (its contact / pad height); ``"DEV.T*"`` stands for all columns
@@ -83,6 +84,7 @@ class Gate:
     y: Optional[Union[int, str]] = None   # Metal1 track, None (gap position) or "with:DEV"
     share: Optional[str] = None
     above: Optional[str] = None   # stack this contact's poly bar a poly space beyond that device's
+    pad: str = "h"                # its Metal1 pad long along x ("h") or along y ("v", between close columns)
 
 
 @dataclass(frozen=True)
