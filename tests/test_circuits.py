@@ -120,14 +120,31 @@ def test_cdl_line_form_is_the_kits():
         assert any(form.match(l) for l in kit.read_text().splitlines())
 
 
+# a finger is at most as wide as the frame's device rows are high (docs/frame.md: NMOS rows 0.48..1.44, PMOS rows
+# 2.06..3.42), read here from the frame's page, not from the generator
+FINGER_MAX = {"sg13_lv_nmos": Decimal("0.96e-6"), "sg13_lv_pmos": Decimal("1.36e-6")}
+
+
 def test_sizes_respect_layout_constraints():
     _, _, devs = parse_subckt(CDL.read_text(), "M")
     for dev, (model, *_t, p) in devs.items():
         w, l, ng = si(p["w"]), si(p["l"]), int(p["ng"])
         wf = w / ng
         assert 1 <= ng <= 4, (dev, ng)
-        assert Decimal("0.15e-6") <= wf <= Decimal("1.0e-6"), (dev, wf)
+        assert Decimal("0.15e-6") <= wf <= FINGER_MAX[model], (dev, wf)
         assert Decimal("0.13e-6") <= l <= Decimal("1.0e-6"), (dev, l)
+
+
+def test_frame_rows_hold_the_finger_limits():
+    """The limits above are the generator's row heights from the kit's rules: a wider finger would be split into
+    more fingers than the schematic's ng."""
+    from kuls.layout.gen import Gen
+    from kuls.rules import load_rules
+    from kuls.sticks import Stick
+
+    rows = Gen(Stick("x", (), (), (), ()), {}, load_rules()).rows
+    assert rows["NB"].wmax == rows["NT"].wmax == int(FINGER_MAX["sg13_lv_nmos"] * Decimal(1e9))
+    assert rows["PB"].wmax == rows["PT"].wmax == rows["VL"].wmax == int(FINGER_MAX["sg13_lv_pmos"] * Decimal(1e9))
 
 
 def test_spice_equals_cdl():

@@ -42,7 +42,7 @@ MACRO kuls_tscwls_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 7.19 2.15 7.45 3.56 ;
+        RECT 7.19 2.105 7.45 3.56 ;
         RECT 0 3.56 9.12 4 ;
         RECT 7.19 4 7.45 5.48 ;
         RECT 8.21 4 8.47 5.37 ;
@@ -67,6 +67,7 @@ MACRO kuls_tscwls_x1
         RECT 2.26 0.22 2.52 1.105 ;
         RECT 3.62 0.22 3.88 0.76 ;
         RECT 5.95 0.22 6.21 0.82 ;
+        RECT 7.07 0.22 7.33 1.375 ;
         RECT 3.96 6.66 4.22 7.34 ;
         RECT 8.21 6.79 8.47 7.34 ;
         RECT 7.13 6.8 7.39 7.34 ;
@@ -78,16 +79,18 @@ MACRO kuls_tscwls_x1
       RECT 4.56 0.455 4.82 0.805 ;
       RECT 2.94 0.505 3.2 3.14 ;
       RECT 5.07 0.515 5.33 0.865 ;
-      RECT 6.63 0.57 6.89 0.92 ;
-      RECT 7.655 1.42 8.005 1.68 ;
+      RECT 6.63 0.555 6.89 0.985 ;
+      RECT 7.51 0.555 7.77 1.55 ;
+      RECT 8.39 0.555 8.65 0.985 ;
       RECT 3.2 1.55 6.595 1.81 ;
-      RECT 7.7 1.68 7.96 2.435 ;
+      RECT 7.4 1.55 7.96 1.81 ;
+      RECT 7.7 1.81 7.96 2.41 ;
       RECT 8.21 1.955 8.47 2.435 ;
       RECT 3.45 2.14 3.71 3.08 ;
       RECT 3.96 2.14 4.22 3.08 ;
       RECT 6.68 2.185 6.94 2.8 ;
       RECT 2.43 2.2 2.69 3.14 ;
-      RECT 7.655 2.875 8.005 3.135 ;
+      RECT 7.655 2.79 8.005 3.05 ;
       RECT 2.41 4.22 4.24 4.48 ;
       RECT 8.675 4.625 9.025 4.885 ;
       RECT 3.08 4.735 3.34 6.965 ;
@@ -99,13 +102,14 @@ MACRO kuls_tscwls_x1
     LAYER Via1 ;
       RECT 4.595 0.535 4.785 0.725 ;
       RECT 5.105 0.595 5.295 0.785 ;
-      RECT 6.665 0.65 6.855 0.84 ;
+      RECT 6.665 0.745 6.855 0.935 ;
+      RECT 8.425 0.745 8.615 0.935 ;
       RECT 8.245 2.005 8.435 2.195 ;
       RECT 3.485 2.515 3.675 2.705 ;
       RECT 3.995 2.515 4.185 2.705 ;
       RECT 6.715 2.56 6.905 2.75 ;
       RECT 2.465 2.575 2.655 2.765 ;
-      RECT 7.735 2.91 7.925 3.1 ;
+      RECT 7.735 2.825 7.925 3.015 ;
       RECT 2.465 4.255 2.655 4.445 ;
       RECT 3.485 4.255 3.675 4.445 ;
       RECT 8.755 4.66 8.945 4.85 ;
@@ -120,15 +124,13 @@ MACRO kuls_tscwls_x1
       RECT 4.79 0.32 4.835 0.52 ;
       RECT 3.99 0.52 4.19 6.42 ;
       RECT 5.1 0.545 5.3 6.155 ;
-      RECT 6.66 0.6 6.86 0.74 ;
       RECT 8.24 0.695 8.44 2.245 ;
       RECT 6.615 0.74 8.24 0.94 ;
-      RECT 8.44 0.74 8.485 0.94 ;
-      RECT 6.66 0.94 6.86 0.985 ;
+      RECT 8.44 0.74 8.665 0.94 ;
       RECT 2.46 1.745 2.66 5.815 ;
       RECT 3.48 1.745 3.68 5.815 ;
       RECT 6.71 2.51 6.91 5.01 ;
-      RECT 7.73 2.86 7.93 5.495 ;
+      RECT 7.73 2.775 7.93 5.495 ;
       RECT 7.685 4.655 7.73 4.855 ;
       RECT 7.93 4.655 8.995 4.855 ;
       RECT 5.055 5.91 5.1 6.11 ;

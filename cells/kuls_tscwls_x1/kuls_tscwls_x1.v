@@ -16,7 +16,7 @@ module kuls_tscwls_x1 (
 );
   buf (X, A);
   specify
-    (A => X) = (8519:12737:12737, 10156:14122:14122);
+    (A => X) = (5512:9342:9342, 5889:9961:9961);
   endspecify
 endmodule
 `endcelldefine

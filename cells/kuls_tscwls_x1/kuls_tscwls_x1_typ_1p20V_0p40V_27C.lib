@@ -51,7 +51,7 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
     index_2 ("2, 20, 100");
   }
   cell (kuls_tscwls_x1) {
-    area : 76.2048;
+    area : 68.9472;
     is_level_shifter : true;
     level_shifter_type : LH;
     pg_pin (VDD) {
@@ -69,22 +69,22 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
     }
     leakage_power () {
       when : "!A";
-      value : 0.175829;
+      value : 0.428871;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 1.22303;
+      value : 0.721129;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A";
-      value : 0.0139402;
+      value : 0.0499489;
       related_pg_pin : VDDL;
     }
     leakage_power () {
       when : "A";
-      value : 0.0258835;
+      value : 0.0318089;
       related_pg_pin : VDDL;
     }
     pin (A) {
@@ -94,9 +94,9 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
       level_shifter_data_pin : true;
       input_signal_level : VDDL;
       input_voltage_range (0.4, 0.4);
-      capacitance : 15.0191;
-      rise_capacitance : 15.0173;
-      fall_capacitance : 15.0191;
+      capacitance : 8.0505;
+      rise_capacitance : 8.04269;
+      fall_capacitance : 8.0505;
       max_transition : 6;
     }
     pin (X) {
@@ -115,36 +115,36 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "8.5193, 8.68233, 9.04053", \
-            "9.5363, 9.69933, 10.0575", \
-            "12.2158, 12.3788, 12.7371" \
+            "5.51222, 5.62315, 6.10181", \
+            "6.409, 6.51984, 6.99872", \
+            "8.75235, 8.86307, 9.34198" \
           );
         }
         cell_fall (kuls_delay_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "10.1561, 10.3034, 10.5825", \
-            "11.1119, 11.2592, 11.5383", \
-            "13.6955, 13.8428, 14.1218" \
+            "5.88945, 6.02962, 6.45411", \
+            "6.80032, 6.94049, 7.36498", \
+            "9.39631, 9.53649, 9.96103" \
           );
         }
         rise_transition (kuls_delay_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "0.184992, 0.280037, 0.598472", \
-            "0.184982, 0.280021, 0.598455", \
-            "0.185014, 0.280062, 0.598496" \
+            "0.039122, 0.183481, 0.866225", \
+            "0.0391642, 0.183484, 0.866221", \
+            "0.0392463, 0.183491, 0.866213" \
           );
         }
         fall_transition (kuls_delay_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "0.180455, 0.250418, 0.424757", \
-            "0.180458, 0.250419, 0.424757", \
-            "0.18045, 0.250424, 0.424756" \
+            "0.0859794, 0.187601, 0.740446", \
+            "0.0859841, 0.18761, 0.740445", \
+            "0.0860009, 0.187621, 0.740446" \
           );
         }
       }
@@ -155,18 +155,18 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "78.1982, 76.1977, 76.3933", \
-            "78.1754, 76.1736, 76.3695", \
-            "78.0891, 76.0869, 76.2827" \
+            "26.5395, 26.7301, 26.8233", \
+            "26.4818, 26.6749, 26.77", \
+            "26.3587, 26.5509, 26.6451" \
           );
         }
         fall_power (kuls_energy_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "29.1243, 26.9731, 26.1993", \
-            "29.0998, 26.9487, 26.1753", \
-            "29.0603, 26.9079, 26.1382" \
+            "18.3402, 18.3504, 18.466", \
+            "18.3233, 18.3316, 18.4466", \
+            "18.2529, 18.261, 18.3786" \
           );
         }
       }
@@ -177,18 +177,18 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "-0.165166, -0.164558, -0.165039", \
-            "-0.210977, -0.210398, -0.210857", \
-            "-0.265993, -0.265399, -0.265871" \
+            "0.745213, 0.74482, 0.743617", \
+            "0.714447, 0.713978, 0.71273", \
+            "0.668199, 0.667763, 0.666535" \
           );
         }
         fall_power (kuls_energy_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "3.1931, 3.19294, 3.19285", \
-            "3.16379, 3.16362, 3.16354", \
-            "3.1192, 3.11917, 3.11896" \
+            "2.19763, 2.19755, 2.19825", \
+            "2.14226, 2.1422, 2.14291", \
+            "2.10109, 2.10103, 2.10169" \
           );
         }
       }

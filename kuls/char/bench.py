@@ -115,7 +115,10 @@ def static_deck(netlist: Path, cell: str, s: BenchSetup) -> str:
     h, td, tr = s.hold_s, s.td_s, s.edge_s
     pts = [(0, 0), (td, 0), (td + tr, s.vddl), (td + tr + h, s.vddl), (td + 2 * tr + h, 0), (td + 2 * (tr + h), 0)]
     pwl = " ".join(f"{t:.12g} {v:.12g}" for t, v in pts)  # 12 digits: 0.1 s + 10 ns must stay apart
+    # reltol 1e-4 (ngspice's default 1e-3): with the 25 us maximum step of the holds, some local-mismatch samples
+    # of the first kuls_tscwls_x1 with MCK stopped at an edge with "Timestep too small" (7 of 250); none did with it
     return (_header(netlist, s, f"{cell} static (long holds) {s.corner} {s.temp_c:g}C")
+            + ".option reltol=1e-4\n"
             + f"VA a 0 PWL({pwl})\n"
             f"CL x 0 {s.cload_f:g}\n"
             f"XDUT a x vdd vddl 0 {cell}\n"

@@ -33,6 +33,16 @@ import hdl21 as h
 from .pieces import (NMOS, PMOS, MosSize, add_input_inverter, add_inverter, add_mos, add_output_buffer,
                      level_shifter_module)
 
+# devices beyond the paper's Fig. 2(c) core and its input inverter / output buffer, each with the figure that needs
+# it (a plain literal: the datasheet reads it without importing Hdl21)
+ADDED = {
+    "MI2P": "second VDDL inverter (with MI2N): MC2 takes VIN = A buffered twice, so that both edges pass one VDDL "
+            "PMOS pull-up and the duty stays within 0.45..0.55 at every corner near VDDL 0.3 V",
+    "MI2N": "second VDDL inverter's NMOS (see MI2P)",
+    "MCK": "VC's leak keeper while A is low (off NMOS VM -> VN, as long as MC2): without it VC drooped in a long "
+           "A-low hold and the cell drew 5.8 uW at mos_tt, VDDL 0.4 V",
+}
+
 KINDS = {"MI1P": PMOS, "MI1N": NMOS, "MI2P": PMOS, "MI2N": NMOS, "MC1": NMOS, "MC2": NMOS, "MC3": PMOS,
          "MC4": PMOS, "MC5": PMOS, "MC6": NMOS, "MCK": NMOS, "MC7": PMOS, "MB1P": PMOS, "MB1N": NMOS, "MB2P": PMOS, "MB2N": NMOS}
 

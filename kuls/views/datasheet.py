@@ -41,7 +41,42 @@ def lef_size(lef: Path, cell: str):
     return (float(m.group(1)), float(m.group(2))) if m else None
 
 
-def write_datasheet(cell: str, lib_text: str, lib_name: str, bench: dict, size) -> str:
+def added_devices(cell: str) -> dict[str, str]:
+    """The ADDED literal of the cell family's Hdl21 source (kuls/circuits/<family>.py): device -> why."""
+    import ast
+
+    family = cell.removeprefix("kuls_").rsplit("_", 1)[0]
+    src = ROOT / "kuls" / "circuits" / f"{family}.py"
+    if not src.is_file():
+        return {}
+    for node in ast.parse(src.read_text()).body:
+        if isinstance(node, ast.Assign) and any(getattr(t, "id", None) == "ADDED" for t in node.targets):
+            return ast.literal_eval(node.value)
+    return {}
+
+
+def circuit_section(cell: str, cdl: Path) -> list[str]:
+    """Every device of the schematic (the committed CDL) with its size; devices beyond the paper's circuit say
+    why they are there."""
+    from kuls.layout.cdl import read_cdl
+
+    devs = read_cdl(cdl, cell).devices
+    why = added_devices(cell)
+    L = ["## Circuit (schematic: `" + cdl.name + "`; W total over the fingers)", "",
+         "| device | type | drain | gate | source | bulk | W / L (um) | fingers | added because |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    seen = set()
+    for d in devs.values():      # read_cdl files each device under its CDL and its KLayout name: list it once
+        if id(d) in seen:
+            continue
+        seen.add(id(d))
+        name = d.name[1:] if d.name.startswith("M") and d.name[1:] in devs else d.name
+        L.append(f"| {name} | {d.kind}mos | {d.d} | {d.g} | {d.s} | {d.b} | {d.w:g} / {d.l:g} | {d.ng} | "
+                 f"{why.get(name, '')} |")
+    return L + [""]
+
+
+def write_datasheet(cell: str, lib_text: str, lib_name: str, bench: dict, size, cdl: Path | None = None) -> str:
     lib = liberty.parse(lib_text)
     c = liberty.find_cell(lib, cell)
     arcs = liberty.arc_tables(lib, cell)
@@ -67,6 +102,8 @@ def write_datasheet(cell: str, lib_text: str, lib_name: str, bench: dict, size) 
           f"fall {float(pa.attr('fall_capacitance')):.3f} fF |",
           f"| characterised range | input transition {float(pa.attr('max_transition')):g} ns max, "
           f"load {float(c.group('pin', 'X').attr('max_capacitance')):g} fF max |", ""]
+    if cdl is not None and cdl.is_file():
+        L += circuit_section(cell, cdl)
     L += ["## A -> X (Liberty NLDM; rows: input transition 20-80 %, columns: load on X)", ""]
     L += _grid("delay", "ns", arcs["cell_rise"], arcs["cell_fall"]) + [""]
     L += _grid("transition", "ns", arcs["rise_transition"], arcs["fall_transition"]) + [""]
@@ -119,7 +156,8 @@ def main(argv=None) -> int:
     lib = a.lib or committed_paths(a.cell)["lib"]
     lef = a.lef or ROOT / "cells" / a.cell / f"{a.cell}.lef"
     out = a.out or ROOT / "cells" / a.cell / "datasheet.md"
-    text = write_datasheet(a.cell, lib.read_text(), lib.name, load_bench(a.results, a.cell), lef_size(lef, a.cell))
+    text = write_datasheet(a.cell, lib.read_text(), lib.name, load_bench(a.results, a.cell), lef_size(lef, a.cell),
+                           ROOT / "cells" / a.cell / f"{a.cell}.cdl")
     out.write_text(text)
     print(f"wrote {out}")
     return 0

@@ -10,7 +10,7 @@ design-rule value the generator needs (spacings, widths, enclosures) comes from 
 | what | value | why |
 |---|---|---|
 | height | **7.56** = 2 × 3.78 | two kit rows; the bottom half is like a kit R0 row, the top half like an MX row |
-| width | multiple of **0.48** | the kit's site width; kuls_tscwls_x1 is **10.08** (21 sites) with the current CDL (the generator sizes it from the CDL: see `build/<cell>/<cell>_layout.json`) |
+| width | multiple of **0.48** | the kit's site width; the generator sizes each cell from its CDL and stick diagram (kuls_tscwls_x1: the LEF's SIZE, `build/<cell>/<cell>_layout.json`) |
 | SITE | `kuls_dh` 0.48 BY 7.56, CLASS CORE, SYMMETRY X Y | OpenROAD then makes double-height rows on the VSS-bottom CoreSite rows (declaring 7.56 on CoreSite lands cells on odd rows and shorts VDD to VSS) |
 | boundary | prBoundary (189/4) = (0, 0)–(W, 7.56) | like the kit cells |
 
@@ -36,9 +36,9 @@ one VDDL net on its own (LVS of the cell alone sees one VDDL pin).
 | pSD (PMOS) | y = 1.75 … 3.60 and 3.96 … 5.81 over the VDD well, to 0.07 beyond the right edge | stops pSD.d1 (0.03) short of the n-tap under the VDD rail, like the kit's (1.76 … 3.60) |
 | p-tap | Activ 0.30 high under each VSS rail (±0.15), pSD ±0.18, full width (pSD 0.07 beyond both edges) | kit-style substrate tie strip, contacts every 0.48 at x = (k + ½)·0.48 |
 | n-tap | Activ 0.30 high under the VDD rail, inside the VDD well (from NW.e inside its left edge to the right edge) | kit-style well tie, contacts on the same 0.48 grid |
-| VDDL NWell | its own island around the VDDL PMOS (MI1P) and its tap | must stay **≥ NW.b1 = 1.80** of p-substrate from every VDD well: from ours, and from a kit neighbour's well that reaches **0.24** into our cell at either side, so its left edge is at x ≥ 0.24 + 1.80 = **2.04** (same on the right in an MY placement, by symmetry of the argument: the cell's right side is our own VDD well) |
+| VDDL NWell | its own island around the VDDL PMOS (MI1P, MI2P) and its tap | must stay **≥ NW.b1 = 1.80** of p-substrate from every VDD well: from ours, and from a kit neighbour's well that reaches up to **0.30** into our cell (`KIT_NW_REACH`: sg13g2_slgcp_1 on both sides, sg13g2_dlhq_1 and sg13g2_o21ai_1 on one; most kit cells 0.24; `tests/test_layout.py` measures it on the kit's GDS), so its left edge is at x ≥ 0.30 + 1.80 = **2.10** (same on the right in an MY placement, by symmetry of the argument: the cell's right side is our own VDD well) |
 
-So the left **2.04** of a cell (zone L) holds no NWell in the band 1.75 … 5.81: only NMOS and routing go
+So the left **2.10** of a cell (zone L) holds no NWell in the band 1.75 … 5.81: only NMOS and routing go
 there. The kit's DRC checks NW.b1 with the wells' *nets* (`nwell_nets.space(..., props_ne)`): the VDDL well
 is a different net from the VDD well only because it is tied to VDDL, hence the tie rule below.
 
@@ -61,8 +61,8 @@ compares the total W; the kit's LVS ignores ng). Fingers narrower than a contact
   Every NMOS is within LU.b of them (the cell is 7.56 high).
 - **VDD well**: the n-tap strip under the VDD rail, contacted every 0.48 to the rail.
 - **VDDL well**: an n-tap inside the VDDL well, on the same Metal2 risers that carry VDDL from the stripes to
-  MI1P's source. When the VDDL PMOS is too tall for the tap to sit between it and the VDD rail (as in
-  kuls_tscwls_x1, MI1P 3 × 1.0 µm), the VDDL well continues over the rail line (no Activ is under the rail
+  the VDDL PMOS sources. When the VDDL PMOS are too tall for the tap to sit between them and the VDD rail (as in
+  kuls_tscwls_x1, MI1P 2 × 1.225 µm), the VDDL well continues over the rail line (no Activ is under the rail
   there) and the tap sits just above the rail, its Metal1 M1.e = 0.22 from it.
 - The cell carries all its own ties: no tap cell is needed next to it.
 
@@ -74,15 +74,16 @@ compares the total W; the kit's LVS ignores ng). Fingers narrower than a contact
   with its Metal1 enclosure inside the pin, and a router's Metal2 landing ≥ Mn.b from the cell's own Metal2).
   Internal Metal2 (and its Via1) is allowed and goes into the LEF as OBS; the cell uses Metal3 only for the
   VDDL stripes.
-- kuls_tscwls_x1 pins (µm, current CDL): **A** = Metal1 (1.295, 1.55)–(2.675, 1.81), access points
-  (1.44, 1.68) and (1.92, 1.68) on Metal2 tracks x = 1.44 and 1.92; **X** = Metal1 (6.615, 4.53)–(6.88, 7.01)
-  plus (6.095, 6.59)–(6.615, 6.85) (two LEF PORT rectangles), access points (6.24, 6.72), (6.72, 5.88),
-  (6.72, 6.30), (6.72, 6.72) on Metal2 tracks x = 6.24 and 6.72. `make cells` writes the pins' bounding boxes
-  (and the Metal2 that becomes OBS, the device placement and the generator's notes) to
-  `build/<cell>/<cell>_layout.json`; `make pinaccess` writes the access points.
-- Metal2 of the cell crosses the VDD rail line at a few places (the VDDL risers at x = 2.50 and 3.52, and the
-  VC / VZ / VOB risers of kuls_tscwls_x1): a PDN via stack dropped on the VDD rail exactly there would be
-  blocked by the OBS.
+- A pin column that no Metal2 track crosses is widened onto the nearest track only over the heights where the
+  widening keeps M1.b from every other net (in practice the row gap), so a pin between close neighbours keeps
+  its access points without touching them. kuls_tscwls_x1: **A** is a Metal1 bar on the bottom gap's track
+  (y = 1.68) running left into zone L; **X** is MB2P's and MB2N's drain column, widened in the top gap.
+  `make cells` writes the pins' rectangles (and the Metal2 that becomes OBS, the device placement and the
+  generator's notes) to `build/<cell>/<cell>_layout.json`; `make pinaccess` writes the access points
+  (`build/results/pinaccess_<cell>.json`); neither is restated here, so that this page cannot go stale.
+- Metal2 of the cell crosses the VDD rail line at a few places (the VDDL risers on the VDDL PMOS source columns,
+  and kuls_tscwls_x1's VIN, VZ, VC and VOB risers): a PDN via stack dropped on the VDD rail exactly there would
+  be blocked by the OBS.
 
 ## Checks that hold the frame
 
@@ -90,4 +91,5 @@ compares the total W; the kit's LVS ignores ng). Fingers narrower than a contact
   (copies side by side incl. MY, a mirrored MX row above, kit cells left and right of both rows, a kit MX row
   (VSS on top) under our bottom edge and a kit R0 row over our top edge).
 - `tests/test_layout.py`: rails, stripes, labels, boundary, the NW.b1 distances (incl. a neighbour's well
-  0.24 into either side) and the pins' access points.
+  `KIT_NW_REACH` into either side, checked against the kit's GDS) and the pins' access points.
+- The abutment arrays put the kit cell whose NWell reaches farthest toward us beside our cell on both sides.

@@ -5,55 +5,76 @@ Low-to-high: A in the VDDL domain (0.4 V) -> X in the VDD domain (1.2 V), X foll
 
 | item | value |
 |---|---|
-| size | 10.08 x 7.56 um (double-height site kuls_dh 0.48 x 7.56 um) |
-| area (Liberty) | 76.2048 um2 |
+| size | 9.12 x 7.56 um (double-height site kuls_dh 0.48 x 7.56 um) |
+| area (Liberty) | 68.9472 um2 |
 | pins | A (input, VDDL domain), X (output, VDD domain), VDD, VDDL, VSS |
 | Liberty | `kuls_tscwls_x1_typ_1p20V_0p40V_27C.lib`: is_level_shifter, level_shifter_type LH, pg_pins VDD/VDDL/VSS |
 | conditions | typ_1p20V_0p40V_27C: mos_tt, 27 C, VDD 1.2 V, VDDL 0.4 V |
 | thresholds | delay 50 % of VDDL (A) to 50 % of VDD (X); transitions 20-80 % |
-| input capacitance A | rise 15.017 fF, fall 15.019 fF |
+| input capacitance A | rise 8.043 fF, fall 8.050 fF |
 | characterised range | input transition 6 ns max, load 100 fF max |
+
+## Circuit (schematic: `kuls_tscwls_x1.cdl`; W total over the fingers)
+
+| device | type | drain | gate | source | bulk | W / L (um) | fingers | added because |
+|---|---|---|---|---|---|---|---|---|
+| MI1P | pmos | VINB | A | VDDL | VDDL | 2.45 / 0.13 | 2 |  |
+| MI1N | nmos | VINB | A | VSS | VSS | 1.3 / 0.3 | 2 |  |
+| MI2P | pmos | VIN | VINB | VDDL | VDDL | 1.1 / 0.13 | 1 | second VDDL inverter (with MI2N): MC2 takes VIN = A buffered twice, so that both edges pass one VDDL PMOS pull-up and the duty stays within 0.45..0.55 at every corner near VDDL 0.3 V |
+| MI2N | nmos | VIN | VINB | VSS | VSS | 0.15 / 0.5 | 1 | second VDDL inverter's NMOS (see MI2P) |
+| MC1 | nmos | VN | VINB | VSS | VSS | 0.53 / 0.3 | 1 |  |
+| MC2 | nmos | VC | VIN | VSS | VSS | 0.585 / 0.5 | 1 |  |
+| MC3 | pmos | VM | VM | VDD | VDD | 0.435 / 0.13 | 1 |  |
+| MC4 | pmos | VC | VM | VDD | VDD | 0.85 / 0.13 | 1 |  |
+| MC5 | pmos | VN | VOB | VM | VDD | 0.4 / 0.13 | 1 |  |
+| MC6 | nmos | VZ | VINB | VSS | VSS | 0.415 / 0.5 | 1 |  |
+| MC7 | pmos | VZ | VC | VDD | VDD | 0.3 / 0.13 | 1 |  |
+| MCK | nmos | VM | VSS | VN | VSS | 0.75 / 0.5 | 1 | VC's leak keeper while A is low (off NMOS VM -> VN, as long as MC2): without it VC drooped in a long A-low hold and the cell drew 5.8 uW at mos_tt, VDDL 0.4 V |
+| MB1P | pmos | VOB | VZ | VDD | VDD | 0.3 / 0.13 | 1 |  |
+| MB1N | nmos | VOB | VZ | VSS | VSS | 0.23 / 0.13 | 1 |  |
+| MB2P | pmos | X | VOB | VDD | VDD | 0.515 / 0.13 | 1 |  |
+| MB2N | nmos | X | VOB | VSS | VSS | 0.315 / 0.13 | 1 |  |
 
 ## A -> X (Liberty NLDM; rows: input transition 20-80 %, columns: load on X)
 
 | delay (ns), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | 8.519 / 10.156 | 8.682 / 10.303 | 9.041 / 10.582 |
-| 2 ns | 9.536 / 11.112 | 9.699 / 11.259 | 10.057 / 11.538 |
-| 6 ns | 12.216 / 13.695 | 12.379 / 13.843 | 12.737 / 14.122 |
+| 0.5 ns | 5.512 / 5.889 | 5.623 / 6.030 | 6.102 / 6.454 |
+| 2 ns | 6.409 / 6.800 | 6.520 / 6.940 | 6.999 / 7.365 |
+| 6 ns | 8.752 / 9.396 | 8.863 / 9.536 | 9.342 / 9.961 |
 
 | transition (ns), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | 0.185 / 0.180 | 0.280 / 0.250 | 0.598 / 0.425 |
-| 2 ns | 0.185 / 0.180 | 0.280 / 0.250 | 0.598 / 0.425 |
-| 6 ns | 0.185 / 0.180 | 0.280 / 0.250 | 0.598 / 0.425 |
+| 0.5 ns | 0.039 / 0.086 | 0.183 / 0.188 | 0.866 / 0.740 |
+| 2 ns | 0.039 / 0.086 | 0.183 / 0.188 | 0.866 / 0.740 |
+| 6 ns | 0.039 / 0.086 | 0.183 / 0.188 | 0.866 / 0.740 |
 
 Energy per output edge, per supply (Liberty internal power; the load's C*VDD^2 is not included):
 
 | VDD energy (fJ), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | 78.20 / 29.12 | 76.20 / 26.97 | 76.39 / 26.20 |
-| 2 ns | 78.18 / 29.10 | 76.17 / 26.95 | 76.37 / 26.18 |
-| 6 ns | 78.09 / 29.06 | 76.09 / 26.91 | 76.28 / 26.14 |
+| 0.5 ns | 26.54 / 18.34 | 26.73 / 18.35 | 26.82 / 18.47 |
+| 2 ns | 26.48 / 18.32 | 26.67 / 18.33 | 26.77 / 18.45 |
+| 6 ns | 26.36 / 18.25 | 26.55 / 18.26 | 26.65 / 18.38 |
 
 | VDDL energy (fJ), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | -0.17 / 3.19 | -0.16 / 3.19 | -0.17 / 3.19 |
-| 2 ns | -0.21 / 3.16 | -0.21 / 3.16 | -0.21 / 3.16 |
-| 6 ns | -0.27 / 3.12 | -0.27 / 3.12 | -0.27 / 3.12 |
+| 0.5 ns | 0.75 / 2.20 | 0.74 / 2.20 | 0.74 / 2.20 |
+| 2 ns | 0.71 / 2.14 | 0.71 / 2.14 | 0.71 / 2.14 |
+| 6 ns | 0.67 / 2.10 | 0.67 / 2.10 | 0.67 / 2.10 |
 
 ## Leakage (DC operating point, nW)
 
 | state | VDD | VDDL |
 |---|---|---|
-| !A | 0.1758 | 0.01394 |
-| A | 1.223 | 0.02588 |
+| !A | 0.4289 | 0.04995 |
+| A | 0.7211 | 0.03181 |
 
 ## Paper bench (1 MHz, 10 ns edges, 100 fF, extracted netlist; kuls.char.bench)
 
 | corner | delay (ns) | rise / fall (ns) | energy/transition (fJ) | static (nW) | EDP (fJ*ns) | duty | judge |
 |---|---|---|---|---|---|---|---|
-| mos_tt (pex) | 13.432 | 12.742 / 14.121 | 124.8 | 0.72 | 1676.0 | 0.501 | pass |
-| mos_ss (pex) | 67.610 | 66.417 / 68.804 | 177.6 | 0.10 | 12007.5 | 0.502 | pass |
+| mos_tt (pex) | 9.652 | 9.335 / 9.968 | 95.9 | 0.62 | 925.8 | 0.501 | pass |
+| mos_ss (pex) | 33.610 | 33.351 / 33.869 | 96.3 | 0.08 | 3236.3 | 0.501 | pass |
 
 Liberty and bench differ in method: the Liberty tables give the edge's own energy per supply without the load; the bench's energy per transition includes the 100 fF load and both supplies.
