@@ -49,7 +49,7 @@ def test_dut_is_the_extracted_subckt_in_its_own_port_order(tmp_path):
 # ----------------------------------------------------------------------------------------- comparator (synthetic)
 
 def test_tolerances_are_the_documented_ones():
-    assert ib.TOL == {"delay": (0.01, 2e-12), "duty": (0.0, 1e-3), "energy": (0.02, 0.01e-15), "edp": (0.03, 0.0),
+    assert ib.TOL == {"delay": (0.002, 2e-12), "duty": (0.0, 1e-4), "energy": (0.005, 0.01e-15), "edp": (0.007, 0.0),
                       "static": (0.10, 0.1e-12), "level": (0.0, 0.02)}
 
 
@@ -77,7 +77,7 @@ def test_comparator_gate_each_way(kind, ref, val, ok):
 
 def test_check_records_what_it_would_not_catch():
     c = ib._check("mos_tt", "delay_rise_s", "delay", 10e-9, 10.01e-9,
-                  {"x2": 20e-9, "close": 10.05e-9, "far": 12e-9})
+                  {"x2": 20e-9, "close": 10.02e-9, "far": 12e-9})
     assert c["pass"] and c["catches"] == ["x2", "far"] and c["does_not_catch"] == ["close"]
     assert "too close to tell apart" in c["note"]
     assert ib._check("mos_tt", "f", "delay", None, 1e-9, {})["pass"] is False       # missing bench figure
@@ -309,7 +309,8 @@ REPORT_EDITS = {
     "energy": (1, lambda s: f"{float(s) + 0.1:.1f}"),
     "static": (2, lambda s: f"{float(s) * 2:.3f}"),
     "edp": (3, lambda s: f"{float(s) + 1:.0f}"),
-    "duty": (4, lambda s: f"{1 - float(s):.3f}"),
+    # two units of the last printed digit (a well-balanced cell prints 0.500, where 1 - duty is no change)
+    "duty": (4, lambda s: f"{float(s) + 0.002:.3f}"),
     "converts": (5, lambda s: "NO" if s == "yes" else "yes"),
 }
 

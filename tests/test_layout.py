@@ -191,25 +191,25 @@ def test_symbolic_positions_follow_the_rules(built):
     """The stick's symbolic positions resolve to the rule distances they name."""
     g, ly, c = built
     R = load_rules()
-    # "NBR_WELL+": the VDDL well's left edge NW.b1 from a kit neighbour's well reaching 0.24 into the cell
-    assert g.vddl_well.left == nm(F.NW_OVER_EDGE) + R.nm("NW_b1")
-    # "above:VSS": the VC Via1 next to MC2's drain has its Metal1 end cap exactly M1.b above the VSS rail
-    vc = g.term_cols("MC2.D")[0]
-    assert vc.m1lo == nm(F.RAIL_W) // 2 + R.nm("M1_b")
-    vias = [p.bbox() for p in g.region("Via1", "VC").each() if p.bbox().center().x == vc.x]
-    assert vias and vias[0].bottom - R.nm("V1_c1") == vc.m1lo
-    # "above:VC": VZ's Metal2 riser keeps exactly Mn.b from the VC run under it
-    m2vc, m2vz = g.region("Metal2", "VC").merged(), g.region("Metal2", "VZ").merged()
-    assert m2vz.separation_check(m2vc, R.nm("Mn_b")).is_empty()
-    assert not m2vz.separation_check(m2vc, R.nm("Mn_b") + 5).is_empty()
-    # gap position of MB1's contact: its poly bar exactly Gat.b above MC7's gate poly; MB2's on the same line
-    assert g.pads["MB2P"].y == g.pads["MB1P"].y
-    pvz, pvc = g.region("GatPoly", "VZ").merged(), g.region("GatPoly", "VC").merged()
-    assert pvz.separation_check(pvc, R.nm("Gat_b")).is_empty()
-    assert not pvz.separation_check(pvc, R.nm("Gat_b") + 5).is_empty()
-    # "via:K": pin A's Metal1 ends V1.c1 beyond a Via1 on Metal2 track 3
+    # "NBR_WELL+": the VDDL well's left edge NW.b1 from a kit neighbour's well reaching KIT_NW_REACH into the cell
+    assert g.vddl_well.left == nm(F.KIT_NW_REACH) + R.nm("NW_b1")
+    # "VDDL_WELL+": the VDD well starts exactly NW.b1 right of the VDDL well
+    assert g.vdd_well_left == g.vddl_well.right + R.nm("NW_b1")
+    # "MI2N.D+": MC6's drain column is a diffusion break (Act.b plus each island's Activ beyond its column) right
+    # of MI2N's drain column, and the two Activ islands are exactly Act.b apart
+    enc = R.nm("Cnt_a") // 2 + R.nm("Cnt_c")
+    x0, x1 = g.term_cols("MI2N.D")[0].x, g.term_cols("MC6.D")[0].x
+    assert x1 - x0 == R.nm("Act_b") + 2 * enc
+    left = max(b.right for row, b in g.acts if row == "NB" and b.left < x0 < b.right)
+    right = min(b.left for row, b in g.acts if row == "NB" and b.left < x1 < b.right)
+    assert right - left == R.nm("Act_b")
+    # "via:-2": pin A's Metal1 ends V1.c1 beyond a Via1 on the Metal2 track two left of its contact's nearest
     pin_a = g.region("Metal1", "A").merged().bbox()
-    assert pin_a.left == 3 * nm(F.M2_PITCH) - R.nm("V1_a") // 2 - R.nm("V1_c1")
+    k = round(g.pads["MI1N"].x / nm(F.M2_PITCH)) - 2
+    assert pin_a.left == k * nm(F.M2_PITCH) - R.nm("V1_a") // 2 - R.nm("V1_c1")
+    # y "=": VINB's run holds one height from MI1's drains to MC1's gate contact
+    run = [pts for n, ly_, pts in g.wires if n == "VINB" and ly_ == "M1" and len(pts) == 3]
+    assert run and len({y for _, y in run[0]}) == 1
 
 
 def test_kit_nwell_reach_is_the_kits_farthest():

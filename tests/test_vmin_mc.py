@@ -295,13 +295,15 @@ def test_one_sample_same_draw_in_both_decks(root, tmp_path):
     inside one_sample from the printed delvto/factuo/w/l), and the mismatch models are active."""
     s = mc.CASES["tt_0p30"].setup()
     s.periods, s.hold_s, s.max_step_s = 2, 2e-4, 0.5e-9
-    r = mc.one_sample(root / "cells" / CELL / f"{CELL}.spice", CELL, s, 5, tmp_path / "s5")
-    assert r["devices"] == 13 and len(r["draw"]) == 12
+    netlist = root / "cells" / CELL / f"{CELL}.spice"
+    n_dev = sum(1 for ln in netlist.read_text().splitlines() if ln.startswith("x"))   # Hdl21's device instances
+    r = mc.one_sample(netlist, CELL, s, 5, tmp_path / "s5")
+    assert r["devices"] == n_dev and len(r["draw"]) == 12
     assert not any("draw" in w or "simulation failed" in w for w in r["reasons"]), r["reasons"]
     assert set(r["runtime_s"]) == {"tran", "static"} and r["static_w"] is not None
     tran = mc.parse_draw((tmp_path / "s5" / "tran" / "ngspice.out").read_text())
     static = mc.parse_draw((tmp_path / "s5" / "static" / "ngspice.out").read_text())
-    assert tran == static and len({d[1] for d in tran}) == 13  # 13 different delvto draws
+    assert tran == static and len({d[1] for d in tran}) == n_dev  # a different delvto draw per device
 
 
 # ---------------------------------------------------------------- committed bench copy and the CI steps
@@ -324,5 +326,5 @@ def test_ci_steps_hold_the_gates():
     names = [t for t, _ in ci.STEPS]
     i = names.index("bench")
     assert names[i + 1:i + 3] == ["mc-ci", "vmin-check"]
-    assert names[:i + 1] == ["netlist-check", "cells", "drc", "lvs", "pex", "bench"]
+    assert names[:i + 1] == ["netlist-check", "cells", "drc", "lvs", "lvs-magic", "pex", "bench"]
     assert names[i + 3:] == ["lefcheck", "viewcheck", "indep", "indep-bench", "pinaccess", "xor", "block", "pytest"]

@@ -16,7 +16,7 @@ module kuls_tscwls_x1 (
 );
   buf (X, A);
   specify
-    (A => X) = (5512:9342:9342, 5889:9961:9961);
+    (A => X) = (5516:9346:9346, 5828:9900:9900);
   endspecify
 endmodule
 `endcelldefine

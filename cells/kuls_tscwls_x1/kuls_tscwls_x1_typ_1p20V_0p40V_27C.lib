@@ -69,12 +69,12 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
     }
     leakage_power () {
       when : "!A";
-      value : 0.428871;
+      value : 0.476222;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 0.721129;
+      value : 0.841252;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -94,9 +94,9 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
       level_shifter_data_pin : true;
       input_signal_level : VDDL;
       input_voltage_range (0.4, 0.4);
-      capacitance : 8.0505;
-      rise_capacitance : 8.04269;
-      fall_capacitance : 8.0505;
+      capacitance : 8.05152;
+      rise_capacitance : 8.04368;
+      fall_capacitance : 8.05152;
       max_transition : 6;
     }
     pin (X) {
@@ -115,36 +115,36 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "5.51222, 5.62315, 6.10181", \
-            "6.409, 6.51984, 6.99872", \
-            "8.75235, 8.86307, 9.34198" \
+            "5.51554, 5.62655, 6.10518", \
+            "6.41247, 6.52323, 7.00211", \
+            "8.75618, 8.86688, 9.34573" \
           );
         }
         cell_fall (kuls_delay_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "5.88945, 6.02962, 6.45411", \
-            "6.80032, 6.94049, 7.36498", \
-            "9.39631, 9.53649, 9.96103" \
+            "5.82774, 5.96802, 6.39254", \
+            "6.73884, 6.87915, 7.30364", \
+            "9.33526, 9.47555, 9.90007" \
           );
         }
         rise_transition (kuls_delay_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "0.039122, 0.183481, 0.866225", \
-            "0.0391642, 0.183484, 0.866221", \
-            "0.0392463, 0.183491, 0.866213" \
+            "0.0391369, 0.183455, 0.866203", \
+            "0.0391741, 0.18346, 0.866199", \
+            "0.0392566, 0.183466, 0.86619" \
           );
         }
         fall_transition (kuls_delay_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "0.0859794, 0.187601, 0.740446", \
-            "0.0859841, 0.18761, 0.740445", \
-            "0.0860009, 0.187621, 0.740446" \
+            "0.086172, 0.187728, 0.740384", \
+            "0.0861747, 0.187719, 0.740385", \
+            "0.0861916, 0.187739, 0.740386" \
           );
         }
       }
@@ -155,18 +155,18 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "26.5395, 26.7301, 26.8233", \
-            "26.4818, 26.6749, 26.77", \
-            "26.3587, 26.5509, 26.6451" \
+            "30.5736, 30.7625, 30.8635", \
+            "30.5121, 30.7018, 30.8045", \
+            "30.3749, 30.5651, 30.6659" \
           );
         }
         fall_power (kuls_energy_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "18.3402, 18.3504, 18.466", \
-            "18.3233, 18.3316, 18.4466", \
-            "18.2529, 18.261, 18.3786" \
+            "17.9756, 17.9753, 18.1011", \
+            "17.9561, 17.9604, 18.0838", \
+            "17.89, 17.8917, 18.0151" \
           );
         }
       }
@@ -177,18 +177,18 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "0.745213, 0.74482, 0.743617", \
-            "0.714447, 0.713978, 0.71273", \
-            "0.668199, 0.667763, 0.666535" \
+            "0.747608, 0.747209, 0.745753", \
+            "0.716809, 0.716393, 0.714902", \
+            "0.670574, 0.670148, 0.668713" \
           );
         }
         fall_power (kuls_energy_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "2.19763, 2.19755, 2.19825", \
-            "2.14226, 2.1422, 2.14291", \
-            "2.10109, 2.10103, 2.10169" \
+            "2.19569, 2.19598, 2.1961", \
+            "2.14026, 2.14055, 2.14072", \
+            "2.09905, 2.09953, 2.09955" \
           );
         }
       }

@@ -94,11 +94,15 @@ STATIC_TSTEP_US, STATIC_TMAX_US = 1.0, 10.0
 #    last vs earlier window 1.000000 here), so there is no settling noise to absorb; 0.1 pW floor for the VDDL
 #    parts at mos_ss (0.75 pW), where x0.5 must still show.
 TOL = {
-    "delay": (0.01, 2e-12),      # 1 % or 2 ps
-    "duty": (0.0, 1e-3),         # 1e-3 = 1 ns of the 1 us period; duty - 0.5 = (fall - rise delay) / T, so the
-                                 # 1 % delay tolerance maps to <= 1.4e-3 at mos_ss
-    "energy": (0.02, 0.01e-15),  # 2 % or 0.01 fJ
-    "edp": (0.03, 0.0),          # a delay times an energy: the two relative tolerances added
+    # the two methods agree far closer than these (kuls_tscwls_x1, 2026-12-17: delays within 0.12 %, energies
+    # within 0.41 % (0.08 fJ of a 20 fJ edge), static power within 1e-6); the tolerances sit between that and the
+    # nearest wrong value they must reject: a well-balanced cell's rise and fall delays are 0.5 % apart at mos_ss
+    # (each 0.26 % from their mean), and its tt and ss energies per transition 0.6 % apart
+    "delay": (0.002, 2e-12),     # 0.2 % or 2 ps
+    "duty": (0.0, 1e-4),         # 1e-4 = 0.1 ns of the 1 us period; duty - 0.5 = (fall - rise delay) / T, the
+                                 # methods agree to 1e-5 (12 ps); 1 - duty of a 0.50018 duty is 3.5e-4 away
+    "energy": (0.005, 0.01e-15), # 0.5 % or 0.01 fJ
+    "edp": (0.007, 0.0),         # a delay times an energy: the two relative tolerances added
     "static": (0.10, 0.1e-12),   # 10 % or 0.1 pW
     "level": (0.0, 0.02),        # 20 mV on an output level (1.7 % of VDD); the other level is 1.2 V away
 }

@@ -11,7 +11,7 @@ Low-to-high: A in the VDDL domain (0.4 V) -> X in the VDD domain (1.2 V), X foll
 | Liberty | `kuls_tscwls_x1_typ_1p20V_0p40V_27C.lib`: is_level_shifter, level_shifter_type LH, pg_pins VDD/VDDL/VSS |
 | conditions | typ_1p20V_0p40V_27C: mos_tt, 27 C, VDD 1.2 V, VDDL 0.4 V |
 | thresholds | delay 50 % of VDDL (A) to 50 % of VDD (X); transitions 20-80 % |
-| input capacitance A | rise 8.043 fF, fall 8.050 fF |
+| input capacitance A | rise 8.044 fF, fall 8.052 fF |
 | characterised range | input transition 6 ns max, load 100 fF max |
 
 ## Circuit (schematic: `kuls_tscwls_x1.cdl`; W total over the fingers)
@@ -24,12 +24,12 @@ Low-to-high: A in the VDDL domain (0.4 V) -> X in the VDD domain (1.2 V), X foll
 | MI2N | nmos | VIN | VINB | VSS | VSS | 0.15 / 0.5 | 1 | second VDDL inverter's NMOS (see MI2P) |
 | MC1 | nmos | VN | VINB | VSS | VSS | 0.53 / 0.3 | 1 |  |
 | MC2 | nmos | VC | VIN | VSS | VSS | 0.585 / 0.5 | 1 |  |
-| MC3 | pmos | VM | VM | VDD | VDD | 0.435 / 0.13 | 1 |  |
+| MC3 | pmos | VM | VM | VDD | VDD | 0.35 / 0.13 | 1 |  |
 | MC4 | pmos | VC | VM | VDD | VDD | 0.85 / 0.13 | 1 |  |
 | MC5 | pmos | VN | VOB | VM | VDD | 0.4 / 0.13 | 1 |  |
 | MC6 | nmos | VZ | VINB | VSS | VSS | 0.415 / 0.5 | 1 |  |
 | MC7 | pmos | VZ | VC | VDD | VDD | 0.3 / 0.13 | 1 |  |
-| MCK | nmos | VM | VSS | VN | VSS | 0.75 / 0.5 | 1 | VC's leak keeper while A is low (off NMOS VM -> VN, as long as MC2): without it VC drooped in a long A-low hold and the cell drew 5.8 uW at mos_tt, VDDL 0.4 V |
+| MCK | nmos | VM | VSS | VN | VSS | 1 / 0.5 | 2 | VC's leak keeper while A is low (off NMOS VM -> VN, as long as MC2): without it VC drooped in a long A-low hold and the cell drew 5.8 uW at mos_tt, VDDL 0.4 V |
 | MB1P | pmos | VOB | VZ | VDD | VDD | 0.3 / 0.13 | 1 |  |
 | MB1N | nmos | VOB | VZ | VSS | VSS | 0.23 / 0.13 | 1 |  |
 | MB2P | pmos | X | VOB | VDD | VDD | 0.515 / 0.13 | 1 |  |
@@ -39,9 +39,9 @@ Low-to-high: A in the VDDL domain (0.4 V) -> X in the VDD domain (1.2 V), X foll
 
 | delay (ns), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | 5.512 / 5.889 | 5.623 / 6.030 | 6.102 / 6.454 |
-| 2 ns | 6.409 / 6.800 | 6.520 / 6.940 | 6.999 / 7.365 |
-| 6 ns | 8.752 / 9.396 | 8.863 / 9.536 | 9.342 / 9.961 |
+| 0.5 ns | 5.516 / 5.828 | 5.627 / 5.968 | 6.105 / 6.393 |
+| 2 ns | 6.412 / 6.739 | 6.523 / 6.879 | 7.002 / 7.304 |
+| 6 ns | 8.756 / 9.335 | 8.867 / 9.476 | 9.346 / 9.900 |
 
 | transition (ns), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
@@ -53,28 +53,28 @@ Energy per output edge, per supply (Liberty internal power; the load's C*VDD^2 i
 
 | VDD energy (fJ), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | 26.54 / 18.34 | 26.73 / 18.35 | 26.82 / 18.47 |
-| 2 ns | 26.48 / 18.32 | 26.67 / 18.33 | 26.77 / 18.45 |
-| 6 ns | 26.36 / 18.25 | 26.55 / 18.26 | 26.65 / 18.38 |
+| 0.5 ns | 30.57 / 17.98 | 30.76 / 17.98 | 30.86 / 18.10 |
+| 2 ns | 30.51 / 17.96 | 30.70 / 17.96 | 30.80 / 18.08 |
+| 6 ns | 30.37 / 17.89 | 30.57 / 17.89 | 30.67 / 18.02 |
 
 | VDDL energy (fJ), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | 0.75 / 2.20 | 0.74 / 2.20 | 0.74 / 2.20 |
-| 2 ns | 0.71 / 2.14 | 0.71 / 2.14 | 0.71 / 2.14 |
+| 0.5 ns | 0.75 / 2.20 | 0.75 / 2.20 | 0.75 / 2.20 |
+| 2 ns | 0.72 / 2.14 | 0.72 / 2.14 | 0.71 / 2.14 |
 | 6 ns | 0.67 / 2.10 | 0.67 / 2.10 | 0.67 / 2.10 |
 
 ## Leakage (DC operating point, nW)
 
 | state | VDD | VDDL |
 |---|---|---|
-| !A | 0.4289 | 0.04995 |
-| A | 0.7211 | 0.03181 |
+| !A | 0.4762 | 0.04995 |
+| A | 0.8413 | 0.03181 |
 
 ## Paper bench (1 MHz, 10 ns edges, 100 fF, extracted netlist; kuls.char.bench)
 
 | corner | delay (ns) | rise / fall (ns) | energy/transition (fJ) | static (nW) | EDP (fJ*ns) | duty | judge |
 |---|---|---|---|---|---|---|---|
-| mos_tt (pex) | 9.652 | 9.335 / 9.968 | 95.9 | 0.62 | 925.8 | 0.501 | pass |
-| mos_ss (pex) | 33.610 | 33.351 / 33.869 | 96.3 | 0.08 | 3236.3 | 0.501 | pass |
+| mos_tt (pex) | 9.623 | 9.338 / 9.908 | 97.7 | 0.70 | 940.3 | 0.501 | pass |
+| mos_ss (pex) | 33.455 | 33.366 / 33.543 | 98.5 | 0.09 | 3295.5 | 0.500 | pass |
 
 Liberty and bench differ in method: the Liberty tables give the edge's own energy per supply without the load; the bench's energy per transition includes the 100 fF load and both supplies.
