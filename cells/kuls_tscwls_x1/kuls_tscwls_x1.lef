@@ -13,7 +13,7 @@ MACRO kuls_tscwls_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN kuls_tscwls_x1 0 0 ;
-  SIZE 9.12 BY 7.56 ;
+  SIZE 9.6 BY 7.56 ;
   SYMMETRY X Y ;
   SITE kuls_dh ;
   PIN A
@@ -32,7 +32,7 @@ MACRO kuls_tscwls_x1
     ANTENNADIFFAREA 0.2822 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.72 5.065 8.98 7.095 ;
+        RECT 8.72 5.065 9.225 7.095 ;
         RECT 8.535 5.55 8.72 6.61 ;
     END
   END X
@@ -43,7 +43,7 @@ MACRO kuls_tscwls_x1
     PORT
       LAYER Metal1 ;
         RECT 7.19 2.105 7.45 3.56 ;
-        RECT 0 3.56 9.12 4 ;
+        RECT 0 3.56 9.6 4 ;
         RECT 7.19 4 7.45 5.48 ;
         RECT 8.21 4 8.47 5.37 ;
     END
@@ -53,8 +53,8 @@ MACRO kuls_tscwls_x1
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT 0 1.69 9.12 2.09 ;
-        RECT 0 5.47 9.12 5.87 ;
+        RECT 0 1.69 9.6 2.09 ;
+        RECT 0 5.47 9.6 5.87 ;
     END
   END VDDL
   PIN VSS
@@ -63,7 +63,7 @@ MACRO kuls_tscwls_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 9.12 0.22 ;
+        RECT 0 -0.22 9.6 0.22 ;
         RECT 2.26 0.22 2.52 1.105 ;
         RECT 3.62 0.22 3.88 0.76 ;
         RECT 5.95 0.22 6.21 0.82 ;
@@ -71,7 +71,7 @@ MACRO kuls_tscwls_x1
         RECT 3.96 6.66 4.22 7.34 ;
         RECT 8.21 6.79 8.47 7.34 ;
         RECT 7.13 6.8 7.39 7.34 ;
-        RECT 0 7.34 9.12 7.78 ;
+        RECT 0 7.34 9.6 7.78 ;
     END
   END VSS
   OBS

@@ -759,45 +759,48 @@ class Gen:
             self._widen_for_access(net)
 
     def _widen_for_access(self, net: str) -> None:
-        """If a vertical Metal1 strip of a pin net has no Metal2 track through it, widen it onto the nearest,
-        along the part of its run that keeps M1.b from every other net's Metal1 (a pin column between
-        neighbours gets its widening in the row gap only, not beside them)."""
+        """If a vertical Metal1 strip of a pin net has no Metal2 track through it, widen it onto the tracks on
+        either side (so the router reaches the pin from two tracks), each along the part of the run that keeps
+        M1.b from every other net's Metal1 (a pin column between neighbours gets its widening in the row gap
+        only) and M1.b/2 inside the cell's edges (a neighbour's Metal1 may sit at its own edge)."""
         r = self.R.nm
         reg = self.region("Metal1", net).merged()
         half = self.v1 // 2 + r("V1_c")
         tp = nm(F.M2_PITCH)
+        others = db.Region()
+        for (ly, n), rg in self.shapes.items():
+            if ly == "Metal1" and n != net:
+                others += rg
         xs = sorted({c.x for c in self.cols if c.net == net})
         for x in xs:
-            k = round(x / tp)
-            tx = k * tp
-            if x - self.m1w // 2 <= tx - half and tx + half <= x + self.m1w // 2:
+            k = x // tp
+            if x - self.m1w // 2 <= k * tp - half and k * tp + half <= x + self.m1w // 2 or \
+                    x - self.m1w // 2 <= (k + 1) * tp - half and (k + 1) * tp + half <= x + self.m1w // 2:
                 continue
             # the whole vertical run of the pin at this x (strips and the Metal1 between them)
             ylo = min(c.m1lo for c in self.cols if c.net == net and c.x == x)
             yhi = max(c.m1hi for c in self.cols if c.net == net and c.x == x)
-            run = reg & db.Region(db.Box(x - self.m1w // 2, ylo, x + self.m1w // 2, yhi))
-            bb = run.bbox()
-            lo, hi = min(tx - half, x - self.m1w // 2), max(tx + half, x + self.m1w // 2)
-            others = db.Region()
-            for (ly, n), rg in self.shapes.items():
-                if ly == "Metal1" and n != net:
-                    others += rg
-            # the heights at which the whole widening [lo, hi] keeps M1.b from other nets, each interval tall
-            # enough for a Via1 with its end caps
-            near = others.sized(r("M1_b")) & db.Region(db.Box(lo, bb.bottom, hi, bb.top))
-            blocked = sorted((q.bbox().bottom, q.bbox().top) for q in near.merged().each())
-            keep, y = [], bb.bottom
-            for b0, b1 in blocked + [(bb.top, bb.top)]:
-                if b0 - y >= self.v1 + 2 * r("V1_c1"):
-                    keep.append(db.Box(lo, y, hi, b0))
-                y = max(y, b1)
-            if not keep:
-                raise LayoutError(f"pin {net}: no room to widen its Metal1 at x={x} onto Metal2 track {tx}")
-            for b in keep:
-                self.add("Metal1", net, db.Box(lo, b.bottom, hi, b.top))
-                self.notes.append(f"pin {net}: Metal1 at x={x / 1000:.3f} widened to {lo / 1000:.3f}.."
-                                  f"{hi / 1000:.3f}, y {b.bottom / 1000:.3f}..{b.top / 1000:.3f}, to hold "
-                                  f"Metal2 track x={tx / 1000:.3f}")
+            bb = (reg & db.Region(db.Box(x - self.m1w // 2, ylo, x + self.m1w // 2, yhi))).bbox()
+            done = 0
+            for tx in (k * tp, (k + 1) * tp):
+                lo, hi = min(tx - half, x - self.m1w // 2), max(tx + half, x + self.m1w // 2)
+                if lo < r("M1_b") // 2 or hi > self.width - r("M1_b") // 2:
+                    continue
+                # the heights at which the whole widening [lo, hi] keeps M1.b from other nets, each interval
+                # tall enough for a Via1 with its end caps
+                near = others.sized(r("M1_b")) & db.Region(db.Box(lo, bb.bottom, hi, bb.top))
+                blocked = sorted((q.bbox().bottom, q.bbox().top) for q in near.merged().each())
+                y = bb.bottom
+                for b0, b1 in blocked + [(bb.top, bb.top)]:
+                    if b0 - y >= self.v1 + 2 * r("V1_c1"):
+                        self.add("Metal1", net, db.Box(lo, y, hi, b0))
+                        self.notes.append(f"pin {net}: Metal1 at x={x / 1000:.3f} widened to {lo / 1000:.3f}.."
+                                          f"{hi / 1000:.3f}, y {y / 1000:.3f}..{b0 / 1000:.3f}, to hold Metal2 "
+                                          f"track x={tx / 1000:.3f}")
+                        done += 1
+                    y = max(y, b1)
+            if not done:
+                raise LayoutError(f"pin {net}: no room to widen its Metal1 at x={x} onto a Metal2 track")
 
     # ------------------------------------------------------------------ build
     def build(self) -> "Gen":
