@@ -16,7 +16,7 @@ module kuls_tscwls_x1 (
 );
   buf (X, A);
   specify
-    (A => X) = (5516:9346:9346, 5828:9900:9900);
+    (A => X) = (5516:9347:9347, 5830:9902:9902);
   endspecify
 endmodule
 `endcelldefine

@@ -51,7 +51,7 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
     index_2 ("2, 20, 100");
   }
   cell (kuls_tscwls_x1) {
-    area : 68.9472;
+    area : 72.576;
     is_level_shifter : true;
     level_shifter_type : LH;
     pg_pin (VDD) {
@@ -94,9 +94,9 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
       level_shifter_data_pin : true;
       input_signal_level : VDDL;
       input_voltage_range (0.4, 0.4);
-      capacitance : 8.05152;
-      rise_capacitance : 8.04368;
-      fall_capacitance : 8.05152;
+      capacitance : 8.05126;
+      rise_capacitance : 8.0437;
+      fall_capacitance : 8.05126;
       max_transition : 6;
     }
     pin (X) {
@@ -115,36 +115,36 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "5.51554, 5.62655, 6.10518", \
-            "6.41247, 6.52323, 7.00211", \
-            "8.75618, 8.86688, 9.34573" \
+            "5.51642, 5.62737, 6.10602", \
+            "6.41339, 6.52405, 7.00296", \
+            "8.7571, 8.86771, 9.34658" \
           );
         }
         cell_fall (kuls_delay_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "5.82774, 5.96802, 6.39254", \
-            "6.73884, 6.87915, 7.30364", \
-            "9.33526, 9.47555, 9.90007" \
+            "5.83024, 5.96994, 6.3944", \
+            "6.74134, 6.88107, 7.3055", \
+            "9.33777, 9.47751, 9.90193" \
           );
         }
         rise_transition (kuls_delay_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "0.0391369, 0.183455, 0.866203", \
-            "0.0391741, 0.18346, 0.866199", \
-            "0.0392566, 0.183466, 0.86619" \
+            "0.0396554, 0.184097, 0.866844", \
+            "0.0396889, 0.1841, 0.866841", \
+            "0.0397705, 0.184108, 0.866831" \
           );
         }
         fall_transition (kuls_delay_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "0.086172, 0.187728, 0.740384", \
-            "0.0861747, 0.187719, 0.740385", \
-            "0.0861916, 0.187739, 0.740386" \
+            "0.0871392, 0.188474, 0.741043", \
+            "0.087141, 0.188464, 0.741044", \
+            "0.0871588, 0.188482, 0.741045" \
           );
         }
       }
@@ -155,18 +155,18 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "30.5736, 30.7625, 30.8635", \
-            "30.5121, 30.7018, 30.8045", \
-            "30.3749, 30.5651, 30.6659" \
+            "30.7053, 30.8987, 31.0016", \
+            "30.6441, 30.8378, 30.9425", \
+            "30.5071, 30.7008, 30.8034" \
           );
         }
         fall_power (kuls_energy_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "17.9756, 17.9753, 18.1011", \
-            "17.9561, 17.9604, 18.0838", \
-            "17.89, 17.8917, 18.0151" \
+            "18.0049, 18.009, 18.1387", \
+            "17.9854, 17.9942, 18.1215", \
+            "17.9193, 17.9258, 18.0529" \
           );
         }
       }
@@ -177,18 +177,18 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "0.747608, 0.747209, 0.745753", \
-            "0.716809, 0.716393, 0.714902", \
-            "0.670574, 0.670148, 0.668713" \
+            "0.7427, 0.742273, 0.740825", \
+            "0.711883, 0.711461, 0.709974", \
+            "0.665643, 0.665221, 0.663787" \
           );
         }
         fall_power (kuls_energy_3x3) {
           index_1 ("0.5, 2, 6");
           index_2 ("2, 20, 100");
           values ( \
-            "2.19569, 2.19598, 2.1961", \
-            "2.14026, 2.14055, 2.14072", \
-            "2.09905, 2.09953, 2.09955" \
+            "2.20058, 2.20087, 2.20098", \
+            "2.14515, 2.14544, 2.1456", \
+            "2.10392, 2.10427, 2.10443" \
           );
         }
       }

@@ -110,15 +110,34 @@ def tran_deck(netlist: Path, cell: str, s: BenchSetup) -> str:
             ".endc\n.end\n")
 
 
-def static_deck(netlist: Path, cell: str, s: BenchSetup) -> str:
+# integration tolerances for the static deck, tried in turn while ngspice stops with "Timestep too small": with
+# the 25 us maximum step of the holds, 7 of 250 local-mismatch samples of kuls_tscwls_x1 stopped at an output edge
+# at ngspice's default 1e-3, 3 of 250 at 1e-4, none of those at 1e-5 (a numerical failure, not the cell's: the
+# same samples converted in the bench transient); each result records the tolerance it ran with
+STATIC_RELTOLS = (1e-4, 1e-5, 1e-6)
+
+
+def run_static(run_dir: Path, deck_for) -> tuple[str, float]:
+    """Run the static deck deck_for(reltol) in run_dir at each STATIC_RELTOLS value until ngspice does not stop
+    with "Timestep too small"; returns (log, reltol). Any other failure is raised at once."""
+    for i, rt in enumerate(STATIC_RELTOLS):
+        d = spice.prepare_run(run_dir)
+        spice.write_deck(d, deck_for(rt))
+        try:
+            return spice.run_ngspice(d), rt
+        except spice.SpiceError as e:
+            if "Timestep too small" not in str(e) or i == len(STATIC_RELTOLS) - 1:
+                raise
+    raise AssertionError("unreachable")
+
+
+def static_deck(netlist: Path, cell: str, s: BenchSetup, reltol: float = STATIC_RELTOLS[0]) -> str:
     """A held high for hold_s after a rising edge, then low for hold_s after a falling edge (edges as the bench)."""
     h, td, tr = s.hold_s, s.td_s, s.edge_s
     pts = [(0, 0), (td, 0), (td + tr, s.vddl), (td + tr + h, s.vddl), (td + 2 * tr + h, 0), (td + 2 * (tr + h), 0)]
     pwl = " ".join(f"{t:.12g} {v:.12g}" for t, v in pts)  # 12 digits: 0.1 s + 10 ns must stay apart
-    # reltol 1e-4 (ngspice's default 1e-3): with the 25 us maximum step of the holds, some local-mismatch samples
-    # of the first kuls_tscwls_x1 with MCK stopped at an edge with "Timestep too small" (7 of 250); none did with it
     return (_header(netlist, s, f"{cell} static (long holds) {s.corner} {s.temp_c:g}C")
-            + ".option reltol=1e-4\n"
+            + f".option reltol={reltol:g}\n"
             + f"VA a 0 PWL({pwl})\n"
             f"CL x 0 {s.cload_f:g}\n"
             f"XDUT a x vdd vddl 0 {cell}\n"
@@ -318,10 +337,9 @@ def run_bench(netlist: str | Path, cell: str, s: BenchSetup, run_root: str | Pat
     if not static:
         return {"figures": fig, "runtime_s": rt}
     t = time.monotonic()
-    d = spice.prepare_run(run_root / "static")
-    spice.write_deck(d, static_deck(Path(netlist), cell, s))
-    spice.run_ngspice(d)
-    fig.update(analyse_static(spice.read_wrdata(d / "static.txt"), s))
+    _, reltol = run_static(run_root / "static", lambda rt: static_deck(Path(netlist), cell, s, rt))
+    fig.update(analyse_static(spice.read_wrdata(run_root / "static" / "static.txt"), s))
+    fig["static_reltol"] = reltol
     rt["static"] = time.monotonic() - t
     return {"figures": fig, "runtime_s": rt}
 

@@ -146,7 +146,10 @@ def one_sample(netlist: Path, cell: str, s: bench.BenchSetup, seed: int, run_dir
         elif all(_num(d[1]) in (0.0, None) for d in draw):
             why.append("every delvto is 0: the mismatch models are not active")
         if static:
-            log_s, rt["static"] = _run_deck(run_dir / "static", _seeded(bench.static_deck(netlist, cell, s), seed))
+            t_s = time.monotonic()
+            log_s, rec["static_reltol"] = bench.run_static(
+                run_dir / "static", lambda rt: _seeded(bench.static_deck(netlist, cell, s, rt), seed))
+            rt["static"] = time.monotonic() - t_s
             f.update(bench.analyse_static(spice.read_wrdata(run_dir / "static" / "static.txt"), s))
             if parse_draw(log_s) != draw:
                 why.append("mismatch draw differs between the transient and the static deck of this seed")

@@ -5,13 +5,13 @@ Low-to-high: A in the VDDL domain (0.4 V) -> X in the VDD domain (1.2 V), X foll
 
 | item | value |
 |---|---|
-| size | 9.12 x 7.56 um (double-height site kuls_dh 0.48 x 7.56 um) |
-| area (Liberty) | 68.9472 um2 |
+| size | 9.60 x 7.56 um (double-height site kuls_dh 0.48 x 7.56 um) |
+| area (Liberty) | 72.5760 um2 |
 | pins | A (input, VDDL domain), X (output, VDD domain), VDD, VDDL, VSS |
 | Liberty | `kuls_tscwls_x1_typ_1p20V_0p40V_27C.lib`: is_level_shifter, level_shifter_type LH, pg_pins VDD/VDDL/VSS |
 | conditions | typ_1p20V_0p40V_27C: mos_tt, 27 C, VDD 1.2 V, VDDL 0.4 V |
 | thresholds | delay 50 % of VDDL (A) to 50 % of VDD (X); transitions 20-80 % |
-| input capacitance A | rise 8.044 fF, fall 8.052 fF |
+| input capacitance A | rise 8.044 fF, fall 8.051 fF |
 | characterised range | input transition 6 ns max, load 100 fF max |
 
 ## Circuit (schematic: `kuls_tscwls_x1.cdl`; W total over the fingers)
@@ -39,29 +39,29 @@ Low-to-high: A in the VDDL domain (0.4 V) -> X in the VDD domain (1.2 V), X foll
 
 | delay (ns), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | 5.516 / 5.828 | 5.627 / 5.968 | 6.105 / 6.393 |
-| 2 ns | 6.412 / 6.739 | 6.523 / 6.879 | 7.002 / 7.304 |
-| 6 ns | 8.756 / 9.335 | 8.867 / 9.476 | 9.346 / 9.900 |
+| 0.5 ns | 5.516 / 5.830 | 5.627 / 5.970 | 6.106 / 6.394 |
+| 2 ns | 6.413 / 6.741 | 6.524 / 6.881 | 7.003 / 7.306 |
+| 6 ns | 8.757 / 9.338 | 8.868 / 9.478 | 9.347 / 9.902 |
 
 | transition (ns), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | 0.039 / 0.086 | 0.183 / 0.188 | 0.866 / 0.740 |
-| 2 ns | 0.039 / 0.086 | 0.183 / 0.188 | 0.866 / 0.740 |
-| 6 ns | 0.039 / 0.086 | 0.183 / 0.188 | 0.866 / 0.740 |
+| 0.5 ns | 0.040 / 0.087 | 0.184 / 0.188 | 0.867 / 0.741 |
+| 2 ns | 0.040 / 0.087 | 0.184 / 0.188 | 0.867 / 0.741 |
+| 6 ns | 0.040 / 0.087 | 0.184 / 0.188 | 0.867 / 0.741 |
 
 Energy per output edge, per supply (Liberty internal power; the load's C*VDD^2 is not included):
 
 | VDD energy (fJ), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | 30.57 / 17.98 | 30.76 / 17.98 | 30.86 / 18.10 |
-| 2 ns | 30.51 / 17.96 | 30.70 / 17.96 | 30.80 / 18.08 |
-| 6 ns | 30.37 / 17.89 | 30.57 / 17.89 | 30.67 / 18.02 |
+| 0.5 ns | 30.71 / 18.00 | 30.90 / 18.01 | 31.00 / 18.14 |
+| 2 ns | 30.64 / 17.99 | 30.84 / 17.99 | 30.94 / 18.12 |
+| 6 ns | 30.51 / 17.92 | 30.70 / 17.93 | 30.80 / 18.05 |
 
 | VDDL energy (fJ), rise / fall | 2 fF | 20 fF | 100 fF |
 |---|---|---|---|
-| 0.5 ns | 0.75 / 2.20 | 0.75 / 2.20 | 0.75 / 2.20 |
-| 2 ns | 0.72 / 2.14 | 0.72 / 2.14 | 0.71 / 2.14 |
-| 6 ns | 0.67 / 2.10 | 0.67 / 2.10 | 0.67 / 2.10 |
+| 0.5 ns | 0.74 / 2.20 | 0.74 / 2.20 | 0.74 / 2.20 |
+| 2 ns | 0.71 / 2.15 | 0.71 / 2.15 | 0.71 / 2.15 |
+| 6 ns | 0.67 / 2.10 | 0.67 / 2.10 | 0.66 / 2.10 |
 
 ## Leakage (DC operating point, nW)
 
@@ -74,7 +74,7 @@ Energy per output edge, per supply (Liberty internal power; the load's C*VDD^2 i
 
 | corner | delay (ns) | rise / fall (ns) | energy/transition (fJ) | static (nW) | EDP (fJ*ns) | duty | judge |
 |---|---|---|---|---|---|---|---|
-| mos_tt (pex) | 9.623 | 9.338 / 9.908 | 97.7 | 0.70 | 940.3 | 0.501 | pass |
-| mos_ss (pex) | 33.455 | 33.366 / 33.543 | 98.5 | 0.09 | 3295.5 | 0.500 | pass |
+| mos_tt (pex) | 9.624 | 9.339 / 9.909 | 97.8 | 0.70 | 941.2 | 0.501 | pass |
+| mos_ss (pex) | 33.457 | 33.367 / 33.547 | 98.6 | 0.09 | 3298.5 | 0.500 | pass |
 
 Liberty and bench differ in method: the Liberty tables give the edge's own energy per supply without the load; the bench's energy per transition includes the 100 fF load and both supplies.
