@@ -132,30 +132,43 @@ def test_lvs_verdict_text():
 
 
 def test_other_sizes_from_the_cdl_stay_clean(work):
-    """The generator takes W/L/ng from the CDL: a variant (input PMOS in 2 fingers of 1.36 um, MC7 L=0.5 um)
-    regenerates clean and matching, and narrower than with the committed sizes."""
+    """The generator takes W/L/ng from the CDL: a variant regenerates clean and matching. Input PMOS in 2 fingers
+    of 1.36 um (the VL row's full height), MCK 0.8 um and MI2N 0.3 um (the new devices' widths), and MC7 L = 0.5 um:
+    the PT row grows by MC7's extra length, so its columns leave the PB row's (the VOB riser from MC5's gate must
+    jog to MB1P's drain: with the committed L they line up) and the cell grows, X moving by exactly that length."""
     import dataclasses
 
     from kuls.layout.cdl import read_cdl, write_cdl
 
     sub = read_cdl(CDL, CELL)
     devs = [d for k, d in sub.devices.items() if k == d.name]
+    change = {"MI1P": dict(w=2.72, ng=2), "MC7": dict(l=0.5), "MCK": dict(w=0.8, ng=2), "MI2N": dict(w=0.3)}
     new = []
     for d in devs:
-        if d.name.endswith("MI1P"):
-            d = dataclasses.replace(d, w=2.72, ng=2)
-        if d.name.endswith("MC7"):
-            d = dataclasses.replace(d, l=0.5)
+        for name, kw in change.items():
+            if d.name.endswith(name):
+                d = dataclasses.replace(d, **kw)
         new.append(d)
     cdl = work / "variant.cdl"
     write_cdl(cdl, CELL, sub.ports, new)
     g = generate(CELL, cdl)
-    mi1p = [f for f in g.fingers if f.dev == "MI1P"]
-    assert len(mi1p) == 2 and all(f.yhi - f.ylo == 1360 for f in mi1p)
-    assert {f.l for f in g.fingers if f.dev == "MC7"} == {500}
+    ref = generate(CELL, CDL)
+
+    def widths(gen, dev):
+        return sorted(f.yhi - f.ylo for f in gen.fingers if f.dev == dev)
+
+    assert widths(g, "MI1P") == [1360, 1360]
+    assert widths(g, "MCK") == [400, 400] and widths(g, "MI2N") == [300]
+    mc7 = {f.l for f in g.fingers if f.dev == "MC7"}
+    assert mc7 == {500}
+    grow = 500 - {f.l for f in ref.fingers if f.dev == "MC7"}.pop()
+    # the VOB link jogs by MC7's extra length (straight in the committed cell)
+    assert ref.term_cols("MB1P.D")[0].x == ref.pads["MC5"].x
+    assert g.term_cols("MB1P.D")[0].x - g.pads["MC5"].x == grow
+    assert g.term_cols("MB2P.D")[0].x - ref.term_cols("MB2P.D")[0].x == grow
     path = write_gds(g, work / "variant" / f"{CELL}.gds", CELL)
     res = run_drc(path, CELL, work / "drc_variant")
     assert res["merged"] and res["violations"] == 0, res["by_rule"]
     lvs = run_lvs(path, cdl, CELL, work / "lvs_variant")
     assert lvs["verdict"] == "match"
-    assert g.width < generate(CELL, CDL).width
+    assert g.width > ref.width

@@ -68,7 +68,9 @@ STICK = Stick(
         route("VZ", "M2", ("MC6.D", "MC6.D"), ("@MC6.D", "MB1P.G"), ("MC7.D", "MB1P.G")),
         route("VZ", "M1", ("MC7.D", "MB1P.G"), ("MB1P.G", "MB1P.G")),
         route("VM", "M1", ("MC3.D", "MC3.D"), ("MC3.D", "MC3.G")),
-        route("VOB", "M2", ("MC5.G", "MC5.G"), ("MB1P.D", "MB1P.D")),
+        # MC5's gate riser meets MB1P's drain column at MB2's gate height: straight while MC7 + MB1P span as much
+        # as MC4 + MC3 (all L = 0.13 in the committed sizes), a jog when the CDL gives them other lengths
+        route("VOB", "M2", ("MC5.G", "MC5.G"), ("@MC5.G", "MB2P.G"), ("@MB1P.D", "="), ("MB1P.D", "MB1P.D")),
         route("VOB", "M1", ("MB1P.D", "MB1P.D"), ("MB1N.D", "MB1N.D")),
         route("VOB", "M2", ("@MB1P.D", "MB2P.G"), ("MB2P.G", "MB2P.G")),
         route("X", "M1", ("MB2P.D", "MB2P.D"), ("MB2N.D", "MB2N.D")),

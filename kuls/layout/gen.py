@@ -605,16 +605,28 @@ class Gen:
         """Draw a rectilinear wire through pts [(x, y, terminal-or-column-or-None)]."""
         self.wires.append((rt.net, rt.layer, [(x, y) for x, y, _ in pts]))
         if rt.layer == "M1":
-            w, e, lay = self.m1w, self.m1w // 2, "Metal1"
+            w, e, lay, sp = self.m1w, self.m1w // 2, "Metal1", self.R.nm("M1_b")
         else:
-            w, e, lay = self.m2w, self.m2_end, "Metal2"
-        for (x0, y0, _), (x1, y1, _) in zip(pts, pts[1:]):
+            w, e, lay, sp = self.m2w, self.m2_end, "Metal2", self.R.nm("Mn_b")
+        seg_len = [abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(pts, pts[1:])]
+        # a jog (a segment between two bends, shorter than wire + space) gets square corners where no via sits:
+        # a via end cap at its bends would poke out beside the jog's other arm and leave a notch under the space
+        ext = [e] * len(pts)
+        for k in range(1, len(pts) - 2):
+            if seg_len[k] < w + sp:
+                for i in (k, k + 1):
+                    if pts[i][2] is None:
+                        ext[i] = w // 2
+        for i, ((x0, y0, _), (x1, y1, _)) in enumerate(zip(pts, pts[1:])):
             if x0 != x1 and y0 != y1:
                 raise LayoutError(f"route {rt.net}: diagonal segment ({x0},{y0})-({x1},{y1})")
+            e0, e1 = ext[i], ext[i + 1]
             if x0 == x1:
-                box = db.Box(x0 - w // 2, min(y0, y1) - e, x0 + w // 2, max(y0, y1) + e)
+                (ylo, elo), (yhi, ehi) = sorted(((y0, e0), (y1, e1)))
+                box = db.Box(x0 - w // 2, ylo - elo, x0 + w // 2, yhi + ehi)
             else:
-                box = db.Box(min(x0, x1) - e, y0 - w // 2, max(x0, x1) + e, y0 + w // 2)
+                (xlo, elo), (xhi, ehi) = sorted(((x0, e0), (x1, e1)))
+                box = db.Box(xlo - elo, y0 - w // 2, xhi + ehi, y0 + w // 2)
             self.add(lay, rt.net, box)
         for x, y, t in pts:
             if t is None:
