@@ -40,8 +40,9 @@ lvs-magic: cells
 	done; exit $$rc
 
 # damaged copies of $(CELL) for negative tests and benches (kuls/layout/damage.py), in $(BUILD)/$(CELL)/damaged/:
-# spacing_m1 / spacing_poly (one spacing 0.005 under its rule), no_contact, feedback_cut (VOB -> MC5 gate cut),
-# inputs_swapped (A and VINB exchanged at MC2/MC1), node_cut (VZ cut)
+# spacing_m1 / spacing_poly (one spacing 0.005 under its rule), no_contact (MC5's drain contact removed),
+# feedback_cut (VOB -> MC5 gate cut), feedback_cut_vss (the same, MC5's gate wired to VSS), inputs_swapped (the
+# core inputs exchanged: MC2's gate VIN -> VINB, MC1's VINB -> VIN), node_cut (VZ's Metal2 run cut)
 .PHONY: damaged
 damaged: cells
 	$(PY) -m kuls.layout.damage --cell $(CELL) --out-dir $(BUILD)/$(CELL)/damaged

@@ -3,7 +3,8 @@
 Every case really runs the kit's deck (run_drc.py / run_lvs.py): the clean cell and its abutment arrays pass
 with zero violations; a copy with one spacing exactly one grid step (0.005 um) under its rule fails on that rule;
 LVS matches the committed CDL and each damaged copy (a node's only contact removed, the VOB -> MC5 feedback cut,
-A and VINB exchanged at MC2/MC1, an inner node cut) mismatches.
+MC5's gate tied to VSS, the core inputs VIN/VINB exchanged at MC2/MC1, an inner node cut) mismatches it, while it
+matches the CDL rewired as the damage says (so the mismatch is that damage, not a short or open it made by accident).
 """
 from __future__ import annotations
 
@@ -80,49 +81,92 @@ def test_clean_cell_matches_lvs(cell_gds, work):
     assert res["verdict"] == "match", res
 
 
-@pytest.mark.parametrize("kind", ["no_contact", "feedback_cut", "feedback_cut_vss", "inputs_swapped", "node_cut"])
+LVS_DAMAGES = ["no_contact", "feedback_cut", "feedback_cut_vss", "inputs_swapped", "node_cut"]
+
+
+def _rewired_cdl(d, path: Path) -> Path:
+    path.write_text(damage.rewired_reference(CDL.read_text(), d.damage["rewired"]))
+    return path
+
+
+@pytest.mark.parametrize("kind", LVS_DAMAGES)
 def test_damaged_copies_fail_lvs(gen, work, kind):
     d = damage.DAMAGES[kind](gen)
     path = write_gds(d, work / f"{kind}.gds", CELL)
     res = run_lvs(path, CDL, CELL, work / f"lvs_{kind}")
     assert res["verdict"] == "mismatch", (kind, d.notes[-1], res)
+    # the copy is the CDL with exactly the damage's rewiring: the mismatch above is the damage
+    ref = run_lvs(path, _rewired_cdl(d, work / f"{kind}_ref.cdl"), CELL, work / f"lvs_{kind}_ref")
+    assert ref["verdict"] == "match", (kind, d.damage["rewired"], ref)
 
 
-def _devices(cir: str):
-    out = []
-    for l in cir.splitlines():
-        if not l.startswith("M"):
-            continue
-        t = l.split()
-        kv = dict(x.split("=", 1) for x in t[6:] if "=" in x)
-        out.append(dict(d=t[1], g=t[2], s=t[3], model=t[5], w=kv.get("W"), l=kv.get("L")))
+def test_damages_apply_and_keep_the_nets_apart(gen):
+    """Every damage kind applies to the generated cell; a rewiring copy's nets, labelled as the damage means them,
+    touch nowhere else (check_nets, the generator's check_shorts plus vias)."""
+    damage.check_nets(gen)
+    for kind, fn in damage.DAMAGES.items():
+        d = fn(gen)
+        damage.check_nets(d)
+        assert d.notes[-1].startswith("damage:"), kind
+    assert damage.DAMAGES["inputs_swapped"](gen).damage["rewired"] == {"MC2.G": "VINB", "MC1.G": "VIN"}
+    assert damage.DAMAGES["feedback_cut"](gen).damage["rewired"] == {"MC5.G": "VOB_cut"}
+    assert damage.DAMAGES["feedback_cut_vss"](gen).damage["rewired"] == {"MC5.G": "VSS"}
+
+
+def test_check_nets_catches_a_jumper_short(gen):
+    """Just past the limit: the swap's jumper grown onto another net's Metal2, or a via of it dropped on another
+    net's Metal1, fails check_nets."""
+    import klayout.db as db
+
+    d = damage.swap_inputs(gen)
+    x, y = next(pts[0] for n, ly, pts in d.wires if n == "VZ" and ly == "M2")     # a point of VZ's Metal2
+    short = damage._clone(d)
+    short.add("Metal2", "VIN", db.Box(x - 5, y - 5, x + 5, y + 5))
+    with pytest.raises(damage.LayoutError, match="VIN and VZ|VZ and VIN"):
+        damage.check_nets(short)
+    col = next(c for c in d.cols if c.net == "VZ")
+    via = damage._clone(d)
+    h = d.v1 // 2
+    via.add("Via1", "VIN", db.Box(col.x - h, col.conts[0] - h, col.x + h, col.conts[0] + h))
+    with pytest.raises(damage.LayoutError):
+        damage.check_nets(via)
+
+
+def test_swap_cut_that_strands_other_gates_is_refused(gen):
+    """MC6's gate contact sits in the middle of VINB's bar: cutting it off on both sides would also cut MC1 off
+    VINB, so the damage refuses (the net would fall into more than one extra piece)."""
+    with pytest.raises(damage.LayoutError, match="pieces"):
+        damage.swap_inputs(gen, "MC2", "MC6")
+
+
+def _lvs_mismatched_devices(run_dir: Path) -> set:
+    import klayout.db as db
+
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(next(Path(run_dir).glob("*.lvsdb"))))
+    xref = lvs.xref()
+    out = set()
+    for cp in xref.each_circuit_pair():
+        for dp in xref.each_device_pair(cp):
+            if dp.status() != db.NetlistCrossReference.Match:
+                out.add(dp.second().expanded_name() if dp.second() else None)
     return out
 
 
-def _a_gated_pulldown_drain_is_vc(run_dir: Path) -> bool:
-    """Is the 1 um NMOS gated by A the one whose drain is MC4's (the 1.5 um PMOS's) drain, i.e. MC2 in place?"""
-    devs = _devices(next(Path(run_dir).glob("*_extracted.cir")).read_text())
-    mc4 = [d for d in devs if "pmos" in d["model"] and d["w"] == "1.5u"]
-    assert len(mc4) == 1
-    vc = {mc4[0]["d"], mc4[0]["s"]} - {"VDD"}
-    pd = [d for d in devs if "nmos" in d["model"] and d["w"] == "1u" and d["g"] == "A"]
-    assert len(pd) == 1, pd
-    drain = {pd[0]["d"], pd[0]["s"]} - {"VSS"}
-    return bool(drain & vc)
-
-
 def test_swap_really_exchanges_the_gates(gen, cell_gds, work):
-    """In the swapped copy the 1 um pull-down gated by A is MC1 (drain VN), not MC2 (drain VC = MC4's drain),
-    and no nets are merged; in the clean cell it is MC2."""
-    clean = run_lvs(cell_gds, CDL, CELL, work / "lvs_swap_ref")
-    assert _a_gated_pulldown_drain_is_vc(Path(clean["run_dir"]))
+    """The swapped copy fails LVS on MC1 and MC2 only (the two exchanged pull-downs), and matches the CDL with
+    MC2's gate on VINB and MC1's on VIN; the clean cell does not match that swapped CDL."""
     d = damage.swap_inputs(gen)
+    assert d.damage["rewired"] == {"MC2.G": "VINB", "MC1.G": "VIN"}
     path = write_gds(d, work / "swap.gds", CELL)
     res = run_lvs(path, CDL, CELL, work / "lvs_swap")
     assert res["verdict"] == "mismatch"
-    assert not _a_gated_pulldown_drain_is_vc(Path(res["run_dir"]))
+    assert _lvs_mismatched_devices(Path(res["run_dir"])) == {"MC1", "MC2"}
     cir = next(Path(res["run_dir"]).glob("*_extracted.cir")).read_text()
     assert "|" not in cir, "nets merged by the damage"
+    swapped = _rewired_cdl(d, work / "swapped.cdl")
+    assert run_lvs(path, swapped, CELL, work / "lvs_swap_ref")["verdict"] == "match"
+    assert run_lvs(cell_gds, swapped, CELL, work / "lvs_clean_vs_swapped")["verdict"] == "mismatch"
 
 
 def test_lvs_verdict_text():

@@ -1,8 +1,10 @@
 """LVS through Magic extraction and Netgen (kit magicrc and netgen setup) on kuls_tscwls_x1, and the pin-shape gate.
 
 Every case really runs Magic and Netgen. The clean cell matches its Hdl21 SPICE; each damaged copy that LVS
-must catch (a node's only contact removed, the VOB -> MC5 feedback cut, A and VINB exchanged, an inner node cut)
-mismatches, while a DRC-only damage (a spacing cut) still matches. Netgen's own limits: a schematic width or
+must catch (a node's only contact removed, the VOB -> MC5 feedback cut, MC5's gate tied to VSS, the core inputs
+VIN/VINB exchanged at MC2/MC1, an inner node cut) mismatches it and matches the SPICE rewired as the damage says
+(the mismatch is the damage, not an accidental short or open), while a DRC-only damage (a spacing cut) still
+matches. Netgen's own limits: a schematic width or
 length 2 % off fails on a property error, 0.5 % off passes (the kit's 1 % tolerance); the finger count (ng) is
 not compared, the total width is. Pin shapes: two touching rectangles pass, the same area as one L polygon fails
 the GDS check, the LEF writer and Magic (which drops the port).
@@ -98,6 +100,11 @@ def test_damaged_copies_fail(gen, work, kind):
     assert res["magic"]["ok"]
     assert res["netgen_verdict"] == "mismatch" and res["verdict"] == "mismatch", (kind, d.notes[-1], res)
     assert not res["netgen"]["final_result"].startswith("Circuits match uniquely.")
+    ref = work / f"{kind}_ref.spice"
+    ref.write_text(damage.rewired_reference(SPICE.read_text(), d.damage["rewired"]))
+    res = run_lvs_magic(path, ref, CELL, work / f"dmg_{kind}_ref")
+    assert res["verdict"] == "match", (kind, d.damage["rewired"], res["reasons"])
+    assert res["netgen"]["final_result"].startswith("Circuits match uniquely.")
 
 
 def test_drc_only_damage_still_matches(gen, work):

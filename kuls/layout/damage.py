@@ -2,17 +2,23 @@
 
 Each function takes the generator output (kuls.layout.gen.Gen, unchanged) and returns a damaged copy (a Gen
 whose shapes differ); ``write(copy, path, name)`` writes it as GDS. Positions come from the generator's own
-placement (columns, gate pads, drawn wires), so the damages follow the layout when it changes.
+placement (columns, gate contacts, drawn wires), so the damages follow the layout when it changes. A damage that
+rewires relabels what it moved (the copy's shapes carry the nets the damage means) and is checked like the
+generator's own output (``check_nets``: no two nets touch, no via lands on another net); a cut is checked to
+split its net into exactly one piece more.
 
 DRC:
 - ``spacing_cut(g, "Metal1", "M1_b")``: the closest pair of different-net shapes on a layer is brought to
   exactly one grid step (0.005 um) under the rule by growing one shape toward the other.
 LVS:
 - ``remove_contact(g, "MC5.D")``: removes the contact(s) of one terminal column (MC5's drain has one);
-- ``cut_feedback(g)``: cuts the VOB wire to MC5's gate contact (MC5's gate then floats: VOB -> MC5 cut);
-  ``cut_feedback(g, tie="VSS")`` also ties MC5's gate to VSS (series PMOS always on, for benches);
-- ``swap_inputs(g)``: MC2's gate is cut off A and wired to VINB, MC1's gate cut off VINB and wired to A;
-- ``cut_node(g, "VZ")``: cuts an inner node's Metal2 run in two.
+- ``cut_feedback(g)``: cuts the VOB wire beside MC5's gate contact (MC5's gate then floats: VOB -> MC5 cut);
+  ``cut_feedback(g, tie="VSS")`` also wires MC5's gate to VSS (series PMOS always on, for benches);
+- ``swap_inputs(g)``: the core's complementary inputs exchanged: MC2's gate cut off VIN and wired to VINB,
+  MC1's cut off VINB and wired to VIN (swap_inputs says why these two);
+- ``cut_node(g, "VZ")``: cuts an inner node's longest Metal2 run in two.
+Jumpers (swap_inputs, the VSS tie) are found on Metal2/Metal3 by a small grid search over the cell's own
+coordinates, clear of every other net by Mn.b; the copies need not pass DRC otherwise.
 
     python -m kuls.layout.damage --cell kuls_tscwls_x1 --out-dir build/kuls_tscwls_x1/damaged
 """
@@ -34,6 +40,7 @@ def _clone(g: Gen) -> Gen:
     c = copy.copy(g)
     c.shapes = {k: v.dup() for k, v in g.shapes.items()}
     c.notes = list(g.notes)
+    c.wires = list(g.wires)
     return c
 
 
@@ -103,162 +110,432 @@ def remove_contact(g: Gen, term: str = "MC5.D") -> Gen:
     """Remove the contact(s) of one terminal column ("DEV.D"/"DEV.S"/"DEV.G" for the gate contact)."""
     d = _clone(g)
     h = g.ca // 2
+    # the terminals the contact served are left on a net of their own (the column's diffusion, or the gate)
     if term.endswith(".G"):
         p = g.pads[term[:-2]]
         boxes = [db.Box(p.x - h, p.y - h, p.x + h, p.y + h)]
         net = p.net
+        terms = [f"{dv}.G" for dv, q in g.pads.items() if q is p]
     else:
         c = g.term_cols(term)[0]
         boxes = [db.Box(c.x - h, y - h, c.x + h, y + h) for y in c.conts]
         net = c.net
+        terms = sorted({f"{dv}.{t}" for dv, t in c.terms})
     for b in boxes:
         if not _sub(d, "Cont", b):
             raise LayoutError(f"no contact at {b}")
     d.notes.append(f"damage: {len(boxes)} contact(s) of {term} ({net}) removed")
-    d.damage = dict(kind="remove_contact", term=term, net=net, contacts=len(boxes))
+    d.damage = dict(kind="remove_contact", term=term, net=net, contacts=len(boxes),
+                    rewired={t: f"{net}_open" for t in terms})
     return d
 
 
-def _wire_segments(g: Gen, net: str, layer: str) -> List[Tuple[Tuple[int, int], Tuple[int, int]]]:
-    segs = []
-    for n, ly, pts in g.wires:
-        if n == net and ly == layer:
-            segs += list(zip(pts, pts[1:]))
-    return segs
+# ---------------------------------------------------------------------------------------------- nets
+_LAYERS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+_LINKS = (("GatPoly", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal2", "Via2"),
+          ("Via2", "Metal3"))
+_VIAS = (("Cont", ("GatPoly", "Metal1")), ("Via1", ("Metal1", "Metal2")), ("Via2", ("Metal2", "Metal3")))
+
+Island = Dict[str, db.Region]
 
 
-def _cut_at(d: Gen, net: str, layer: str, seg, gap: int) -> db.Box:
+def _flood(regs: Island, layer: str, seed: db.Region) -> Island:
+    """The shapes of regs (one net, merged per layer) connected to seed on `layer` through the conductor stack."""
+    comp = {ly: db.Region() for ly in _LAYERS}
+    comp[layer] = regs[layer].interacting(seed)
+    grown = True
+    while grown:
+        grown = False
+        for a, b in _LINKS:
+            for x, y in ((a, b), (b, a)):
+                if comp[x].is_empty():
+                    continue
+                new = (comp[y] + regs[y].interacting(comp[x])).merged()
+                if new.count() != comp[y].count():
+                    comp[y], grown = new, True
+    return comp
+
+
+def _components(d: Gen, net: str) -> List[Island]:
+    """The connected pieces of a net's drawn shapes (poly, contacts, Metal1..3 and vias; not through Activ)."""
+    regs = {ly: d.region(ly, net).merged() for ly in _LAYERS}
+    left = {ly: regs[ly].dup() for ly in _LAYERS}
+    out = []
+    while True:
+        ly0 = next((ly for ly in _LAYERS if not left[ly].is_empty()), None)
+        if ly0 is None:
+            return out
+        comp = _flood(regs, ly0, db.Region(next(left[ly0].each())))
+        out.append(comp)
+        for ly in _LAYERS:
+            left[ly] -= comp[ly]
+
+
+def _move(d: Gen, isl: Island, old: str, new: str) -> None:
+    """Relabel an island of `old` as net `new` (so that check_shorts sees the connectivity the damage means)."""
+    for ly, reg in isl.items():
+        if reg.is_empty():
+            continue
+        d.shapes[(ly, old)] = d.region(ly, old) - reg
+        d.shapes.setdefault((ly, new), db.Region()).insert(reg)
+
+
+def check_nets(d: Gen) -> None:
+    """The copy's drawn nets as labelled: no two nets touch on a conductor (kuls.layout.gen's check_shorts), and
+    no contact or via of one net lands on another net's poly or metal. A damage relabels what it rewires, so a
+    jumper that shorts anything it should not fails here."""
+    d.check_shorts()
+    for via, sides in _VIAS:
+        for (ly, n), reg in d.shapes.items():
+            if ly != via or not n or reg.is_empty():
+                continue
+            for (ly2, n2), reg2 in d.shapes.items():
+                if ly2 in sides and n2 and n2 != n and reg2.interacting(reg).count():
+                    hit = (reg2 & reg).bbox()
+                    raise LayoutError(f"{via} of {n} lands on {ly2} of {n2} near {hit}")
+
+
+def _pad_half(d: Gen, dev: str) -> Tuple[int, int]:
+    """Half extents (x, y) of a gate contact's Metal1 pad, as kuls.layout.gen draws it."""
+    p = d.pads[dev]
+    ln = max(d.m1_min_len, d.m1w)
+    return (p.half_x, d.m1w // 2) if d.s.gate_of(p.dev).pad == "h" else (d.m1w // 2, ln // 2)
+
+
+def _on_segment(pt, a, b) -> bool:
+    return (a[0] == b[0] == pt[0] and min(a[1], b[1]) <= pt[1] <= max(a[1], b[1])) or \
+        (a[1] == b[1] == pt[1] and min(a[0], b[0]) <= pt[0] <= max(a[0], b[0]))
+
+
+def _gate_island(d: Gen, dev: str) -> Tuple[Island, int]:
+    """The piece of the gate net holding `dev`'s gate contact, and how many pieces the net has."""
+    p = d.pads[dev]
+    h = d.ca // 2
+    comps = _components(d, p.net)
+    seed = db.Region(db.Box(p.x - h, p.y - h, p.x + h, p.y + h))
+    mine = [c for c in comps if c["Cont"].interacting(seed).count()]
+    if len(mine) != 1:
+        raise LayoutError(f"{dev}: gate contact of {p.net} not found")
+    return mine[0], len(comps)
+
+
+def _terminals(d: Gen, comp: Island) -> List[str]:
+    """The device terminals ("DEV.T") whose contacts a piece of a net holds (diffusion columns, gate contacts)."""
+    h = d.ca // 2
+    conts = comp["Cont"]
+
+    def holds(x, y):
+        return conts.interacting(db.Region(db.Box(x - h, y - h, x + h, y + h))).count() > 0
+
+    out = {f"{dv}.{t}" for c in d.cols if any(holds(c.x, y) for y in c.conts) for dv, t in c.terms}
+    out |= {f"{dv}.G" for dv, p in d.pads.items() if holds(p.x, p.y)}
+    return sorted(out)
+
+
+def _cut_gate_off(d: Gen, dev: str) -> Tuple[Island, List[db.Box]]:
+    """Cut every drawn wire of `dev`'s gate net where it leaves `dev`'s gate contact, right beside the contact's
+    own metal (its Metal1 pad, or the Via1 end cap of a Metal2 wire), two spacings long. Checked: the net falls
+    into one piece more, and the piece with the contact holds no other contact (a gate contact shared with a
+    facing device by design stays shared). Returns that piece and the cuts."""
+    p = d.pads[dev]
+    net = p.net
+    _, n_before = _gate_island(d, dev)
+    pad = (p.x, p.y)
+    hx, hy = _pad_half(d, dev)
+    cuts = []
+    for n, layer, pts in d.wires:
+        if n != net:
+            continue
+        lay = "Metal2" if layer == "M2" else "Metal1"
+        sp = d.R.nm("Mn_b" if layer == "M2" else "M1_b")
+        for a, b in zip(pts, pts[1:]):
+            if a == b or not _on_segment(pad, a, b):
+                continue
+            for far in (a, b):
+                if far == pad:
+                    continue
+                ux, uy = (far[0] > p.x) - (far[0] < p.x), (far[1] > p.y) - (far[1] < p.y)
+                own = d.m2_end if layer == "M2" else (hx if ux else hy)
+                dist = abs(far[0] - p.x) + abs(far[1] - p.y)
+                # stop short of the far point's own metal (a via end cap or a pad, taken as large as this one)
+                stop = min(own + 2 * sp, dist - max(d.m2_end, d.m1w // 2, hx, hy))
+                if stop - own < sp:
+                    raise LayoutError(f"{dev}: no room to cut {net} beside its gate contact toward {far}")
+                across = 2 * d.m2w
+                if ux:
+                    x0, x1 = sorted((p.x + ux * own, p.x + ux * stop))
+                    box = db.Box(x0, p.y - across, x1, p.y + across)
+                else:
+                    y0, y1 = sorted((p.y + uy * own, p.y + uy * stop))
+                    box = db.Box(p.x - across, y0, p.x + across, y1)
+                if (lay, box) not in cuts:
+                    cuts.append((lay, box))
+    if not cuts:
+        raise LayoutError(f"{dev}: no drawn wire of {net} reaches its gate contact")
+    for lay, box in cuts:
+        if not _sub(d, lay, box, net):
+            raise LayoutError(f"{dev}: nothing of {net} on {lay} at {box}")
+    isl, n_after = _gate_island(d, dev)
+    conts = isl["Cont"].count()
+    if n_after != n_before + 1 or conts != 1:
+        raise LayoutError(f"{dev}: cutting {net} beside its gate contact left {n_after} pieces (was {n_before}), "
+                          f"{conts} contacts on the gate's piece")
+    return isl, [b for _, b in cuts]
+
+
+# ---------------------------------------------------------------------------------------------- jumpers
+_ROUTE = ("Metal2", "Metal3")
+
+
+def _nodes_in(nodes: List[Tuple[int, int]], reg: db.Region) -> set:
+    """The grid points (x, y) inside (or on) reg."""
+    if reg.is_empty():
+        return set()
+    pts = db.Region()
+    for x, y in nodes:
+        pts.insert(db.Box(x - 1, y - 1, x + 1, y + 1))
+    return {(b.center().x, b.center().y) for b in (q.bbox() for q in pts.interacting(reg).each())}
+
+
+def _connect(d: Gen, isl: Island, net: str, step: Tuple[int, int] = (120, 105)) -> List[Tuple[int, int, int]]:
+    """Wire an island (already labelled `net`) to the rest of `net` on Metal2/Metal3: the cheapest path (length,
+    bends, vias) over a grid of the cell's own coordinates (columns, contacts, gate contacts, wire points, and
+    finer steps between them) that keeps Mn.b from every other net's Metal2/Metal3, from a Via1 on the island's
+    Metal1 (or its Metal2) to a Via1 on the net's Metal1 (or its Metal2/Metal3). Draws it labelled `net`;
+    returns the path's corners (x, y, layer index in _ROUTE). The grid step stays far under the blocked zones'
+    width (2 (Mn.b + wire/2)), so free grid points at both ends make a free segment."""
+    import heapq
+
+    r = d.R.nm
+    w, e, sp = d.m2w, d.m2_end, r("Mn_b")
+    enc = d.v1 // 2 + r("V1_c")
+    W, H = d.width, nm(F.CELL_H)
+    foreign = {ly: db.Region() for ly in _ROUTE}
+    for (ly, n), reg in d.shapes.items():
+        if ly in foreign and n != net:
+            foreign[ly] += reg
+    wire_bl = {ly: foreign[ly].sized(sp + w // 2 - 1) for ly in _ROUTE}
+    via_bl = {ly: foreign[ly].sized(sp + e - 1) for ly in _ROUTE}
+    rest = {ly: d.region(ly, net) - isl[ly] for ly in ("Metal1", "Metal2", "Metal3")}
+
+    xs = set(range(0, W + 1, step[0])) | {c.x for c in d.cols} | {p.x for p in d.pads.values()}
+    ys = set(range(0, H + 1, step[1])) | {y for c in d.cols for y in c.conts} | {p.y for p in d.pads.values()}
+    for _, _, pts in d.wires:
+        xs |= {x for x, _ in pts}
+        ys |= {y for _, y in pts}
+    X = sorted(x for x in xs if 0 <= x <= W)
+    Y = sorted(y for y in ys if 0 <= y <= H)
+    nodes = [(x, y) for x in X for y in Y]
+    wire_ok = {ly: set(nodes) - _nodes_in(nodes, wire_bl[ly]) for ly in _ROUTE}
+    via_ok = {ly: set(nodes) - _nodes_in(nodes, via_bl[ly]) for ly in _ROUTE}
+    # ends: (layer index, needs a Via1 down to Metal1)
+    src = {(xy, 0): True for xy in _nodes_in(nodes, isl["Metal1"].sized(-enc)) if xy in via_ok["Metal2"]}
+    src.update({(xy, 0): False for xy in _nodes_in(nodes, isl["Metal2"]) if xy in wire_ok["Metal2"]})
+    dst = {(xy, 0): True for xy in _nodes_in(nodes, rest["Metal1"].sized(-enc)) if xy in via_ok["Metal2"]}
+    dst.update({(xy, 0): False for xy in _nodes_in(nodes, rest["Metal2"]) if xy in wire_ok["Metal2"]})
+    dst.update({(xy, 1): False for xy in _nodes_in(nodes, rest["Metal3"]) if xy in wire_ok["Metal3"]})
+    if not src or not dst:
+        raise LayoutError(f"jumper to {net}: no free end on the island ({len(src)}) or on the net ({len(dst)})")
+    ix = {x: i for i, x in enumerate(X)}
+    iy = {y: j for j, y in enumerate(Y)}
+    bend, via = 2 * sp, 4 * sp
+    heap, best, prev = [], {}, {}
+    for (xy, L) in src:
+        st = (ix[xy[0]], iy[xy[1]], L, 0)
+        best[st] = 0
+        prev[st] = None
+        heapq.heappush(heap, (0, st))
+    goal = None
+    while heap:
+        cost, st = heapq.heappop(heap)
+        if cost > best.get(st, 1 << 62):
+            continue
+        i, j, L, dr = st
+        xy = (X[i], Y[j])
+        if (xy, L) in dst:
+            goal = st
+            break
+        moves = []
+        for di, dj, nd in ((1, 0, 1), (-1, 0, 1), (0, 1, 2), (0, -1, 2)):
+            a, b = i + di, j + dj
+            if 0 <= a < len(X) and 0 <= b < len(Y) and (X[a], Y[b]) in wire_ok[_ROUTE[L]]:
+                c = abs(X[a] - X[i]) + abs(Y[b] - Y[j]) + (bend if dr and dr != nd else 0)
+                moves.append(((a, b, L, nd), c))
+        if xy in via_ok["Metal2"] and xy in via_ok["Metal3"]:
+            moves.append(((i, j, 1 - L, 0), via))
+        for nst, c in moves:
+            if cost + c < best.get(nst, 1 << 62):
+                best[nst] = cost + c
+                prev[nst] = st
+                heapq.heappush(heap, (cost + c, nst))
+    if goal is None:
+        raise LayoutError(f"jumper to {net}: no path clear of the other nets")
+    path = []
+    st = goal
+    while st is not None:
+        path.append((X[st[0]], Y[st[1]], st[2]))
+        st = prev[st]
+    path.reverse()
+    v1_src = src[((path[0][0], path[0][1]), path[0][2])]
+    v1_dst = dst[((path[-1][0], path[-1][1]), path[-1][2])]
+    # corners: the ends, layer changes and bends
+    keep = [path[0]]
+    for k in range(1, len(path) - 1):
+        a, b, c = keep[-1], path[k], path[k + 1]
+        if a[2] != b[2] or b[2] != c[2] or not ((a[0] == b[0] == c[0]) or (a[1] == b[1] == c[1])):
+            keep.append(b)
+    if len(path) > 1:
+        keep.append(path[-1])
+    vias = [(a[0], a[1]) for a, b in zip(keep, keep[1:]) if a[2] != b[2]]
+    ends = {(keep[0][0], keep[0][1]), (keep[-1][0], keep[-1][1])} | set(vias)
+    landed = set()
+    for a, b in zip(keep, keep[1:]):
+        if a[2] != b[2] or a[:2] == b[:2]:
+            continue
+        lay = _ROUTE[a[2]]
+        ea = e if a[:2] in ends else w // 2
+        eb = e if b[:2] in ends else w // 2
+        (x0, y0), (x1, y1) = a[:2], b[:2]
+        if x0 == x1:
+            (lo, elo), (hi, ehi) = sorted(((y0, ea), (y1, eb)))
+            d.add(lay, net, db.Box(x0 - w // 2, lo - elo, x0 + w // 2, hi + ehi))
+        else:
+            (lo, elo), (hi, ehi) = sorted(((x0, ea), (x1, eb)))
+            d.add(lay, net, db.Box(lo - elo, y0 - w // 2, hi + ehi, y0 + w // 2))
+        landed |= {(a[0], a[1], lay), (b[0], b[1], lay)}
+    v1 = d.v1 // 2
+    v2 = r("Vn_a") // 2
+    land = [(x, y, "Metal2") for x, y in vias] + [(x, y, "Metal3") for x, y in vias]
+    for (x, y, _), need in ((keep[0], v1_src), (keep[-1], v1_dst)):
+        if need:
+            d.add("Via1", net, db.Box(x - v1, y - v1, x + v1, y + v1))
+            land.append((x, y, "Metal2"))
+    for x, y in vias:
+        d.add("Via2", net, db.Box(x - v2, y - v2, x + v2, y + v2))
+    for x, y, lay in land:      # a via with no wire of its own on that layer gets a square landing
+        if (x, y, lay) not in landed:
+            d.add(lay, net, db.Box(x - e, y - e, x + e, y + e))
+    return keep
+
+
+def _note_path(keep) -> str:
+    return " -> ".join(f"({x / 1000:.3f},{y / 1000:.3f} {_ROUTE[L]})" for x, y, L in keep)
+
+
+# ---------------------------------------------------------------------------------------------- LVS damages
+def cut_feedback(g: Gen, device: str = "MC5", net: str = "VOB", tie: str | None = None) -> Gen:
+    """Cut the wire that brings `net` to `device`'s gate contact, right beside the contact: the gate then floats
+    (checked: the gate's piece of the net holds its contact only). With tie="VSS" that piece is also wired by a
+    jumper (Metal2/Metal3 clear of every other net) to VSS, so the series PMOS stays on (the mirror without its
+    VOB control, for benches)."""
+    d = _clone(g)
+    if g.devs[device].g != net:
+        raise LayoutError(f"cut_feedback: {device}'s gate is {g.devs[device].g}, not {net}")
+    isl, cuts = _cut_gate_off(d, device)
+    d.notes.append(f"damage: {net} -> {device} gate cut at {', '.join(map(str, cuts))}")
+    path = None
+    if tie is not None:
+        if tie != "VSS":
+            raise LayoutError("cut_feedback: tie must be None or 'VSS'")
+        _move(d, isl, net, tie)
+        path = _connect(d, isl, tie)
+        d.notes.append(f"damage: {device} gate tied to {tie} by {_note_path(path)}")
+    check_nets(d)
+    d.damage = dict(kind="cut_feedback", device=device, net=net, at=[str(b) for b in cuts], tie=tie,
+                    jumper=path, rewired={t: tie or f"{net}_cut" for t in _terminals(d, isl)})
+    return d
+
+
+def cut_node(g: Gen, net: str = "VZ", layer: str = "M2") -> Gen:
+    """Cut the longest drawn run of an inner node in two (checked: the net falls into one piece more)."""
+    d = _clone(g)
+    segs = [s for n, ly, pts in g.wires if n == net and ly == layer for s in zip(pts, pts[1:])]
+    if not segs:
+        raise LayoutError(f"no {layer} wire of {net}")
+    seg = max(segs, key=lambda s: abs(s[0][0] - s[1][0]) + abs(s[0][1] - s[1][1]))
     (x0, y0), (x1, y1) = seg
-    lay = "Metal2" if layer == "M2" else "Metal1"
-    half_w = 2 * d.m2w          # wider than the wire: the cut takes it whole
+    gap, half_w = 2 * g.R.nm("Mn_b"), 2 * g.m2w      # wider than the wire: the cut takes it whole
     if x0 == x1:
         ym = (y0 + y1) // 2
         box = db.Box(x0 - half_w, ym - gap // 2, x0 + half_w, ym + gap // 2)
     else:
         xm = (x0 + x1) // 2
         box = db.Box(xm - gap // 2, y0 - half_w, xm + gap // 2, y0 + half_w)
-    if not _sub(d, lay, box, net):
-        raise LayoutError(f"nothing of {net} on {lay} at {box}")
-    return box
-
-
-def cut_feedback(g: Gen, device: str = "MC5", net: str = "VOB", tie: str | None = None) -> Gen:
-    """Cut the wire that brings `net` to `device`'s gate contact (its Metal2 riser), mid-way. The gate then
-    floats; with tie="VSS" its stub is also wired (Metal2 straight down, Via1 on the VSS rail) to VSS, so the
-    series PMOS stays on (the mirror without its VOB control)."""
-    d = _clone(g)
-    p = g.pads[device]
-    segs = [s for s in _wire_segments(g, net, "M2") if p.x == s[0][0] == s[1][0] and p.y in (s[0][1], s[1][1])]
-    if not segs:
-        raise LayoutError(f"no {net} Metal2 riser on {device}'s gate contact")
-    box = _cut_at(d, net, "M2", segs[0], 2 * g.R.nm("Mn_b"))
-    d.notes.append(f"damage: {net} -> {device} gate cut at {box}")
-    if tie is not None:
-        if tie != "VSS":
-            raise LayoutError("cut_feedback: tie must be None or 'VSS'")
-        lbl = "dmg_tie"
-        _jumper(d, lbl, [(p.x, p.y), (p.x, 0)], "Metal2")
-        _via(d, "Via1", lbl, p.x, 0, g.v1)
-        d.notes.append(f"damage: {device} gate tied to VSS")
-    d.damage = dict(kind="cut_feedback", device=device, net=net, at=str(box), tie=tie)
-    return d
-
-
-def cut_node(g: Gen, net: str = "VZ", layer: str = "M2") -> Gen:
-    """Cut the longest drawn run of an inner node in two."""
-    d = _clone(g)
-    segs = _wire_segments(g, net, layer)
-    if not segs:
-        raise LayoutError(f"no {layer} wire of {net}")
-    seg = max(segs, key=lambda s: abs(s[0][0] - s[1][0]) + abs(s[0][1] - s[1][1]))
-    box = _cut_at(d, net, layer, seg, 2 * g.R.nm("Mn_b"))
+    n_before = len(_components(d, net))
+    if not _sub(d, "Metal2" if layer == "M2" else "Metal1", box, net):
+        raise LayoutError(f"nothing of {net} on {layer} at {box}")
+    pieces = _components(d, net)
+    if len(pieces) != n_before + 1:
+        raise LayoutError(f"cut of {net} at {box} left {len(pieces)} pieces (was {n_before})")
+    # the piece cut off: the one of the two at the cut with fewer terminals
+    at = db.Region(box.enlarged(1, 1))
+    two = sorted((_terminals(d, c) for c in pieces if c["Metal2" if layer == "M2" else "Metal1"].interacting(at).count()),
+                 key=len)
     d.notes.append(f"damage: {net} cut at {box}")
-    d.damage = dict(kind="cut_node", net=net, at=str(box))
+    d.damage = dict(kind="cut_node", net=net, at=str(box), rewired={t: f"{net}_cut" for t in two[0]})
     return d
-
-
-def _isolate_gate(d: Gen, dev: str) -> Tuple[int, int, int, int]:
-    """Cut device `dev`'s fingers off the shared gate bar they hang on; returns its island's x-range and the
-    bar's y-range."""
-    fs = sorted((f for f in d.fingers if f.dev == dev), key=lambda f: f.gx)
-    net = d.devs[dev].g
-    pad = d.pads[dev]
-    pp = d.ca // 2 + d.R.nm("Cnt_d")
-    ylo, yhi = pad.y - pp, pad.y + pp
-    lo = fs[0].gx - fs[0].l // 2
-    hi = fs[-1].gx + fs[-1].l // 2
-    others = [f for f in d.fingers if f.dev != dev and d.devs[f.dev].g == net]
-    # slot on each side between this device's fingers and the rest of the bar (other fingers / contact pad)
-    left = [f.gx + f.l // 2 for f in others if f.gx < lo] + ([pad.x + pp] if pad.x < lo else [])
-    right = [f.gx - f.l // 2 for f in others if f.gx > hi] + ([pad.x - pp] if pad.x > hi else [])
-    if left:
-        _sub(d, "GatPoly", db.Box(max(left), ylo, lo, yhi), net)
-    if right:
-        _sub(d, "GatPoly", db.Box(hi, ylo, min(right), yhi), net)
-    return lo, hi, ylo, yhi
-
-
-def _jumper(d: Gen, net_label: str, pts: List[Tuple[int, int]], layer: str) -> None:
-    w = d.m2w
-    for (x0, y0), (x1, y1) in zip(pts, pts[1:]):
-        d.add(layer, net_label, db.Box(min(x0, x1) - w // 2, min(y0, y1) - w // 2,
-                                       max(x0, x1) + w // 2, max(y0, y1) + w // 2))
-
-
-def _via(d: Gen, layer: str, net: str, x: int, y: int, size: int) -> None:
-    d.add(layer, net, db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
-
-
-def _gate_tap(d: Gen, dev: str, x: int, y: int, island: Tuple[int, int, int, int], net: str) -> None:
-    """A new poly contact for `dev`'s (isolated) gate at (x, y): poly strap from its island, contact, Metal1
-    pad, Via1 and a Metal2 landing."""
-    lo, hi, ylo, yhi = island
-    pp = d.ca // 2 + d.R.nm("Cnt_d")
-    d.add("GatPoly", "dmg_" + dev, db.Box(min(lo, x - pp), ylo, max(hi, x + pp), yhi))
-    d.add("GatPoly", "dmg_" + dev, db.Box(x - pp, min(y, ylo) - pp, x + pp, max(y, yhi) + pp))
-    _via(d, "Cont", net, x, y, d.ca)
-    _via(d, "Metal1", net, x, y, d.ca + 2 * d.R.nm("M1_c1") + 2 * d.R.nm("V1_c1"))
-    _via(d, "Via1", net, x, y, d.v1)
-    _via(d, "Metal2", net, x, y, d.v1 + 2 * d.R.nm("M2_c1"))
 
 
 def swap_inputs(g: Gen, a_dev: str = "MC2", b_dev: str = "MC1") -> Gen:
-    """Exchange the gate nets of a_dev (gate A) and b_dev (gate VINB) in the layout: each device's fingers are
-    cut off their bar and given a contact of their own, wired (Metal2/Metal3 jumpers) to the other's net."""
+    """Exchange the gate nets of a_dev and b_dev: each gate contact is cut off its own net (beside the contact,
+    see _cut_gate_off) and wired by a jumper (Metal2/Metal3, clear of every other net) to the other's net.
+
+    kuls_tscwls_x1: MC2's gate goes from VIN to VINB and MC1's from VINB to VIN; MC6 and MI2 stay on VINB. MC2 and
+    MC1 are the paper's complementary input pair of the Wilson-mirror core (MC2 on IN pulls VC, the mirror's
+    output; MC1 on INB pulls VN, its input branch through MC5): exchanging them swaps the two inputs the core
+    compares, which is what "inputs swapped" means for this circuit. MC6 is the second stage's pull-down, not a
+    core input, so it keeps VINB (with MC1 it is one of VINB's three core gates; taking MC1 keeps both nets'
+    fan-out counts unchanged, so only which device sits where tells the netlists apart)."""
     d = _clone(g)
     na, nb = g.devs[a_dev].g, g.devs[b_dev].g
-    ia = _isolate_gate(d, a_dev)
-    ib = _isolate_gate(d, b_dev)
-    H = nm(F.CELL_H)
-    # tap points: beside each island, just outside the leftmost / rightmost cell content
-    clear = g.m1w + g.R.nm("M1_b") + g.R.nm("Cnt_a") + 2 * g.R.nm("Cnt_d")   # a tap clear of the outer columns
-    xa = min(c.x for c in g.cols) - clear - g.R.nm("M1_b")  # left of everything
-    xb = max(c.x for c in g.cols) + clear
-    ya = (ia[2] + ia[3]) // 2
-    yb = (ib[2] + ib[3]) // 2
-    _gate_tap(d, a_dev, xa, ya, ia, "dmg_a")
-    _gate_tap(d, b_dev, xb, yb, ib, "dmg_b")
-    # wire a_dev's new contact to the other net (nb) and b_dev's to na, on Metal3 (free but the VDDL stripes),
-    # landing on Metal1 of the target nets through Via2/Metal2/Via1 stacks
-    v2 = g.R.nm("Vn_a")
-    # two Metal3 lanes under the first VDDL stripe, a Metal3 space apart
-    ylo_stripe = nm(F.VDDL_Y[0]) - nm(F.VDDL_W) // 2
-    ylane_b = ylo_stripe - g.R.nm("Mn_b") - g.m2w
-    ylane_a = ylane_b - g.R.nm("Mn_b") - g.m2w
-    tgt_b = next(c for c in g.cols if c.net == nb and c.row == "NB")   # a column of nb (VINB) in the NB row
-    # na (A) is reached at the far (left) end of its Metal1 wire, away from other nets' Metal2
-    wa = min((pt for n, ly, pts in g.wires if n == na and ly == "M1" for pt in pts), key=lambda p: p[0])
-    for (x_from, y_from, x_to, y_to, lane, lbl) in (
-            (xa, ya, tgt_b.x, tgt_b.conts[-1], ylane_a, "dmg_a"),
-            (xb, yb, wa[0], wa[1], ylane_b, "dmg_b")):
-        for (x, y) in ((x_from, y_from), (x_to, y_to)):
-            _jumper(d, lbl, [(x, y), (x, lane)], "Metal2")
-            _via(d, "Via2", lbl, x, lane, v2)
-            _via(d, "Via1", lbl, x, y, g.v1)
-        _jumper(d, lbl, [(x_from, lane), (x_to, lane)], "Metal3")
-    d.notes.append(f"damage: gates of {a_dev} ({na}) and {b_dev} ({nb}) exchanged")
-    d.damage = dict(kind="swap_inputs", devices=[a_dev, b_dev], nets=[na, nb])
+    if na == nb:
+        raise LayoutError(f"swap_inputs: {a_dev} and {b_dev} share the gate net {na}")
+    isl_a, cut_a = _cut_gate_off(d, a_dev)
+    isl_b, cut_b = _cut_gate_off(d, b_dev)
+    _move(d, isl_a, na, nb)
+    _move(d, isl_b, nb, na)
+    pa = _connect(d, isl_a, nb)
+    pb = _connect(d, isl_b, na)
+    check_nets(d)
+    d.notes.append(f"damage: gates of {a_dev} ({na} -> {nb}, cut at {', '.join(map(str, cut_a))}, jumper "
+                   f"{_note_path(pa)}) and {b_dev} ({nb} -> {na}, cut at {', '.join(map(str, cut_b))}, jumper "
+                   f"{_note_path(pb)}) exchanged")
+    d.damage = dict(kind="swap_inputs", devices=[a_dev, b_dev], nets=[na, nb],
+                    rewired={**{t: nb for t in _terminals(d, isl_a)}, **{t: na for t in _terminals(d, isl_b)}})
     return d
+
+
+def rewired_reference(text: str, rewired: Dict[str, str]) -> str:
+    """A reference netlist (the CDL's M lines or Hdl21's X-style SPICE, "x<dev>" then "+ d g s b") with the
+    terminals a damage rewired ({"DEV.T": net}) moved to the given nets: the netlist the damaged copy should
+    match exactly, so that a test can tell the damage from an accidental short or open."""
+    pos = {"D": 0, "G": 1, "S": 2, "B": 3}
+    todo = {}
+    for key, net in rewired.items():
+        dev, t = key.split(".")
+        todo.setdefault(dev, {})[pos[t]] = net
+    done = set()
+
+    def nets(dev, found):
+        for i, n in todo.get(dev, {}).items():
+            found[i] = n
+        done.add(dev)
+        return found
+
+    out = []
+    lines = text.split("\n")
+    for i, line in enumerate(lines):
+        t = line.split()
+        if t and t[0][:1] in "mM" and t[0][1:] in todo:                 # CDL: Mname d g s b model ...
+            t[1:5] = nets(t[0][1:], t[1:5])
+            line = " ".join(t)
+        elif t and t[0][:1] == "+" and i and lines[i - 1].strip()[:1] in "xX" and lines[i - 1].strip()[1:] in todo:
+            t[1:5] = nets(lines[i - 1].strip()[1:], t[1:5])             # SPICE: x<dev> / "+ d g s b"
+            line = " ".join(t) + " "
+        out.append(line)
+    if done != set(todo):
+        raise LayoutError(f"rewired_reference: no device line for {sorted(set(todo) - done)}")
+    return "\n".join(out)
 
 
 DAMAGES = {
