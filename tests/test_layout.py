@@ -187,6 +187,22 @@ def test_fractional_track_refused():
         Gen(dataclasses.replace(s, gates=gates), devs, R).build()
 
 
+def test_width_in_sites():
+    """The width is the fewest sites the devices fit in plus the stick's extra sites; a fixed width one site
+    short of the devices is refused, exactly enough is taken."""
+    import dataclasses
+    from kuls.layout.gen import Gen, LayoutError, default_cdl, load_stick
+    s = load_stick(CELL)
+    devs = read_cdl(default_cdl(CELL), CELL).devices
+    R = load_rules()
+    site = nm(F.SITE_W)
+    fits = Gen(dataclasses.replace(s, extra_sites=0), devs, R).build().width // site
+    assert Gen(s, devs, R).build().width // site == fits + s.extra_sites
+    assert Gen(dataclasses.replace(s, width_sites=fits), devs, R).build().width == fits * site
+    with pytest.raises(LayoutError, match="need"):
+        Gen(dataclasses.replace(s, width_sites=fits - 1), devs, R).build()
+
+
 def test_symbolic_positions_follow_the_rules(built):
     """The stick's symbolic positions resolve to the rule distances they name."""
     g, ly, c = built

@@ -80,5 +80,5 @@ STICK = Stick(
     # one site more than the devices need: X's column is the last one, and the Metal2 track right of it (the
     # second track a router reaches X from) would otherwise lie on the cell's edge; every arrangement of the top
     # rows that put X between two supply columns crossed VOB or VZ through the row gap
-    width_sites=20,
+    extra_sites=1,
 )

@@ -653,10 +653,13 @@ class Gen:
         H, RH = nm(F.CELL_H), nm(F.ROW_H)
         right = max(b.right for _, b in self.acts)
         pitch = nm(F.SITE_W)
+        fits = (right + r("Act_b") // 2 + pitch - 1) // pitch     # the fewest sites the devices fit in
         if self.s.width_sites:
+            if self.s.width_sites < fits:
+                raise LayoutError(f"width {self.s.width_sites} sites: the devices need {fits}")
             W = self.s.width_sites * pitch
         else:
-            W = ((right + r("Act_b") // 2 + pitch - 1) // pitch) * pitch
+            W = (fits + self.s.extra_sites) * pitch
         self.width = W
         nw_lo, nw_hi = nm(F.NW_LO), nm(F.NW_HI)
         # VDD well: from the leftmost VDD PMOS, to beyond the right edge like a kit cell

@@ -103,6 +103,7 @@ class Stick:
     pins: Tuple[Tuple[str, str], ...]          # (net, terminal whose Metal1 is the pin)
     vddl: Tuple[str, ...] = ()                 # terminals tied to the VDDL Metal3 stripes
     width_sites: Optional[int] = None          # fixed width in sites, else the smallest that fits
+    extra_sites: int = 0                       # sites added to the smallest width that fits (say why)
     notes: str = ""
 
     def chain_of(self, device: str) -> Chain:

@@ -76,8 +76,11 @@ compares the total W; the kit's LVS ignores ng). Fingers narrower than a contact
   VDDL stripes.
 - A pin column that no Metal2 track crosses is widened onto the nearest track only over the heights where the
   widening keeps M1.b from every other net (in practice the row gap), so a pin between close neighbours keeps
-  its access points without touching them. kuls_tscwls_x1: **A** is a Metal1 bar on the bottom gap's track
-  (y = 1.68) running left into zone L; **X** is MB2P's and MB2N's drain column, widened in the top gap.
+  its access points without touching them; a pin column is widened toward the tracks on both its sides, so that
+  the router reaches it from two Metal2 tracks. kuls_tscwls_x1: **A** is a Metal1 bar on the bottom gap's track
+  (y = 1.68) running left into zone L; **X** is MB2P's and MB2N's drain column, the cell's last, widened left in
+  the top gap and right over its whole run: the stick adds one site (`extra_sites`) so that the track right of X
+  lies inside the cell and not on its edge.
   `make cells` writes the pins' rectangles (and the Metal2 that becomes OBS, the device placement and the
   generator's notes) to `build/<cell>/<cell>_layout.json`; `make pinaccess` writes the access points
   (`build/results/pinaccess_<cell>.json`); neither is restated here, so that this page cannot go stale.

@@ -12,18 +12,18 @@ Extracted netlist, the paper's bench, VDD 1.2 V (docs/targets.yaml). A figure no
 | lowest converting VDDL, mos_ss 27 °C | 0.295 V | <= 0.300 V | yes | `reports/results/vmin_kuls_tscwls_x1.json` |
 | lowest converting VDDL, mos_tt 27 °C | 0.210 V | <= 0.220 V | yes | `reports/results/vmin_kuls_tscwls_x1.json` |
 | delay (mean of rise and fall), VDDL 0.4 V, mos_tt 27 °C | 9.62 ns | <= 8.00 ns | NO | `reports/results/bench_kuls_tscwls_x1_mos_tt.json` |
-| energy per transition, VDDL 0.4 V, mos_tt 27 °C | 97.7 fJ | <= 100.0 fJ | yes | `reports/results/bench_kuls_tscwls_x1_mos_tt.json` |
+| energy per transition, VDDL 0.4 V, mos_tt 27 °C | 97.8 fJ | <= 100.0 fJ | yes | `reports/results/bench_kuls_tscwls_x1_mos_tt.json` |
 | static power, VDDL 0.4 V, mos_tt 27 °C | 0.700 nW | <= 1.000 nW | yes | `reports/results/bench_kuls_tscwls_x1_mos_tt.json` |
 | local-mismatch Monte Carlo, VDDL 0.3 V, mos_tt, 200 samples, fixed seeds; samples converting | 200 samples (of 200, first seed 1) | >= 200 samples | yes | `reports/results/mc_kuls_tscwls_x1_tt_0p30.json` |
 | local-mismatch Monte Carlo, VDDL 0.3 V, mos_tt, 200 samples; static power, largest sample | 1.33 nW (p95 0.96 nW, median 0.70 nW) | <= 10.00 nW | yes | `reports/results/mc_kuls_tscwls_x1_tt_0p30.json` |
 | local-mismatch Monte Carlo at the worst corner, VDDL 0.35 V, 50 samples; samples converting | 49 samples (of 50, first seed 1) | >= 48 samples | yes | `reports/results/mc_kuls_tscwls_x1_sf_0p35.json` |
-| width, sites of the double-height site (committed LEF SIZE / site width) | 19 sites (SIZE 9.12 um, site kuls_dh 0.48 um) | <= 16 sites | NO | `cells/kuls_tscwls_x1/kuls_tscwls_x1.lef` |
+| width, sites of the double-height site (committed LEF SIZE / site width) | 20 sites (SIZE 9.6 um, site kuls_dh 0.48 um) | <= 16 sites | NO | `cells/kuls_tscwls_x1/kuls_tscwls_x1.lef` |
 
 ## Size
 
 | cell | width µm | height µm | area µm² | sites × rows |
 |---|---|---|---|---|
-| kuls_tscwls_x1 | 9.12 | 7.56 | 68.95 | 19 × 2 |
+| kuls_tscwls_x1 | 9.60 | 7.56 | 72.58 | 20 × 2 |
 | sg13g2_buf_1 | 1.92 | 3.78 | 7.26 | 4 × 1 |
 | sg13g2_dfrbp_1 | 13.92 | 3.78 | 52.62 | 29 × 1 |
 
@@ -31,14 +31,14 @@ Extracted netlist, the paper's bench, VDD 1.2 V (docs/targets.yaml). A figure no
 
 | corner | delay ns (rise / fall) | E/transition fJ | static nW | EDP fJ·ns | duty | converts |
 |---|---|---|---|---|---|---|
-| mos_tt | 9.62 (9.34 / 9.91) | 97.7 | 0.700 | 940 | 0.501 | yes |
-| mos_ss | 33.45 (33.37 / 33.54) | 98.5 | 0.089 | 3295 | 0.500 | yes |
+| mos_tt | 9.62 (9.34 / 9.91) | 97.8 | 0.700 | 941 | 0.501 | yes |
+| mos_ss | 33.46 (33.37 / 33.55) | 98.6 | 0.089 | 3299 | 0.500 | yes |
 
 ## Monte Carlo (local mismatch, kit *_mismatch models, fixed seeds)
 
 | case | samples (seeds) | converted | delay ns mean / sigma / min / max | static nW median / p95 / max |
 |---|---|---|---|---|
-| mos_tt, 27 °C, VDD 1.2 V, VDDL 0.30 V | 200 (1..200) | 200 | 44.02 / 2.61 / 38.76 / 54.90 | 0.699 / 0.956 / 1.333 |
+| mos_tt, 27 °C, VDD 1.2 V, VDDL 0.30 V | 200 (1..200) | 200 | 44.03 / 2.61 / 38.76 / 54.90 | 0.699 / 0.956 / 1.333 |
 | mos_sf, −25 °C, VDD 1.32 V, VDDL 0.35 V nominal (0.315 V applied) | 50 (1..50) | 49 | 95.18 / 9.45 / 76.66 / 114.44 | 0.107 / 0.133 / 0.186 |
 
 ## Pin access (on-grid Metal2 access points)
@@ -46,4 +46,4 @@ Extracted netlist, the paper's bench, VDD 1.2 V (docs/targets.yaml). A figure no
 | pin | points |
 |---|---|
 | A | 2 |
-| X | 2 |
+| X | 6 |

@@ -1,38 +1,36 @@
-# kuls_tscwls_x1 sizing (schematic, ngspice 45, kit models)
+# kuls_tscwls_x1: how it is sized
 
-Bench: `kuls/char/bench.py` (the paper's bench: A 1 MHz 50 % 0..VDDL with 10 ns edges, 100 fF on X, VDD 1.2 V;
-pass = duty 0.45..0.55, X settled within 10 % of each rail, exactly one rising and one falling X edge per period).
-Sizes (um, w = total width of ng fingers), from `cells/kuls_tscwls_x1/kuls_tscwls_x1.py`:
+The sizes live in the cell's Hdl21 source, `cells/kuls_tscwls_x1/kuls_tscwls_x1.py`, each group with the reason
+for it; the topology and the devices added to the paper's circuit (MI2P/MI2N, MCK) are explained in
+`kuls/circuits/tscwls.py`. This page says how the numbers were found; it quotes no figure of its own (the figures
+are in the reports, each generated from a result file).
 
-| device | w/l (ng) | why |
-|---|---|---|
-| MI1P, MI1N | 3.0/0.13 (3) | sub-threshold input inverter: VINB must fall before VOB re-opens MC5 (else the mirror fights MC2 and X glitches) |
-| MC1, MC2 | 1.0/0.13 | VDDL-gated pull-downs |
-| MC6 | 2.0/0.13 (2) | wins against MC7 at low VDDL |
-| MC3 : MC4 | 0.2 : 1.5 (2) /0.13 | mirror gain 7.5 charges VC quickly on the falling input |
-| MC5 | 0.3/0.13 | series switch |
-| MC7 | 0.15/1.0 | weak pull-up (full-swing gate drive): little contention with MC6 |
-| MB1P / MB1N | 0.3/0.13, 0.15/1.0 | MB1N weak: VOB falls (MC5 on) only after VINB has fallen |
-| MB2P / MB2N | 1.0/0.13, 0.74/0.13 | kit inv_1, P capped at one 1.0 um finger |
+1. **A seeded search on the schematic.** `make sizing` (kuls.char.sizing) draws a fixed count of candidates from
+   the space in `cells/kuls_tscwls_x1/search.yaml` (total width log-uniform in a range, length from a list, per
+   device) with a fixed seed, refines the best ones by seeded neighbours for a fixed number of rounds, and bisects
+   the best few for their lowest converting VDDL at the three corners of the targets (mos_tt 27 °C, mos_ss 27 °C,
+   mos_sf −25 °C with VDDL −10 % and VDD +10 %). Each internal node carries a wiring allowance. The report,
+   `reports/sizing_kuls_tscwls_x1.md`, states the size of the search and lists the finalists beside the committed
+   sizing (the search's first candidate).
+2. **Layout constraints.** The VDDL PMOS are limited to two fingers of MI1P and one of MI2P (each at most the PMOS
+   row's height): every finger in the VDDL well widens the cell by a gate pitch. Fingers narrower than a contact
+   need a dogbone (a wider pitch), so the small VDD-side PMOS were widened to a contact's width where that left the
+   schematic's lowest VDDL unchanged.
+3. **Through layout and extraction.** The chosen sizes go through `make cells drc lvs lvs-magic pex`, then the
+   paper's bench, `make vmin` and `make mc` on the extracted netlist; those results (`reports/results/`) are the
+   figures the report and the pending list quote.
+4. **What the extracted cell showed that the search could not.** The search's screen runs transients of a few
+   microseconds; the bench's static run holds each input level for 0.1 s. In that hold VC drooped while A was low
+   and the cell drew microwatts, which is why MCK was added and MC3 narrowed (the Hdl21 source says by how much).
+   The search now runs the static hold on its finalists too.
 
-Lowest nominal VDDL passing (12.5 mV steps from 0.45 V down, first failure stops):
+Reproduce (about 20 minutes at 5 parallel ngspice runs):
 
-| corner | lowest VDDL | first failure |
-|---|---|---|
-| mos_tt 27 C, VDD 1.2 | 0.2625 V | 0.25 V: X glitch |
-| mos_ss 27 C, VDD 1.2 | 0.325 V | 0.3125 V: duty 0.397 |
-| mos_sf -25 C, VDD 1.32, VDDL x0.9 | 0.3875 V (0.349 V applied) | 0.375 V: X glitch |
+    make sizing CELL=kuls_tscwls_x1 NUM_CORES=5
 
-At VDDL 0.4 V, mos_tt 27 C: delay 9.47 ns (rise 8.64, fall 10.30), duty 0.502, energy per transition 110.5 fJ
-(VDD + VDDL, 500 ns window after each input edge, mean of both output edges; includes the 100 fF load),
-static 0.81 nW (A high 1.42, A low 0.20; 20 us holds), EDP 1.05e-21 J s. mos_ss 27 C: 38.7 ns, 146 fJ, 0.23 nW;
-mos_sf -25 C (VDDL 0.36, VDD 1.32): 77.3 ns, 866 fJ (contention), 0.31 nW.
-A single device width changed by -20 % or +25 % (where the 0.15..1.0 um finger limits allow) or a long length
-by -20 % still passes tt 0.325 V, ss 0.375 V,
-sf 0.425 V; at sf 0.40 V MI1N -20 % or MC4 -20 % glitch (sf 0.4 V has 12.5 mV of margin only).
-
-Reproduce:
-
-    build/venv-hdl21/bin/python -m kuls.circuits.export kuls_tscwls_x1
-    make sizing-bench     # the paper's bench on the schematic, mos_tt and mos_ss
-    build/venv/bin/python -m kuls.char.bench --netlist cells/kuls_tscwls_x1/kuls_tscwls_x1.spice --vmin
+**Why the committed sizing is not the search's top-ranked candidate.** The search's cost adds soft terms for the
+delay and energy at VDDL 0.4 V on the schematic; every finalist in the report reaches the same lowest VDDL at the
+three corners as the committed sizing (the figure the cell is judged by) and differs from it by a few tenths of a
+nanosecond and a few femtojoules there, less than the wiring allowance's own uncertainty. The committed sizing is
+the one that went through layout, extraction, the static holds and both Monte Carlo runs; the finalists' narrow
+MB1P/MB1N (under a contact's width) would need dogbones, a wider pitch in the PT and NT rows.
