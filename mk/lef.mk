@@ -10,14 +10,15 @@ lef:
 	    --cdl cells/$$c/$$c.cdl || exit 1; \
 	done
 
-# committed LEF == regenerated; every pin rectangle on its net's drawn metal; SIZE == PR boundary
+# committed LEF == regenerated; every pin rectangle on its net's drawn metal; SIZE == PR boundary; and read
+# independently (kuls/signoff/lefindep.py): DIRECTION/USE vs the CDL, PORT+OBS cover all drawn metal/vias, ANTENNA*
 lefcheck:
 	@for c in $(CELLS); do \
 	  $(PY) -m kuls.signoff.lefcheck --lef cells/$$c/$$c.lef --gds $(BUILD)/$$c/$$c.gds --cell $$c \
 	    --cdl cells/$$c/$$c.cdl --json $(BUILD)/results/lefcheck_$$c.json || exit 1; \
 	done
 
-# >= 2 on-grid Metal2 access points per signal pin, with OpenROAD's pin access as second opinion
+# >= 2 on-grid Metal2 access points per signal pin; OpenROAD's pin access must find the same on-grid points
 pinaccess:
 	@for c in $(CELLS); do \
 	  $(PY) -m kuls.signoff.pinaccess --lef cells/$$c/$$c.lef --cell $$c --openroad \

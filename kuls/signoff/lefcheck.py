@@ -8,6 +8,9 @@
    - every OBS rectangle is covered by drawn GDS shapes of its layer;
    - the LEF names exactly the pins the GDS labels on pin shapes, and (--cdl) the schematic's ports.
 2. regeneration: kuls.views.lef on the GDS gives the committed file byte for byte.
+3. independent readings (kuls.signoff.lefindep, which shares no code with the writer): DIRECTION and USE against
+   the schematic (--cdl), PORT + OBS covering every drawn Metal1..Metal5 / Via1..Via4 shape, ANTENNAGATEAREA /
+   ANTENNADIFFAREA against the GDS. The regeneration alone would pass a writer fault, which is in both files.
 
     python -m kuls.signoff.lefcheck --lef cells/<c>/<c>.lef --gds build/<c>/<c>.gds --cell <c> [--json OUT]
 Exit 1 on any finding.
@@ -20,6 +23,7 @@ import json
 import sys
 from pathlib import Path
 
+from kuls.signoff import lefindep
 from kuls.views import lef as lefw
 
 
@@ -127,14 +131,18 @@ def main(argv: list[str] | None = None) -> int:
     if a.cdl:
         geo += check_ports(text, a.cell, Path(a.cdl))
     reg = check_regen(text, Path(a.gds), a.cell)
-    ok = not geo and not reg
+    ind = lefindep.check(Path(a.lef), Path(a.gds), a.cell, Path(a.cdl) if a.cdl else None)
+    nind = sum(len(v) for v in ind.values())
+    ok = not geo and not reg and not nind
     if a.json:
         Path(a.json).parent.mkdir(parents=True, exist_ok=True)
         Path(a.json).write_text(json.dumps({"cell": a.cell, "lef": a.lef, "gds": a.gds, "pass": ok,
-                                            "geometry": geo, "regeneration": reg}, indent=1) + "\n")
-    for p in geo + reg:
+                                            "geometry": geo, "regeneration": reg, "independent": ind},
+                                           indent=1) + "\n")
+    for p in geo + reg + [f"{k}: {p}" for k, v in ind.items() for p in v]:
         print(f"lefcheck: {a.cell}: {p}")
-    print(f"lefcheck: {a.cell}: {'PASS' if ok else 'FAIL'} ({len(geo)} geometry, {len(reg)} regeneration findings)")
+    print(f"lefcheck: {a.cell}: {'PASS' if ok else 'FAIL'} ({len(geo)} geometry, {len(reg)} regeneration, "
+          f"{nind} independent-reading findings: " + ", ".join(f"{k} {len(v)}" for k, v in ind.items()) + ")")
     return 0 if ok else 1
 
 

@@ -14,7 +14,8 @@ Metal2 pitch (0.42) is not a divisor of the site width, so its phase to the cell
 phase on the 5 nm grid is tried and the minimum is reported (information; the gate is the frame's grid).
 
     python -m kuls.signoff.pinaccess --lef cells/<c>/<c>.lef --cell <c> [--json build/results/pinaccess_<c>.json]
-Exit 1 if any signal pin has fewer than 2 access points.
+Exit 1 if any signal pin has fewer than 2 access points; with --openroad also if OpenROAD's pin access (FlexPA)
+did not run, finds fewer than 2 on-grid points, or finds other on-grid points than the script.
 """
 from __future__ import annotations
 
@@ -299,8 +300,8 @@ def openroad_check(lef_path: Path, cell: str, pins: list[str], w: int, h: int, w
     return out
 
 
-def analyse(lef_text: str, cell: str, need: int = 2, sweep: bool = True) -> dict:
-    c = Cell(lef_text, cell)
+def analyse(lef_text: str, cell: str, need: int = 2, sweep: bool = True, R: dict[str, int] | None = None) -> dict:
+    c = Cell(lef_text, cell, R)
     res = {"cell": cell, "need": need, "grid": FRAME_GRID, "rules_nm": c.R, "pins": {}}
     og = orfs_tracks() if sweep else None
     if og:
@@ -324,46 +325,52 @@ def analyse(lef_text: str, cell: str, need: int = 2, sweep: bool = True) -> dict
     return res
 
 
-def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--lef", required=True)
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--json")
-    ap.add_argument("--need", type=int, default=2)
-    ap.add_argument("--no-sweep", action="store_true", help="skip the ORFS-grid phase sweep")
-    ap.add_argument("--openroad", action="store_true", help="add OpenROAD's pin access (FlexPA) as a second opinion")
-    a = ap.parse_args(argv)
-    res = analyse(Path(a.lef).read_text(), a.cell, a.need, not a.no_sweep)
-    out = Path(a.json) if a.json else ROOT / "build/results" / f"pinaccess_{a.cell}.json"
-    if a.openroad:
-        c = Cell(Path(a.lef).read_text(), a.cell)
-        orr = openroad_check(Path(a.lef), a.cell, c.signal_pins(), c.w, c.h, out.parent / f"pinaccess_{a.cell}_openroad")
+def judge_openroad(res: dict, orr: dict, pins: list[str], need: int) -> None:
+    """Fold OpenROAD's frame-grid run into `res`: it must have run, give >= need on-grid access points per pin,
+    and the same on-grid points as the script. Two readings of the same rules that disagree mean one of them is
+    wrong (a rule value, the Metal2 landing, a blockage missed): that fails until it is found, whichever side
+    has the extra point."""
+    fr = orr.get("configs", {}).get("frame", {}) if orr.get("ran") else {}
+    if not orr.get("ran") or "error" in fr:
+        res["pass"] = False
+        res["error"] = f"OpenROAD pin access did not run: {orr.get('why') or fr.get('error')}"
+        return
+    nm = lambda pts: {(int(round(x * 1000)), int(round(y * 1000))) for x, y in pts}  # noqa: E731
+    for p in pins:
+        e = res["pins"][p]
+        if p not in fr:
+            e["pass"] = res["pass"] = False
+            e["openroad_missing"] = True
+            continue
+        ours, theirs = nm(e["points_um"]), nm(fr[p]["on_frame_grid"])
+        e["openroad_frame_grid_on_grid"] = len(theirs)
+        e["openroad_frame_grid_all"] = fr[p]["all"]
+        e["openroad_agrees_on_grid_points"] = ours == theirs
+        if ours != theirs:
+            e["only_script_um"] = sorted([x / 1000, y / 1000] for x, y in ours - theirs)
+            e["only_openroad_um"] = sorted([x / 1000, y / 1000] for x, y in theirs - ours)
+        if "orfs_min_all" in orr:
+            e["openroad_orfs_grid_min_all"] = orr["orfs_min_all"][p]
+        if len(theirs) < need or ours != theirs:
+            e["pass"] = res["pass"] = False
+
+
+def run(lef: Path, cell: str, need: int = 2, sweep: bool = True, openroad: bool = False,
+        workdir: Path | None = None, R: dict[str, int] | None = None, orfs: bool = True) -> dict:
+    """The whole check on one LEF; `R` replaces the script's rule values (tests), `orfs` adds the ORFS-grid runs."""
+    text = Path(lef).read_text()
+    res = analyse(text, cell, need, sweep, R)
+    if openroad:
+        c = Cell(text, cell, R)
+        orr = openroad_check(Path(lef), cell, c.signal_pins(), c.w, c.h,
+                             workdir or ROOT / "build/results" / f"pinaccess_{cell}_openroad", orfs=orfs)
         res["openroad"] = orr
-        if orr.get("ran"):
-            fr = orr["configs"].get("frame", {})
-            for p in c.signal_pins():
-                if p in fr:
-                    ours = sorted(res["pins"][p]["points_um"])
-                    theirs = fr[p]["on_frame_grid"]
-                    res["pins"][p]["openroad_frame_grid_on_grid"] = len(theirs)
-                    res["pins"][p]["openroad_frame_grid_all"] = fr[p]["all"]
-                    res["pins"][p]["openroad_agrees_on_grid_points"] = theirs == ours
-                if "orfs_min_all" in orr:
-                    res["pins"][p]["openroad_orfs_grid_min_all"] = orr["orfs_min_all"][p]
-        else:
-            res["openroad_note"] = orr.get("why")
-        # the second opinion, when asked for, must have run and must agree on the frame grid
-        fr = orr.get("configs", {}).get("frame", {})
-        if not orr.get("ran") or "error" in fr:
-            res["pass"] = False
-            res["error"] = f"OpenROAD pin access did not run: {orr.get('why') or fr.get('error')}"
-        else:
-            for p in c.signal_pins():
-                if res["pins"][p].get("openroad_frame_grid_on_grid", 0) < a.need:
-                    res["pins"][p]["pass"] = False
-                    res["pass"] = False
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(res, indent=1) + "\n")
+        judge_openroad(res, orr, c.signal_pins(), need)
+    return res
+
+
+def report_lines(res: dict) -> list[str]:
+    cell, need, out = res["cell"], res["need"], []
     for p, e in res["pins"].items():
         extra = ""
         if "orfs_grid_any_phase" in e:
@@ -374,10 +381,33 @@ def main(argv: list[str] | None = None) -> int:
                       f"on the frame grid (same points: {e['openroad_agrees_on_grid_points']})")
         if "openroad_orfs_grid_min_all" in e:
             extra += f", >= {e['openroad_orfs_grid_min_all']} on the ORFS grid"
-        print(f"pinaccess: {a.cell}.{p}: {e['count']} access points on {e['m2_tracks']} Metal2 track(s) "
-              f"(need {a.need}){extra}")
+        out.append(f"pinaccess: {cell}.{p}: {e['count']} access points on {e['m2_tracks']} Metal2 track(s) "
+                   f"(need {need}){extra}")
+        if e.get("openroad_agrees_on_grid_points") is False:
+            out.append(f"pinaccess: {cell}.{p}: FAIL the script and OpenROAD disagree: only the script "
+                       f"{e['only_script_um']}, only OpenROAD {e['only_openroad_um']} (um)")
     if "error" in res:
-        print(f"pinaccess: {a.cell}: {res['error']}")
+        out.append(f"pinaccess: {cell}: {res['error']}")
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--lef", required=True)
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--json")
+    ap.add_argument("--need", type=int, default=2)
+    ap.add_argument("--no-sweep", action="store_true",
+                    help="skip the ORFS-grid phase sweep (the script's and, with --openroad, OpenROAD's runs)")
+    ap.add_argument("--openroad", action="store_true", help="add OpenROAD's pin access (FlexPA) as a second opinion")
+    a = ap.parse_args(argv)
+    out = Path(a.json) if a.json else ROOT / "build/results" / f"pinaccess_{a.cell}.json"
+    res = run(Path(a.lef), a.cell, a.need, not a.no_sweep, a.openroad, out.parent / f"pinaccess_{a.cell}_openroad",
+              orfs=not a.no_sweep)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(res, indent=1) + "\n")
+    for line in report_lines(res):
+        print(line)
     print(f"pinaccess: {a.cell}: {'PASS' if res['pass'] else 'FAIL'} -> {out}")
     return 0 if res["pass"] else 1
 
