@@ -8,6 +8,7 @@
 #                   $(BUILD)/results/bench_<cell>_<corner>.json + LEF size)
 #   make viewcheck  characterise again into $(BUILD)/viewcheck/<cell>, compare with the committed Liberty
 #                   (1 % / 0.5 ps), OpenSTA reads both without a Warning/Error line, Verilog regenerated == committed
+#                   and its function == the netlist simulated in ngspice (kuls/signoff/vfunc.py)
 #   make indep      independent hand-written bench (tests/indep/) re-simulates table points and leakage and
 #                   compares with the committed Liberty -> $(BUILD)/results/indep_<cell>.json
 .PHONY: char views viewcheck indep

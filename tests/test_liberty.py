@@ -1,5 +1,6 @@
 """Liberty / Verilog / datasheet views: writer, reader, the viewcheck comparator and its gate cases, OpenSTA and
-Yosys reading the committed files. No simulation here (the full regeneration is `make viewcheck`)."""
+Yosys reading the committed files. The only simulation here is the Verilog function check's (kuls.signoff.vfunc:
+one short ngspice run of the netlist, shared by its tests); the full regeneration is `make viewcheck`."""
 from __future__ import annotations
 
 import re
@@ -10,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from kuls.char import liberty_char as lc
-from kuls.signoff import viewcheck
+from kuls.signoff import vfunc, viewcheck
 from kuls.views import datasheet, liberty, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -270,6 +271,80 @@ def test_iverilog_x_follows_a(tmp_path):
                    timeout=60)
     out = subprocess.run(["vvp", str(tmp_path / "s")], stdout=subprocess.PIPE, text=True, timeout=60).stdout
     assert "DONE" in out and "BAD" not in out, out
+
+
+# ------------------------------------------------------------------- Verilog function against the netlist (vfunc)
+
+def _view_damage():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("view_damage", ROOT / "tests/cases/view_damage.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+@pytest.fixture(scope="module")
+def netlist_x(tmp_path_factory):
+    """X (V) of the cell's netlist at the end of each A state of vfunc.STATES (one ngspice run)."""
+    return vfunc.simulate_netlist(vfunc.default_netlist(CELL), CELL, tmp_path_factory.mktemp("vfunc") / "spice")
+
+
+def test_netlist_follows_a(netlist_x):
+    assert vfunc.STATES == [0, 1, 0, 1]
+    assert [vfunc.classify(v) for v in netlist_x] == ["0", "1", "0", "1"], netlist_x
+
+
+def test_verilog_function_committed(netlist_x, tmp_path):
+    r = vfunc.check(CELL, VLOG, workdir=tmp_path, spice_v=netlist_x)
+    assert r["pass"], r["problems"]
+    assert r["verilog_X"] == {"plain": ["0", "1", "0", "1"], "USE_POWER_PINS": ["0", "1", "0", "1"]}
+
+
+@pytest.mark.parametrize("kind", sorted(_view_damage().VERILOG))
+def test_damaged_verilog_writer_is_caught(kind, lib_text, netlist_x, tmp_path):
+    # the writer damaged (tests/cases/view_damage.py), the view rebuilt as `make views` does: viewcheck's
+    # regeneration comparison passes (the fault is in both), the function check must fail
+    out = tmp_path / f"{CELL}.v"
+    with _view_damage().VERILOG[kind]():
+        assert verilog.main(["--lib", str(LIB), "--out", str(out)]) == 0
+        assert verilog.write_verilog(lib_text, LIB.name, CELL) == out.read_text()
+    assert out.read_text() != VLOG.read_text()
+    r = vfunc.check(CELL, out, workdir=tmp_path / "run", spice_v=netlist_x)
+    assert not r["pass"]
+    tags = {p.split(")")[0].split("(")[1] for p in r["problems"]}
+    assert tags == ({"USE_POWER_PINS"} if kind == "powered_stuck_vss" else {"plain", "USE_POWER_PINS"}), r["problems"]
+
+
+@pytest.mark.parametrize("v,level", [
+    (vfunc.HI * vfunc.VDD + 0.001, "1"), (vfunc.HI * vfunc.VDD - 0.001, "x"),
+    (vfunc.LO * vfunc.VDD - 0.001, "0"), (vfunc.LO * vfunc.VDD + 0.001, "x"), (None, "x"),
+])
+def test_vfunc_levels_just_past(v, level):
+    assert vfunc.classify(v) == level
+    # the model agreeing with the level passes; a netlist sample that is no logic level fails whatever the model
+    spice_v = [0.0, 1.2, 0.0, v]
+    probs = vfunc.compare(spice_v, {"plain": ["0", "1", "0", level if level != "x" else "1"]})
+    assert (probs == []) is (level != "x"), probs
+
+
+def test_vfunc_each_state_compared():
+    good = [0.0, 1.2, 0.0, 1.2]
+    assert vfunc.compare(good, {"plain": ["0", "1", "0", "1"], "USE_POWER_PINS": ["0", "1", "0", "1"]}) == []
+    for k in range(4):
+        for bad in ("x", "z", "1" if k % 2 == 0 else "0"):
+            model = ["0", "1", "0", "1"]
+            model[k] = bad
+            probs = vfunc.compare(good, {"USE_POWER_PINS": model})
+            assert len(probs) == 1 and f"(state {k})" in probs[0], (k, bad, probs)
+
+
+def test_vfunc_catches_a_wrong_netlist(netlist_x, tmp_path):
+    # the other side: the committed model against a netlist whose X is stuck low fails at the A = 1 states
+    stub = tmp_path / "stuck.spice"
+    stub.write_text(f".SUBCKT {CELL} A X VDD VDDL VSS\nR1 X VSS 1k\nR2 A VSS 1meg\nR3 VDD VDDL 1meg\n.ENDS\n")
+    r = vfunc.check(CELL, VLOG, stub, workdir=tmp_path / "run")
+    assert not r["pass"] and r["netlist_X"] == ["0", "0", "0", "0"]
+    assert sum("(state 1)" in p or "(state 3)" in p for p in r["problems"]) == 4, r["problems"]
 
 
 # ----------------------------------------------------------------------------------------- datasheet

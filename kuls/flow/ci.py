@@ -30,7 +30,8 @@ STEPS = [
     ("vmin-check", "lowest converting VDDL re-run (3 cases): within the resolution of the committed figures"),
     ("lefcheck", "LEF regenerated equals committed; pins lie on their shapes; DIRECTION/USE, OBS cover and "
                  "antenna areas read from the schematic and the GDS"),
-    ("viewcheck", "Liberty re-characterised within 1 %/0.5 ps; Verilog from it; OpenSTA reads it"),
+    ("viewcheck", "Liberty re-characterised within 1 %/0.5 ps; Verilog from it, its function simulated against "
+                  "the netlist; OpenSTA reads it"),
     ("indep", "independent re-simulation of the Liberty entries"),
     ("indep-bench", "independent re-simulation of the report's bench figures"),
     ("pinaccess", ">= 2 on-grid Metal2 access points per signal pin; OpenROAD finds the same points"),

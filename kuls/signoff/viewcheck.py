@@ -11,7 +11,9 @@
      |new - committed| <= 1 % of |committed| (so a committed 0 must come back 0).
    Comments are not compared (they name the netlist file, nothing else).
 2. OpenSTA (`sta`) reads the committed and the regenerated Liberty: any line with "Warning" or "Error" fails.
-3. Verilog: kuls.views.verilog run on the committed Liberty must give the committed Verilog, byte for byte.
+3. Verilog: kuls.views.verilog run on the committed Liberty must give the committed Verilog, byte for byte, and
+   the committed model must do what the transistor netlist does (kuls.signoff.vfunc: ngspice against Icarus
+   Verilog at A = 0, 1, 0, 1, with and without USE_POWER_PINS).
 
     python -m kuls.signoff.viewcheck --cell kuls_tscwls_x1 [--jobs 2] [--no-regen --regen-lib FILE]
 Exit 0 when everything passes; the report goes to build/results/viewcheck_<cell>.json.
@@ -199,6 +201,13 @@ def main(argv=None) -> int:
         same = False
         report["checks"]["verilog_regenerated"] = {"pass": False, "problems": [f"{paths['v']} missing"]}
     ok &= same
+    # the regeneration runs the same writer: the model's function is checked against the netlist as well
+    if paths["v"].is_file():
+        from kuls.signoff import vfunc
+
+        vf = vfunc.check(a.cell, paths["v"], a.netlist)
+        report["checks"]["verilog_function"] = vf
+        ok &= vf["pass"]
     report["pass"] = bool(ok)
     report["runtime_s"] = round(time.monotonic() - t0, 1)
     res = ROOT / "build" / "results"
