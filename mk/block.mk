@@ -3,7 +3,10 @@
 #   make block KULS_LS_LEF=... KULS_LS_GDS=... KULS_LS_LIB=... KULS_LS_CDL=...
 # none given: the real views (cells/kuls_tscwls_x1/*.lef/.lib/.cdl, build/kuls_tscwls_x1/*.gds) when all
 # four exist, else the provisional stand-in regenerated under build/block/standin.
-# Results: build/results/block_{spec,flow,route,drc,lvs,vddl}.json; run folder build/block/.
+# Results: build/results/block_{spec,flow,corners,timing,route,drc,lvs,vddl}.json; run folder build/block/.
+# corners: the Liberty files per corner, RC file and extraction the flow read (from its logs) against spec.yaml;
+# timing: OpenSTA on the routed design (worst setup/hold slack, max slew/capacitance/fanout) against spec.yaml,
+# and the record reports/results/block_lsbus4.json (commit it) that tests/test_block_signoff.py judges.
 KULS_LS_LEF ?=
 KULS_LS_GDS ?=
 KULS_LS_LIB ?=

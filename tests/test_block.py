@@ -124,11 +124,28 @@ def test_config_requires_views(tmp_path):
 
 
 def test_spec_states_corner_rc_pairs_and_limits():
+    # the pairs and limits are judged against the flow's read-back in tests/test_block_signoff.py
     c = SPEC["corners"]
     assert [x["name"] for x in c] == ["typ"]
-    assert any("kuls_tscwls_x1_typ_1p20V_0p40V_27C" in lib for lib in c[0]["liberty"])
-    assert "rcx_patterns.rules" in c[0]["extraction"] and "setRC.tcl" in c[0]["rc_estimate"]
+    assert [lib["file"] for lib in c[0]["liberty"]] == ["sg13g2_stdcell_typ_1p20V_25C.lib",
+                                                        "kuls_tscwls_x1_typ_1p20V_0p40V_27C.lib"]
+    assert c[0]["rc"] == {"estimate": "setRC.tcl", "extraction": {"rules": "rcx_patterns.rules", "ext_model_index": 0}}
+    assert SPEC["signoff"] == {"setup_slack_min_ns": 0.0, "hold_slack_min_ns": 0.0}
     assert SPEC["tolerance"]["rel"] < 0.01
+
+
+def test_config_without_corners_fails(tmp_path):
+    text = (BLOCK / "config.mk").read_text()
+    assert "export CORNERS = typ\n" in text
+    cfg = tmp_path / "config.mk"
+    cfg.write_text(text.replace("export CORNERS = typ\n", ""))
+    res = spec.check_all(views=VIEWS, config_path=cfg, sdc_path=BLOCK / "constraint.sdc", pdn_path=BLOCK / "pdn.tcl")
+    assert "config.CORNERS" in _failing(res)
+
+
+def test_sdc_propagated_clock_in_source_fails(tmp_path):
+    sdc = _sdc_with(tmp_path, r"^set_max_fanout 8 .*$", "set_max_fanout 8 [current_design]\nset_propagated_clock [all_clocks]")
+    assert "sdc.propagated_clocks" in _failing(spec.check_all(views=VIEWS, sdc_path=sdc))
 
 
 # ------------------------------------------------------------------ (a) route DRC judge

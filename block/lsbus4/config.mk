@@ -16,7 +16,11 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES = $(KULS_BLOCK_DIR)/kuls_lsbus4.v
 export SDC_FILE      = $(KULS_BLOCK_DIR)/constraint.sdc
 
-# the level shifter (typical corner only: this platform's flow reads LIB_FILES = TYP_LIB_FILES)
+# one STA corner, named as in spec.yaml: every OpenROAD step then reads TYP_LIB_FILES with
+# `read_liberty -corner typ` (scripts/read_liberty.tcl), which the block's corner check reads back from the logs
+export CORNERS = typ
+
+# the level shifter (typical corner only: the typ Liberty set is TYP_LIB_FILES, which synthesis reads as LIB_FILES)
 export KULS_LS_MASTER  = kuls_tscwls_x1
 export KULS_LS_SITE    = kuls_dh
 export ADDITIONAL_LEFS     += $(KULS_LS_LEF)

@@ -4,6 +4,7 @@ numbers it read; none of them runs a tool (kuls.block.run does), so tests feed t
 from __future__ import annotations
 
 import re
+from pathlib import Path
 
 from kuls.signoff.drc import count_lyrdb_text
 
@@ -192,4 +193,101 @@ def judge_vddl(facts: dict, n_cells: int, supply: str = "VDDL", need_mx: bool = 
     if facts.get("psm_connected") is not True:
         reasons.append(f"PSM check_power_grid: {supply} not fully connected")
     return {"pass": not reasons, "instances": insts, "lo_nets": lo, "psm_connected": facts.get("psm_connected"),
+            "reasons": reasons}
+
+
+# ------------------------------------------------------------------ (e) corners and RC as the flow read them
+def judge_corners(logs: dict, headers: dict[str, dict], spec: dict, view_lib: str,
+                  platform_dir: str = "$FLOW_HOME/platforms/ihp-sg13g2") -> dict:
+    """The flow's logs (readback.read_flow_logs) against spec `corners`: every OpenROAD step read exactly the
+    spec's Liberty files, in order, each into its corner; synthesis read the same files; each step sourced
+    exactly the spec's RC file after its SDC (a derate file would show there too); the finish step extracted
+    with the spec's OpenRCX rules and model index. The Liberty files the finish step read carry the spec's
+    library names and nominal PVT, and a typ corner's voltage is spec supplies.VDD. Paths as the logs give
+    them (readback.norm): `view_lib` is the shifter Liberty given to the flow."""
+    from kuls.block.spec import Comparison, corner_files, rc_files  # noqa: PLC0415
+
+    cmp = Comparison(spec["tolerance"]["rel"])
+    want = [[c, f] for c, f in corner_files(spec, view_lib, Path(platform_dir))]
+    synth = list(dict.fromkeys(f for _, f in want))
+    rc = rc_files(spec["corners"][0], Path(platform_dir))
+    orr, ys = logs.get("openroad", {}), logs.get("yosys", {})
+    cmp.eq("flow read: finish step (6_report) logged", True, "6_report" in orr)
+    cmp.eq("flow read: a synthesis log names its Liberty", True, bool(ys))
+    for step, f in sorted(orr.items()):
+        cmp.eq(f"flow read: {step} Liberty [corner, file]", want, f["liberty"])
+        cmp.eq(f"flow read: {step} sourced after its SDC (derate, RC)", [rc["estimate"]], f["sourced_after_sdc"])
+    for step, libs in sorted(ys.items()):
+        cmp.eq(f"flow read: {step} Liberty", synth, libs)
+    fin = orr.get("6_report", {}).get("rcx", {})
+    cmp.eq("flow read: finish extracted with OpenRCX (no fallback to estimates)", False, fin.get("fallback", True))
+    cmp.eq("flow read: finish OpenRCX rules", rc["rules"], fin.get("rules"))
+    cmp.eq("flow read: finish OpenRCX ext_model_index", rc["ext_model_index"], fin.get("ext_model_index"))
+    # the files the finish step read, position by position against the spec's entries
+    read = [f for _, f in orr.get("6_report", {}).get("liberty", [])]
+    entries = [(c, lib) for c in spec["corners"] for lib in c["liberty"]]
+    cmp.eq("flow read: finish Liberty count", len(entries), len(read))
+    for i, (c, lib) in enumerate(entries):
+        h = headers.get(read[i], {}) if i < len(read) else {}
+        tag = f"liberty[{c['name']}][{i}]"
+        cmp.eq(f"{tag}.library (name inside the file read)", lib["library"], h.get("library"))
+        for k in ("nom_voltage", "nom_temperature", "nom_process"):
+            cmp.num(f"{tag}.{k}", lib[k], h.get(k))
+        if c["name"] == "typ":
+            cmp.num(f"{tag}.nom_voltage = supplies.VDD (typ corner)", spec["supplies"]["VDD"], h.get("nom_voltage"))
+    reasons = [f"{r['what']}: spec {r['spec']!r} flow {r['actual']!r}" for r in cmp.failures]
+    return {"pass": not reasons, "checked": len(cmp.rows), "reasons": reasons, "rows": cmp.rows}
+
+
+# ------------------------------------------------------------------ (f) timing of the routed design
+_KINDS = (("slew", "max_transition_ns"), ("capacitance", "max_capacitance_pf"), ("fanout", "max_fanout"))
+_METRIC_COUNT = {"slew": "slew_violations", "capacitance": "cap_violations", "fanout": "fanout_violations"}
+SLACK_AGREE_NS = 1e-3   # our STA and the flow's finish metrics: same inputs, so equal to the metric's digits
+
+
+def judge_timing(sta: dict, metrics: dict, spec: dict) -> dict:
+    """OpenSTA on the routed design (readback.parse_sta) against the spec: worst setup and hold slack at least
+    spec signoff minima; the largest slew, load capacitance and fanout of any pin (census) at most spec
+    limits; no pin over the limit OpenSTA applied, and that limit at most the spec's; the libraries and
+    corners OpenSTA holds are the spec's; the slacks and violation counts agree with the flow's own finish
+    metrics (6_report.json). A figure that is missing (no path, no check, INF) fails."""
+    reasons = list(sta.get("errors", []))
+    so, lim = spec["signoff"], spec["limits"]
+    for key, what, floor in (("setup_ws", "setup", so["setup_slack_min_ns"]), ("hold_ws", "hold", so["hold_slack_min_ns"])):
+        v = sta.get(key)
+        if v is None:
+            reasons.append(f"worst {what} slack: no figure (no constrained path, or INF)")
+        elif v < floor:
+            reasons.append(f"worst {what} slack {v:.4f} ns < {floor} ns")
+        m = metrics.get(key)
+        if m is None:
+            reasons.append(f"flow metric {key}: missing")
+        elif v is not None and abs(v - m) > SLACK_AGREE_NS:
+            reasons.append(f"worst {what} slack {v:.4f} ns here, {m:.4f} ns in the flow's finish metrics")
+    for kind, key in _KINDS:
+        peak = (sta.get("peak") or {}).get(kind)
+        if peak is None or peak.get("value") is None:
+            reasons.append(f"max {kind}: no pin figures (census empty)")
+        elif peak["value"] > lim[key]:
+            reasons.append(f"max {kind}: {peak['value']} at {peak['pin']} > spec {key} {lim[key]}")
+        n = (sta.get("violators") or {}).get(kind)
+        if n is None or n != 0:
+            reasons.append(f"max {kind}: {n} pin(s) over the limit OpenSTA applies")
+        worst = (sta.get("worst") or {}).get(kind)
+        if worst is None or worst.get("limit") is None:
+            reasons.append(f"max {kind}: OpenSTA applies no limit")
+        elif worst["limit"] > lim[key] * (1 + spec["tolerance"]["rel"]):
+            reasons.append(f"max {kind}: OpenSTA's limit {worst['limit']} at {worst['pin']} is above spec {lim[key]}")
+        m = metrics.get(_METRIC_COUNT[kind])
+        if m is None or n is None or int(m) != n:
+            reasons.append(f"max {kind}: {n} violator(s) here, flow metric {_METRIC_COUNT[kind]} = {m}")
+    want_libs = [lib["library"] for c in spec["corners"] for lib in c["liberty"]]
+    got_libs = [x["library"] for x in sta.get("libraries", [])]
+    if got_libs != want_libs:
+        reasons.append(f"OpenSTA libraries {got_libs}, spec {want_libs}")
+    want_c = [c["name"] for c in spec["corners"]]
+    if sta.get("corners") != want_c:
+        reasons.append(f"OpenSTA corners {sta.get('corners')}, spec {want_c}")
+    return {"pass": not reasons, "setup_ws": sta.get("setup_ws"), "hold_ws": sta.get("hold_ws"),
+            "peak": sta.get("peak"), "worst": sta.get("worst"), "violators": sta.get("violators"),
             "reasons": reasons}

@@ -2,8 +2,11 @@
 build/results/block_<step>.json and each failing (exit 1) on a miss.
 
     build/venv/bin/python -m kuls.block.run all [--num-cores 2] [--lef L --gds G --lib B --cdl C]
-    steps: spec flow route drc lvs vddl (all = every step in that order; a failed step does not stop the
-    later ones, so every result is written; the exit code is non-zero if any failed)
+    steps: spec flow corners timing route drc lvs vddl (all = every step in that order; a failed step does
+    not stop the later ones, so every result is written; the exit code is non-zero if any failed)
+
+corners and timing judge what the flow read and what it built, from its own logs and OpenSTA, against
+spec.yaml; timing also writes the record reports/results/block_lsbus4.json that tests/test_block.py judges.
 
 Views: all four of --lef/--gds/--lib/--cdl, or none (then the real views when all exist, else the stand-in,
 regenerated under build/block/standin). mk/block.mk maps the make variables KULS_LS_LEF/GDS/LIB/CDL here.
@@ -19,7 +22,7 @@ import sys
 import time
 from pathlib import Path
 
-from kuls.block import judge, spec, views
+from kuls.block import judge, readback, spec, views
 from kuls.signoff import drc as signoff_drc
 from kuls.signoff import lvs as signoff_lvs
 
@@ -33,7 +36,8 @@ PLATFORM = "ihp-sg13g2"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_CDL = FLOW_HOME / "platforms" / PLATFORM / "cdl" / "sg13g2_stdcell.cdl"
-STEPS = ("spec", "flow", "route", "drc", "lvs", "vddl")
+STEPS = ("spec", "flow", "corners", "timing", "route", "drc", "lvs", "vddl")
+RECORD = ROOT / "reports" / "results" / "block_lsbus4.json"
 
 
 class Ctx:
@@ -83,7 +87,9 @@ def _read(p: Path) -> str | None:
 def step_spec(c: Ctx) -> bool:
     if c.kind == "standin":
         views.write_standin(BUILD / "standin")
-    r = spec.check_all(views={k: str(v) for k, v in c.views.items()})
+    v = {k: str(p) for k, p in c.views.items()}
+    # also the corners and RC files as ORFS's own Makefile expands them for the command the flow step runs
+    r = spec.check_all(views=v, orfs_cmd=spec.orfs_command(v, c.work, c.num_cores))
     vrows = views.check_views(c.views)
     r["views"] = c.view_info()
     r["view_checks"] = vrows
@@ -106,10 +112,8 @@ def lef_arg(c: Ctx) -> str:
 
 
 def flow_cmd(c: Ctx, target: str = "finish") -> list[str]:
-    v = c.views
-    return ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={BLOCK_DIR / 'config.mk'}",
-            f"WORK_HOME={c.work}", f"NUM_CORES={c.num_cores}", f"KULS_LS_LEF={lef_arg(c)}",
-            f"KULS_LS_GDS={v['gds']}", f"KULS_LS_LIB={v['lib']}", f"KULS_LS_CDL={v['cdl']}", target]
+    v = {k: str(p) for k, p in c.views.items()}
+    return spec.orfs_command({**v, "lef": lef_arg(c)}, c.work, c.num_cores, target)
 
 
 def _metrics(path: Path) -> dict:
@@ -149,6 +153,76 @@ def step_flow(c: Ctx) -> bool:
     return _write("flow", {"pass": not reasons, "runtime_s": round(dt, 1), "num_cores": c.num_cores,
                            "command": " ".join(cmd), "views": c.view_info(), "finish_metrics": timing,
                            "reasons": reasons})
+
+
+def step_corners(c: Ctx) -> bool:
+    """What the flow read, from its logs: Liberty per step and corner, RC file, OpenRCX rules (judge_corners)."""
+    if not (c.logs / "6_report.log").exists():
+        return _write("corners", {"pass": False, "reasons": [f"no {c.logs / '6_report.log'}"]})
+    logs = readback.read_flow_logs(c.logs)
+    files = sorted({f for s in logs["openroad"].values() for _, f in s["liberty"]} |
+                   {f for fs in logs["yosys"].values() for f in fs})
+    headers = readback.liberty_headers(files)
+    r = judge.judge_corners(logs, headers, spec.load_spec(), readback.norm(c.views["lib"]))
+    return _write("corners", {**r, "logs": logs, "liberty_headers": headers, "log_dir": str(c.logs)})
+
+
+def _tcl_list(words: list[str]) -> str:
+    return " ".join("{" + w + "}" for w in words)
+
+
+def run_sta(c: Ctx, libs: list[list[str]], sourced: list[str], out_dir: Path) -> str:
+    """sta_signoff.tcl on 6_final.odb/.sdc/.spef with the Liberty [corner, file] pairs and the files sourced
+    after the SDC (derate, RC) that the flow's finish step read; returns OpenROAD's output."""
+    env = _env()
+    env.update({"KULS_ODB": str(c.res / "6_final.odb"), "KULS_SDC": str(c.res / "6_final.sdc"),
+                "KULS_SPEF": str(c.res / "6_final.spef"), "KULS_RC": _tcl_list(sourced),
+                "KULS_LIBS": _tcl_list([_tcl_list(pair) for pair in libs])})
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(Path(__file__).with_name("sta_signoff.tcl"))],
+                       cwd=out_dir, env=env, capture_output=True, text=True)
+    text = p.stdout + p.stderr
+    (out_dir / "sta_signoff.log").write_text(text)
+    if p.returncode != 0:
+        text += f"\nKULS error openroad exited {p.returncode}\n"
+    return text
+
+
+def step_timing(c: Ctx) -> bool:
+    """The routed design in OpenSTA, set up as the finish step read it (its Liberty files and corners, its
+    RC file, 6_final.sdc as the flow wrote it, the extracted 6_final.spef): worst setup/hold slack, the
+    largest slew/capacitance/fanout and violators against spec (judge_timing), the constraints as OpenSTA
+    held them against spec (compare_sdc_flow). Writes the record the tests judge."""
+    s = spec.load_spec()
+    missing = [str(c.res / f) for f in ("6_final.odb", "6_final.sdc", "6_final.spef") if not (c.res / f).exists()]
+    if not (c.logs / "6_report.log").exists():
+        missing.append(str(c.logs / "6_report.log"))
+    if missing:
+        return _write("timing", {"pass": False, "reasons": [f"missing {m}" for m in missing]})
+    out = BUILD / "timing"
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    logs = readback.read_flow_logs(c.logs)
+    fin = logs["openroad"].get("6_report", {})
+    libs = [[k, str(readback.denorm(f))] for k, f in fin.get("liberty", [])]
+    sourced = [str(readback.denorm(f)) for f in (fin.get("sourced_after_sdc") or [])]
+    sta = readback.parse_sta(run_sta(c, libs, sourced, out))
+    metrics = readback.flow_metrics(c.logs / "6_report.json")
+    flow_sdc = spec.read_sdc(c.res / "6_final.sdc")
+    files = sorted({f for st in logs["openroad"].values() for _, f in st["liberty"]} |
+                   {f for fs in logs["yosys"].values() for f in fs})
+    record = {"schema": readback.SCHEMA, "block": NICK, "written_by": "make block (kuls.block.run step timing)",
+              "view_lib": readback.norm(c.views["lib"]), "logs": logs,
+              "liberty_headers": readback.liberty_headers(files), "flow_sdc": flow_sdc, "sta": sta,
+              "flow_metrics": metrics}
+    RECORD.parent.mkdir(parents=True, exist_ok=True)
+    RECORD.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    r = judge.judge_timing(sta, metrics, s)
+    cmp = spec.Comparison(s["tolerance"]["rel"])
+    spec.compare_sdc_flow(s, flow_sdc, sta["ports"], cmp)
+    reasons = r["reasons"] + [f"{f['what']}: spec {f['spec']!r} flow {f['actual']!r}" for f in cmp.failures]
+    return _write("timing", {**r, "pass": not reasons, "reasons": reasons, "sdc_rows": cmp.rows,
+                             "flow_metrics": metrics, "record": str(RECORD), "sta_log": str(out / "sta_signoff.log")})
 
 
 def step_route(c: Ctx) -> bool:
@@ -345,7 +419,7 @@ def step_vddl(c: Ctx) -> bool:
                                      "with a control GDS whose VDDL stripes/straps are cut that must fail."})
 
 
-FUNCS = {"spec": step_spec, "flow": step_flow, "route": step_route, "drc": step_drc, "lvs": step_lvs,
+FUNCS = {"spec": step_spec, "flow": step_flow, "corners": step_corners, "timing": step_timing, "route": step_route, "drc": step_drc, "lvs": step_lvs,
          "vddl": step_vddl}
 
 

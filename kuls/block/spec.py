@@ -13,6 +13,7 @@ import argparse
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -21,6 +22,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 BLOCK_DIR = ROOT / "block" / "lsbus4"
 SPEC = BLOCK_DIR / "spec.yaml"
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+PLATFORM = "ihp-sg13g2"
+PLATFORM_DIR = FLOW_HOME / "platforms" / PLATFORM
 
 
 class SpecError(Exception):
@@ -39,6 +43,7 @@ _SDC_CMDS = ("create_clock", "set_clock_uncertainty", "set_clock_transition", "s
              "set_max_transition", "set_max_capacitance", "set_max_fanout", "current_design",
              "set_false_path", "set_multicycle_path", "set_max_delay", "set_min_delay", "set_case_analysis",
              "set_propagated_clock", "set_dont_touch", "group_path", "set_clock_groups")
+_SDC_KINDS = ("ports", "clocks", "pins", "nets", "all_inputs", "all_outputs", "all_clocks")
 _PDN_CMDS = ("add_global_connection", "global_connect", "set_voltage_domain", "define_pdn_grid",
              "add_pdn_ring", "add_pdn_stripe", "add_pdn_connect", "pdngen")
 
@@ -97,12 +102,15 @@ def _is_number(s: str) -> bool:
 
 
 def _objs(word: str) -> tuple[str, tuple[str, ...]]:
-    """'ports clk rst_n' -> ('ports', ('clk', 'rst_n')) (Tcl lists, braces stripped)."""
+    """'ports clk rst_n' -> ('ports', ('clk', 'rst_n')) (Tcl lists, braces stripped); a bare name list, as
+    write_sdc gives for a clock ('core_clock'), -> ('', ('core_clock',))."""
     import tkinter  # noqa: PLC0415
 
     parts = tkinter.Tcl().splitlist(word)
     if not parts:
         return "", ()
+    if parts[0] not in _SDC_KINDS:
+        return "", tuple(parts)
     head, rest = parts[0], []
     for p in parts[1:]:
         rest.extend(tkinter.Tcl().splitlist(p))
@@ -113,7 +121,8 @@ def read_sdc(path: Path) -> dict:
     """The constraints an SDC file actually sets, keyed for comparison with spec `sdc`/`derates`/`limits`."""
     calls = _record_tcl(Path(path), _SDC_CMDS, _SDC_OBJECTS)
     out: dict = {"clocks": {}, "input_delay": {}, "output_delay": {}, "input_transition": {},
-                 "driving_cell": {}, "load": {}, "derate": {}, "limits": {}, "unknown": []}
+                 "driving_cell": {}, "load": {}, "derate": {}, "limits": {}, "propagated_clocks": [],
+                 "unknown": []}
     for c in calls:
         cmd, words = c[0], c[1:]
         if cmd == "create_clock":
@@ -131,8 +140,9 @@ def read_sdc(path: Path) -> dict:
             o, pos = _opts(words, ("-add_delay", "-max", "-min", "-rise", "-fall", "-clock_fall"))
             kind, ports = _objs(pos[1])
             tgt = out["input_delay" if cmd == "set_input_delay" else "output_delay"]
+            clk = _objs(o["-clock"])[1] if o.get("-clock") else ()
             for p in (ports or (kind,)):
-                tgt[p] = {"value": float(pos[0]), "clock": o.get("-clock")}
+                tgt[p] = {"value": float(pos[0]), "clock": clk[0] if clk else None}
         elif cmd == "set_input_transition":
             o, pos = _opts(words, ("-max", "-min", "-rise", "-fall"))
             kind, ports = _objs(pos[1])
@@ -158,6 +168,9 @@ def read_sdc(path: Path) -> dict:
             o, pos = _opts(words, ("-clock_path", "-data_path", "-rise", "-fall"))
             key = cmd[len("set_"):]
             out["limits"][key] = {"value": float(pos[0]), "object": pos[1] if len(pos) > 1 else ""}
+        elif cmd == "set_propagated_clock":
+            kind, clks = _objs(words[0]) if words else ("", ())
+            out["propagated_clocks"] += list(clks or (kind,))
         elif cmd == "current_design":
             if words:  # without arguments it only returns the design (e.g. [current_design])
                 out["design"] = words[0]
@@ -199,16 +212,19 @@ def read_pdn(path: Path) -> dict:
 
 
 # ------------------------------------------------------------------ config.mk through make
+# view paths for the comparisons when none are given: the real views' file names (the spec names the Liberty)
+DEFAULT_VIEWS = {"lef": "/views/kuls_tscwls_x1.lef", "gds": "/views/kuls_tscwls_x1.gds",
+                 "lib": "/views/kuls_tscwls_x1_typ_1p20V_0p40V_27C.lib", "cdl": "/views/kuls_tscwls_x1.cdl"}
 CONFIG_VARS = ("DESIGN_NAME", "PLATFORM", "VERILOG_FILES", "SDC_FILE", "PDN_TCL", "POST_FLOORPLAN_TCL",
                "ADDITIONAL_LEFS", "ADDITIONAL_GDS", "ADDITIONAL_TYP_LIBS", "ADDITIONAL_SITES", "DONT_USE_CELLS",
                "CDL_FILE", "PWR_NETS_VOLTAGES", "GND_NETS_VOLTAGES", "DIE_AREA", "CORE_AREA", "FILL_CELLS",
                "OR_SEED", "PLACE_DENSITY", "KULS_LS_MASTER", "KULS_LS_SITE", "PLACE_PINS_ARGS",
-               "DONT_BUFFER_PORTS")
+               "DONT_BUFFER_PORTS", "CORNERS")
 
 
 def read_config(config: Path, views: dict[str, str] | None = None) -> dict[str, str]:
     """Variables of config.mk as GNU make expands them (views: KULS_LS_LEF/GDS/LIB/CDL values)."""
-    views = views or {k: f"/views/kuls.{k}" for k in ("lef", "gds", "lib", "cdl")}
+    views = views or DEFAULT_VIEWS
     printer = "".join(f'$(info KULSVAR {v}=$({v}))\n' for v in CONFIG_VARS)
     with tempfile.TemporaryDirectory() as td:
         mk = Path(td) / "print.mk"
@@ -282,6 +298,57 @@ def compare_sdc(spec: dict, sdc: dict, cmp: Comparison) -> None:
                    ("max_fanout", "max_fanout")):
         cmp.num(f"limits.{k}", spec["limits"][k], _get(sdc, "limits", key, "value"))
     cmp.eq("sdc.unrecorded_commands", [], sdc.get("unknown"))
+    # ideal clocks before CTS: the flow propagates them itself after CTS
+    cmp.eq("sdc.propagated_clocks", [], sdc.get("propagated_clocks"))
+
+
+def _port_match(pattern: str, ports: dict[str, str]) -> list[str]:
+    """Ports an SDC pattern of the spec names, as OpenSTA matches it: all_inputs / all_outputs by direction,
+    else `*` and `?` wildcards with every other character literal (so `in_lo[*]` is in_lo[0], in_lo[1], ...)."""
+    if pattern in ("all_inputs", "all_outputs"):
+        want = pattern[len("all_"):-1]
+        return sorted(p for p, d in ports.items() if d == want)
+    rx = re.compile("".join(".*" if ch == "*" else "." if ch == "?" else re.escape(ch) for ch in pattern) + r"\Z")
+    return sorted(p for p in ports if rx.match(p))
+
+
+def compare_sdc_flow(spec: dict, sdc: dict, ports: dict[str, str], cmp: Comparison) -> None:
+    """The constraints as the flow read them (its own write_sdc, 6_final.sdc: one line per port) against the
+    spec, each spec pattern expanded over the design's ports (`ports`: name -> direction, from OpenSTA). A
+    port constrained in the flow but not in the spec fails as well."""
+    s = spec["sdc"]
+    ck = s["clock"]
+    cmp.eq("flow_sdc.design", spec["top"], sdc.get("design"))
+    cmp.eq("flow_sdc.clocks", [ck["name"]], sorted(sdc.get("clocks", {})))
+    cmp.num("flow_sdc.clock.period_ns", ck["period_ns"], _get(sdc, "clocks", ck["name"], "period"))
+    cmp.eq("flow_sdc.clock.ports", [ck["port"]], _get(sdc, "clocks", ck["name"], "ports"))
+    cmp.num("flow_sdc.clock.uncertainty_ns", ck["uncertainty_ns"], _get(sdc, "clocks", ck["name"], "uncertainty"))
+    cmp.num("flow_sdc.clock.transition_ns", ck["transition_ns"], _get(sdc, "clocks", ck["name"], "transition"))
+    for key, tgt in (("input_delay_ns", "input_delay"), ("output_delay_ns", "output_delay"),
+                     ("output_load_pf", "load"), ("input_transition_ns", "input_transition"),
+                     ("driving_cell", "driving_cell")):
+        covered: set[str] = set()
+        for pattern, v in s[key].items():
+            hit = _port_match(pattern, ports)
+            cmp.rows.append({"what": f"flow_sdc.{key}[{pattern}] ports", "spec": "at least one",
+                             "actual": hit, "pass": bool(hit)})
+            covered.update(hit)
+            for port in hit:
+                got = sdc.get(tgt, {}).get(port)
+                if key == "driving_cell":
+                    cmp.eq(f"flow_sdc.{key}[{port}]", v, got)
+                    continue
+                cmp.num(f"flow_sdc.{key}[{port}]", v, got["value"] if isinstance(got, dict) else got)
+                if tgt in ("input_delay", "output_delay"):
+                    cmp.eq(f"flow_sdc.{tgt}_clock[{port}]", ck["name"], got.get("clock") if got else None)
+        cmp.eq(f"flow_sdc.{key} on ports the spec does not name", [],
+               sorted(set(sdc.get(tgt, {})) - covered))
+    for k in ("early", "late"):
+        cmp.num(f"flow_sdc.derates.{k}", spec["derates"][k], _get(sdc, "derate", k))
+    for k, key in (("max_transition_ns", "max_transition"), ("max_capacitance_pf", "max_capacitance"),
+                   ("max_fanout", "max_fanout")):
+        cmp.num(f"flow_sdc.limits.{k}", spec["limits"][k], _get(sdc, "limits", key, "value"))
+    cmp.eq("flow_sdc.unrecorded_commands", [], sdc.get("unknown"))
 
 
 def compare_pdn(spec: dict, pdn: dict, cmp: Comparison) -> None:
@@ -340,6 +407,7 @@ def compare_config(spec: dict, cfg: dict[str, str], views: dict[str, str], cmp: 
     cmp.eq("config.ADDITIONAL_LEFS has the cell LEF", True, views["lef"] in cfg.get("ADDITIONAL_LEFS", "").split())
     cmp.eq("config.ADDITIONAL_GDS has the cell GDS", True, views["gds"] in cfg.get("ADDITIONAL_GDS", "").split())
     cmp.eq("config.ADDITIONAL_TYP_LIBS", [views["lib"]], cfg.get("ADDITIONAL_TYP_LIBS", "").split())
+    cmp.eq("config.CORNERS", [c["name"] for c in spec["corners"]], cfg.get("CORNERS", "").split())
     cmp.eq("config.CDL_FILE has the cell CDL", True, views["cdl"] in cfg.get("CDL_FILE", "").split())
     sup = spec["supplies"]
     pw = cfg.get("PWR_NETS_VOLTAGES", "").split()
@@ -362,17 +430,97 @@ def compare_config(spec: dict, cfg: dict[str, str], views: dict[str, str], cmp: 
                          "actual": rows, "pass": abs(rows - round(rows)) < 1e-6 and round(rows) % 2 == 0})
 
 
+# ------------------------------------------------------------------ the flow's own variables (ORFS make)
+def orfs_command(views: dict[str, str], work: Path, num_cores: int | str, *targets: str,
+                 design_config: Path | None = None) -> list[str]:
+    """The ORFS make command of the block (kuls.block.run runs it with target `finish`; the static check runs
+    it with `print-VAR` targets, so both see the same variables). design_config: tests pass altered copies."""
+    return ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={design_config or BLOCK_DIR / 'config.mk'}",
+            f"WORK_HOME={work}", f"NUM_CORES={num_cores}", f"KULS_LS_LEF={views['lef']}",
+            f"KULS_LS_GDS={views['gds']}", f"KULS_LS_LIB={views['lib']}", f"KULS_LS_CDL={views['cdl']}", *targets]
+
+
+def orfs_var_names(spec: dict) -> list[str]:
+    corners = [f"{c['name'].upper()}_LIB_FILES" for c in spec["corners"]]
+    return ["PLATFORM_DIR", "CORNERS", "LIB_FILES", *corners, "RCX_RULES", "LAYER_PARASITICS_FILE"]
+
+
+def read_orfs_vars(cmd: list[str], names: list[str]) -> dict[str, str]:
+    """Variables as ORFS's own Makefile expands them (its `print-VAR` target) for the block's command `cmd`
+    (without target): the design config, the platform config and the command line together."""
+    env = {k: v for k, v in os.environ.items() if not k.startswith("MAKE")}
+    p = subprocess.run([*cmd, "--no-print-directory", "-s", *[f"print-{n}" for n in names]],
+                       capture_output=True, text=True, env=env, cwd=ROOT)
+    if p.returncode != 0:
+        raise SpecError(f"ORFS make could not print {names}: {p.stderr.strip()[-500:]}")
+    out = {}
+    for line in p.stdout.splitlines():
+        k, sep, v = line.partition(": ")
+        if sep and k in names:
+            out[k] = " ".join(v.split())
+        elif line.rstrip(":") in names:      # empty value
+            out[line.rstrip(":")] = ""
+    return out
+
+
+def corner_files(spec: dict, view_lib: str, platform_dir: Path = PLATFORM_DIR) -> list[tuple[str, str]]:
+    """(corner, path) of every Liberty the spec says the flow reads, in order. A `view` entry lies beside the
+    shifter Liberty given to the flow, under the spec's file name: a view of another name does not match."""
+    out = []
+    for c in spec["corners"]:
+        for lib in c["liberty"]:
+            if lib["dir"] == "platform":
+                out.append((c["name"], str(platform_dir / "lib" / lib["file"])))
+            elif lib["dir"] == "view":
+                out.append((c["name"], str(Path(view_lib).parent / lib["file"])))
+            else:
+                raise SpecError(f"corner {c['name']}: liberty dir {lib['dir']!r} is neither platform nor view")
+    return out
+
+
+def rc_files(spec_corner: dict, platform_dir: Path = PLATFORM_DIR) -> dict:
+    rc = spec_corner["rc"]
+    return {"estimate": str(platform_dir / rc["estimate"]), "rules": str(platform_dir / rc["extraction"]["rules"]),
+            "ext_model_index": rc["extraction"]["ext_model_index"]}
+
+
+def compare_orfs_vars(spec: dict, fv: dict[str, str], views: dict[str, str], cmp: Comparison,
+                      platform_dir: Path = PLATFORM_DIR) -> None:
+    """What ORFS will read, before it runs: corners, the Liberty set of each (read_liberty.tcl reads
+    <CORNER>_LIB_FILES), LIB_FILES (synthesis), the RC file (LAYER_PARASITICS_FILE, else the platform's
+    setRC.tcl: load.tcl) and the OpenRCX rules."""
+    cmp.eq("orfs.PLATFORM_DIR", str(platform_dir), fv.get("PLATFORM_DIR"))
+    names = [c["name"] for c in spec["corners"]]
+    cmp.eq("orfs.CORNERS", names, fv.get("CORNERS", "").split())
+    want = corner_files(spec, views["lib"], platform_dir)
+    for c in names:
+        var = f"{c.upper()}_LIB_FILES"
+        cmp.eq(f"orfs.{var}", [f for k, f in want if k == c], fv.get(var, "").split())
+    synth = list(dict.fromkeys(f for _, f in want))
+    cmp.eq("orfs.LIB_FILES (synthesis)", synth, fv.get("LIB_FILES", "").split())
+    if len(spec["corners"]) != 1:   # one RC setting in this flow: setRC.tcl and RCX_RULES serve every corner
+        cmp.rows.append({"what": "corners: one RC pair per flow", "spec": len(spec["corners"]), "actual": 1,
+                         "pass": False})
+    rc = rc_files(spec["corners"][0], platform_dir)
+    cmp.eq("orfs.RC estimate file", rc["estimate"], fv.get("LAYER_PARASITICS_FILE") or str(platform_dir / "setRC.tcl"))
+    cmp.eq("orfs.RCX_RULES", rc["rules"], fv.get("RCX_RULES"))
+
+
 def check_all(spec_path: Path = SPEC, views: dict[str, str] | None = None, sdc_path: Path | None = None,
-              pdn_path: Path | None = None, config_path: Path | None = None) -> dict:
+              pdn_path: Path | None = None, config_path: Path | None = None,
+              orfs_cmd: list[str] | None = None) -> dict:
     """Compare config.mk, the SDC and the PDN Tcl it names, with the spec. The SDC/PDN checked are the
-    files config.mk names unless given (tests pass altered copies)."""
+    files config.mk names unless given (tests pass altered copies). With `orfs_cmd` (the block's ORFS make
+    command without target), also the corners and RC files as ORFS's Makefile expands them."""
     spec = load_spec(spec_path)
-    views = views or {k: f"/views/kuls.{k}" for k in ("lef", "gds", "lib", "cdl")}
+    views = views or DEFAULT_VIEWS
     cmp = Comparison(spec["tolerance"]["rel"])
     cfg = read_config(config_path or BLOCK_DIR / "config.mk", views)
     compare_config(spec, cfg, views, cmp)
     compare_sdc(spec, read_sdc(sdc_path or Path(cfg["SDC_FILE"])), cmp)
     compare_pdn(spec, read_pdn(pdn_path or Path(cfg["PDN_TCL"])), cmp)
+    if orfs_cmd is not None:
+        compare_orfs_vars(spec, read_orfs_vars(orfs_cmd, orfs_var_names(spec)), views, cmp)
     return {"pass": not cmp.failures, "checked": len(cmp.rows), "failures": cmp.failures, "rows": cmp.rows}
 
 
@@ -382,10 +530,10 @@ def main(argv=None) -> int:
     for k in ("lef", "gds", "lib", "cdl"):
         ap.add_argument(f"--{k}", default=None)
     a = ap.parse_args(argv)
-    views = None
+    views = DEFAULT_VIEWS
     if all(getattr(a, k) for k in ("lef", "gds", "lib", "cdl")):
         views = {k: str(Path(getattr(a, k)).resolve()) for k in ("lef", "gds", "lib", "cdl")}
-    res = check_all(views=views)
+    res = check_all(views=views, orfs_cmd=orfs_command(views, ROOT / "build" / "block" / "work", 2))
     if a.out:
         a.out.parent.mkdir(parents=True, exist_ok=True)
         a.out.write_text(json.dumps(res, indent=1, default=str))

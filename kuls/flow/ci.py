@@ -34,7 +34,8 @@ STEPS = [
     ("indep-bench", "independent re-simulation of the report's bench figures"),
     ("pinaccess", ">= 2 on-grid Metal2 access points per signal pin"),
     ("xor", "not a kit cell: Activ/GatPoly/Metal1 XOR against every sg13g2_stdcell cell"),
-    ("block", "OpenROAD block: route clean, kit DRC and LVS on the merged GDS"),
+    ("block", "OpenROAD block: corners and RC read back from the flow logs, timing and DRV judged, route clean, "
+               "kit DRC and LVS on the merged GDS"),
     ("pytest", "unit tests, gate cases just past each limit, damaged copies"),
 ]
 
