@@ -87,9 +87,8 @@ def _read(p: Path) -> str | None:
 def step_spec(c: Ctx) -> bool:
     if c.kind == "standin":
         views.write_standin(BUILD / "standin")
-    v = {k: str(p) for k, p in c.views.items()}
     # also the corners and RC files as ORFS's own Makefile expands them for the command the flow step runs
-    r = spec.check_all(views=v, orfs_cmd=spec.orfs_command(v, c.work, c.num_cores))
+    r = spec.check_all(views={k: str(p) for k, p in c.views.items()}, orfs_cmd=flow_cmd(c))
     vrows = views.check_views(c.views)
     r["views"] = c.view_info()
     r["view_checks"] = vrows
@@ -111,9 +110,11 @@ def lef_arg(c: Ctx) -> str:
     return str(lef)
 
 
-def flow_cmd(c: Ctx, target: str = "finish") -> list[str]:
+def flow_cmd(c: Ctx) -> list[str]:
+    """The ORFS make command without its target: step flow adds `finish`, step spec `print-VAR` targets, so
+    the variables checked before the run are the ones the run gets."""
     v = {k: str(p) for k, p in c.views.items()}
-    return spec.orfs_command({**v, "lef": lef_arg(c)}, c.work, c.num_cores, target)
+    return spec.orfs_command({**v, "lef": lef_arg(c)}, c.work, c.num_cores)
 
 
 def _metrics(path: Path) -> dict:
@@ -132,7 +133,7 @@ def step_flow(c: Ctx) -> bool:
     if c.work.exists():  # fresh WORK_HOME every run
         shutil.rmtree(c.work)
     c.work.mkdir(parents=True)
-    cmd = flow_cmd(c)
+    cmd = [*flow_cmd(c), "finish"]
     t0 = time.monotonic()
     with open(c.work / "flow.log", "w") as log:
         p = subprocess.run(cmd, cwd=ROOT, env=_env(), stdout=log, stderr=subprocess.STDOUT)
