@@ -144,7 +144,8 @@ def test_config_without_corners_fails(tmp_path):
 
 
 def test_sdc_propagated_clock_in_source_fails(tmp_path):
-    sdc = _sdc_with(tmp_path, r"^set_max_fanout 8 .*$", "set_max_fanout 8 [current_design]\nset_propagated_clock [all_clocks]")
+    sdc = _sdc_with(tmp_path, r"^set_max_fanout 8 .*$",
+                    "set_max_fanout 8 [current_design]\nset_propagated_clock [all_clocks]")
     assert "sdc.propagated_clocks" in _failing(spec.check_all(views=VIEWS, sdc_path=sdc))
 
 

@@ -393,7 +393,8 @@ def test_orfs_slow_liberty_in_typ_set_fails(tmp_path):
 
 def test_orfs_slow_liberty_added_fails(tmp_path):
     cfg = _config_with(tmp_path, "export ADDITIONAL_TYP_LIBS += $(KULS_LS_LIB)\n",
-                       "export ADDITIONAL_TYP_LIBS += $(KULS_LS_LIB) $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib\n")
+                       "export ADDITIONAL_TYP_LIBS += $(KULS_LS_LIB) "
+                       "$(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib\n")
     assert "orfs.TYP_LIB_FILES" in _orfs(config=cfg)
 
 

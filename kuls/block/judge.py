@@ -253,7 +253,8 @@ def judge_timing(sta: dict, metrics: dict, spec: dict) -> dict:
     metrics (6_report.json). A figure that is missing (no path, no check, INF) fails."""
     reasons = list(sta.get("errors", []))
     so, lim = spec["signoff"], spec["limits"]
-    for key, what, floor in (("setup_ws", "setup", so["setup_slack_min_ns"]), ("hold_ws", "hold", so["hold_slack_min_ns"])):
+    for key, what, floor in (("setup_ws", "setup", so["setup_slack_min_ns"]),
+                             ("hold_ws", "hold", so["hold_slack_min_ns"])):
         v = sta.get(key)
         if v is None:
             reasons.append(f"worst {what} slack: no figure (no constrained path, or INF)")

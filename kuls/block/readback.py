@@ -94,7 +94,8 @@ def read_flow_logs(log_dir: Path) -> dict:
             continue
         f["liberty"] = [[c, norm(x)] for c, x in f["liberty"]]
         f["sdc"] = norm(f["sdc"]) if f["sdc"] else None
-        f["sourced_after_sdc"] = [norm(x) for x in f["sourced_after_sdc"]] if f["sourced_after_sdc"] is not None else None
+        if f["sourced_after_sdc"] is not None:
+            f["sourced_after_sdc"] = [norm(x) for x in f["sourced_after_sdc"]]
         if f["rcx"]["rules"]:
             f["rcx"]["rules"] = norm(f["rcx"]["rules"])
         orr[step] = f

@@ -179,8 +179,9 @@ def run_sta(c: Ctx, libs: list[list[str]], sourced: list[str], out_dir: Path) ->
     env.update({"KULS_ODB": str(c.res / "6_final.odb"), "KULS_SDC": str(c.res / "6_final.sdc"),
                 "KULS_SPEF": str(c.res / "6_final.spef"), "KULS_RC": _tcl_list(sourced),
                 "KULS_LIBS": _tcl_list([_tcl_list(pair) for pair in libs])})
-    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(Path(__file__).with_name("sta_signoff.tcl"))],
-                       cwd=out_dir, env=env, capture_output=True, text=True)
+    tcl = Path(__file__).with_name("sta_signoff.tcl")
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=out_dir, env=env,
+                       capture_output=True, text=True)
     text = p.stdout + p.stderr
     (out_dir / "sta_signoff.log").write_text(text)
     if p.returncode != 0:
