@@ -8,8 +8,11 @@
 #                   $(BUILD)/results/bench_<cell>_<corner>.json + LEF size)
 #   make viewcheck  characterise again into $(BUILD)/viewcheck/<cell>, compare with the committed Liberty
 #                   (1 % / 0.5 ps), OpenSTA reads both without a Warning/Error line, Verilog regenerated == committed
-#   make indep      independent hand-written bench (tests/indep/) re-simulates table points and leakage and
-#                   compares with the committed Liberty -> $(BUILD)/results/indep_<cell>.json
+#   make indep      independent hand-written bench (tests/indep/, kuls/signoff/indep.py) reads the committed Liberty
+#                   as a tool does (declared units, thresholds, derate, templates), re-simulates every table's
+#                   corners and inner point, the leakage states and the input_voltage_range ends, and compares in
+#                   SI; limits against their rule, the range against reports/results/vmin_<cell>.json
+#                   -> $(BUILD)/results/indep_<cell>.json (runs reused from $(BUILD)/indep/<cell>/runs/)
 .PHONY: char views viewcheck indep
 
 char:

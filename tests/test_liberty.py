@@ -105,7 +105,33 @@ def _synthetic() -> dict:
             "energy_fj": {"VDD": {"rise": [[60.0, 61.0], [62.0, 63.0]], "fall": [[20.0, 21.0], [22.0, 23.0]]},
                           "VDDL": {"rise": [[-0.2, -0.21], [-0.22, -0.23]], "fall": [[3.0, 3.1], [3.2, 3.3]]}},
             "cap_ff": {"rise": 15.0, "fall": 15.1},
-            "leakage_nw": {"VDD": {"A": 1.05, "!A": 0.12}, "VDDL": {"A": 0.026, "!A": 0.014}}}
+            "leakage_nw": {"VDD": {"A": 1.05, "!A": 0.12}, "VDDL": {"A": 0.026, "!A": 0.014}},
+            "input_voltage_range_v": [0.21, 0.6], "input_voltage_range_source": "synthetic"}
+
+
+def _vmin(lo=0.21, spots=(0.225, 0.6), fail_at=None) -> dict:
+    pts = [{"vddl_nominal_v": v, "pass": v != fail_at} for v in spots]
+    case = {"corner": "mos_tt", "temp_c": 27.0, "vdd_v": 1.2, "vddl_factor": 1.0, "lowest_vddl_nominal_v": lo,
+            "lowest_vddl_applied_v": lo, "spot_check_pass": fail_at is None, "spot_points": pts, "runs": 9}
+    other = dict(case, corner="mos_ss", lowest_vddl_nominal_v=0.3)
+    return {"schema": "kuls.vmin/2", "cell": "kuls_t", "netlist_kind": "pex", "resolution_v": 0.005,
+            "cases": {"ss_27C": other, "tt_27C": case}}
+
+
+def test_writer_states_the_measured_vddl_range():
+    got = liberty.measured_vddl_range(_vmin(), "mos_tt", 27.0, 1.2, "v.json")
+    assert got["input_voltage_range_v"] == [0.21, 0.6] and "tt_27C" in got["input_voltage_range_source"]
+    text = liberty.write_liberty(dict(_synthetic(), **got))
+    a = liberty.find_cell(liberty.parse(text), "kuls_t").group("pin", "A")
+    assert a.attr("input_voltage_range") == ["0.21", "0.6"]
+    # a hole in the spot check, a missing corner, or a range that leaves out the Liberty's own VDDL: refused
+    with pytest.raises(ValueError):
+        liberty.measured_vddl_range(_vmin(fail_at=0.6), "mos_tt", 27.0, 1.2)
+    with pytest.raises(ValueError):
+        liberty.measured_vddl_range(_vmin(), "mos_ff", 27.0, 1.2)
+    for bad in ([0.41, 0.6], [0.21, 0.39], None):
+        with pytest.raises(ValueError):
+            liberty.write_liberty(dict(_synthetic(), input_voltage_range_v=bad))
 
 
 def test_writer_roundtrip_and_deterministic():

@@ -2,7 +2,12 @@
    Characterised with ngspice from extracted netlist kuls_tscwls_x1.pex.spice,
    mos_tt 27 C, VDD 1.2 V, VDDL 0.4 V (kuls.char.liberty_char).
    Thresholds: input 50 % of the input pin's rail (VDDL), output 50 % of VDD; transitions 20-80 %.
-   Leakage: DC operating point per input state. Written by kuls.views.liberty; do not edit. */
+   Leakage: DC operating point per input state.
+   Limits: max_transition (A) and default_max_transition = the largest characterised input transition;
+   max_capacitance (X) = the largest characterised load.
+   input_voltage_range: the VDDL range measured to convert at this corner, lowest converting VDDL to the top
+   of its spot check (vmin_kuls_tscwls_x1.json case tt_27C).
+   Written by kuls.views.liberty; do not edit. */
 library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -93,7 +98,7 @@ library (kuls_tscwls_x1_typ_1p20V_0p40V_27C) {
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       input_signal_level : VDDL;
-      input_voltage_range (0.4, 0.4);
+      input_voltage_range (0.21, 0.6);
       capacitance : 8.05126;
       rise_capacitance : 8.0437;
       fall_capacitance : 8.05126;

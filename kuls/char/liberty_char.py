@@ -26,9 +26,12 @@ folder under <out>/runs/ with the kit's .spiceinit beside the deck (kuls.char.sp
   powers at the end of each 500 ns window are kept in the JSON as `hold_nw` (they can be several times the DC
   figure; on the brief's first sizing the DC state at A = 0 drew 2.7 uW, reached ~100 us after a fall).
 
+- input_voltage_range: not simulated here; the measured converting VDDL range at this corner is read from the
+  committed vmin result (reports/results/vmin_<cell>.json, kuls.views.liberty.measured_vddl_range) into the JSON.
+
 Output: <out>/char.json (every figure and each run's raw figures) and <out>/<library name>.lib (kuls.views.liberty).
 
-    python -m kuls.char.liberty_char --cell kuls_tscwls_x1 [--netlist N] [--out DIR] [--jobs 2]
+    python -m kuls.char.liberty_char --cell kuls_tscwls_x1 [--netlist N] [--out DIR] [--jobs 2] [--vmin J]
 """
 from __future__ import annotations
 
@@ -311,9 +314,16 @@ def _run_leak(args) -> dict:
 
 
 def characterise(cell: str, netlist: Path, out: Path, jobs: int = 2, area_um2: float | None = None,
-                 lef: Path | None = None, slews=None, loads=None, corner: dict | None = None) -> dict:
+                 lef: Path | None = None, slews=None, loads=None, corner: dict | None = None,
+                 vmin: Path | None = None) -> dict:
     """Run every deck, measure, and return the result dict (also written to out/char.json)."""
+    from kuls.views.liberty import measured_vddl_range
+
     c = dict(corner or CORNER)
+    vmin = Path(vmin or ROOT / "reports" / "results" / f"vmin_{cell}.json")
+    if not vmin.is_file():
+        raise FileNotFoundError(f"{vmin} missing: the Liberty's input_voltage_range is the measured one (make vmin)")
+    vrange = measured_vddl_range(json.loads(vmin.read_text()), c["process"], c["temp"], c["vdd"], str(vmin))
     slews = list(slews or INDEX_SLEW_NS)
     loads = list(loads or INDEX_LOAD_FF)
     netlist = Path(netlist)
@@ -359,6 +369,7 @@ def characterise(cell: str, netlist: Path, out: Path, jobs: int = 2, area_um2: f
         "leakage_nw": {pg: leak[pg] for pg in ("VDD", "VDDL")},
         "dc_x_v": leak["x_v"],
         "hold_nw": {e: tab(lambda r, e=e: r[e]["hold_nw"]) for e in ("rise", "fall")},
+        **vrange,
         "area_um2": round(area_um2, 6),
         "size": size,
         "half_period_ns": HALF_PERIOD_NS,
@@ -385,13 +396,15 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("KULS_CHAR_JOBS", "2")))
     ap.add_argument("--lef", type=Path, help="LEF for the area (default cells/<cell>/<cell>.lef)")
     ap.add_argument("--area", type=float, help="area in um^2 instead of the LEF SIZE (development only)")
+    ap.add_argument("--vmin", type=Path, help="kuls.vmin/2 result for input_voltage_range "
+                                              "(default reports/results/vmin_<cell>.json)")
     a = ap.parse_args(argv)
     netlist = a.netlist or default_netlist(a.cell)
     if not netlist.is_file():
         print(f"netlist {netlist} missing", file=sys.stderr)
         return 2
     out = a.out or ROOT / "build" / a.cell / "char" / CORNER["corner"]
-    data = characterise(a.cell, netlist, out, jobs=a.jobs, area_um2=a.area, lef=a.lef)
+    data = characterise(a.cell, netlist, out, jobs=a.jobs, area_um2=a.area, lef=a.lef, vmin=a.vmin)
     name = liberty.library_name(a.cell, data["corner"], data["vdd"], data["vddl"], data["temp"])
     (out / f"{name}.lib").write_text(liberty.write_liberty(data))
     print(f"{a.cell}: {data['runs']} runs, {a.jobs} jobs, {data['wall_s']} s wall -> {out / (name + '.lib')}")

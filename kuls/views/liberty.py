@@ -9,11 +9,15 @@ kuls.char.liberty_char writes (build/<cell>/char/<corner>/char.json). What the f
   VSS (primary_ground); is_level_shifter, level_shifter_type LH; leakage_power per pg pin with `when` A and !A
   (each pg pin has the complete set of states; no cell_leakage_power, see docs/toolchain notes).
 - pin A: input, related_power_pin VDDL, related_ground_pin VSS, level_shifter_data_pin, input_signal_level VDDL,
-  capacitance / rise_capacitance / fall_capacitance, max_transition = the largest characterised input transition.
-- pin X: output, function "A", related_power_pin VDD, output_signal_level VDD, max_capacitance = the largest
-  characterised load, timing() positive_unate combinational with cell_rise/cell_fall/rise_transition/
-  fall_transition, internal_power() with related_pg_pin VDD and one with related_pg_pin VDDL (energy per output
-  edge, fJ, the load's C*VDD^2 removed from the VDD rise entry).
+  input_voltage_range = the measured VDDL range at this corner (data["input_voltage_range_v"], see
+  measured_vddl_range: from the lowest converting VDDL to the top of its spot check), capacitance (the larger of
+  rise and fall) / rise_capacitance / fall_capacitance, max_transition = the largest characterised input
+  transition (so is default_max_transition).
+- pin X: output, function "A", related_power_pin VDD, output_signal_level VDD, output_voltage_range (VDD, VDD),
+  max_capacitance = the largest characterised load (LIMIT_RULE, also stated in the file's header comment),
+  timing() positive_unate combinational with cell_rise/cell_fall/rise_transition/fall_transition,
+  internal_power() with related_pg_pin VDD and one with related_pg_pin VDDL (energy per output edge, fJ, the
+  load's C*VDD^2 removed from the VDD rise entry).
 
 Reader: `parse(text) -> Group` (groups, simple and complex attributes, comments, line continuations) and helpers
 `find_cell`, `table(group) -> (index_1, index_2, values)` used by the Verilog/datasheet writers and viewcheck.
@@ -32,6 +36,29 @@ SLEW_HIGH_PCT = 80.0
 DELAY_TEMPLATE = "kuls_delay_{n1}x{n2}"
 POWER_TEMPLATE = "kuls_energy_{n1}x{n2}"
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# the limits a tool checks against: only what was characterised (nothing extrapolated)
+LIMIT_RULE = ("max_transition (A) and default_max_transition = the largest characterised input transition; "
+              "max_capacitance (X) = the largest characterised load")
+
+
+def measured_vddl_range(summary: dict, process: str, temp: float, vdd: float, source: str = "") -> dict:
+    """The VDDL range the cell was measured to convert over at one corner, from a kuls.vmin/2 summary
+    (reports/results/vmin_<cell>.json): the case at this process, temperature and VDD with VDDL factor 1; its
+    lowest converting VDDL up to the top of its spot check, every spot point of which must convert (else the
+    measured range has a hole and no range is stated)."""
+    if summary.get("schema") != "kuls.vmin/2":
+        raise ValueError(f"{source}: schema {summary.get('schema')!r} is not kuls.vmin/2")
+    for name, c in (summary.get("cases") or {}).items():
+        if (c.get("corner") == process and math.isclose(c.get("temp_c", math.nan), temp)
+                and math.isclose(c.get("vdd_v", math.nan), vdd) and math.isclose(c.get("vddl_factor", math.nan), 1.0)):
+            lo, spots = c.get("lowest_vddl_nominal_v"), c.get("spot_points") or []
+            if lo is None or not spots:
+                raise ValueError(f"{source} case {name}: no lowest converting VDDL or no spot check")
+            if not c.get("spot_check_pass") or not all(p.get("pass") for p in spots):
+                raise ValueError(f"{source} case {name}: the spot check above the lowest VDDL has a failure")
+            return {"input_voltage_range_v": [float(lo), float(max(p["vddl_nominal_v"] for p in spots))],
+                    "input_voltage_range_source": f"{Path(source).name or 'vmin'} case {name}"}
+    raise ValueError(f"{source}: no vmin case at {process}, {temp:g} C, VDD {vdd:g} V, VDDL factor 1")
 
 
 def fmt(v: float) -> str:
@@ -90,13 +117,22 @@ def write_liberty(data: dict) -> str:
     dt, pt = DELAY_TEMPLATE.format(n1=n1, n2=n2), POWER_TEMPLATE.format(n1=n1, n2=n2)
     area = float(data["area_um2"])
     cap = data["cap_ff"]
+    vr = data.get("input_voltage_range_v")
+    if not vr or len(vr) != 2 or not float(vr[0]) <= vddl <= float(vr[1]):
+        raise ValueError(f"input_voltage_range_v {vr!r} missing or not around VDDL {vddl:g} V (measured_vddl_range)")
     L: list[str] = []
     a = L.append
     a(f"/* {lib}: {cell}, two-supply low-to-high level shifter of the KULS library (IHP SG13G2).")
     a(f"   Characterised with ngspice from {data['netlist_kind']} netlist {data['netlist_name']},")
     a(f"   {data['process']} {fmt(temp)} C, VDD {fmt(vdd)} V, VDDL {fmt(vddl)} V (kuls.char.liberty_char).")
     a(f"   Thresholds: input 50 % of the input pin's rail (VDDL), output 50 % of VDD; transitions 20-80 %.")
-    a(f"   Leakage: DC operating point per input state. Written by kuls.views.liberty; do not edit. */")
+    a(f"   Leakage: DC operating point per input state.")
+    r1, r2 = LIMIT_RULE.split("; ")
+    a(f"   Limits: {r1};")
+    a(f"   {r2}.")
+    a("   input_voltage_range: the VDDL range measured to convert at this corner, lowest converting VDDL to the top")
+    a(f"   of its spot check ({data.get('input_voltage_range_source', '')}).")
+    a("   Written by kuls.views.liberty; do not edit. */")
     a(f"library ({lib}) {{")
     a("  delay_model : table_lookup;")
     a(f'  time_unit : "{TIME_UNIT}";')
@@ -172,7 +208,7 @@ def write_liberty(data: dict) -> str:
     a("      related_ground_pin : VSS;")
     a("      level_shifter_data_pin : true;")
     a("      input_signal_level : VDDL;")
-    a(f"      input_voltage_range ({fmt(vddl)}, {fmt(vddl)});")
+    a(f"      input_voltage_range ({fmt(float(vr[0]))}, {fmt(float(vr[1]))});")
     a(f"      capacitance : {fmt(max(cap['rise'], cap['fall']))};")
     a(f"      rise_capacitance : {fmt(cap['rise'])};")
     a(f"      fall_capacitance : {fmt(cap['fall'])};")

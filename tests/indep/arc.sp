@@ -1,30 +1,22 @@
-* KULS independent check, hand-written bench (tests/indep/arc.sp): one NLDM table point of A -> X.
-* A: a PULSE 0 <-> VDDL at 1 MHz (the characterisation's 500 ns between edges); its linear edges last
-* $t_edge_ns ns (0-100 %), i.e. $slew_ns ns between 20 % and 80 %. X is loaded with $load_ff fF.
-* Second period measured with .meas (trapezoid-free: method gear, fixed 5 ps step, tight tolerances).
+* KULS independent check, hand-written bench (tests/indep/arc.sp): the table points of A -> X at one load.
+* A is a piecewise-linear wave 0 <-> VDDL with one edge every $half_ns ns (the characterisation's 1 MHz). The first
+* rise/fall pair only warms the cell up (its floating nodes start from an operating point that the switching cell
+* never returns to); every later pair is one table point: its ramps are the Liberty's input transition read through
+* the Liberty's slew thresholds and derate. X is loaded with $load_ff fF.
+* Measured by ngspice itself (.meas): per edge the delay, the output transition, the charge of each supply and of
+* the A source over the edge's half period, and X at the end of it.
 .lib cornerMOSlv.lib $process
 .include $netlist
 .temp $temp
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
+.option $options
 VHI nvdd 0 $vdd
 VLO nvddl 0 $vddl
 VGND nvss 0 0
-VIN nin 0 PULSE(0 $vddl ${td_ns}n ${t_edge_ns}n ${t_edge_ns}n ${pw_ns}n 1000n)
+VIN nin 0 PWL($pwl)
 XU $ports $cell
 CX nout 0 ${load_ff}f
-.tran 5p ${tstop_ns}n
-.meas tran d_rise TRIG v(nin) VAL=$vin50 RISE=2 TARG v(nout) VAL=$vout50 RISE=2
-.meas tran d_fall TRIG v(nin) VAL=$vin50 FALL=2 TARG v(nout) VAL=$vout50 FALL=2
-.meas tran t_rise TRIG v(nout) VAL=$vout20 RISE=2 TARG v(nout) VAL=$vout80 RISE=2
-.meas tran t_fall TRIG v(nout) VAL=$vout80 FALL=2 TARG v(nout) VAL=$vout20 FALL=2
-.meas tran q_hi_rise INTEG i(VHI) FROM=${w1_ns}n TO=${w2_ns}n
-.meas tran q_hi_fall INTEG i(VHI) FROM=${w2_ns}n TO=${w3_ns}n
-.meas tran q_lo_rise INTEG i(VLO) FROM=${w1_ns}n TO=${w2_ns}n
-.meas tran q_lo_fall INTEG i(VLO) FROM=${w2_ns}n TO=${w3_ns}n
-.meas tran q_in_rise INTEG i(VIN) FROM=${w1_ns}n TO=${w2_ns}n
-.meas tran q_in_fall INTEG i(VIN) FROM=${w2_ns}n TO=${w3_ns}n
-.meas tran x_after_a_rise FIND v(nout) AT=${w2_ns}n
-.meas tran x_after_a_fall FIND v(nout) AT=${w3_ns}n
+.tran $tstep_ps $tstop_ns 0 $tmax_ps
+$measures
 .control
 set num_threads=1
 run
