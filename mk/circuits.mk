@@ -4,9 +4,10 @@
 # `make netlist-check` exports to $(BUILD)/circuit/export and fails if the committed files differ.
 # `make sizing-bench` runs the paper's bench (mos_tt 27 C, VDDL 0.4 V) on the committed .spice.
 # `make sizing` runs the seeded sizing search of $(CELL) on its schematic (cells/$(CELL)/search.yaml: space,
-# counts, seed) -> build/sizing/$(CELL)/search.json and the committed reports/sizing_$(CELL).md; a design step,
-# not a CI one (about 15 min at 5 parallel runs).
-.PHONY: netlists netlist-check sizing-bench sizing
+# counts, seed) -> build/sizing/$(CELL)/search.json, the committed summary reports/results/sizing_$(CELL).json
+# and the committed reports/sizing_$(CELL).md written from it; a design step, not a CI one (about 15 min at 5
+# parallel runs). `make sizing-report` rewrites the report from the committed summary alone.
+.PHONY: netlists netlist-check sizing-bench sizing sizing-report
 
 netlists:
 	$(PYH) -m kuls.circuits.export $(CELLS)
@@ -23,3 +24,6 @@ sizing-bench:
 
 sizing:
 	$(PY) -m kuls.char.sizing --cell $(CELL) --jobs $(NUM_CORES)
+
+sizing-report:
+	$(PY) -m kuls.char.sizing --cell $(CELL) --from-json reports/results/sizing_$(CELL).json

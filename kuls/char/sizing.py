@@ -20,7 +20,10 @@ A candidate is judged at the screen points (VDDL below the targets by the margin
 bench's own judge (kuls.char.bench.judge), then at VDDL 0.4 V, mos_tt for delay and energy. Its cost ranks it:
 the summed duty excess over 0.5 +- duty_slack at the screen points (the judge's other failures count 1 each),
 then delay, energy and an estimate of the PMOS row length it needs (the cell's width is set by its VDD PMOS).
-The report (reports/sizing_<cell>.md) states the size of the search and lists the finalists.
+The report (reports/sizing_<cell>.md) states the size of the search and lists the finalists. It is written from
+the committed summary reports/results/sizing_<cell>.json (every number it prints, with the constants the search
+ran with), so that `make figcheck` can trace it; build/sizing/<cell>/search.json keeps every candidate.
+`--from-json build/sizing/<cell>/search.json` rewrites the summary and the report from a finished search.
 """
 from __future__ import annotations
 
@@ -44,6 +47,10 @@ ROOT = Path(__file__).resolve().parents[2]
 GRID = 0.005          # kit grid, um: every finger width and length is a multiple of it
 # widest finger the frame's device rows hold: NMOS rows 0.48..1.44, PMOS rows 2.06..3.42 (docs/frame.md)
 FINGER_MAX = {"n": 0.96, "p": 1.36}
+
+DUTY_CENTER = 0.5     # the ideal duty the screen's cost measures from
+FIGURE_CASE, FIGURE_VDDL = "tt_27C", 0.4   # the point of the delay, energy and static figures: the paper's bench
+VMIN_RESOLUTION = 0.005                    # V, the finalists' lowest-VDDL bisection
 
 # screen cases: (corner, temp C, VDD, factor on the nominal VDDL) -- the issue's three corners
 CASES = {
@@ -219,7 +226,7 @@ def point_cost(p: dict, slack: float) -> float:
     slow = min(1.0, max(p.get("delay_rise_s") or HALF_PERIOD, p.get("delay_fall_s") or HALF_PERIOD) / HALF_PERIOD)
     if any(not r.startswith("duty") for r in p["reasons"]):
         return HOPELESS / 2 + slow
-    excess = max(0.0, abs(d - 0.5) - slack)
+    excess = max(0.0, abs(d - DUTY_CENTER) - slack)
     return round(10 * excess + slow if excess else 0.1 * slow, 4)
 
 
@@ -239,10 +246,10 @@ def evaluate(sp: Space, template: str, internal: list[str], cell: str, sizes: di
             break
     screened = [p for k, p in rec["points"].items() if k in sp.screen]
     rec["screen_pass"] = len(screened) == len(sp.screen) and all(
-        p["pass"] and abs(p["duty"] - 0.5) <= sp.duty_slack for p in screened)
+        p["pass"] and abs(p["duty"] - DUTY_CENTER) <= sp.duty_slack for p in screened)
     cost = bad
     if bad < HOPELESS:
-        p = run_point(net, cell, "tt_27C", 0.4, run_dir / "tt_0p4")
+        p = run_point(net, cell, FIGURE_CASE, FIGURE_VDDL, run_dir / "tt_0p4")
         rec["points"]["tt_0p4"] = p
         if p["pass"]:
             t = sp.targets
@@ -257,7 +264,7 @@ def evaluate(sp: Space, template: str, internal: list[str], cell: str, sizes: di
 
 
 def lowest_vddl(net: Path, cell: str, case: str, run_dir: Path, lo: float = 0.10, hi: float = 0.60,
-                resolution: float = 0.005) -> dict:
+                resolution: float = VMIN_RESOLUTION) -> dict:
     """Bisection (nominal VDDL) to `resolution`, for ranking the finalists (make vmin gives the cell's figure)."""
     pts = []
 
@@ -342,7 +349,8 @@ def search(cell: str, space_path: Path, out_dir: Path, jobs: int) -> dict:
         vm = {case: lowest_vddl(net, cell, case, out_dir / "vmin" / f"c{r['id']:04d}")["lowest_v"]
               for case in sp.screen}
         # the static power after long holds (the screen's transients cannot show a node that droops in 0.1 s)
-        s = bench.BenchSetup(corner="mos_tt", vddl=0.4)
+        s = bench.BenchSetup(corner=CASES[FIGURE_CASE][0], temp_c=CASES[FIGURE_CASE][1], vdd=CASES[FIGURE_CASE][2],
+                             vddl=FIGURE_VDDL)
         try:
             st = bench.run_bench(net, cell, s, out_dir / "static" / f"c{r['id']:04d}")["figures"]["static_w"]
         except spice.SpiceError:
@@ -365,35 +373,62 @@ def search(cell: str, space_path: Path, out_dir: Path, jobs: int) -> dict:
             "all": sorted(done.values(), key=lambda x: x["id"])}
 
 
-def report(res: dict) -> str:
-    cell = res["cell"]
-    c = res["counts"]
-    cases = list(res["screen"])
+def summary(res: dict) -> dict:
+    """The committed summary of a search (reports/results/sizing_<cell>.json): what the report prints, and the
+    constants the search ran with; the candidates' run folders and the other candidates stay in search.json."""
+    corner, temp, vdd, _ = CASES[FIGURE_CASE]
+    keep = ("id", "rank", "stage", "cost", "vmin", "static_w_tt_0p4", "pmos_row_um", "sizes")
+    return {"schema": "kuls.sizing-summary/1", "cell": res["cell"], "space": res["space"], "seed": res["seed"],
+            "counts": res["counts"], "screen": res["screen"], "allowance_ff": res["allowance_ff"],
+            "duty_slack": res["duty_slack"], "duty_center": DUTY_CENTER, "duty_gate": [bench.DUTY_MIN, bench.DUTY_MAX],
+            "vmin_resolution_v": VMIN_RESOLUTION,
+            "figure_point": {"case": FIGURE_CASE, "corner": corner, "temp_c": temp, "vdd_v": vdd,
+                             "vddl_v": FIGURE_VDDL},
+            "finalists": [{**{k: r.get(k) for k in keep},
+                           "delay_s": r["points"].get("tt_0p4", {}).get("delay_s"),
+                           "energy_j": r["points"].get("tt_0p4", {}).get("energy_j")} for r in res["finalists"]]}
+
+
+def report(s: dict) -> str:
+    """reports/sizing_<cell>.md from the summary alone."""
+    cell = s["cell"]
+    c = s["counts"]
+    cases = list(s["screen"])
+    fp = s["figure_point"]
+    tag = f"{fp['vddl_v']:g} V {fp['corner'].removeprefix('mos_')}"
     out = [f"# {cell}: sizing search (schematic)", "",
-           f"Generated by `make sizing` (kuls.char.sizing) from `{res['space']}`: seed {res['seed']}, "
+           f"Generated by `make sizing` (kuls.char.sizing) from `{s['space']}`: seed {s['seed']}, "
            f"{c['random']} random candidates + {c['refine']} refinement neighbours ({c['evaluated']} distinct "
            f"evaluated), {c['screen_pass']} passed every screen point; the {c['finalists']} best bisected for "
-           f"their lowest VDDL (5 mV) and run through the bench's long static holds at mos_tt, VDDL 0.4 V. Each "
-           f"internal node carries {res['allowance_ff']:g} fF for wiring. Candidate c0000 is the committed sizing "
-           f"(search.yaml's start); its rank and figures are listed below whether or not it is a finalist.", "",
-           "Screen points (nominal VDDL): " + ", ".join(f"{k} {v:g} V" for k, v in res["screen"].items())
-           + f"; duty must lie within 0.5 +- {res['duty_slack']:g} "
-           "for the search's cost to be zero there (the bench's gate is 0.45..0.55).", "",
-           "| rank | id | cost | " + " | ".join(f"lowest VDDL {k} V" for k in cases)
-           + " | delay ns (0.4 V tt) | energy fJ | static nW (0.4 V tt) | PMOS row um | sizes W/L (ng), um |",
+           f"their lowest VDDL ({s['vmin_resolution_v'] * 1e3:g} mV) and run through the bench's long static holds "
+           f"at {fp['corner']}, VDDL {fp['vddl_v']:g} V. Each internal node carries {s['allowance_ff']:g} fF for "
+           f"wiring. Candidate c0000 is the committed sizing (search.yaml's start); its rank and figures are listed "
+           f"below whether or not it is a finalist.", "",
+           "Screen points (nominal VDDL): " + ", ".join(f"{k} {v:g} V" for k, v in s["screen"].items())
+           + f"; duty must lie within {s['duty_center']:g} +- {s['duty_slack']:g} "
+           "for the search's cost to be zero there (the bench's gate is "
+           f"{s['duty_gate'][0]:g}..{s['duty_gate'][1]:g}).",
+           "", "| rank | id | cost | " + " | ".join(f"lowest VDDL {k} V" for k in cases)
+           + f" | delay ns ({tag}) | energy fJ | static nW ({tag}) | PMOS row um | sizes W/L (ng), um |",
            "|---" * (8 + len(cases)) + "|"]
-    for r in res["finalists"]:
-        i = r["rank"]
-        p = r["points"].get("tt_0p4", {})
-        d = p.get("delay_s")
-        e = p.get("energy_j")
+    for r in s["finalists"]:
+        d, e, st = r["delay_s"], r["energy_j"], r["static_w_tt_0p4"]
         sizes = ", ".join(f"{n} {Size(*v).text()}" for n, v in r["sizes"].items())
         vm = " | ".join("-" if r["vmin"][k] is None else f"{r['vmin'][k]:.3f}" for k in cases)
-        st = r.get("static_w_tt_0p4")
-        out.append(f"| {i} | c{r['id']:04d} | {r['cost']} | {vm} | {'-' if d is None else f'{d * 1e9:.2f}'} | "
+        out.append(f"| {r['rank']} | c{r['id']:04d} | {r['cost']} | {vm} | {'-' if d is None else f'{d * 1e9:.2f}'} | "
                    f"{'-' if e is None else f'{e * 1e15:.1f}'} | {'-' if st is None else f'{st * 1e9:.2f}'} | "
                    f"{r['pmos_row_um']} | {sizes} |")
     return "\n".join(out) + "\n"
+
+
+def write_outputs(res: dict, cell: str) -> tuple[Path, Path]:
+    """The committed summary and the report written from it."""
+    summ = summary(res)
+    dest = ROOT / "reports" / "results" / f"sizing_{cell}.json"
+    dest.write_text(json.dumps(summ, indent=1) + "\n")
+    rep = ROOT / "reports" / f"sizing_{cell}.md"
+    rep.write_text(report(json.loads(dest.read_text())))
+    return dest, rep
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -402,7 +437,21 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--space", default=None, help="default cells/<cell>/search.yaml")
     ap.add_argument("--jobs", type=int, default=int(os.environ.get("NUM_CORES", "2")))
     ap.add_argument("--out", default=None, help="run folder (default build/sizing/<cell>)")
+    ap.add_argument("--from-json", type=Path, help="no search: rewrite the report (and the summary, from a "
+                    "search.json) from a finished search's search.json or the committed summary")
     a = ap.parse_args(argv)
+    if a.from_json:
+        res = json.loads(a.from_json.read_text())
+        if res.get("cell") != a.cell or res.get("schema") not in ("kuls.sizing/1", "kuls.sizing-summary/1"):
+            print(f"sizing: {a.from_json} is no search or summary of {a.cell}", file=sys.stderr)
+            return 2
+        if res["schema"] == "kuls.sizing/1":
+            dest, rep = write_outputs(res, a.cell)
+        else:
+            dest, rep = a.from_json, ROOT / "reports" / f"sizing_{a.cell}.md"
+            rep.write_text(report(res))
+        print(f"sizing {a.cell}: {rep.relative_to(ROOT)} from {dest}")
+        return 0
     space = Path(a.space) if a.space else ROOT / "cells" / a.cell / "search.yaml"
     out = Path(a.out) if a.out else ROOT / "build" / "sizing" / a.cell
     try:
@@ -412,9 +461,8 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     out.mkdir(parents=True, exist_ok=True)
     (out / "search.json").write_text(json.dumps(res, indent=1, default=float) + "\n")
-    rep = ROOT / "reports" / f"sizing_{a.cell}.md"
-    rep.write_text(report(res))
-    print(f"sizing {a.cell}: {res['counts']} in {res['runtime_s']} s -> {out / 'search.json'}, {rep}")
+    dest, rep = write_outputs(json.loads((out / "search.json").read_text()), a.cell)
+    print(f"sizing {a.cell}: {res['counts']} in {res['runtime_s']} s -> {out / 'search.json'}, {dest}, {rep}")
     return 0
 
 
