@@ -15,9 +15,11 @@ pending: setup
 	$(PY) -m kuls.flow.pending
 
 # no release while the pending list holds a row, or while docs/pending.yaml is not its regeneration (a deleted
-# or edited row); writes nothing
+# or edited row); writes nothing. The second line is the independent reading (kuls/signoff/figcheck.py): it
+# refuses a list shorter than the catalogue and the results say, even when the generator itself drops rows.
 release: setup
 	$(PY) -m kuls.flow.pending --release
+	$(PY) -m kuls.signoff.figcheck --only pending
 
 .PHONY: report
 # the committed short report: sizes beside kit cells, bench figures, pin access

@@ -33,6 +33,7 @@ STEPS = [
     ("indep", "independent re-simulation of the Liberty entries"),
     ("indep-bench", "independent re-simulation of the report's bench figures"),
     ("pinaccess", ">= 2 on-grid Metal2 access points per signal pin"),
+    ("figcheck", "every number of the reports, datasheets and pending list traced to its result file or view"),
     ("xor", "not a kit cell: Activ/GatPoly/Metal1 XOR against every sg13g2_stdcell cell"),
     ("block", "OpenROAD block: route clean, kit DRC and LVS on the merged GDS"),
     ("pytest", "unit tests, gate cases just past each limit, damaged copies"),

@@ -40,12 +40,16 @@ measured and the result file it was read from (a missing result is "not measured
 for each kind of item is written in the catalogue; `kuls/flow/catalogue.py` and `kuls/flow/targets.py` read it.
 
     make pending     # regenerate docs/pending.yaml and print it; commit the file with the change that moved it
-    make release     # refuses while a row remains, or while docs/pending.yaml differs from its regeneration
+    make release     # refuses while a row remains, or while docs/pending.yaml differs from its regeneration,
+                     # or holds fewer rows than an independent reading of the catalogue and results owes
 
-The report's table of figures against targets comes from the same evaluation.
+The report's table of figures against targets comes from the same evaluation. `make figcheck` (a CI step)
+traces every number printed in `reports/*.md`, `cells/*/datasheet.md` and `docs/pending.yaml` to the result
+file or view it comes from, with its own reading of both (kuls/signoff/figcheck.py), so that a writer that
+prints a figure wrong fails CI even when every view was regenerated with it.
 
 Make targets: `netlists cells drc lvs lvs-magic pex bench mc-ci vmin-check char views lef lefcheck viewcheck
-indep indep-bench pinaccess xor block report` (each a CI step or a view), `mc` (local-mismatch Monte Carlo:
+indep indep-bench pinaccess figcheck xor block report` (each a CI step or a view), `mc` (local-mismatch Monte Carlo:
 `MC_CASE` tt_0p30 / sf_0p35, `MC_RUNS`, `MC_SEED`), `vmin` (lowest converting VDDL at tt, ss and the worst corner,
 by bisection to 5 mV with a spot check above it), `sizing` (the seeded sizing search on the schematic),
 `benchmark` (speed of the library rebuild), `pending` (regenerate the pending list) and `release` (refused while

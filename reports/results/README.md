@@ -10,5 +10,11 @@ file of another schema or cell, or without a key a target reads, stops `make pen
 | `mc_<cell>_tt_0p30.json`, `mc_<cell>_sf_0p35.json` | `make mc` | `kuls.mc/2` | `cell`, `runs` (200 / 50), `seed`, `converted`, `static_w.max`, `static_w.p95`, `static_w.median` (`static_w` null when the run did not measure static power) |
 | `bench_<cell>_mos_tt.json` | `make bench` (copy of `build/results/bench_<cell>_mos_tt.json`) | `kuls.bench/1` | `cell`, `netlist_kind` (`pex`), `corner` (`mos_tt`), `temp_c` (27.0), `figures.vdd_v` (1.2), `figures.vddl_v` (0.4), `judge.pass` (true), `figures.delay_s`, `figures.energy_j`, `figures.static_w` |
 
+| `sizing_<cell>.json` | `make sizing` (summary of `build/sizing/<cell>/search.json`) | `kuls.sizing-summary/1` | not a target: every number of `reports/sizing_<cell>.md` (`make sizing-report` rewrites the report from it) |
+
 The width is read from the committed LEF (`cells/<cell>/<cell>.lef`: the MACRO's SIZE over its SITE's width).
 tests/cases/pending/results/ holds one example of each shape (test cases, not measurements).
+
+`make figcheck` (kuls/signoff/figcheck.py) traces every number printed in `reports/*.md`, `cells/*/datasheet.md`
+and `docs/pending.yaml` to these files, the committed views and `build/results/` (bench, pin access), with its
+own reading of each; a number it cannot trace fails it.
