@@ -35,6 +35,7 @@ STEPS = [
     ("indep", "independent re-simulation of the Liberty entries"),
     ("indep-bench", "independent re-simulation of the report's bench figures"),
     ("pinaccess", ">= 2 on-grid Metal2 access points per signal pin; OpenROAD finds the same points"),
+    ("figcheck", "every number of the reports, datasheets and pending list traced to its result file or view"),
     ("xor", "not a kit cell: Activ/GatPoly/Metal1 XOR against every sg13g2_stdcell cell"),
     ("block", "OpenROAD block: corners and RC read back from the flow logs, timing and DRV judged, route clean, "
                "kit DRC and LVS on the merged GDS"),
