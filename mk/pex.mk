@@ -4,6 +4,8 @@
 #   make bench  paper bench (1 MHz, 0..VDDL 0.4 V, VDD 1.2 V, 100 fF) at $(BENCH_CORNERS), 27 C, on that netlist
 #               -> build/results/bench_<cell>_<corner>.json and the committed copy reports/results/ (same
 #               schema kuls.bench/1); fails if any corner fails the duty/swing/sense judge
+#   make bench-check  the same runs (CI): fails if a figure differs from the committed copy by more than 0.1 %,
+#               and never writes it
 #   make vmin   lowest converting VDDL (kuls/char/vmin.py): bisection on [0.10, 0.60] V to 5 mV, then a spot
 #               check every 25 mV above it, at tt 27 C, ss 27 C and the paper's worst corner (sf -25 C, VDDL
 #               -10 %, VDD 1.32 V); cases in parallel, $(NUM_CORES) ngspice at a time
@@ -25,7 +27,7 @@ MC_CI_RUNS    ?= 20
 MC_CI_SEED    ?= 1
 REPORT_RESULTS := reports/results
 
-.PHONY: pex bench mc mc-ci vmin vmin-check
+.PHONY: pex bench bench-check mc mc-ci vmin vmin-check
 
 pex:
 	@rc=0; for c in $(CELLS); do \
@@ -37,6 +39,13 @@ bench:
 	@rc=0; for c in $(CELLS); do \
 	  $(PY) -m kuls.char.bench --cell $$c --netlist $(BUILD)/$$c/pex/$$c.pex.spice --kind pex \
 	    --corners $(BENCH_CORNERS) --build $(BUILD) --report $(REPORT_RESULTS) || rc=1; \
+	done; exit $$rc
+
+# CI's bench: the same runs, compared with the committed records (kuls.char.bench --check), which it never writes
+bench-check:
+	@rc=0; for c in $(CELLS); do \
+	  $(PY) -m kuls.char.bench --cell $$c --netlist $(BUILD)/$$c/pex/$$c.pex.spice --kind pex \
+	    --corners $(BENCH_CORNERS) --build $(BUILD) --check $(REPORT_RESULTS) || rc=1; \
 	done; exit $$rc
 
 mc:

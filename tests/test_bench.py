@@ -3,6 +3,7 @@ and the live check: the paper's bench on the freshly extracted cell passes at mo
 from __future__ import annotations
 
 from pathlib import Path
+import json
 
 import numpy as np
 import pytest
@@ -10,6 +11,8 @@ import pytest
 from kuls.char import bench
 from kuls.char.bench import BenchSetup, judge
 from kuls.signoff import pex
+
+ROOT = Path(__file__).resolve().parents[1]
 
 CELL = "kuls_tscwls_x1"
 VDD = 1.2
@@ -271,3 +274,50 @@ def test_parse_measures():
            " meas tran late find v(x) at=9 failed!\n")
     m = spice.parse_measures(log, ["tpd", "bad", "late", "absent"])
     assert m == {"tpd": pytest.approx(7.406035e-11), "bad": None, "late": None, "absent": None}
+
+
+# ---- CI's bench gate (make bench-check): the committed record against a fresh run, never written by CI
+
+def _committed_tt():
+    return json.loads((ROOT / "reports" / "results" / "bench_kuls_tscwls_x1_mos_tt.json").read_text())
+
+
+@pytest.mark.parametrize("key", ["delay_s", "energy_j", "static_w", "duty"])
+def test_bench_check_tolerance_edges(key):
+    """A figure 0.09 % off passes, 0.11 % off fails, on each side."""
+    c = _committed_tt()
+    for factor, ok in ((1.0009, True), (0.9991, True), (1.0011, False), (0.9989, False)):
+        f = json.loads(json.dumps(c))
+        f["figures"][key] = c["figures"][key] * factor
+        diffs = bench.check_against(c, f)
+        assert (diffs == []) is ok, (key, factor, diffs)
+
+
+def test_bench_check_catches_swapped_edges_and_setup():
+    c = _committed_tt()
+    f = json.loads(json.dumps(c))
+    f["figures"]["delay_rise_s"], f["figures"]["delay_fall_s"] = c["figures"]["delay_fall_s"], c["figures"]["delay_rise_s"]
+    assert any("delay_rise_s" in d for d in bench.check_against(c, f))
+    g = json.loads(json.dumps(c))
+    g["setup"]["cload_f"] = 2 * c["setup"]["cload_f"]
+    assert any(d.startswith("setup") for d in bench.check_against(c, g))
+    h = json.loads(json.dumps(c))
+    h["judge"] = {"pass": False, "reasons": ["duty 0.44 outside 0.45..0.55"]}
+    assert any(d.startswith("judge") for d in bench.check_against(c, h))
+    # a rail level is compared in volts: 1 mV passes, 2 mV fails
+    for dv, ok in ((0.0009, True), (0.0011, False)):
+        k = json.loads(json.dumps(c))
+        k["figures"]["x_at_a_low_v"] = c["figures"]["x_at_a_low_v"] + dv
+        assert (bench.check_against(c, k) == []) is ok
+
+
+def test_ci_fails_when_a_step_writes_a_committed_file(monkeypatch):
+    from kuls.flow import ci
+    calls = iter([[], [" M reports/results/bench_kuls_tscwls_x1_mos_tt.json"]])
+    monkeypatch.setattr(ci, "tracked_changes", lambda: next(calls))
+    monkeypatch.setattr(ci, "STEPS", [])
+    monkeypatch.setattr(ci, "pending_list", lambda: ("PENDING: test", True))
+    assert ci.main(["--cores", "1"]) == 1
+    calls2 = iter([[" M x"], [" M x"]])       # changed before the run: not the run's doing
+    monkeypatch.setattr(ci, "tracked_changes", lambda: next(calls2))
+    assert ci.main(["--cores", "1"]) == 0

@@ -48,7 +48,7 @@ def test_imports_nothing_from_kuls():
 def test_figcheck_is_a_ci_step_after_the_results_it_reads():
     from kuls.flow import ci
     names = [t for t, _ in ci.STEPS]
-    assert names.index("figcheck") > max(names.index("bench"), names.index("pinaccess"))
+    assert names.index("figcheck") > max(names.index("bench-check"), names.index("pinaccess"))
     release = re.search(r"^release:.*?(?=^\S|\Z)", (ROOT / "mk" / "flow.mk").read_text(), re.M | re.S).group(0)
     assert "-m kuls.signoff.figcheck --only pending" in release
 

@@ -370,6 +370,34 @@ def report_copy(r: dict) -> dict:
     return out
 
 
+# --check: how far a fresh figure may lie from the committed one. The same netlist and deck give the same figures
+# on one machine; another CPU's floating point moves them in the 10th digit, a changed cell or bench by far more.
+CHECK_RELTOL = 1e-3
+CHECK_ABSTOL = {"x_at_a_low_v": 1e-3, "static_x_at_a_low_v": 1e-3, "x_at_a_high_v": 1e-3,
+                "static_x_at_a_high_v": 1e-3}   # volts at a rail: relative to 0 V means nothing
+
+
+def check_against(committed: dict, fresh: dict) -> list[str]:
+    """Differences between a committed bench record and a fresh one (same cell, corner, setup; every figure
+    within CHECK_RELTOL, or CHECK_ABSTOL volts for a rail level; the judge's verdict equal)."""
+    out = []
+    for k in ("schema", "cell", "corner", "netlist_kind", "setup"):
+        if committed.get(k) != fresh.get(k):
+            out.append(f"{k}: committed {committed.get(k)!r}, fresh {fresh.get(k)!r}")
+    cf, ff = committed.get("figures", {}), fresh.get("figures", {})
+    for k in sorted(set(cf) | set(ff)):
+        a, b = cf.get(k), ff.get(k)
+        if isinstance(a, (int, float)) and isinstance(b, (int, float)) and not isinstance(a, bool):
+            tol = CHECK_ABSTOL.get(k, CHECK_RELTOL * max(abs(a), abs(b)))
+            if abs(a - b) > tol:
+                out.append(f"figures.{k}: committed {a:.6g}, fresh {b:.6g} (tolerance {tol:.3g})")
+        elif a != b:
+            out.append(f"figures.{k}: committed {a!r}, fresh {b!r}")
+    if committed.get("judge", {}).get("pass") != fresh.get("judge", {}).get("pass"):
+        out.append(f"judge: committed {committed.get('judge')}, fresh {fresh.get('judge')}")
+    return out
+
+
 def _fmt(f: dict) -> str:
     def g(k, scale, unit, fmt="{:.3f}"):
         v = f.get(k)
@@ -391,6 +419,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--temp", type=float, default=27.0)
     ap.add_argument("--report", help="also copy each corner's result to DIR/bench_<cell>_<corner>.json "
                     "(the committed copy; pex netlist only)")
+    ap.add_argument("--check", metavar="DIR", help="compare each corner's fresh result with the committed "
+                    "DIR/bench_<cell>_<corner>.json (figures within %g relative) and fail on a difference; "
+                    "writes nothing there (CI's gate)" % CHECK_RELTOL)
     ap.add_argument("--vmin", action="store_true", help="instead: kuls.char.vmin (lowest converting VDDL)")
     args, rest = ap.parse_known_args(argv)
     if args.vmin:  # kept for the sizing notes' command line; kuls.char.vmin is the tool
@@ -406,7 +437,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"bench: {e}", file=sys.stderr)
         return 2
     kind = args.kind or ("pex" if ".pex." in netlist.name else "schematic")
-    if args.report and kind != "pex":
+    if (args.report or args.check) and kind != "pex":
         print(f"bench: --report takes the extracted netlist's figures only (this one is {kind})", file=sys.stderr)
         return 2
     out = build / "results"
@@ -427,6 +458,17 @@ def main(argv: list[str] | None = None) -> int:
               f"  [{sum(r['runtime_s'].values()):.1f} s] -> {path}")
         for why in r["judge"]["reasons"]:
             print(f"   {why}")
+        if args.check:
+            cp = Path(args.check) / f"bench_{args.cell}_{corner}.json"
+            if not cp.is_file():
+                print(f"   check: no committed {cp}")
+                nfail += 1
+                continue
+            diffs = check_against(json.loads(cp.read_text()), json.loads(json.dumps(report_copy(r))))
+            nfail += bool(diffs)
+            print(f"   check against {cp}: {'equal within tolerance' if not diffs else 'DIFFERS'}")
+            for d in diffs:
+                print(f"     {d}")
     return 1 if nfail else 0
 
 

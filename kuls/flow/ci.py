@@ -25,7 +25,7 @@ STEPS = [
     ("lvs", "kit LVS (deep) against the Hdl21 schematic"),
     ("lvs-magic", "Magic extraction + Netgen LVS (kit setup) against the Hdl21 SPICE; pin shapes rectangles"),
     ("pex", "parasitic extraction (klayout-pex)"),
-    ("bench", "paper bench on the extracted netlist, mos_tt and mos_ss"),
+    ("bench-check", "paper bench on the extracted netlist, mos_tt and mos_ss: the committed records within 0.1 %"),
     ("mc-ci", "local-mismatch Monte Carlo, 20 samples at tt VDDL 0.30 V, fixed seed: every sample converts"),
     ("vmin-check", "lowest converting VDDL re-run (3 cases): within the resolution of the committed figures"),
     ("lefcheck", "LEF regenerated equals committed; pins lie on their shapes; DIRECTION/USE, OBS cover and "
@@ -74,6 +74,17 @@ def pending_list() -> tuple[str, bool]:
         return f"PENDING: the list cannot be generated: {type(e).__name__}: {e}", False
 
 
+def tracked_changes() -> list[str]:
+    """Committed files the run changed: a sign-off step reads the committed results and views, it never writes
+    them (a step that did would compare a file with itself, and another machine's last digits would differ)."""
+    try:
+        out = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, text=True,
+                             capture_output=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as e:
+        return [f"git status failed: {e}"]
+    return [line for line in out.splitlines() if line.strip()]
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--only", nargs="*", help="run only these steps")
@@ -83,6 +94,7 @@ def main(argv: list[str] | None = None) -> int:
     logdir.mkdir(parents=True, exist_ok=True)
     text, _ = pending_list()
     print(text, flush=True)
+    before = set(tracked_changes())
     results = []
     for target, what in STEPS:
         if args.only and target not in args.only:
@@ -100,8 +112,12 @@ def main(argv: list[str] | None = None) -> int:
     npass = sum(1 for r in results if r[1])
     nfail = len(results) - npass
     stale = "" if pending_ok else "; the pending list is stale or unreadable"
-    print(f"steps: {npass} passed, {nfail} failed{stale}")
-    return 0 if nfail == 0 and pending_ok else 1
+    written = sorted(set(tracked_changes()) - before)
+    for line in written:
+        print(f"CI changed a committed file: {line}")
+    wrote = f"; {len(written)} committed file(s) changed by the run" if written else ""
+    print(f"steps: {npass} passed, {nfail} failed{stale}{wrote}")
+    return 0 if nfail == 0 and pending_ok and not written else 1
 
 
 if __name__ == "__main__":
