@@ -15,7 +15,10 @@ Stages (all counts fixed in search.yaml; random.Random(seed) draws every candida
   1. random   `random` candidates from the whole space;
   2. refine   `rounds` rounds: each keeps the `keep` best so far and draws `per_round` neighbours of them
               (one to three devices changed by a factor in [1/1.6, 1.6] on W, or one step of L);
-  3. vmin     the `finalists` best are bisected for their lowest converting VDDL at every screen case.
+  3. vmin     the `finalists` best are bisected for their lowest converting VDDL at every screen case, with
+              kuls.char.vmin's spot check above it.
+A search.yaml may add `check` points (case -> nominal VDDLs above the screen): a candidate must convert there
+too, judged as at the screen (a pull-down that wins only at low VDDL converts in a window and fails above it).
 A candidate is judged at the screen points (VDDL below the targets by the margin set in search.yaml) with the
 bench's own judge (kuls.char.bench.judge), then at VDDL 0.4 V, mos_tt for delay and energy. Its cost ranks it:
 the summed duty excess over 0.5 +- duty_slack at the screen points (the judge's other failures count 1 each),
@@ -41,7 +44,7 @@ from pathlib import Path
 
 import yaml
 
-from kuls.char import bench, spice
+from kuls.char import bench, spice, vmin
 
 ROOT = Path(__file__).resolve().parents[2]
 GRID = 0.005          # kit grid, um: every finger width and length is a multiple of it
@@ -51,6 +54,7 @@ FINGER_MAX = {"n": 0.96, "p": 1.36}
 DUTY_CENTER = 0.5     # the ideal duty the screen's cost measures from
 FIGURE_CASE, FIGURE_VDDL = "tt_27C", 0.4   # the point of the delay, energy and static figures: the paper's bench
 VMIN_RESOLUTION = 0.005                    # V, the finalists' lowest-VDDL bisection
+VMIN_SPOT_V = 0.025                        # V, ... and its spot check above the bisection point
 
 # screen cases: (corner, temp C, VDD, factor on the nominal VDDL) -- the issue's three corners
 CASES = {
@@ -139,6 +143,7 @@ class Space:
     duty_slack: float
     targets: dict          # delay_s, energy_j at tt 0.4 V: soft limits for the cost
     start: dict | None = None   # a first candidate (name -> [w, l]), evaluated before the random draws
+    check: dict | None = None   # case -> nominal VDDLs above the screen where the candidate must convert too
 
     @classmethod
     def load(cls, path: Path) -> "Space":
@@ -148,10 +153,11 @@ class Space:
                      rounds=int(d["refine"]["rounds"]), per_round=int(d["refine"]["per_round"]),
                      keep=int(d["refine"]["keep"]), finalists=int(d["finalists"]),
                      allowance_ff=float(d["allowance_ff"]), screen={k: float(v) for k, v in d["screen"].items()},
-                     duty_slack=float(d["duty_slack"]), targets=d["targets"], start=d.get("start"))
+                     duty_slack=float(d["duty_slack"]), targets=d["targets"], start=d.get("start"),
+                     check={k: [float(v) for v in vs] for k, vs in (d.get("check") or {}).items()})
         except (KeyError, TypeError) as e:
             raise SearchError(f"{path}: missing or malformed field {e}") from None
-        for case in sp.screen:
+        for case in list(sp.screen) + list(sp.check):
             if case not in CASES:
                 raise SearchError(f"{path}: unknown screen case {case!r} (cases: {', '.join(CASES)})")
         for name, dv in sp.devices.items():
@@ -244,8 +250,18 @@ def evaluate(sp: Space, template: str, internal: list[str], cell: str, sizes: di
         bad += point_cost(p, sp.duty_slack)
         if bad >= HOPELESS:      # skip the rest: the cost stays comparable (large)
             break
-    screened = [p for k, p in rec["points"].items() if k in sp.screen]
-    rec["screen_pass"] = len(screened) == len(sp.screen) and all(
+    # check points above the screen: a cell that converts at the screen's low VDDL can still fail higher up
+    # (a pull-down that wins at low VDDL only); each is judged like a screen point
+    for case, vs in (sp.check or {}).items():
+        for v in vs:
+            if bad >= HOPELESS:
+                break
+            p = run_point(net, cell, case, v, run_dir / f"check_{case}_{v:g}")
+            rec["points"][check_key(case, v)] = p
+            bad += point_cost(p, sp.duty_slack)
+    owed = list(sp.screen) + [check_key(c, v) for c, vs in (sp.check or {}).items() for v in vs]
+    screened = [rec["points"][k] for k in owed if k in rec["points"]]
+    rec["screen_pass"] = len(screened) == len(owed) and all(
         p["pass"] and abs(p["duty"] - DUTY_CENTER) <= sp.duty_slack for p in screened)
     cost = bad
     if bad < HOPELESS:
@@ -263,28 +279,18 @@ def evaluate(sp: Space, template: str, internal: list[str], cell: str, sizes: di
     return rec
 
 
-def lowest_vddl(net: Path, cell: str, case: str, run_dir: Path, lo: float = 0.10, hi: float = 0.60,
-                resolution: float = VMIN_RESOLUTION) -> dict:
-    """Bisection (nominal VDDL) to `resolution`, for ranking the finalists (make vmin gives the cell's figure)."""
-    pts = []
+def check_key(case: str, v: float) -> str:
+    return f"check_{case}_{v:g}"
 
-    def ok(v):
-        p = run_point(net, cell, case, v, run_dir / f"{case}_{v:.4f}")
-        pts.append((round(v, 4), p["pass"]))
-        return p["pass"]
 
-    if not ok(hi):
-        return {"lowest_v": None, "points": pts}
-    if ok(lo):
-        return {"lowest_v": lo, "points": pts}
-    a, b = lo, hi
-    while b - a > resolution:
-        m = (a + b) / 2
-        if ok(m):
-            b = m
-        else:
-            a = m
-    return {"lowest_v": round(b, 4), "points": pts}
+def lowest_vddl(net: Path, cell: str, case: str, run_dir: Path) -> dict:
+    """The finalist's lowest converting VDDL (nominal) by kuls.char.vmin's procedure: bisection to 5 mV on
+    [0.10, 0.60] V, then every 25 mV above it must convert too (else the figure moves up to where they all do).
+    For ranking the finalists; `make vmin` on the extracted netlist gives the cell's figure."""
+    r = vmin.find_vmin(lambda v: run_point(net, cell, case, v, run_dir / f"{case}_{v:.4f}"),
+                       resolution=VMIN_RESOLUTION, spot_step=VMIN_SPOT_V)
+    return {"lowest_v": r["lowest_vddl_nominal_v"], "spot_check_pass": r["spot_check_pass"],
+            "points": [(p["vddl_nominal_v"], p["pass"]) for p in r["points"]]}
 
 
 def device_kinds(template: str) -> dict[str, str]:
@@ -368,8 +374,8 @@ def search(cell: str, space_path: Path, out_dir: Path, jobs: int) -> dict:
     return {"schema": "kuls.sizing/1", "cell": cell, "space": str(space_path.relative_to(ROOT)), "seed": sp.seed,
             "counts": {"random": sp.n_random, "refine": sp.rounds * sp.per_round, "evaluated": len(done),
                        "screen_pass": sum(x["screen_pass"] for x in done.values()), "finalists": len(finals)},
-            "screen": sp.screen, "allowance_ff": sp.allowance_ff, "duty_slack": sp.duty_slack,
-            "runtime_s": round(time.monotonic() - t0, 1), "finalists": finals,
+            "screen": sp.screen, "check": sp.check or {}, "allowance_ff": sp.allowance_ff, "duty_slack": sp.duty_slack,
+            "runtime_s": round(time.monotonic() - t0, 1), "finalists": finals, "vmin_spot_v": VMIN_SPOT_V,
             "all": sorted(done.values(), key=lambda x: x["id"])}
 
 
@@ -379,9 +385,10 @@ def summary(res: dict) -> dict:
     corner, temp, vdd, _ = CASES[FIGURE_CASE]
     keep = ("id", "rank", "stage", "cost", "vmin", "static_w_tt_0p4", "pmos_row_um", "sizes")
     return {"schema": "kuls.sizing-summary/1", "cell": res["cell"], "space": res["space"], "seed": res["seed"],
-            "counts": res["counts"], "screen": res["screen"], "allowance_ff": res["allowance_ff"],
+            "counts": res["counts"], "screen": res["screen"], "check": res.get("check", {}),
+            "allowance_ff": res["allowance_ff"],
             "duty_slack": res["duty_slack"], "duty_center": DUTY_CENTER, "duty_gate": [bench.DUTY_MIN, bench.DUTY_MAX],
-            "vmin_resolution_v": VMIN_RESOLUTION,
+            "vmin_resolution_v": VMIN_RESOLUTION, "vmin_spot_v": res.get("vmin_spot_v"),
             "figure_point": {"case": FIGURE_CASE, "corner": corner, "temp_c": temp, "vdd_v": vdd,
                              "vddl_v": FIGURE_VDDL},
             "finalists": [{**{k: r.get(k) for k in keep},
@@ -402,8 +409,16 @@ def report(s: dict) -> str:
            f"evaluated), {c['screen_pass']} passed every screen point; the {c['finalists']} best bisected for "
            f"their lowest VDDL ({s['vmin_resolution_v'] * 1e3:g} mV) and run through the bench's long static holds "
            f"at {fp['corner']}, VDDL {fp['vddl_v']:g} V. Each internal node carries {s['allowance_ff']:g} fF for "
-           f"wiring. Candidate c0000 is the committed sizing (search.yaml's start); its rank and figures are listed "
-           f"below whether or not it is a finalist.", "",
+           f"wiring. Candidate c0000 is search.yaml's `start`; its rank and figures are listed below whether or not "
+           f"it is a finalist. The cell's Hdl21 source (cells/{cell}/{cell}.py) says which sizing it took.",
+           *([] if not s.get("vmin_spot_v") else [
+               "", f"Each finalist's lowest VDDL is also run every {s['vmin_spot_v'] * 1e3:g} mV above its bisection "
+               "point up to 0.6 V (kuls.char.vmin's procedure); where one fails, the figure moves up above it."]),
+           *([] if not s.get("check") else [
+               "", "Check points above the screen, judged the same way (a candidate must convert there too): "
+               + "; ".join(f"{k} " + ", ".join(f"{v:g}" for v in vs) + " V" for k, vs in s["check"].items())
+               + "."]),
+           "",
            "Screen points (nominal VDDL): " + ", ".join(f"{k} {v:g} V" for k, v in s["screen"].items())
            + f"; duty must lie within {s['duty_center']:g} +- {s['duty_slack']:g} "
            "for the search's cost to be zero there (the bench's gate is "

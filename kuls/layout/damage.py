@@ -11,6 +11,8 @@ DRC:
 - ``spacing_cut(g, "Metal1", "M1_b")``: the closest pair of different-net shapes on a layer is brought to
   exactly one grid step (0.005 um) under the rule by growing one shape toward the other.
 LVS:
+Each family's sites are in FAMILIES (TSCWLS: MC5, VOB, MC2/MC1, VZ; WLS: MW5, MW1/MW2, VZ); DAMAGES picks them
+by the cell's name, so every cell of a family gets the same damages.
 - ``remove_contact(g, "MC5.D")``: removes the contact(s) of one terminal column (MC5's drain has one);
 - ``cut_feedback(g)``: cuts the VOB wire beside MC5's gate contact (MC5's gate then floats: VOB -> MC5 cut);
   ``cut_feedback(g, tie="VSS")`` also wires MC5's gate to VSS (series PMOS always on, for benches);
@@ -486,16 +488,28 @@ def swap_inputs(g: Gen, a_dev: str = "MC2", b_dev: str = "MC1") -> Gen:
     compares, which is what "inputs swapped" means for this circuit. MC6 is the second stage's pull-down, not a
     core input, so it keeps VINB (with MC1 it is one of VINB's three core gates; taking MC1 keeps both nets'
     fan-out counts unchanged, so only which device sits where tells the netlists apart)."""
-    d = _clone(g)
     na, nb = g.devs[a_dev].g, g.devs[b_dev].g
     if na == nb:
         raise LayoutError(f"swap_inputs: {a_dev} and {b_dev} share the gate net {na}")
-    isl_a, cut_a = _cut_gate_off(d, a_dev)
-    isl_b, cut_b = _cut_gate_off(d, b_dev)
-    _move(d, isl_a, na, nb)
-    _move(d, isl_b, nb, na)
-    pa = _connect(d, isl_a, nb)
-    pb = _connect(d, isl_b, na)
+    # the first jumper may pass where the second must start (kuls_wls_x1: MW1's jumper to VINB runs by MW2's
+    # small gate pad): then the two are drawn in the other order
+    for first_a in (True, False):
+        d = _clone(g)
+        isl_a, cut_a = _cut_gate_off(d, a_dev)
+        isl_b, cut_b = _cut_gate_off(d, b_dev)
+        _move(d, isl_a, na, nb)
+        _move(d, isl_b, nb, na)
+        try:
+            if first_a:
+                pa = _connect(d, isl_a, nb)
+                pb = _connect(d, isl_b, na)
+            else:
+                pb = _connect(d, isl_b, na)
+                pa = _connect(d, isl_a, nb)
+            break
+        except LayoutError:
+            if not first_a:
+                raise
     check_nets(d)
     d.notes.append(f"damage: gates of {a_dev} ({na} -> {nb}, cut at {', '.join(map(str, cut_a))}, jumper "
                    f"{_note_path(pa)}) and {b_dev} ({nb} -> {na}, cut at {', '.join(map(str, cut_b))}, jumper "
@@ -538,14 +552,41 @@ def rewired_reference(text: str, rewired: Dict[str, str]) -> str:
     return "\n".join(out)
 
 
+# Where each family's damages strike (device and net names of its Hdl21 source). TSCWLS (x1, x2): MC5's drain
+# contact (VN, the mirror's input branch), the VOB -> MC5 feedback, the complementary input pair MC2/MC1, VZ.
+# WLS: MW5's drain contact (VN), its input pair MW1 (VIN, left branch) / MW2 (VINB, pulls VZ) -- the asymmetric
+# core's two inputs -- and VZ, the node the mirror charges (MW4's drain to MW5's gate and the buffer). WLS has
+# no feedback wire of its own to cut: MW5's gate is VZ itself, the paper's negative feedback.
+FAMILIES = {
+    "tscwls": {"contact": "MC5.D", "feedback": ("MC5", "VOB"), "swap": ("MC2", "MC1"), "node": "VZ"},
+    "wls": {"contact": "MW5.D", "feedback": None, "swap": ("MW1", "MW2"), "node": "VZ"},
+}
+
+
+def family(g: Gen) -> dict:
+    """The damage sites of g's cell, by its family (kuls_<family>_x<drive>)."""
+    cell = g.s.cell
+    fam = cell.removeprefix("kuls_").rsplit("_", 1)[0]
+    if fam not in FAMILIES:
+        raise LayoutError(f"{cell}: no damage sites for family {fam!r} (known: {', '.join(FAMILIES)})")
+    return FAMILIES[fam]
+
+
+def _feedback(g: Gen, tie: str | None = None) -> Gen:
+    fb = family(g)["feedback"]
+    if fb is None:
+        raise LayoutError(f"{g.s.cell}: its family has no feedback wire to cut")
+    return cut_feedback(g, fb[0], fb[1], tie=tie)
+
+
 DAMAGES = {
     "spacing_m1": lambda g: spacing_cut(g, "Metal1", "M1_b"),
     "spacing_poly": lambda g: spacing_cut(g, "GatPoly", "Gat_b"),
-    "no_contact": lambda g: remove_contact(g, "MC5.D"),
-    "feedback_cut": cut_feedback,
-    "feedback_cut_vss": lambda g: cut_feedback(g, tie="VSS"),
-    "inputs_swapped": swap_inputs,
-    "node_cut": lambda g: cut_node(g, "VZ"),
+    "no_contact": lambda g: remove_contact(g, family(g)["contact"]),
+    "feedback_cut": _feedback,
+    "feedback_cut_vss": lambda g: _feedback(g, tie="VSS"),
+    "inputs_swapped": lambda g: swap_inputs(g, *family(g)["swap"]),
+    "node_cut": lambda g: cut_node(g, family(g)["node"]),
 }
 
 
@@ -565,7 +606,13 @@ def main(argv=None) -> int:
     for key, fn in DAMAGES.items():
         if a.only and key not in a.only:
             continue
-        d = fn(g)
+        try:
+            d = fn(g)
+        except LayoutError as e:
+            if "no feedback wire" in str(e):     # not a damage of this family
+                print(f"{a.cell} {key}: {e}")
+                continue
+            raise
         p = write(d, out / f"{a.cell}_{key}.gds", a.cell)
         print(f"{p}: {d.notes[-1]}")
     return 0

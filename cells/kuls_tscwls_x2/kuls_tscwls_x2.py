@@ -1,0 +1,33 @@
+"""kuls_tscwls_x2: TSCWLS level shifter, drive 2 -- the cell's source of truth (Hdl21).
+
+The same circuit and the same core, input stage and first buffer inverter as kuls_tscwls_x1 (its sizes, imported);
+the output inverter MB2 is twice as wide, so that into 200 fF it is no slower than x1 into 100 fF (the kit's _2
+cells against their _1). MB1 stays: it drives MB2's gates and MC5's, and the delay is set by the core at low VDDL.
+Export the netlists with
+    build/venv-hdl21/bin/python -m kuls.circuits.export kuls_tscwls_x2
+"""
+import dataclasses
+import importlib.util
+from pathlib import Path
+
+from kuls.circuits.pieces import MosSize as S
+from kuls.circuits.tscwls import tscwls
+
+CELL = "kuls_tscwls_x2"
+
+
+def _x1_sizes():
+    src = Path(__file__).resolve().parents[1] / "kuls_tscwls_x1" / "kuls_tscwls_x1.py"
+    spec = importlib.util.spec_from_file_location("kuls_cell_kuls_tscwls_x1_sizes", src)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod.SIZES
+
+
+# MB2: x1's 0.515 / 0.315 um doubled, as two fingers of x1's width (a single 1.03 um finger leaves its gate
+# contact no room under the PT row, against the VDD rail)
+SIZES = dataclasses.replace(_x1_sizes(), MB2P=S(1.03, 0.13, 2), MB2N=S(0.63, 0.13, 2))
+
+
+def module():
+    return tscwls(CELL, SIZES)
