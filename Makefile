@@ -8,7 +8,7 @@ export PDK   := ihp-sg13g2
 NUM_CORES    ?= 2
 export NUM_CORES
 BUILD        := build
-CELLS        := kuls_tscwls_x1
+CELLS        := kuls_tscwls_x1 kuls_tscwls_x2 kuls_wls_x1
 CELL         ?= kuls_tscwls_x1
 PY           := $(BUILD)/venv/bin/python
 PYH          := $(BUILD)/venv-hdl21/bin/python

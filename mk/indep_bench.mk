@@ -6,4 +6,6 @@
 .PHONY: indep-bench
 
 indep-bench:
-	$(PY) -m kuls.signoff.indep_bench --cell $(CELL) --jobs $(NUM_CORES)
+	@rc=0; for c in $(CELLS); do \
+	  $(PY) -m kuls.signoff.indep_bench --cell $$c --jobs $(NUM_CORES) || rc=1; \
+	done; exit $$rc

@@ -381,8 +381,11 @@ def test_damage_offered_for_the_cell(monkeypatch):
     cell = "kuls_tscwls_x1"
     assert catalogue._damage_trial(ROOT, cell, "no_contact") is None
     assert catalogue._damage_trial(ROOT, cell, "no_such_damage") == "kuls/layout/damage.py has no no_such_damage"
-    assert catalogue._damage_trial(ROOT, "kuls_wls_x1", "no_contact") == \
-        "no layout to damage (cells/kuls_wls_x1/sticks.py missing)"
+    assert catalogue._damage_trial(ROOT, "kuls_cls_x1", "no_contact") == \
+        "no layout to damage (cells/kuls_cls_x1/sticks.py missing)"
+    # by family: WLS's contact (MW5) applies, its feedback cut does not (MW5's gate is VZ itself)
+    assert catalogue._damage_trial(ROOT, "kuls_wls_x1", "no_contact") is None
+    assert "has no feedback wire" in catalogue._damage_trial(ROOT, "kuls_wls_x1", "feedback_cut")
 
     def misfit(g):
         raise LayoutError("no MC5 here")

@@ -325,7 +325,7 @@ def test_bench_report_refuses_schematic(root, tmp_path):
 def test_ci_steps_hold_the_gates():
     names = [t for t, _ in ci.STEPS]
     i = names.index("bench-check")
-    assert names[i + 1:i + 3] == ["mc-ci", "vmin-check"]
-    assert names[:i + 1] == ["netlist-check", "cells", "drc", "lvs", "lvs-magic", "pex", "bench-check"]
-    assert names[i + 3:] == ["lefcheck", "viewcheck", "indep", "indep-bench", "pinaccess", "figcheck", "xor", "block",
+    assert names[i + 1:i + 4] == ["drive-check", "mc-ci", "vmin-check"]
+    assert names[:i + 1] == ["netlist-check", "cells", "drc", "drc-mixed", "lvs", "lvs-magic", "pex", "bench-check"]
+    assert names[i + 4:] == ["lefcheck", "viewcheck", "indep", "indep-bench", "pinaccess", "figcheck", "xor", "block",
                                "pytest"]

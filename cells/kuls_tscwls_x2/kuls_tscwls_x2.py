@@ -1,8 +1,9 @@
 """kuls_tscwls_x2: TSCWLS level shifter, drive 2 -- the cell's source of truth (Hdl21).
 
 The same circuit and the same core, input stage and first buffer inverter as kuls_tscwls_x1 (its sizes, imported);
-the output inverter MB2 is twice as wide, so that into 200 fF it is no slower than x1 into 100 fF (the kit's _2
-cells against their _1). MB1 stays: it drives MB2's gates and MC5's, and the delay is set by the core at low VDDL.
+the output inverter MB2 is wider, so that into 200 fF it is no slower than x1 into 100 fF (the kit's _2 cells
+against their _1; `python -m kuls.char.drive --cell kuls_tscwls_x2` measures it). MB1 stays: it drives MB2's gates
+and MC5's, and the delay is set by the core at low VDDL.
 Export the netlists with
     build/venv-hdl21/bin/python -m kuls.circuits.export kuls_tscwls_x2
 """
@@ -24,9 +25,11 @@ def _x1_sizes():
     return mod.SIZES
 
 
-# MB2: x1's 0.515 / 0.315 um doubled, as two fingers of x1's width (a single 1.03 um finger leaves its gate
-# contact no room under the PT row, against the VDD rail)
-SIZES = dataclasses.replace(_x1_sizes(), MB2P=S(1.03, 0.13, 2), MB2N=S(0.63, 0.13, 2))
+# MB2: two fingers of 0.68 / 0.42 um (2.64 x x1's 0.515 / 0.315): into 200 fF it is then 0.65 % faster than x1 into
+# 100 fF (reports/results/drive_kuls_tscwls_x2.json). Exactly 2 x was 0.5 % slower: MB1, kept, drives twice the
+# gate; a wider MB1 was slower still (it loads VZ, which the core pulls at VDDL-level gate drive). A single 1.03 um
+# finger leaves its gate contact no room under the PT row, against the VDD rail.
+SIZES = dataclasses.replace(_x1_sizes(), MB2P=S(1.36, 0.13, 2), MB2N=S(0.84, 0.13, 2))
 
 
 def module():

@@ -22,10 +22,12 @@ STEPS = [
     ("netlist-check", "rebuild the schematics from the Hdl21 sources; committed CDL/SPICE equal them"),
     ("cells", "rebuild every cell's GDS from its stick diagram"),
     ("drc", "kit DRC (--no_density): cell alone and abutment arrays"),
+    ("drc-mixed", "kit DRC of the array mixing every shifter, each beside each other in all orientations"),
     ("lvs", "kit LVS (deep) against the Hdl21 schematic"),
     ("lvs-magic", "Magic extraction + Netgen LVS (kit setup) against the Hdl21 SPICE; pin shapes rectangles"),
     ("pex", "parasitic extraction (klayout-pex)"),
     ("bench-check", "paper bench on the extracted netlist, mos_tt and mos_ss: the committed records within 0.1 %"),
+    ("drive-check", "each xN into N x 100 fF against its x1 into 100 fF: the committed ratio within 0.1 %"),
     ("mc-ci", "local-mismatch Monte Carlo, 20 samples at tt VDDL 0.30 V, fixed seed: every sample converts"),
     ("vmin-check", "lowest converting VDDL re-run (3 cases): within the resolution of the committed figures"),
     ("lefcheck", "LEF regenerated equals committed; pins lie on their shapes; DIRECTION/USE, OBS cover and "

@@ -9,7 +9,9 @@ Arrays (names: <cell>_arr_stack, <cell>_arr_single):
           kit cell whose NWell reaches farthest toward us), a kit MX row (VSS on
           top) under the whole block and a kit R0 row (VSS at the bottom) over it;
 - single: one row of our cells (R0, MY, R0) with kit MX cells right under it and kit R0 cells right over it,
-          and kit cells left and right.
+          and kit cells left and right;
+- mixed (kuls_shifters_arr_mixed, `--mixed CELL...`): every shifter beside every other in both orders, R0/MY
+          and MX/R180 rows (build_mixed), kit cells around as in stack.
 
     python -m kuls.layout.array --cell kuls_tscwls_x1 [--gds build/<cell>/<cell>.gds] [--out-dir build/<cell>]
 """
@@ -57,95 +59,121 @@ def _bnd_width(cell: db.Cell, bnd_layer: int) -> int:
 
 
 def build_arrays(cell: str, gds: Path, out_dir: Path) -> List[Tuple[str, Path]]:
+    """The stack and single arrays of one cell (module doc)."""
+    slots = {"stack": [[(cell, "R0"), (cell, "R0"), (cell, "MY")], [(cell, "MX"), (cell, "MX"), (cell, "R180")]],
+             "single": [[(cell, "R0"), (cell, "MY"), (cell, "R0")]]}
+    return [_array(f"{cell}_arr_{kind}", {cell: gds}, rows, out_dir) for kind, rows in slots.items()]
+
+
+def build_mixed(gds: dict, out_dir: Path, name: str = "kuls_shifters_arr_mixed") -> Tuple[str, Path]:
+    """Every shifter beside every other, in both orders and all four orientations: row 0 (R0/MY alternating)
+    walks every ordered pair of different cells once (an Euler circuit of the complete directed graph), row 1
+    (MX/R180) the same walk reversed; kit cells around as in the stack array."""
+    seq = pair_walk(list(gds))
+    rows = [[(c, "R0" if i % 2 == 0 else "MY") for i, c in enumerate(seq)],
+            [(c, "MX" if i % 2 == 0 else "R180") for i, c in enumerate(seq[::-1])]]
+    return _array(name, gds, rows, out_dir)
+
+
+def pair_walk(cells: List[str]) -> List[str]:
+    """A sequence in which each ordered pair (a, b) of different cells follows each other exactly once
+    (Hierholzer's circuit on the complete directed graph; one cell alone: itself)."""
+    if len(cells) < 2:
+        return list(cells)
+    out_edges = {c: [d for d in cells if d != c] for c in cells}
+    stack, walk = [cells[0]], []
+    while stack:
+        v = stack[-1]
+        if out_edges[v]:
+            stack.append(out_edges[v].pop(0))
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+def _array(name: str, gds: dict, rows: list, out_dir: Path) -> Tuple[str, Path]:
+    """Rows of (cell, orientation) slots from y = 0 up (double height each), kit cells at both ends of each row
+    and kit rows under and over the block; written to out_dir/<name>.gds with only the array's hierarchy."""
     rules = load_rules()
     bnd = rules.layers["prBoundary.bnd"]
-    out = []
-    for kind in ("stack", "single"):
-        ly = db.Layout()
-        ly.read(str(gds))
-        ours = ly.cell(cell)
-        if ours is None:
-            raise RuntimeError(f"{gds} has no cell {cell}")
-        kit = db.Layout()
-        kit.read(str(kit_gds()))
-        # copy the kit cells we use into our layout (test array only)
-        kitcells = {}
-        for n in KIT_CELLS:
-            src = kit.cell(n)
-            dst = ly.create_cell(n)
-            dst.copy_tree(src)
-            kitcells[n] = dst
-        bl = ly.layer(*bnd)
-        dbu = ly.dbu
-        W = _bnd_width(ours, bl)
-        H = int(round(F.CELL_H / dbu))
-        RH = int(round(F.ROW_H / dbu))
-        name = f"{cell}_arr_{kind}"
-        top = ly.create_cell(name)
-        k = [0]
+    ly = db.Layout()
+    for cell, path in gds.items():
+        ly.read(str(path))
+        if ly.cell(cell) is None:
+            raise RuntimeError(f"{path} has no cell {cell}")
+    kit = db.Layout()
+    kit.read(str(kit_gds()))
+    # copy the kit cells we use into our layout (test array only)
+    kitcells = {}
+    for n in KIT_CELLS:
+        dst = ly.create_cell(n)
+        dst.copy_tree(kit.cell(n))
+        kitcells[n] = dst
+    bl = ly.layer(*bnd)
+    dbu = ly.dbu
+    H = int(round(F.CELL_H / dbu))
+    RH = int(round(F.ROW_H / dbu))
+    top = ly.create_cell(name)
+    k = [0]
 
-        def next_kit():
-            c = kitcells[KIT_CELLS[k[0] % len(KIT_CELLS)]]
-            k[0] += 1
-            return c
+    def next_kit():
+        c = kitcells[KIT_CELLS[k[0] % len(KIT_CELLS)]]
+        k[0] += 1
+        return c
 
-        def place(c: db.Cell, x: int, y: int, rot: str) -> int:
-            """Place cell c with its boundary's lower-left at (x, y_row) in orientation rot; returns width."""
+    def place(c: db.Cell, x: int, y: int, rot: str) -> int:
+        """Place cell c with its boundary's lower-left at (x, y_row) in orientation rot; returns width."""
+        w = _bnd_width(c, bl)
+        h = c.bbox_per_layer(bl).height()
+        tr = {"R0": db.Trans(0, False, x, y), "MX": db.Trans(0, True, x, y + h),
+              "MY": db.Trans(2, True, x + w, y), "R180": db.Trans(2, False, x + w, y + h)}[rot]
+        top.insert(db.CellInstArray(c.cell_index(), tr))
+        return w
+
+    def kit_row(x0: int, x1: int, y: int, rot: str) -> None:
+        x = x0
+        while x < x1:
+            x += place(next_kit(), x, y, rot)
+
+    # beside our cells: the kit cells whose wells reach farthest toward us (NW.b1 from our VDDL well)
+    reach = kit_nwell_reach(kit)
+    toward_right = kit.cell(max(reach, key=lambda n: (reach[n][1], n))).name
+    toward_left = kit.cell(max(reach, key=lambda n: (reach[n][0], n))).name
+    for n in {toward_right, toward_left} - set(kitcells):
+        kitcells[n] = ly.create_cell(n)
+        kitcells[n].copy_tree(kit.cell(n))
+
+    def kit_side(x_right_edge: int, y: int, left: bool) -> int:
+        """Kit R0 cell (bottom half) and kit MX cell (top half) beside a double-height slot at y: one the
+        farthest-reaching well cell, one from the tiled set."""
+        ws = []
+        for dy, rot in ((0, "R0"), (RH, "MX")):
+            c = kitcells[toward_right if left else toward_left] if dy == 0 else next_kit()
             w = _bnd_width(c, bl)
-            h = c.bbox_per_layer(bl).height()
-            tr = {"R0": db.Trans(0, False, x, y), "MX": db.Trans(0, True, x, y + h),
-                  "MY": db.Trans(2, True, x + w, y), "R180": db.Trans(2, False, x + w, y + h)}[rot]
-            top.insert(db.CellInstArray(c.cell_index(), tr))
-            return w
+            place(c, x_right_edge - w if left else x_right_edge, y + dy, rot)
+            ws.append(w)
+        return max(ws)
 
-        def kit_row(x0: int, x1: int, y: int, rot: str) -> None:
-            x = x0
-            while x < x1:
-                x += place(next_kit(), x, y, rot)
-
-        # beside our cells: the kit cells whose wells reach farthest toward us (NW.b1 from our VDDL well)
-        reach = kit_nwell_reach(kit)
-        toward_right = kit.cell(max(reach, key=lambda n: (reach[n][1], n))).name
-        toward_left = kit.cell(max(reach, key=lambda n: (reach[n][0], n))).name
-        for n in {toward_right, toward_left} - set(kitcells):
-            kitcells[n] = ly.create_cell(n)
-            kitcells[n].copy_tree(kit.cell(n))
-
-        def kit_side(x_right_edge: int, y: int, left: bool) -> int:
-            """Kit R0 cell (bottom half) and kit MX cell (top half) beside a double-height slot at y: one the
-            farthest-reaching well cell, one from the tiled set."""
-            ws = []
-            for dy, rot in ((0, "R0"), (RH, "MX")):
-                c = kitcells[toward_right if left else toward_left] if dy == 0 else next_kit()
-                w = _bnd_width(c, bl)
-                place(c, x_right_edge - w if left else x_right_edge, y + dy, rot)
-                ws.append(w)
-            return max(ws)
-
-        if kind == "stack":
-            orients = [("R0", "R0", "MY"), ("MX", "MX", "R180")]
-        else:
-            orients = [("R0", "MY", "R0")]
-        n = len(orients[0])
-        for r_i, row in enumerate(orients):
-            y = r_i * H
-            for i, rot in enumerate(row):
-                place(ours, i * W, y, rot)
-            kit_side(0, y, left=True)
-            kit_side(n * W, y, left=False)
-        # kit rows below and above the whole block, spanning it and its side cells
-        widest = max(_bnd_width(c, bl) for c in kitcells.values())   # reach past the side cells
-        span0, span1 = -widest, n * W + widest
-        kit_row(span0, span1, -RH, "MX")                 # VSS on top, meets our bottom edge
-        kit_row(span0, span1, len(orients) * H, "R0")    # VSS at the bottom, meets our top edge
-        # keep only the array hierarchy in this file
-        path = out_dir / f"{name}.gds"
-        out_dir.mkdir(parents=True, exist_ok=True)
-        opt = db.SaveLayoutOptions()
-        opt.add_cell(top.cell_index())
-        ly.write(str(path), opt)
-        out.append((name, path))
-    return out
+    right = 0
+    for r_i, row in enumerate(rows):
+        y = r_i * H
+        x = 0
+        for cell, rot in row:
+            x += place(ly.cell(cell), x, y, rot)
+        kit_side(0, y, left=True)
+        kit_side(x, y, left=False)
+        right = max(right, x)
+    # kit rows below and above the whole block, spanning it and its side cells
+    widest = max(_bnd_width(c, bl) for c in kitcells.values())   # reach past the side cells
+    span0, span1 = -widest, right + widest
+    kit_row(span0, span1, -RH, "MX")                 # VSS on top, meets our bottom edge
+    kit_row(span0, span1, len(rows) * H, "R0")       # VSS at the bottom, meets our top edge
+    path = out_dir / f"{name}.gds"
+    out_dir.mkdir(parents=True, exist_ok=True)
+    opt = db.SaveLayoutOptions()
+    opt.add_cell(top.cell_index())
+    ly.write(str(path), opt)
+    return name, path
 
 
 def main(argv=None) -> int:
@@ -153,7 +181,14 @@ def main(argv=None) -> int:
     ap.add_argument("--cell", default="kuls_tscwls_x1")
     ap.add_argument("--gds", default=None)
     ap.add_argument("--out-dir", default=None)
+    ap.add_argument("--mixed", nargs="+", metavar="CELL", help="instead: the mixed array of these cells "
+                    "(GDS from build/<cell>/<cell>.gds)")
     a = ap.parse_args(argv)
+    if a.mixed:
+        out_dir = Path(a.out_dir) if a.out_dir else REPO / "build" / "arrays"
+        name, path = build_mixed({c: REPO / "build" / c / f"{c}.gds" for c in a.mixed}, out_dir)
+        print(f"{path} (top {name})")
+        return 0
     gds = Path(a.gds) if a.gds else REPO / "build" / a.cell / f"{a.cell}.gds"
     out_dir = Path(a.out_dir) if a.out_dir else REPO / "build" / a.cell
     for name, path in build_arrays(a.cell, gds, out_dir):
