@@ -30,6 +30,10 @@ Sources per document
   input PULSE of the deck each ran (build/<cell>/char/bench_<kind>_<corner>/tran/deck.sp); Monte Carlo table
   from reports/results/mc_<cell>_<case>.json and the case's conditions in kuls/char/mc.py (CASES, read as
   data); pin access from build/results/pinaccess_<cell>.json.
+- reports/compare.md: reports/results/compare.json (kuls.compare/1: each EDP also as delay x energy, each ratio
+  also as the first cell's EDP over the reference cell's), the committed vmin files reports/results/vmin_<cell>.json
+  it names (a missing one must read "not measured yet"), kuls/char/vmin.py's CASES (read as data) and the lines of
+  the reference file it quotes (compared whole with the file).
 - reports/sizing_<cell>.md: the committed summary reports/results/sizing_<cell>.json of `make sizing`, and
   cells/<cell>/search.yaml where they state the same (seed, counts, screen points, allowance, start sizes).
 - cells/<cell>/datasheet.md: the committed Liberty (units as declared), the committed LEF, the committed CDL,
@@ -58,7 +62,7 @@ KIT_SITE = "CoreSite"
 
 # printed unit -> SI factor (its own table: a target's `scale` must agree with it)
 UNITS = {"V": 1.0, "mV": 1e-3, "ns": 1e-9, "ps": 1e-12, "fJ": 1e-15, "pJ": 1e-12, "nW": 1e-9, "uW": 1e-6,
-         "fF": 1e-15, "sites": 1.0, "samples": 1.0}
+         "fF": 1e-15, "sites": 1.0, "samples": 1.0, "ratio": 1.0}
 SI = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 REL = 1e-9      # floating-point slack on the half unit: exactly at the half passes, 1e-6 of a unit past fails
 
@@ -510,21 +514,26 @@ def added_reasons(root: Path, cell: str) -> dict[str, str]:
     return {}
 
 
-def mc_cases(root: Path) -> dict[str, dict]:
-    """kuls/char/mc.py's CASES, read as data: {case: {corner, temp_c, vdd, vddl_nominal, vddl_factor, runs}}."""
-    tree = ast.parse((root / "kuls" / "char" / "mc.py").read_text())
+def cases_literal(root: Path, rel: str, cls: str) -> dict[str, dict]:
+    """The CASES literal of a module, read as data: {case: {field of cls: value}} (positional arguments)."""
+    tree = ast.parse((root / rel).read_text())
     fields, cases = None, None
     for node in tree.body:
-        if isinstance(node, ast.ClassDef) and node.name == "McCase":
+        if isinstance(node, ast.ClassDef) and node.name == cls:
             fields = [s.target.id for s in node.body if isinstance(s, ast.AnnAssign)]
         if isinstance(node, ast.Assign) and any(getattr(t, "id", None) == "CASES" for t in node.targets):
             cases = node.value
     if fields is None or not isinstance(cases, ast.Dict):
-        raise SourceError("kuls/char/mc.py: no McCase fields or CASES literal")
+        raise SourceError(f"{rel}: no {cls} fields or CASES literal")
     out = {}
     for k, v in zip(cases.keys, cases.values):
         out[ast.literal_eval(k)] = dict(zip(fields, (ast.literal_eval(a) for a in v.args)))
     return out
+
+
+def mc_cases(root: Path) -> dict[str, dict]:
+    """kuls/char/mc.py's CASES, read as data: {case: {corner, temp_c, vdd, vddl_nominal, vddl_factor, runs}}."""
+    return cases_literal(root, "kuls/char/mc.py", "McCase")
 
 
 # ============================================================================================ targets
@@ -1295,7 +1304,8 @@ def check_pending(root: Path) -> Doc:
         want = {"id": [Q(rid, "the catalogue item / target id")], "kind": [o.kind], "item": o.item, "target": o.target,
                 "issue": [N(o.issue, "docs/catalogue.yaml / docs/targets.yaml issue")]}
         if o.kind == "figure":
-            want.update(measured=o.measured, source=[o.source], key=[o.key],
+            want.update(measured=o.measured, source=[Q(o.source, "docs/targets.yaml file")],
+                        key=[Q(o.key, "docs/targets.yaml key / reader")],
                         value=["null"] if o.value is None else [N(o.value, f"{o.source} {o.key}")])
         for name, parts in want.items():
             if name not in fields:
@@ -1472,6 +1482,224 @@ def check_sizing(root: Path, cell: str) -> Doc:
     return doc
 
 
+# ============================================================================================ the comparison report
+
+COMPARE_HEADER = ["cell", "delay ns (rise / fall)", "E/transition fJ", "static nW", "EDP fJ·ns", "duty", "converts"]
+
+
+def _sections(doc: Doc) -> list[tuple[int, int]]:
+    """(first, end) line ranges of the document's `## ` sections."""
+    heads = doc.find("## ") + [len(doc.lines)]
+    return list(zip(heads[:-1], heads[1:]))
+
+
+def check_compare(root: Path) -> Doc:
+    """reports/compare.md against reports/results/compare.json (schema kuls.compare/1), the committed vmin files
+    it names (reports/results/vmin_<cell>.json, kuls.vmin/2), the vmin cases of kuls/char/vmin.py (read as data)
+    and the reference file whose lines it quotes. Each EDP is checked against delay x energy and each ratio against
+    the first cell's EDP over the reference cell's, as well as against the values the result file holds."""
+    doc = Doc(root, "reports/compare.md")
+    rel = "reports/results/compare.json"
+    if not doc.text:
+        doc.finish()
+        return doc
+    try:
+        d = read_json(root / rel, "kuls.compare/1")
+        cell, ref, pts, s = d["cell"], d["reference"], d["points"], d["setup"]
+        cols, vc, vm, pq = d["vmin_columns"], d["vmin_cases"], d["vmin"], d["paper"]
+        defs = cases_literal(root, "kuls/char/vmin.py", "VminCase")
+    except (OSError, SourceError, KeyError, ValueError) as e:
+        doc.fail(None, f"{rel}: {e} (`make compare`)")
+        doc.unsourced = True
+        doc.finish()
+        return doc
+    cells = (cell, ref)
+    if d.get("netlist_kind") != "pex":
+        doc.fail(None, f"{rel}: netlist_kind {d.get('netlist_kind')!r}; the report states the extracted netlists")
+    for i in doc.find("# "):
+        doc.match(i, doc.line(i), [f"# {cell} against {ref}"], "title")
+    figs = {k: {c: p["cells"][c]["figures"] for c in cells} for k, p in pts.items()}
+
+    def all_figs(key):
+        return [f[c][key] for f in figs.values() for c in cells]
+    for i in doc.find("Both cells on the same bench"):
+        doc.match(i, doc.line(i), [
+            "Both cells on the same bench in the same run, extracted netlists (", Q(d["netlist_kind"], rel), "): ",
+            Q(s["corner"], f"{rel} setup.corner"), ", ", N(s["temp_c"], f"{rel} setup.temp_c"), " °C, VDD ",
+            N([s["vdd"]] + all_figs("vdd_v"), f"{rel} setup.vdd, figures.vdd_v"), " V, A ",
+            N([s["freq_hz"] / 1e6] + [1e-6 / x for x in all_figs("period_s")],
+              f"{rel} setup.freq_hz, figures.period_s"),
+            " MHz with ", N(s["edge_s"] * 1e9, f"{rel} setup.edge_s"), " ns edges, ",
+            N(s["cload_f"] * 1e15, f"{rel} setup.cload_f"), " fF load.", WILD, " after ",
+            N([s["hold_s"] * 1e3] + [x * 1e3 for x in all_figs("static_hold_s")],
+              f"{rel} setup.hold_s, figures.static_hold_s"), " ms holds;", WILD, " Ratio = EDP of ",
+            Q(cell, f"{rel} cell"), " / EDP of ", Q(ref, f"{rel} reference"), WILD], "bench")
+    sections = _sections(doc)
+    vddl_secs = [(a, b) for a, b in sections if doc.lines[a].startswith("## VDDL ")]
+    if len(vddl_secs) != len(pts):
+        doc.fail(None, f"{len(vddl_secs)} VDDL sections, {rel} holds {len(pts)} points")
+    for (a, b), (k, p) in zip(vddl_secs, pts.items()):
+        src = f"{rel} points.{k}"
+        doc.match(a, doc.line(a), ["## VDDL ", N([p["vddl_v"]] + [figs[k][c]["vddl_v"] for c in cells],
+                                                  f"{src}.vddl_v, figures.vddl_v"), " V"], f"{k} heading")
+        t = [x for x in doc.tables() if a < x.header_line < b]
+        if len(t) != 1:
+            doc.fail(a, f"{k}: {len(t)} tables in the section, expected one")
+        elif doc.header_is(t[0], COMPARE_HEADER):
+            printed = []
+            for i, row in t[0].rows:
+                if not doc.row_cells(t[0], i, row):
+                    continue
+                c = row[0].text
+                printed.append(c)
+                if c not in cells:
+                    doc.fail(i, f"{k}: row {c!r} is neither {cell} nor {ref}")
+                    continue
+                f, fs = figs[k][c], f"{src}.cells.{c}.figures"
+
+                def n(key, scale):
+                    return N(None if f.get(key) is None else f[key] * scale, f"{fs}.{key}")
+                edp = f.get("edp_js")
+                de = None if f.get("delay_s") is None or f.get("energy_j") is None else f["delay_s"] * f["energy_j"]
+                doc.match(i, row[0], [Q(c, rel)], f"{k} {c}")
+                doc.match(i, row[1], [n("delay_s", 1e9), " (", n("delay_rise_s", 1e9), " / ", n("delay_fall_s", 1e9),
+                                      ")"], f"{k} {c} delay")
+                doc.match(i, row[2], [n("energy_j", 1e15)], f"{k} {c} energy")
+                doc.match(i, row[3], [n("static_w", 1e9)], f"{k} {c} static")
+                doc.match(i, row[4], [N(None if edp is None and de is None else
+                                        [None if x is None else x * 1e24 for x in (edp, de)],
+                                        f"{fs}.edp_js, delay_s x energy_j")], f"{k} {c} EDP")
+                doc.match(i, row[5], [n("duty", 1)], f"{k} {c} duty")
+                doc.match(i, row[6], ["yes" if p["cells"][c]["judge"]["pass"] else "NO"], f"{k} {c} converts")
+            if sorted(printed) != sorted(cells):
+                doc.fail(t[0].header_line, f"{k}: rows {printed}, expected one for each of {list(cells)}")
+        lines = [i for i in range(a, b) if doc.lines[i].startswith("EDP ratio ")]
+        if len(lines) != 1:
+            doc.fail(a, f"{k}: {len(lines)} EDP ratio lines, expected one")
+            continue
+        e_c, e_r = figs[k][cell].get("edp_js"), figs[k][ref].get("edp_js")
+        mine = None if e_c is None or e_r is None or not e_r else e_c / e_r
+        r = p.get("edp_ratio")
+        doc.match(lines[0], doc.line(lines[0]), [
+            "EDP ratio ", Q(cell, f"{rel} cell"), " / ", Q(ref, f"{rel} reference"), ": ",
+            N(None if r is None and mine is None else [r, mine], f"{src}.edp_ratio, and its two cells' edp_js "
+              f"({cell} over {ref})")], f"{k} EDP ratio")
+    # ---- lowest VDDL: each cell's committed vmin file, the cases of kuls/char/vmin.py
+    files = {}
+    for c in cells:
+        vrel = f"reports/results/vmin_{c}.json"
+        if vm.get(c, {}).get("file") != vrel:
+            doc.fail(None, f"{rel} vmin.{c}.file is {vm.get(c, {}).get('file')!r}, not {vrel}")
+        if (root / vrel).is_file():
+            try:
+                files[c] = read_json(root / vrel, "kuls.vmin/2", c)
+            except (SourceError, ValueError) as e:
+                doc.fail(None, f"{vrel}: {e}")
+    for i in doc.find("Read from each cell's committed `make vmin` result"):
+        parts = ["Read from each cell's committed `make vmin` result, not simulated here."]
+        for j, col in enumerate(("tt", "ss", "worst")):
+            case = cols.get(col)
+            if case not in defs or case not in vc:
+                doc.fail(i, f"column {col}: case {case!r} is not a case of kuls/char/vmin.py and {rel}")
+                break
+            df, cj = defs[case], vc[case]
+            src = f"kuls/char/vmin.py CASES[{case}], {rel} vmin_cases, the vmin files"
+            if df["corner"] != cj["corner"] or any(v["cases"][case].get("corner") != df["corner"]
+                                                   for v in files.values() if case in v.get("cases", {})):
+                doc.fail(i, f"{case}: corner differs between kuls/char/vmin.py, {rel} and the vmin files")
+
+            def vals(key, fkey):
+                return [df[fkey], cj[key]] + [v["cases"][case].get(key) for v in files.values()
+                                              if case in v.get("cases", {})]
+            parts += [" " if j == 0 else "; ", col, " (the paper's worst corner)" if col == "worst" else "", ": ",
+                      Q(df["corner"], src), ", ", N(vals("temp_c", "temp_c"), src), " °C, VDD ",
+                      N(vals("vdd_v", "vdd"), src), " V"]
+            if col == "worst":
+                parts += [", VDDL applied = nominal × ", N(vals("vddl_factor", "vddl_factor"), src)]
+        else:
+            doc.match(i, doc.line(i), parts + ["."], "vmin cases")
+    vt = [x for x in doc.tables() if x.header[0].text == "cell" and x.heading.startswith("## Lowest converting VDDL")]
+    if len(vt) != 1:
+        doc.fail(None, f"{len(vt)} lowest-VDDL tables, expected one")
+    elif doc.header_is(vt[0], ["cell", *cols, "from"]):
+        printed = []
+        for i, row in vt[0].rows:
+            if not doc.row_cells(vt[0], i, row):
+                continue
+            c = row[0].text
+            printed.append(c)
+            if c not in cells:
+                doc.fail(i, f"vmin row {c!r} is neither {cell} nor {ref}")
+                continue
+            vrel, e, v = f"reports/results/vmin_{c}.json", vm.get(c, {}), files.get(c)
+            doc.match(i, row[0], [Q(c, rel)], f"vmin {c}")
+            if v is None:
+                if e.get("measured") is not False:
+                    doc.fail(i, f"{rel} vmin.{c} says measured, {vrel} is missing")
+                for cl in row[1:-1]:
+                    doc.match(i, cl, ["not measured yet"], f"vmin {c}")
+                doc.match(i, row[-1], [f"`{vrel}` (missing)"], f"vmin {c} from")
+                continue
+            if not e.get("measured"):
+                doc.fail(i, f"{rel} vmin.{c} says not measured, {vrel} exists (`make compare-vmin`)")
+                continue
+            if v.get("netlist_kind") != "pex":
+                doc.fail(i, f"{vrel}: netlist_kind {v.get('netlist_kind')!r}, not the extracted netlist")
+            for col, cl in zip(cols, row[1:-1]):
+                case = cols[col]
+                fc, jc = v["cases"].get(case), e["cases"].get(case)
+                if fc is None or jc is None:
+                    doc.fail(i, f"vmin {c} {case}: missing from {vrel if fc is None else rel}")
+                    continue
+                src = f"{vrel} and {rel} vmin.{c}: cases.{case}"
+                nom, app = fc["lowest_vddl_nominal_v"], fc["lowest_vddl_applied_v"]
+                if fc["spot_check_pass"] is not jc["spot_check_pass"]:
+                    doc.fail(i, f"vmin {c} {case}: spot_check_pass differs between {vrel} and {rel}")
+                if nom is None or jc["lowest_vddl_nominal_v"] is None:
+                    parts = ["none: did not convert at the top of the range"] if nom is None and \
+                        jc["lowest_vddl_nominal_v"] is None else [N([nom, jc["lowest_vddl_nominal_v"]], src)]
+                else:
+                    parts = [N([nom, jc["lowest_vddl_nominal_v"]], f"{src}.lowest_vddl_nominal_v")]
+                    if app != nom:
+                        parts += [" (applied ", N([app, jc["lowest_vddl_applied_v"]], f"{src}.lowest_vddl_applied_v"),
+                                  ")"]
+                    if not fc["spot_check_pass"]:
+                        parts += [" (spot check failed)"]
+                doc.match(i, cl, parts, f"vmin {c} {col}")
+            doc.match(i, row[-1], [f"`{vrel}`"], f"vmin {c} from")
+        if sorted(printed) != sorted(cells):
+            doc.fail(vt[0].header_line, f"vmin rows {printed}, expected one for each of {list(cells)}")
+    # ---- the paper's lines, as they stand in the reference file
+    qi = doc.find("The paper's normalised EDP of TSCWLS against WLS, quoted from lines ")
+    if len(qi) != 1:
+        doc.fail(None, f"{len(qi)} lines introducing the paper's quote, expected one")
+        doc.finish()
+        return doc
+    ref_path = Path(os.environ.get("KULS_REFERENCE", pq["dir"])) / pq["file"]
+    try:
+        ref_lines = ref_path.read_text().splitlines()
+    except OSError as e:
+        doc.fail(qi[0], f"reference file {ref_path}: {e}: the quote cannot be traced")
+        doc.finish()
+        return doc
+    first, last = pq["lines"]
+    want = ref_lines[first - 1:last]
+    if want != pq["text"] or not want:
+        doc.fail(qi[0], f"{rel} paper.text is not lines {first}..{last} of {ref_path}")
+    qsrc = f"{ref_path} lines {first}..{last}"
+    doc.match(qi[0], doc.line(qi[0]), [
+        "The paper's normalised EDP of TSCWLS against WLS, quoted from lines ", N(first, f"{rel} paper.lines"), "–",
+        N(last, f"{rel} paper.lines"), " of `", Q(pq["file"], f"{rel} paper.file"), "` (",
+        Q(pq["dir"], f"{rel} paper.dir"), "):"], "quote")
+    quoted = [i for i in range(qi[0] + 1, len(doc.lines)) if doc.lines[i].startswith(">")]
+    if len(quoted) != len(want):
+        doc.fail(qi[0], f"{len(quoted)} quoted lines, {qsrc} are {len(want)}")
+    for i, w in zip(quoted, want):
+        doc.match(i, doc.line(i), ["> ", Q(w, qsrc)], "quoted line")
+    doc.finish()
+    return doc
+
+
 # ============================================================================================ run
 
 def documents(root: Path, results: Path, only=None) -> list[Doc]:
@@ -1484,6 +1712,8 @@ def documents(root: Path, results: Path, only=None) -> list[Doc]:
                 docs.append(check_report(root, results, p.stem))
             elif p.stem.startswith("sizing_") and p.stem.removeprefix("sizing_") in cells:
                 docs.append(check_sizing(root, p.stem.removeprefix("sizing_")))
+            elif p.stem == "compare":
+                docs.append(check_compare(root))
             else:
                 d = Doc(root, f"reports/{p.name}")
                 d.fail(None, "no rule of figcheck reads this report (its numbers are traced to nothing)")
