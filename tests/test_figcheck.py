@@ -48,7 +48,8 @@ def test_imports_nothing_from_kuls():
 def test_figcheck_is_a_ci_step_after_the_results_it_reads():
     from kuls.flow import ci
     names = [t for t, _ in ci.STEPS]
-    assert names.index("figcheck") > max(names.index("bench-check"), names.index("pinaccess"))
+    assert names.index("figcheck") > max(names.index("bench-check"), names.index("pinaccess"),
+                                         names.index("compare-check"))
     release = re.search(r"^release:.*?(?=^\S|\Z)", (ROOT / "mk" / "flow.mk").read_text(), re.M | re.S).group(0)
     assert "-m kuls.signoff.figcheck --only pending" in release
 
@@ -424,7 +425,7 @@ DATASHEET_CMD = ["-m", "kuls.views.datasheet", "--cell", CELL, "--results", "bui
 WRITER_FAULTS = {   # name: (file, old, new, what must fail)
     "report size doubled": (REPORT_PY, "out.append(f\"| {name} | {w:.2f} | {h:.2f} | {w * h:.2f} |",
                             "out.append(f\"| {name} | {2 * w:.2f} | {h:.2f} | {2 * w * h:.2f} |",
-                            f"{REPORT}:26: {CELL} width: printed 19.20"),
+                            f"{REPORT}:29: {CELL} width: printed 19.20"),
     "report pin access doubled": (REPORT_PY, "out.append(f\"| {pin} | {p['count']} |\")",
                                   "out.append(f\"| {pin} | {2 * p['count']} |\")", "pin X points: printed 12"),
     "report bench energy doubled": (REPORT_PY, "| {f['energy_j'] * 1e15:.1f} |", "| {f['energy_j'] * 2e15:.1f} |",
@@ -491,6 +492,7 @@ def test_generator_dropping_every_row_fails_release(repo):
     edit(repo / CATALOGUE_PY, "        return self.reason is None\n", "        return True\n")
     edit(repo / TARGETS_PY,
          "    met = value is not None and not unmet and meets(value, t[\"compare\"], t[\"limit\"])\n", "    met = True\n")
+    edit(repo / TARGETS_PY, "missing (`{t['make']}`)\", False)", "missing (`{t['make']}`)\", True)")
     r = make(repo, "pending")
     assert r.returncode == 0 and _rows(repo) == [], r.stdout + r.stderr
     r = python(repo, "-m", "kuls.flow.pending", "--release")

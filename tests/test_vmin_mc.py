@@ -327,5 +327,5 @@ def test_ci_steps_hold_the_gates():
     i = names.index("bench-check")
     assert names[i + 1:i + 3] == ["mc-ci", "vmin-check"]
     assert names[:i + 1] == ["netlist-check", "cells", "drc", "lvs", "lvs-magic", "pex", "bench-check"]
-    assert names[i + 3:] == ["lefcheck", "viewcheck", "indep", "indep-bench", "pinaccess", "figcheck", "xor", "block",
-                               "pytest"]
+    assert names[i + 3:] == ["lefcheck", "viewcheck", "indep", "indep-bench", "compare-check", "pinaccess",
+                               "figcheck", "xor", "block", "pytest"]

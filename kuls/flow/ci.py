@@ -34,6 +34,8 @@ STEPS = [
                   "the netlist; OpenSTA reads it"),
     ("indep", "independent re-simulation of the Liberty entries"),
     ("indep-bench", "independent re-simulation of the report's bench figures"),
+    ("compare-check", "TSCWLS x1 against WLS x1 on the same bench (VDDL 0.30/0.40/0.60 V, mos_tt): the committed "
+                      "compare.json within its 0.1 %, report and vmin section current"),
     ("pinaccess", ">= 2 on-grid Metal2 access points per signal pin; OpenROAD finds the same points"),
     ("figcheck", "every number of the reports, datasheets and pending list traced to its result file or view"),
     ("xor", "not a kit cell: Activ/GatPoly/Metal1 XOR against every sg13g2_stdcell cell"),
