@@ -193,7 +193,15 @@ def test_swap_really_exchanges_the_gates(gen, cell_gds, work, cell, cdl):
     path = write_gds(d, work / "swap.gds", cell)
     res = run_lvs(path, cdl, cell, work / "lvs_swap")
     assert res["verdict"] == "mismatch"
-    assert _lvs_mismatched_devices(Path(res["run_dir"])) == {t.split(".")[0] for t in SWAPPED[cell]}
+    bad = _lvs_mismatched_devices(Path(res["run_dir"]))
+    if cell.startswith("kuls_tscwls"):
+        assert bad == {t.split(".")[0] for t in SWAPPED[cell]}
+    else:
+        # WLS: VIN and VINB are the two sides of one inverter (MI2) and each feeds one core gate; with the gates
+        # exchanged the LVS pairs the nets the other way round and blames the inverters that drive them instead
+        # of MW1/MW2. Either way the mismatch stays on the devices of those two nets, and never reaches the core
+        # beyond them (the rewired CDL below matches exactly)
+        assert bad and bad <= {"MI1P", "MI1N", "MI2P", "MI2N", "MW1", "MW2"}, bad
     cir = next(Path(res["run_dir"]).glob("*_extracted.cir")).read_text()
     assert "|" not in cir, "nets merged by the damage"
     swapped = _rewired_cdl(d, cdl, work / "swapped.cdl")
@@ -267,7 +275,8 @@ def test_mixed_array_of_all_shifters_passes_drc(tmp_path):
     for inst in ly.cell(name).each_inst():
         c = inst.cell.name
         if c in CELLS:
-            rows.setdefault(inst.trans.is_mirror() != (inst.trans.rot == 2), []).append((inst.bbox().left, c))
+            rows.setdefault(inst.bbox().bottom, []).append((inst.bbox().left, c))
+    assert len(rows) == 2
     for row in rows.values():
         seq = [c for _, c in sorted(row)]
         pairs = set(zip(seq, seq[1:]))

@@ -508,3 +508,16 @@ def test_rows_deleted_from_the_committed_list_fail_release(repo):
     assert r.returncode != 0, r.stdout + r.stderr
     f = failures(repo, ["pending"])
     assert any("holds 0 row(s); the catalogue and results owe at least" in x for x in f), f
+
+
+@pytest.mark.parametrize("old,new,says", [
+    ('"ss_27C": [0.45, 0.6]', '"ss_27C": [0.45, 0.65]', "check points: printed 0.6"),
+    ("every 25 mV above", "every 50 mV above", "spot check: printed 50"),
+])
+def test_sizing_check_points_and_spot_step_are_traced(repo, old, new, says):
+    """kuls_wls_x1's search had check points and a spot check: a search space that says other check points, or a
+    report that prints another spot step, fails."""
+    rel = "cells/kuls_wls_x1/search.yaml" if "ss_27C" in old else "reports/sizing_kuls_wls_x1.md"
+    edit(repo / rel, old, new)
+    f = failures(repo, ["report"])
+    assert any(says in x for x in f), f

@@ -344,8 +344,16 @@ def run_bench(netlist: str | Path, cell: str, s: BenchSetup, run_root: str | Pat
     return {"figures": fig, "runtime_s": rt}
 
 
+# the figures' time step: the supply current's spike at an output edge needs 20 ps steps for the energy per edge
+# to settle within 0.05 % (kuls_tscwls_x2's fall edge: 23.36 fJ at 100 ps, 23.21 at 50 ps, 23.17 at 20 ps, the
+# independent bench's charge integrator 23.17); delays and duty move by < 0.02 % from 100 ps, so the conversion
+# runs (vmin, mc, sizing: the judge only) keep BenchSetup's 100 ps
+FIGURE_MAX_STEP_S = 20e-12
+
+
 def bench_result(netlist: str | Path, cell: str, corner: str, build: Path, kind: str = "pex",
                  **setup_kw) -> dict:
+    setup_kw.setdefault("max_step_s", FIGURE_MAX_STEP_S)
     s = BenchSetup(corner=corner, **setup_kw)
     res = run_bench(netlist, cell, s, build / cell / "char" / f"bench_{kind}_{corner}")
     v = judge(res["figures"])

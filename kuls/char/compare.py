@@ -135,7 +135,7 @@ def run_point(netlist: Path, cell: str, s: bench.BenchSetup, run_dir: Path) -> d
 
 
 def base_setup() -> bench.BenchSetup:
-    return bench.BenchSetup(corner=CORNER)
+    return bench.BenchSetup(corner=CORNER, max_step_s=bench.FIGURE_MAX_STEP_S)   # the bench's figure step
 
 
 def simulate(netlists: dict[str, Path], build: Path, jobs: int, log=print) -> dict:

@@ -39,8 +39,11 @@ def result(name: str) -> dict:
 
 def figures_table(cell: str, root: Path = ROOT) -> list[str]:
     """Every target of the cell: what it is now, the target, whether it is met, and the file it is read from."""
+    req = [t.get("require", {}) for t in targets.load(root) if t["cell"] == cell]
+    vdds = sorted({r.get("figures.vdd_v", r.get("vdd_v")) for r in req} - {None})
+    vdd = f", VDD {', '.join(f'{v:g}' for v in vdds)} V" if vdds else ""
     out = ["## Figures against targets", "",
-           "Extracted netlist, the paper's bench, VDD 1.2 V (docs/targets.yaml). A figure not met is a row of "
+           f"Extracted netlist, the paper's bench{vdd} (docs/targets.yaml). A figure not met is a row of "
            "docs/pending.yaml.", "", "| figure | now | target | met? | from |", "|---|---|---|---|---|"]
     for f in targets.figures(root):
         if f.target["cell"] == cell:

@@ -699,9 +699,13 @@ def check_report(root: Path, results: Path, cell: str) -> Doc:
         for x in tg:
             if x["id"] not in seen:
                 doc.fail(t.header_line, f"no row for target {x['id']} ({x['figure']})")
-    vdds = sorted({x["require"]["figures.vdd_v"] for x in tg if "figures.vdd_v" in x.get("require", {})})
-    for i in doc.find("Extracted netlist, the paper's bench, VDD "):
-        doc.match(i, doc.line(i), [" VDD ", N(vdds, "docs/targets.yaml require figures.vdd_v"),
+    vdds = sorted({r.get("figures.vdd_v", r.get("vdd_v")) for r in (x.get("require", {}) for x in tg)} - {None})
+    for i in doc.find("Extracted netlist, the paper's bench"):
+        if not vdds:      # no target of the cell states its supply: the line must not state one either
+            doc.match(i, doc.line(i), ["Extracted netlist, the paper's bench (docs/targets.yaml)"],
+                      "targets' supply", full=False)
+            continue
+        doc.match(i, doc.line(i), [" VDD ", N(vdds, "docs/targets.yaml require figures.vdd_v / vdd_v"),
                                    " V (docs/targets.yaml)"], "targets' supply", full=False)
     # ---- size
     lef = root / "cells" / cell / f"{cell}.lef"
@@ -1424,6 +1428,38 @@ def check_sizing(root: Path, cell: str) -> Doc:
                   N([sm["allowance_ff"], space["allowance_ff"]], f"{rel}, {ysrc} allowance_ff"), " fF"],
                  "wiring allowance")):
             doc.match(para, ln, parts, what, full=False)
+    # the finalists' spot check (kuls.char.vmin's step) and the check points above the screen, when the search had them
+    spot = next((i for i, ln in enumerate(doc.lines) if ln.startswith("Each finalist's lowest VDDL is also run")), None)
+    if sm.get("vmin_spot_v") is None:
+        if spot is not None:
+            doc.fail(spot, f"a spot-check line, but {rel} has no vmin_spot_v")
+    elif spot is None:
+        doc.fail(None, f"no line stating the finalists' spot check ({rel} vmin_spot_v)")
+    else:
+        from kuls.char import vmin as _vmin
+        doc.match(spot, doc.line(spot), [
+            "Each finalist's lowest VDDL is also run every ",
+            N([sm["vmin_spot_v"] * 1e3, _vmin.SPOT_STEP_V * 1e3], f"{rel} vmin_spot_v, kuls/char/vmin.py SPOT_STEP_V"),
+            " mV above its bisection point up to ", N(_vmin.HI_V, "kuls/char/vmin.py HI_V"), " V", WILD], "spot check")
+    chk = next((i for i, ln in enumerate(doc.lines) if ln.startswith("Check points above the screen")), None)
+    checks = sm.get("check") or {}
+    if not checks:
+        if chk is not None:
+            doc.fail(chk, f"a check-point line, but {rel} has no check points")
+    elif chk is None:
+        doc.fail(None, f"no line of check points ({rel} check)")
+    else:
+        parts = ["Check points above the screen, judged the same way (a candidate must convert there too): "]
+        for k, (case, vs) in enumerate(checks.items()):
+            parts += (["; "] if k else []) + [Q(case, f"{rel} check"), " "]
+            for j, v in enumerate(vs):
+                parts += ([", "] if j else []) + [N([v, (space.get("check") or {}).get(case, [None] * len(vs))[j]],
+                                                    f"{rel}, {ysrc} check.{case}")]
+            parts += [" V"]
+        parts += ["."]
+        doc.match(chk, doc.line(chk), parts, "check points")
+        if list(checks) != list(space.get("check") or {}):
+            doc.fail(chk, f"check cases {list(checks)} of {rel} are not those of {ysrc}")
     scr = next((i for i, ln in enumerate(doc.lines) if ln.startswith("Screen points (nominal VDDL): ")), None)
     if scr is None:
         doc.fail(None, "no line of screen points")

@@ -8,28 +8,28 @@ Both cells on the same bench in the same run, extracted netlists (pex): mos_tt, 
 
 | cell | delay ns (rise / fall) | E/transition fJ | static nW | EDP fJ·ns | duty | converts |
 |---|---|---|---|---|---|---|
-| kuls_tscwls_x1 | 43.96 (42.59 / 45.34) | 101.1 | 0.686 | 4445.7 | 0.503 | yes |
-| kuls_wls_x1 | 41.41 (48.69 / 34.13) | 132.8 | 1.049 | 5497.6 | 0.485 | yes |
+| kuls_tscwls_x1 | 43.96 (42.59 / 45.34) | 101.1 | 0.686 | 4443.2 | 0.503 | yes |
+| kuls_wls_x1 | 41.42 (48.70 / 34.13) | 132.8 | 1.049 | 5501.0 | 0.485 | yes |
 
-EDP ratio kuls_tscwls_x1 / kuls_wls_x1: 0.809
+EDP ratio kuls_tscwls_x1 / kuls_wls_x1: 0.808
 
 ## VDDL 0.40 V
 
 | cell | delay ns (rise / fall) | E/transition fJ | static nW | EDP fJ·ns | duty | converts |
 |---|---|---|---|---|---|---|
-| kuls_tscwls_x1 | 9.62 (9.34 / 9.91) | 97.8 | 0.700 | 941.2 | 0.501 | yes |
-| kuls_wls_x1 | 9.97 (11.65 / 8.28) | 97.6 | 1.063 | 972.6 | 0.497 | yes |
+| kuls_tscwls_x1 | 9.62 (9.35 / 9.90) | 97.8 | 0.700 | 941.0 | 0.501 | yes |
+| kuls_wls_x1 | 9.99 (11.70 / 8.27) | 97.8 | 1.063 | 976.3 | 0.497 | yes |
 
-EDP ratio kuls_tscwls_x1 / kuls_wls_x1: 0.968
+EDP ratio kuls_tscwls_x1 / kuls_wls_x1: 0.964
 
 ## VDDL 0.60 V
 
 | cell | delay ns (rise / fall) | E/transition fJ | static nW | EDP fJ·ns | duty | converts |
 |---|---|---|---|---|---|---|
-| kuls_tscwls_x1 | 3.62 (3.03 / 4.21) | 102.0 | 0.736 | 369.0 | 0.501 | yes |
-| kuls_wls_x1 | 3.87 (4.09 / 3.65) | 96.8 | 1.099 | 374.6 | 0.500 | yes |
+| kuls_tscwls_x1 | 3.62 (3.03 / 4.20) | 102.1 | 0.736 | 369.1 | 0.501 | yes |
+| kuls_wls_x1 | 3.88 (4.10 / 3.65) | 96.9 | 1.099 | 375.6 | 0.500 | yes |
 
-EDP ratio kuls_tscwls_x1 / kuls_wls_x1: 0.985
+EDP ratio kuls_tscwls_x1 / kuls_wls_x1: 0.983
 
 ## Lowest converting VDDL (nominal, V)
 

@@ -17,9 +17,9 @@ Extracted netlist, the paper's bench, VDD 1.2 V (docs/targets.yaml). A figure no
 | local-mismatch Monte Carlo, VDDL 0.3 V, mos_tt, 200 samples, fixed seeds; samples converting | 200 samples (of 200, first seed 1) | >= 200 samples | yes | `reports/results/mc_kuls_tscwls_x1_tt_0p30.json` |
 | local-mismatch Monte Carlo, VDDL 0.3 V, mos_tt, 200 samples; static power, largest sample | 1.33 nW (p95 0.96 nW, median 0.70 nW) | <= 10.00 nW | yes | `reports/results/mc_kuls_tscwls_x1_tt_0p30.json` |
 | local-mismatch Monte Carlo at the worst corner, VDDL 0.35 V, 50 samples; samples converting | 49 samples (of 50, first seed 1) | >= 48 samples | yes | `reports/results/mc_kuls_tscwls_x1_sf_0p35.json` |
-| EDP over that of kuls_wls_x1 (same bench, same run), VDDL 0.30 V, mos_tt 27 °C | 0.809 ratio | <= 1.000 ratio | yes | `reports/results/compare.json` |
-| EDP over that of kuls_wls_x1 (same bench, same run), VDDL 0.40 V, mos_tt 27 °C | 0.968 ratio | <= 1.000 ratio | yes | `reports/results/compare.json` |
-| EDP over that of kuls_wls_x1 (same bench, same run), VDDL 0.60 V, mos_tt 27 °C | 0.985 ratio | <= 1.000 ratio | yes | `reports/results/compare.json` |
+| EDP over that of kuls_wls_x1 (same bench, same run), VDDL 0.30 V, mos_tt 27 °C | 0.808 ratio | <= 1.000 ratio | yes | `reports/results/compare.json` |
+| EDP over that of kuls_wls_x1 (same bench, same run), VDDL 0.40 V, mos_tt 27 °C | 0.964 ratio | <= 1.000 ratio | yes | `reports/results/compare.json` |
+| EDP over that of kuls_wls_x1 (same bench, same run), VDDL 0.60 V, mos_tt 27 °C | 0.983 ratio | <= 1.000 ratio | yes | `reports/results/compare.json` |
 | width, sites of the double-height site (committed LEF SIZE / site width) | 20 sites (SIZE 9.6 um, site kuls_dh 0.48 um) | <= 16 sites | NO | `cells/kuls_tscwls_x1/kuls_tscwls_x1.lef` |
 
 ## Size
@@ -34,8 +34,8 @@ Extracted netlist, the paper's bench, VDD 1.2 V (docs/targets.yaml). A figure no
 
 | corner | delay ns (rise / fall) | E/transition fJ | static nW | EDP fJ·ns | duty | converts |
 |---|---|---|---|---|---|---|
-| mos_tt | 9.62 (9.34 / 9.91) | 97.8 | 0.700 | 941 | 0.501 | yes |
-| mos_ss | 33.46 (33.37 / 33.55) | 98.6 | 0.089 | 3299 | 0.500 | yes |
+| mos_tt | 9.62 (9.35 / 9.90) | 97.8 | 0.700 | 941 | 0.501 | yes |
+| mos_ss | 33.46 (33.37 / 33.54) | 98.6 | 0.089 | 3298 | 0.500 | yes |
 
 ## Monte Carlo (local mismatch, kit *_mismatch models, fixed seeds)
 

@@ -8,7 +8,7 @@ Extracted netlist, the paper's bench, VDD 1.2 V (docs/targets.yaml). A figure no
 
 | figure | now | target | met? | from |
 |---|---|---|---|---|
-| delay into 200 fF over kuls_tscwls_x1's into 100 fF (mean of rise and fall), VDDL 0.4 V, mos_tt 27 °C | 0.9935  | <= 1.0000  | yes | `reports/results/drive_kuls_tscwls_x2.json` |
+| delay into 200 fF over kuls_tscwls_x1's into 100 fF (mean of rise and fall), VDDL 0.4 V, mos_tt 27 °C | 0.9935 ratio | <= 1.0000 ratio | yes | `reports/results/drive_kuls_tscwls_x2.json` |
 | lowest converting VDDL (nominal), mos_sf -25 °C, VDDL -10 %, VDD +10 % | 0.290 V (applied 0.261 V) | <= 0.300 V | yes | `reports/results/vmin_kuls_tscwls_x2.json` |
 | lowest converting VDDL, mos_ss 27 °C | 0.295 V | <= 0.300 V | yes | `reports/results/vmin_kuls_tscwls_x2.json` |
 | lowest converting VDDL, mos_tt 27 °C | 0.210 V | <= 0.300 V | yes | `reports/results/vmin_kuls_tscwls_x2.json` |
@@ -25,8 +25,8 @@ Extracted netlist, the paper's bench, VDD 1.2 V (docs/targets.yaml). A figure no
 
 | corner | delay ns (rise / fall) | E/transition fJ | static nW | EDP fJ·ns | duty | converts |
 |---|---|---|---|---|---|---|
-| mos_tt | 9.35 (9.00 / 9.69) | 101.0 | 0.747 | 944 | 0.501 | yes |
-| mos_ss | 33.18 (32.98 / 33.37) | 101.8 | 0.095 | 3378 | 0.500 | yes |
+| mos_tt | 9.35 (9.01 / 9.68) | 101.0 | 0.747 | 944 | 0.501 | yes |
+| mos_ss | 33.18 (32.98 / 33.37) | 101.5 | 0.095 | 3366 | 0.500 | yes |
 
 ## Monte Carlo (local mismatch, kit *_mismatch models, fixed seeds)
 

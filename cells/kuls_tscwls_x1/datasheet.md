@@ -72,6 +72,9 @@ Energy per output edge, per supply (Liberty internal power; the load's C*VDD^2 i
 
 ## Paper bench (1 MHz, 10 ns edges, 100 fF, extracted netlist; kuls.char.bench)
 
-No bench results (build/results/bench_<cell>_<corner>.json) were present when this page was written.
+| corner | delay (ns) | rise / fall (ns) | energy/transition (fJ) | static (nW) | EDP (fJ*ns) | duty | judge |
+|---|---|---|---|---|---|---|---|
+| mos_tt (pex) | 9.621 | 9.346 / 9.896 | 97.8 | 0.70 | 941.0 | 0.501 | pass |
+| mos_ss (pex) | 33.457 | 33.373 / 33.542 | 98.6 | 0.09 | 3297.9 | 0.500 | pass |
 
 Liberty and bench differ in method: the Liberty tables give the edge's own energy per supply without the load; the bench's energy per transition includes the 100 fF load and both supplies.

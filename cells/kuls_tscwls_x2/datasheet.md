@@ -74,7 +74,7 @@ Energy per output edge, per supply (Liberty internal power; the load's C*VDD^2 i
 
 | corner | delay (ns) | rise / fall (ns) | energy/transition (fJ) | static (nW) | EDP (fJ*ns) | duty | judge |
 |---|---|---|---|---|---|---|---|
-| mos_tt (pex) | 9.347 | 9.002 / 9.693 | 101.0 | 0.75 | 944.2 | 0.501 | pass |
-| mos_ss (pex) | 33.175 | 32.978 / 33.373 | 101.8 | 0.10 | 3377.6 | 0.500 | pass |
+| mos_tt (pex) | 9.346 | 9.011 / 9.681 | 101.0 | 0.75 | 943.8 | 0.501 | pass |
+| mos_ss (pex) | 33.176 | 32.980 / 33.372 | 101.5 | 0.10 | 3365.8 | 0.500 | pass |
 
 Liberty and bench differ in method: the Liberty tables give the edge's own energy per supply without the load; the bench's energy per transition includes the 100 fF load and both supplies.

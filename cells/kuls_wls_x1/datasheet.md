@@ -71,7 +71,7 @@ Energy per output edge, per supply (Liberty internal power; the load's C*VDD^2 i
 
 | corner | delay (ns) | rise / fall (ns) | energy/transition (fJ) | static (nW) | EDP (fJ*ns) | duty | judge |
 |---|---|---|---|---|---|---|---|
-| mos_tt (pex) | 9.967 | 11.653 / 8.281 | 97.6 | 1.06 | 972.6 | 0.497 | pass |
-| mos_ss (pex) | 34.586 | 42.818 / 26.355 | 110.1 | 0.16 | 3807.7 | 0.484 | pass |
+| mos_tt (pex) | 9.987 | 11.703 / 8.271 | 97.8 | 1.06 | 976.3 | 0.497 | pass |
+| mos_ss (pex) | 34.609 | 42.871 / 26.348 | 110.2 | 0.16 | 3812.9 | 0.483 | pass |
 
 Liberty and bench differ in method: the Liberty tables give the edge's own energy per supply without the load; the bench's energy per transition includes the 100 fF load and both supplies.
