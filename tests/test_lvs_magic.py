@@ -107,6 +107,28 @@ def test_damaged_copies_fail(gen, work, kind):
     assert res["netgen"]["final_result"].startswith("Circuits match uniquely.")
 
 
+# the other shifters' damaged copies through Magic/Netgen too (their families' kinds: WLS has no feedback wire)
+OTHER_DAMAGES = [("kuls_tscwls_x2", k) for k in ("no_contact", "feedback_cut", "inputs_swapped", "node_cut")] + \
+                [("kuls_wls_x1", k) for k in ("no_contact", "inputs_swapped", "node_cut")]
+
+
+@pytest.mark.parametrize("cell,kind", OTHER_DAMAGES)
+def test_damaged_copies_of_every_shifter_fail(tmp_path, cell, kind):
+    spice = ROOT / "cells" / cell / f"{cell}.spice"
+    g = generate(cell, ROOT / "cells" / cell / f"{cell}.cdl")
+    clean = run_lvs_magic(write_gds(g, tmp_path / f"{cell}.gds", cell), spice, cell, tmp_path / "clean")
+    assert clean["verdict"] == "match", clean["reasons"]
+    d = damage.DAMAGES[kind](g)
+    path = write_gds(d, tmp_path / f"{kind}.gds", cell)
+    res = run_lvs_magic(path, spice, cell, tmp_path / f"dmg_{kind}")
+    assert res["magic"]["ok"] and res["pin_shape_faults"] == []
+    assert res["verdict"] == "mismatch", (cell, kind, d.notes[-1], res["reasons"])
+    ref = tmp_path / f"{kind}_ref.spice"
+    ref.write_text(damage.rewired_reference(spice.read_text(), d.damage["rewired"]))
+    res = run_lvs_magic(path, ref, cell, tmp_path / f"dmg_{kind}_ref")
+    assert res["verdict"] == "match", (cell, kind, d.damage["rewired"], res["reasons"])
+
+
 def test_drc_only_damage_still_matches(gen, work):
     """A spacing cut changes no connection: the mismatches above come from connectivity, not from any edit."""
     d = damage.DAMAGES["spacing_m1"](gen)

@@ -50,7 +50,9 @@ STEPS = [
 def run_step(target: str, logdir: Path, jobs: str) -> tuple[bool, float]:
     log = logdir / f"{target}.log"
     if target == "pytest":
-        cmd = [str(ROOT / "build/venv/bin/python"), "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests"]
+        # one worker per core, each test module whole on one worker (module fixtures build a cell once)
+        cmd = [str(ROOT / "build/venv/bin/python"), "-m", "pytest", "-q", "-p", "no:cacheprovider",
+               "-n", str(jobs), "--dist", "loadfile", "tests"]
     else:
         cmd = ["make", "--no-print-directory", target, f"NUM_CORES={jobs}"]
     t0 = time.monotonic()
