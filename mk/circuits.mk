@@ -1,6 +1,7 @@
 # Cell netlists from the Hdl21 sources (kuls/circuits/, cells/<cell>/<cell>.py).
-# `make netlists` rewrites cells/<cell>/<cell>.cdl (M-style, KLayout LVS reference) and <cell>.spice
-# (Hdl21 x-style, for ngspice) for every cell in CELLS; subckt ports A X VDD VDDL VSS.
+# `make netlists` writes cells/<cell>/<cell>.cdl (M-style, KLayout LVS reference) and <cell>.spice (Hdl21 x-style,
+# for ngspice) for every cell in CELLS whose source is newer (its <cell>.py, the other cells' files it loads, the
+# kuls.circuits package, the pinned Hdl21); subckt ports A X VDD VDDL VSS.
 # `make netlist-check` exports to $(BUILD)/circuit/export and fails if the committed files differ.
 # `make sizing-bench` runs the paper's bench (mos_tt 27 C, VDDL 0.4 V) on the committed .spice.
 # `make sizing` runs the seeded sizing search of $(CELL) on its schematic (cells/$(CELL)/search.yaml: space,
@@ -9,8 +10,15 @@
 # parallel runs). `make sizing-report` rewrites the report from the committed summary alone.
 .PHONY: netlists netlist-check sizing-bench sizing sizing-report
 
-netlists:
-	$(PYH) -m kuls.circuits.export $(CELLS)
+CIRCUITS_SRC := $(wildcard kuls/circuits/*.py)
+
+netlists: $(foreach c,$(CELLS),$(call cdl,$c) $(call spice,$c))
+
+define netlist_rules
+$(call cdl,$1) $(call spice,$1) &: $(call src_py,$1) $(call reads,$(call src_py,$1)) $(CIRCUITS_SRC) \
+    requirements/hdl21.txt | $(SETUP_HDL21)
+	$(PYH) -m kuls.circuits.export $1
+endef
 
 netlist-check:
 	$(PYH) -m kuls.circuits.export $(CELLS) --outdir $(BUILD)/circuit/export

@@ -1,8 +1,10 @@
 # The two commands of the README, and the pending list.
 .PHONY: library test release pending benchmark
 
-# the main job: every view of every cell, rebuilt from source
-library: setup netlists cells lef pex bench char views pinaccess report
+# the main job: every view of every cell (kuls/flow/benchmark.py lists them too: `make -s print-LIBRARY_FILES`),
+# each made when missing or older than what it is made from; `make -B library` rebuilds everything
+LIBRARY_FILES = $(foreach c,$(CELLS),$(call views_of,$c))
+library: setup $(LIBRARY_FILES)
 
 # sign-off and tests, each step timed; CI calls this
 test: setup
@@ -22,10 +24,22 @@ release: setup
 	$(PY) -m kuls.signoff.figcheck --only pending
 
 .PHONY: report
-# the committed short report: sizes beside kit cells, bench figures, pin access
-report: setup
-	$(PY) -m kuls.flow.report $(CELL)
+# the committed short report of each cell (reports/<cell>.md): figures against targets (docs/targets.yaml on the
+# committed results), sizes beside kit cells, bench figures, Monte Carlo, pin access
+KIT_LEF    := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+REPORT_SRC := kuls/flow/report.py kuls/flow/targets.py docs/targets.yaml $(wildcard $(KIT_LEF))
 
-# speed of the library rebuild, step by step (reported, never asserted)
+report: $(foreach c,$(CELLS),$(call report_md,$c))
+
+define report_rules
+$(call report_md,$1): $(call lef,$1) $(call bench_js,$1) $(call bench_rec,$1) $(call vmin_rec,$1) \
+    $(wildcard $(REPORT_RESULTS)/mc_$1_*.json) $(call pinacc_js,$1) $(REPORT_SRC) | $(SETUP_MAIN)
+	$(PY) -m kuls.flow.report $1
+endef
+
+# CI's cost per cell and per step (kuls/flow/benchmark.py: each CI step run for one cell at a time, then the steps
+# that serve the whole library), against CI's 60-minute bound at NUM_CORES; reported, never asserted.
+# BENCHMARK_ARGS: e.g. --cells kuls_wls_x1, --steps drc lvs, --library (also time each cell's library rebuild)
+BENCHMARK_ARGS ?=
 benchmark: setup
-	$(PY) -m kuls.flow.benchmark --cores $(NUM_CORES)
+	$(PY) -m kuls.flow.benchmark --cores $(NUM_CORES) $(BENCHMARK_ARGS)

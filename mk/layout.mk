@@ -1,6 +1,7 @@
 # Layout and its kit sign-off (kuls/rules, kuls/sticks, kuls/layout, kuls/signoff/{drc,lvs}.py).
-#   make cells   GDS of every cell in CELLS: $(BUILD)/<cell>/<cell>.gds (from cells/<cell>/sticks.py, the sizes in
-#                cells/<cell>/<cell>.cdl and the kit rule deck)
+#   make cells   GDS of every cell in CELLS: $(BUILD)/<cell>/<cell>.gds and <cell>_layout.json, remade when
+#                cells/<cell>/sticks.py (and the other cells' sticks it loads), the sizes in cells/<cell>/<cell>.cdl,
+#                the generator (kuls/layout, kuls/rules, kuls/sticks) or the kit rule files it reads are newer
 #   make drc     kit DRC (run_drc.py, full deck incl. maximal rules, --no_density) of each cell alone and of its
 #                abutment arrays (copies of itself, mirrored rows, kit cells on all sides):
 #                $(BUILD)/results/drc_<cell>.json, drc_<cell>_arr_{stack,single}.json
@@ -11,10 +12,20 @@
 # Every target fails on the first violation / mismatch.
 .PHONY: cells drc lvs lvs-magic
 
-cells:
-	@for c in $(CELLS); do \
-	  $(PY) -m kuls.layout.gen --cell $$c --out $(BUILD)/$$c/$$c.gds || exit 1; \
-	done
+# the kit files kuls.rules reads (rule values, layers, layer map)
+KIT_TECH   := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech
+KIT_RULES  := $(wildcard $(addprefix $(KIT_TECH)/,drc/rule_decks/sg13g2_tech_default.json \
+                drc/rule_decks/layers_def.drc drc/rule_decks/sg13g2_maximal.drc sg13g2.map))
+RULES_SRC  := $(wildcard kuls/rules/*.py)
+LAYOUT_SRC := $(wildcard kuls/layout/*.py kuls/sticks/*.py) $(RULES_SRC)
+
+cells: $(foreach c,$(CELLS),$(call gds,$c) $(call layout_js,$c))
+
+define layout_rules
+$(call gds,$1) $(call layout_js,$1) &: $(call sticks,$1) $(call reads,$(call sticks,$1)) $(call cdl,$1) \
+    $(LAYOUT_SRC) $(KIT_RULES) | $(SETUP_MAIN)
+	$(PY) -m kuls.layout.gen --cell $1 --out $(call gds,$1)
+endef
 
 drc: cells
 	@rc=0; for c in $(CELLS); do \

@@ -1,14 +1,21 @@
 # LEF view and its checks (kuls/views/lef.py, kuls/signoff/{lefcheck,pinaccess,xor}.py).
 # Input: the cell GDS $(BUILD)/<cell>/<cell>.gds written by `make cells`. Results: $(BUILD)/results/*.json.
+# `lef` (the committed cells/<cell>/<cell>.lef) and the pin access result the report reads
+# ($(BUILD)/results/pinaccess_<cell>.json, part of `make library`) are files; the checks are phony.
 .PHONY: lef lefcheck pinaccess xor
 
+LEF_SRC := kuls/views/lef.py $(RULES_SRC)
+
 # write the committed LEF from the GDS (the SITE kuls_dh is declared at the head of the same file)
-lef:
-	@for c in $(CELLS); do \
-	  test -f $(BUILD)/$$c/$$c.gds || { echo "lef: $(BUILD)/$$c/$$c.gds missing (make cells)" >&2; exit 1; }; \
-	  $(PY) -m kuls.views.lef --gds $(BUILD)/$$c/$$c.gds --cell $$c --out cells/$$c/$$c.lef \
-	    --cdl cells/$$c/$$c.cdl || exit 1; \
-	done
+lef: $(foreach c,$(CELLS),$(call lef,$c))
+
+define lef_rules
+$(call lef,$1): $(call gds,$1) $(call cdl,$1) $(LEF_SRC) $(KIT_RULES) | $(SETUP_MAIN)
+	$(PY) -m kuls.views.lef --gds $(call gds,$1) --cell $1 --out $$@ --cdl $(call cdl,$1)
+
+$(call pinacc_js,$1): $(call lef,$1) kuls/signoff/pinaccess.py $(LEF_SRC) $(KIT_RULES) | $(SETUP_MAIN)
+	$(PY) -m kuls.signoff.pinaccess --lef $(call lef,$1) --cell $1 --openroad --json $$@
+endef
 
 # committed LEF == regenerated; every pin rectangle on its net's drawn metal; SIZE == PR boundary; and read
 # independently (kuls/signoff/lefindep.py): DIRECTION/USE vs the CDL, PORT+OBS cover all drawn metal/vias, ANTENNA*

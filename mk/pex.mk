@@ -1,15 +1,19 @@
 # Parasitic extraction and the paper's bench on the extracted netlist (kuls/signoff/pex.py, kuls/char/bench.py).
 #   make pex    klayout-pex 2.5D ($(PEX_MODE)) of build/<cell>/<cell>.gds against cells/<cell>/<cell>.cdl
 #               -> build/<cell>/pex/<cell>.pex.spice (+ pex_report.json); fails on missing devices/ports or LVS
+#               (a file target: remade when the GDS, the CDL, kuls/signoff/pex.py or the pinned kpex is newer)
 #   make bench  paper bench (1 MHz, 0..VDDL 0.4 V, VDD 1.2 V, 100 fF) at $(BENCH_CORNERS), 27 C, on that netlist
 #               -> build/results/bench_<cell>_<corner>.json and the committed copy reports/results/ (same
-#               schema kuls.bench/1); fails if any corner fails the duty/swing/sense judge
+#               schema kuls.bench/1); fails if any corner fails the duty/swing/sense judge (files: remade when
+#               the extracted netlist or the bench is newer)
 #   make bench-check  the same runs (CI): fails if a figure differs from the committed copy by more than 0.1 %,
 #               and never writes it
 #   make vmin   lowest converting VDDL (kuls/char/vmin.py): bisection on [0.10, 0.60] V to 5 mV, then a spot
 #               check every 25 mV above it, at tt 27 C, ss 27 C and the paper's worst corner (sf -25 C, VDDL
 #               -10 %, VDD 1.32 V); cases in parallel, $(NUM_CORES) ngspice at a time
 #               -> build/results/vmin_<cell>.json (every point) + committed reports/results/vmin_<cell>.json
+#               (phony: a measurement, re-run on demand and gated by vmin-check; `make char` reads the committed
+#               record as an input and measures it only when a cell has none yet)
 #   make vmin-check  the same procedure again (CI): fails if a case's fresh figure differs from the committed
 #               reports/results/vmin_<cell>.json by more than its resolution
 #   make mc     local-mismatch Monte Carlo (kuls/char/mc.py) of the bench transient + static power, cases
@@ -19,27 +23,37 @@
 #   make mc-ci  CI gate: $(MC_CI_RUNS) samples of tt_0p30 from seed $(MC_CI_SEED); fails unless all convert
 # CC: devices + caps. RC works too, but its milliohm resistors spoil ngspice's pA-level (static) currents.
 PEX_MODE      ?= CC
-BENCH_CORNERS ?= mos_tt mos_ss
 MC_CASE       ?= tt_0p30 sf_0p35
 MC_RUNS       ?=
 MC_SEED       ?= 1
 MC_CI_RUNS    ?= 20
 MC_CI_SEED    ?= 1
-REPORT_RESULTS := reports/results
 
 .PHONY: pex bench bench-check mc mc-ci vmin vmin-check
 
-pex:
-	@rc=0; for c in $(CELLS); do \
-	  KPEX=$(KPEX) $(PY) -m kuls.signoff.pex --cell $$c --mode $(PEX_MODE) \
-	    --gds $(BUILD)/$$c/$$c.gds --cdl cells/$$c/$$c.cdl --out $(BUILD)/$$c/pex || rc=1; \
-	done; exit $$rc
+BENCH_SRC := kuls/char/bench.py kuls/char/spice.py
 
-bench:
-	@rc=0; for c in $(CELLS); do \
-	  $(PY) -m kuls.char.bench --cell $$c --netlist $(BUILD)/$$c/pex/$$c.pex.spice --kind pex \
-	    --corners $(BENCH_CORNERS) --build $(BUILD) --report $(REPORT_RESULTS) || rc=1; \
-	done; exit $$rc
+pex: $(foreach c,$(CELLS),$(call pexnet,$c))
+
+bench: $(foreach c,$(CELLS),$(call bench_js,$c) $(call bench_rec,$c))
+
+# the vmin record is a committed input of the Liberty (its input_voltage_range): measured here only when a cell
+# has none, from the extracted netlist; `make vmin` re-measures it
+define pex_rules
+$(call pexnet,$1): $(call gds,$1) $(call cdl,$1) kuls/signoff/pex.py requirements/kpex.txt \
+    | $(SETUP_MAIN) $(SETUP_KPEX)
+	KPEX=$(KPEX) $(PY) -m kuls.signoff.pex --cell $1 --mode $(PEX_MODE) --gds $(call gds,$1) --cdl $(call cdl,$1) \
+	  --out $$(@D)
+
+$(call bench_js,$1) $(call bench_rec,$1) &: $(call pexnet,$1) $(BENCH_SRC) | $(SETUP_MAIN)
+	$(PY) -m kuls.char.bench --cell $1 --netlist $(call pexnet,$1) --kind pex --corners $(BENCH_CORNERS) \
+	  --build $(BUILD) --report $(REPORT_RESULTS)
+
+$(call vmin_rec,$1): $(if $(wildcard $(call vmin_rec,$1)),,$(call pexnet,$1) kuls/char/vmin.py $(BENCH_SRC)) \
+    | $(SETUP_MAIN)
+	$(PY) -m kuls.char.vmin --cell $1 --netlist $(call pexnet,$1) --kind pex --jobs $(NUM_CORES) --build $(BUILD) \
+	  --report $(REPORT_RESULTS)
+endef
 
 # CI's bench: the same runs, compared with the committed records (kuls.char.bench --check), which it never writes
 bench-check:

@@ -2,10 +2,12 @@
 # datasheet}.py, kuls/signoff/{viewcheck,indep}.py).
 #   make char       characterise (ngspice, mos_tt 27 C, VDD 1.2 V, VDDL 0.4 V, $(NUM_CORES) runs at a time) the
 #                   extracted netlist $(BUILD)/<cell>/pex/<cell>.pex.spice (the schematic cells/<cell>/<cell>.spice
-#                   if there is none) -> $(BUILD)/<cell>/char/typ/char.json + the Liberty file beside it
+#                   if there is none) -> $(BUILD)/<cell>/char/typ/char.json + the Liberty file beside it; reads the
+#                   LEF (area) and the committed reports/results/vmin_<cell>.json (input_voltage_range)
 #   make views      from those results write the committed views: cells/<cell>/<cell>_typ_1p20V_0p40V_27C.lib,
 #                   cells/<cell>/<cell>.v (from that Liberty), cells/<cell>/datasheet.md (Liberty + bench results
 #                   $(BUILD)/results/bench_<cell>_<corner>.json + LEF size)
+#                   char and views are files, remade when what they read (or the code that writes them) is newer
 #   make viewcheck  characterise again into $(BUILD)/viewcheck/<cell>, compare with the committed Liberty
 #                   (1 % / 0.5 ps), OpenSTA reads both without a Warning/Error line, Verilog regenerated == committed
 #                   and its function == the netlist simulated in ngspice (kuls/signoff/vfunc.py)
@@ -16,18 +18,29 @@
 #                   -> $(BUILD)/results/indep_<cell>.json (runs reused from $(BUILD)/indep/<cell>/runs/)
 .PHONY: char views viewcheck indep
 
-char:
-	@for c in $(CELLS); do \
-	  $(PY) -m kuls.char.liberty_char --cell $$c --jobs $(NUM_CORES) --out $(BUILD)/$$c/char/typ || exit 1; \
-	done
+CHAR_SRC      := kuls/char/liberty_char.py kuls/char/spice.py kuls/views/liberty.py
+DATASHEET_SRC := kuls/views/datasheet.py kuls/views/liberty.py kuls/signoff/viewcheck.py kuls/layout/cdl.py \
+                 $(CIRCUITS_SRC)
 
-views:
-	@for c in $(CELLS); do \
-	  test -f $(BUILD)/$$c/char/typ/char.json || { echo "views: $(BUILD)/$$c/char/typ/char.json missing (make char)" >&2; exit 1; }; \
-	  $(PY) -m kuls.views.liberty --json $(BUILD)/$$c/char/typ/char.json --out-dir cells/$$c || exit 1; \
-	  $(PY) -m kuls.views.verilog --lib cells/$$c/$${c}_typ_1p20V_0p40V_27C.lib --out cells/$$c/$$c.v || exit 1; \
-	  $(PY) -m kuls.views.datasheet --cell $$c --results $(BUILD)/results --out cells/$$c/datasheet.md || exit 1; \
-	done
+char: $(foreach c,$(CELLS),$(call char_js,$c) $(call char_lib,$c))
+
+views: $(foreach c,$(CELLS),$(call lib,$c) $(call verilog,$c) $(call datasheet,$c))
+
+define views_rules
+$(call char_js,$1) $(call char_lib,$1) &: $(call pexnet,$1) $(call lef,$1) $(call vmin_rec,$1) $(CHAR_SRC) \
+    | $(SETUP_MAIN)
+	$(PY) -m kuls.char.liberty_char --cell $1 --jobs $(NUM_CORES) --out $(call char_dir,$1)
+
+$(call lib,$1): $(call char_js,$1) kuls/views/liberty.py | $(SETUP_MAIN)
+	$(PY) -m kuls.views.liberty --json $(call char_js,$1) --out-dir $$(@D)
+
+$(call verilog,$1): $(call lib,$1) kuls/views/verilog.py kuls/views/liberty.py | $(SETUP_MAIN)
+	$(PY) -m kuls.views.verilog --lib $(call lib,$1) --out $$@
+
+$(call datasheet,$1): $(call lib,$1) $(call lef,$1) $(call cdl,$1) $(call bench_js,$1) $(DATASHEET_SRC) \
+    | $(SETUP_MAIN)
+	$(PY) -m kuls.views.datasheet --cell $1 --results $(BUILD)/results --out $$@
+endef
 
 viewcheck:
 	@rc=0; for c in $(CELLS); do \

@@ -35,7 +35,14 @@ PENDING = "docs/pending.yaml"
 SIZING = f"reports/sizing_{CELL}.md"
 LIB = f"cells/{CELL}/{CELL}_typ_1p20V_0p40V_27C.lib"
 # make in a copy must never rebuild the tool environments it links to
-NO_SETUP = ["-o", "build/venv/.done", "-o", "build/venv-hdl21/.done", "-o", "build/venv-kpex/.done"]
+NO_SETUP = ["-o", "build/setup/venv.ok", "-o", "build/setup/venv-hdl21.ok", "-o", "build/setup/venv-kpex.ok"]
+# `make report` in a copy: the report's writer taken as changed (-W), so the report is always rewritten, from the
+# LEF and results the copy holds taken as they are (-o: the copy has no GDS or extracted netlist to remake them from)
+REPORT_INPUTS = [f"cells/{CELL}/{CELL}.lef", f"build/results/pinaccess_{CELL}.json",
+                 *(f"{d}/bench_{CELL}_{k}.json" for d in ("build/results", "reports/results")
+                   for k in ("mos_tt", "mos_ss"))]
+MAKE_REPORT = ["report", f"CELLS={CELL}", "-W", "kuls/flow/report.py",
+               *(a for f in REPORT_INPUTS for a in ("-o", f))]
 
 
 # ----------------------------------------------------------------------------------------- independence
@@ -295,8 +302,8 @@ def test_cdl_at_half_a_unit_passes_and_just_past_fails(repo, side):
 
 def _set_vmin_tt(repo: Path, v: float) -> None:
     _set_json(repo / f"reports/results/vmin_{CELL}.json", "cases.tt_27C.lowest_vddl_nominal_v", v)
-    for target in ("report", "pending"):
-        r = make(repo, target, f"CELL={CELL}")
+    for args in (MAKE_REPORT, ["pending"]):
+        r = make(repo, *args)
         assert r.returncode == 0, r.stdout + r.stderr
 
 
@@ -464,7 +471,8 @@ def _rebuild(repo: Path, path: str) -> None:
     elif path == SIZING_PY:      # the report from the committed summary (the search itself takes an hour)
         r = make(repo, "sizing-report", f"CELL={CELL}")
     else:
-        r = make(repo, "report", f"CELL={CELL}")
+        r = make(repo, *MAKE_REPORT)
+        assert f"-m kuls.flow.report {CELL}" in r.stdout, r.stdout + r.stderr
         if r.returncode == 0 and path == TARGETS_PY:
             r = make(repo, "pending")
     assert r.returncode == 0, r.stdout + r.stderr
