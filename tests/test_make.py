@@ -1,0 +1,274 @@
+"""The Makefile's dependency graph (issue 7): the build targets are files with their true prerequisites.
+
+Every test runs make on a scratch copy of the repository's tracked files in make's dry modes only, never a tool:
+`make -t library` stands for a full build (it touches every file the build would make, in dependency order),
+`make -q FILE` says whether FILE is out of date, `make -n` prints the plan. No layout, extraction or simulation.
+- after a full build `make -q library` is up to date and `make -n library` plans nothing;
+- a cell's stick diagram touched: exactly that cell's GDS and what is made from it are out of date (and the cells
+  that load its sticks), never its netlists nor another cell's views;
+- a cell's Hdl21 source touched: its netlists are out of date (and those of the cells that load it);
+- a generator package touched: its stage of every cell, not the stages before it;
+- the sign-off targets CI runs stay phony: they run every time.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+X1, X2, WLS = "kuls_tscwls_x1", "kuls_tscwls_x2", "kuls_wls_x1"
+CORNERS = ("mos_tt", "mos_ss")
+LIB_CORNER = "typ_1p20V_0p40V_27C"
+
+
+def views(cell: str) -> dict[str, list[str]]:
+    """Every file `make library` makes for one cell, by stage (written out here, not read from the Makefile)."""
+    return {
+        "netlists": [f"cells/{cell}/{cell}.cdl", f"cells/{cell}/{cell}.spice"],
+        "gds": [f"build/{cell}/{cell}.gds", f"build/{cell}/{cell}_layout.json"],
+        "lef": [f"cells/{cell}/{cell}.lef"],
+        "pinaccess": [f"build/results/pinaccess_{cell}.json"],
+        "pex": [f"build/{cell}/pex/{cell}.pex.spice"],
+        "bench": [f"{d}/bench_{cell}_{k}.json" for d in ("build/results", "reports/results") for k in CORNERS],
+        "char": [f"build/{cell}/char/typ/char.json", f"build/{cell}/char/typ/{cell}_{LIB_CORNER}.lib"],
+        "liberty": [f"cells/{cell}/{cell}_{LIB_CORNER}.lib"],
+        "verilog": [f"cells/{cell}/{cell}.v"],
+        "datasheet": [f"cells/{cell}/datasheet.md"],
+        "report": [f"reports/{cell}.md"],
+    }
+
+
+def files(cell: str, *stages: str) -> set[str]:
+    v = views(cell)
+    return {f for s in (stages or v) for f in v[s]}
+
+
+# what a change to the layout source reaches: everything but the netlists
+FROM_GDS = ("gds", "lef", "pinaccess", "pex", "bench", "char", "liberty", "verilog", "datasheet", "report")
+# what a change to the characteriser reaches
+FROM_CHAR = ("char", "liberty", "verilog", "datasheet")
+
+
+def make(repo: Path, *args: str) -> subprocess.CompletedProcess:
+    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
+    env.pop("MAKEFLAGS", None)
+    env.pop("MFLAGS", None)
+    return subprocess.run(["make", "--no-print-directory", *args], cwd=repo, env=env, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL, timeout=120)
+
+
+def printed(repo: Path, var: str) -> str:
+    r = make(repo, "-s", f"print-{var}")
+    assert r.returncode == 0, r.stderr
+    return r.stdout.strip()
+
+
+def tracked() -> list[str]:
+    r = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True)
+    if r.returncode != 0:
+        pytest.skip(f"not a git checkout: {r.stderr.strip()}")
+    return [p for p in r.stdout.split("\0") if p]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory) -> Path:
+    """The tracked files in a scratch folder, then `make -t library`: the state after a full build."""
+    repo = tmp_path_factory.mktemp("make") / "repo"
+    for rel in tracked():
+        src = ROOT / rel
+        if src.is_file():
+            (repo / rel).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(src, repo / rel)
+    stamps = [printed(repo, v) for v in ("SETUP_MAIN", "SETUP_HDL21", "SETUP_KPEX")]
+    for rel in printed(repo, "LIBRARY_FILES").split() + stamps:
+        (repo / rel).parent.mkdir(parents=True, exist_ok=True)
+    r = make(repo, "-t", "library")
+    assert r.returncode == 0, r.stdout + r.stderr
+    return repo
+
+
+@pytest.fixture
+def repo(built, tmp_path) -> Path:
+    dst = tmp_path / "repo"
+    shutil.copytree(built, dst, symlinks=True)     # copy2: the mtimes of the built state are kept
+    return dst
+
+
+def touch(repo: Path, rel: str) -> None:
+    """Make `rel` newer than every file of the copy (with a time that has already passed)."""
+    newest = max(p.stat().st_mtime_ns for p in repo.rglob("*") if p.is_file())
+    t = time.time_ns()
+    assert t > newest
+    os.utime(repo / rel, ns=(t, t))
+
+
+def out_of_date(repo: Path, cells=(X1, X2, WLS)) -> set[str]:
+    """Every library file of `cells` that `make -q` says would be remade (two makes at a time: shared cores)."""
+    todo = sorted(f for cell in cells for f in files(cell))
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        runs = dict(zip(todo, ex.map(lambda f: make(repo, "-q", f), todo)))
+    for f, r in runs.items():
+        assert r.returncode in (0, 1), f"make -q {f}: {r.stderr}"
+    return {f for f, r in runs.items() if r.returncode == 1}
+
+
+# ---------------------------------------------------------------------------------------------- the graph
+
+def test_library_makes_every_view_of_every_cell(built):
+    cells = printed(built, "CELLS").split()
+    assert set(cells) >= {X1, X2, WLS}
+    listed = set(printed(built, "LIBRARY_FILES").split())
+    for cell in cells:
+        assert files(cell) <= listed, (cell, files(cell) - listed)
+
+
+def test_liberty_name_is_the_characterisers(built):
+    """The Liberty file names of the Makefile are the ones kuls.char.liberty_char / kuls.views.liberty write."""
+    from kuls.signoff.viewcheck import committed_paths
+    assert printed(built, "LIB_CORNER") == LIB_CORNER
+    for cell in (X1, X2, WLS):
+        assert committed_paths(cell)["lib"].relative_to(ROOT).as_posix() in files(cell, "liberty")
+
+
+def test_full_build_is_up_to_date(built):
+    """(a) a second `make library` after a full build does no work."""
+    r = make(built, "-q", "library")
+    assert r.returncode == 0, make(built, "-n", "library").stdout
+    r = make(built, "-n", "library")
+    assert r.returncode == 0 and "Nothing to be done for 'library'" in r.stdout, r.stdout + r.stderr
+    assert out_of_date(built) == set()
+
+
+def test_missing_view_is_made_and_nothing_else(repo):
+    (repo / f"cells/{WLS}/{WLS}.v").unlink()
+    assert out_of_date(repo) == {f"cells/{WLS}/{WLS}.v"}
+    plan = make(repo, "-n", "library").stdout.strip().splitlines()
+    assert plan == [f"build/venv/bin/python -m kuls.views.verilog --lib cells/{WLS}/{WLS}_{LIB_CORNER}.lib "
+                    f"--out cells/{WLS}/{WLS}.v"], plan
+
+
+def test_sticks_touched_rebuild_that_cell_from_its_gds(repo):
+    """(b) cells/kuls_wls_x1/sticks.py: kuls_wls_x1's GDS and what is made from it, nothing of the other cells."""
+    touch(repo, f"cells/{WLS}/sticks.py")
+    assert out_of_date(repo) == files(WLS, *FROM_GDS)
+    plan = make(repo, "-n", "library").stdout.strip().splitlines()
+    assert plan and all(WLS in line for line in plan), plan
+    assert plan[0] == f"build/venv/bin/python -m kuls.layout.gen --cell {WLS} --out build/{WLS}/{WLS}.gds"
+    assert not [line for line in plan if "kuls.circuits.export" in line]
+
+
+def test_sticks_loaded_by_another_cell_rebuild_both(repo):
+    """kuls_tscwls_x2's sticks.py loads kuls_tscwls_x1's: touching x1's rebuilds both layouts, not kuls_wls_x1's."""
+    touch(repo, f"cells/{X1}/sticks.py")
+    assert out_of_date(repo) == files(X1, *FROM_GDS) | files(X2, *FROM_GDS)
+
+
+def test_hdl_source_touched_rebuilds_its_netlists(repo):
+    """(c) cells/kuls_wls_x1/kuls_wls_x1.py: its CDL and SPICE (and, through the CDL, its layout), nothing else."""
+    touch(repo, f"cells/{WLS}/{WLS}.py")
+    assert files(WLS, "netlists") <= out_of_date(repo, [WLS])
+    assert out_of_date(repo) == files(WLS)
+    plan = make(repo, "-n", "netlists").stdout.strip().splitlines()
+    assert plan == [f"build/venv-hdl21/bin/python -m kuls.circuits.export {WLS}"], plan
+
+
+def test_hdl_source_loaded_by_another_cell_rebuilds_both(repo):
+    """kuls_tscwls_x2's source loads kuls_tscwls_x1's sizes."""
+    touch(repo, f"cells/{X1}/{X1}.py")
+    stale = out_of_date(repo)
+    assert files(X1, "netlists") | files(X2, "netlists") <= stale
+    assert stale == files(X1) | files(X2)
+
+
+@pytest.mark.parametrize("src,stages", [
+    ("kuls/layout/gen.py", FROM_GDS),
+    ("kuls/rules/__init__.py", FROM_GDS),
+    ("kuls/circuits/pieces.py", ()),              # every view: the netlists, and all that is made from them
+    ("requirements/hdl21.txt", ()),
+    ("kuls/signoff/pex.py", ("pex", "bench", "char", "liberty", "verilog", "datasheet", "report")),
+    ("kuls/char/liberty_char.py", FROM_CHAR),
+    ("kuls/views/verilog.py", ("verilog",)),
+    ("kuls/flow/report.py", ("report",)),
+])
+def test_generator_touched_rebuilds_its_stage_of_every_cell(repo, src, stages):
+    touch(repo, src)
+    assert out_of_date(repo) == set().union(*(files(c, *stages) for c in (X1, X2, WLS)))
+
+
+def test_committed_vmin_record_is_an_input_of_the_liberty(repo):
+    touch(repo, f"reports/results/vmin_{X1}.json")
+    assert out_of_date(repo) == files(X1, *FROM_CHAR, "report")
+
+
+# ---------------------------------------------------------------------------------------------- the sign-off
+
+def test_ci_steps_always_run(built):
+    """Every make target CI runs exists and is phony: after a full build it would still run."""
+    from kuls.flow import ci
+    steps = [t for t, _ in ci.STEPS if t != "pytest"]
+    assert {"drc", "lvs", "lvs-magic", "pex", "cells", "netlist-check"} <= set(steps)
+    for step in steps:
+        if step in ("cells", "pex"):      # build targets: a full build leaves nothing to do
+            assert make(built, "-q", step).returncode == 0, step
+            continue
+        r = make(built, "-q", step)
+        assert r.returncode == 1, (step, r.returncode, r.stderr)
+
+
+def test_check_loops_cover_every_cell(built):
+    loop = "for c in " + printed(built, "CELLS")
+    for step in ("drc", "lvs", "lvs-magic", "bench-check", "mc-ci", "vmin-check", "lefcheck", "viewcheck", "indep",
+                 "indep-bench", "pinaccess", "xor"):
+        r = make(built, "-n", step)
+        assert r.returncode == 0, r.stderr
+        assert loop in r.stdout.replace(";", ""), (step, r.stdout)
+
+
+# ---------------------------------------------------------------------------------------------- the environments
+
+@pytest.mark.parametrize("pins,ok", [
+    ("pytest=={v}\n", True),
+    ("# comment\npytest=={v}\n\n", True),
+    ("pytest==0.0.1\n", False),
+    ("pytest=={v}\nno-such-package-kuls==1.0\n", False),
+])
+def test_setup_reinstalls_only_a_missing_pin(built, tmp_path, pins, ok):
+    """The check of each environment's stamp: every `name==version` installed (read offline), else install."""
+    import pytest as pt
+    code = printed(built, "PINS_OK")
+    lst = tmp_path / "req.txt"
+    lst.write_text(pins.format(v=pt.__version__))
+    r = subprocess.run([sys.executable, "-c", code, str(lst)], capture_output=True, text=True)
+    assert (r.returncode == 0) is ok, r.stderr
+
+
+# ---------------------------------------------------------------------------------------------- make benchmark
+
+def test_benchmark_times_every_ci_step_per_cell_or_once():
+    from kuls.flow import benchmark, ci
+    steps = [t for t, _ in ci.STEPS]
+    per_cell = benchmark.per_cell_steps()
+    assert per_cell == [s for s in steps if s not in benchmark.LIBRARY_WIDE]     # CI's order
+    assert set(benchmark.LIBRARY_WIDE) <= set(steps) and not set(per_cell) & set(benchmark.LIBRARY_WIDE)
+    assert {"netlist-check", "cells", "drc", "lvs", "pex", "viewcheck"} <= set(per_cell)
+
+
+def test_benchmark_plans_against_the_bound():
+    """Cells' CI costs summed with the library-wide steps; a cell with a failed step is no basis for planning."""
+    from kuls.flow import benchmark
+    per_cell = {"a": [{"step": "drc", "ok": True, "seconds": 100.0}, {"step": "lvs", "ok": True, "seconds": 200.0}],
+                "b": [{"step": "drc", "ok": True, "seconds": 50.0}, {"step": "lvs", "ok": False, "seconds": 10.0}]}
+    wide = [{"step": "pytest", "ok": True, "seconds": 600.0}]
+    s = benchmark.summary(per_cell, wide, bound_s=3600.0)
+    assert s["per_cell_s"] == {"a": 300.0, "b": 60.0} and s["library_wide_s"] == 600.0
+    assert s["projected_s"] == 960.0 and s["complete_cells"] == ["a"] and s["complete_cell_mean_s"] == 300.0
+    assert s["more_cells_within_bound"] == 8            # (3600 - 960) // 300
+    text = benchmark.table(per_cell, wide, s, "2", None)
+    assert "16.0 min of the 60 min bound" in text and "8 more such cell(s)" in text and "10.0*" in text
