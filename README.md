@@ -16,9 +16,47 @@ Run the sign-off and the tests (what CI runs, through `.ci/run`):
 
     make test
 
-Both need `PDK_ROOT` (default `/opt/pdk`) holding `ihp-sg13g2`, and KLayout, Magic, Netgen, ngspice, OpenROAD,
-OpenSTA and Yosys on PATH, with OpenROAD-flow-scripts in `FLOW_HOME`. `NUM_CORES` (default 2) bounds every
-parallel step.
+`NUM_CORES` (default 2) bounds every parallel step. Both commands need the prerequisites below.
+
+`make library` makes each view only when it is missing or older than what it is made from: a second `make library`
+does nothing (`make -q library` exits 0 when all is up to date), and a change to one cell's source rebuilds that
+cell's views only, and those of the cells that load it (kuls_tscwls_x2 loads kuls_tscwls_x1's sizes and sticks): its
+stick diagram, its GDS and all made from it; its Hdl21 source, its netlists first. A change to a generator
+(`kuls/layout`, `kuls/char`, ...) rebuilds its stage for every cell. `make -q FILE` says whether one file is out of
+date (GNU make's `make -n` plan stops at a step that writes several files, such as the GDS and its layout summary,
+without listing what follows it); `make -B library` rebuilds everything (the vmin records included). The sign-off
+targets CI runs (`drc`, `lvs`, ... `block`) run every time.
+
+### Prerequisites
+
+A fresh machine must have (`.ci/run` checks the tools and the kit before it starts):
+
+- **Tools on PATH**: `klayout`, `magic`, `netgen`, `ngspice`, `openroad`, `sta` (OpenSTA), `yosys`, `iverilog`
+  and `vvp`, GNU `make` 4.3 or newer (grouped targets `&:`; the Makefile stops on an older one), `git` and
+  `bash`. Known to work: KLayout 0.30.8, Magic 8.3.629, Netgen 1.5.321, ngspice 45, OpenSTA 3.1.0, Yosys 0.69,
+  Icarus Verilog 13.0, GNU make 4.4.1.
+- **The kit**: `PDK_ROOT` (default `/opt/pdk`) holding `ihp-sg13g2` (KLayout DRC/LVS decks, ngspice models,
+  Magic and Netgen setups, sg13g2_stdcell views). The Makefile sets `PDK=ihp-sg13g2`.
+- **OpenROAD-flow-scripts**: `FLOW_HOME` (default `/opt/orfs/flow`), its `flow/` folder with the ihp-sg13g2
+  platform (the demonstration block, the pin-access check's track grid).
+- **`$PYTHON_EXE`** (default `/opt/eda/bin/python3`): a Python whose `klayout` module imports, with numpy and
+  PyYAML. The main environment is made from it, with its site packages.
+- **Python 3.12** for klayout-pex: `$PYENV_ROOT/versions/3.12.1/bin/python` (default `PYENV_ROOT=/root/.pyenv`;
+  or `make PY312=/path/to/python3.12`), with `venv` and `ensurepip`; and a `python3` (`PYTHON3`, 3.10 or newer)
+  for the Hdl21 environment.
+- **A package index** (PyPI, or a mirror pip is configured for) for the pinned versions in `requirements/*.txt`.
+
+`make setup` (run first by `make library` and `make test`) creates the three tool environments under `build/`:
+
+| environment | made from | installs |
+|---|---|---|
+| `build/venv` | `$PYTHON_EXE -m venv --system-site-packages` | `requirements/main.txt` (pytest) |
+| `build/venv-hdl21` | `python3 -m venv` | `requirements/hdl21.txt` (hdl21, ihp-hdl21) |
+| `build/venv-kpex` | Python 3.12 `-m venv` | `requirements/kpex.txt` (klayout-pex) |
+
+Each is stamped in `build/setup/<environment>.ok`, remade when its list changes; it installs only when the
+environment lacks a pinned version (checked offline against what is installed), so a fresh checkout of the
+same lists reinstalls nothing.
 
 ## Where things are
 
@@ -49,9 +87,12 @@ file or view it comes from, with its own reading of both (kuls/signoff/figcheck.
 prints a figure wrong fails CI even when every view was regenerated with it.
 
 Make targets: `netlists cells drc lvs lvs-magic pex bench mc-ci vmin-check char views lef lefcheck viewcheck
-indep indep-bench pinaccess figcheck xor block report` (each a CI step or a view), `mc` (local-mismatch Monte Carlo:
+indep indep-bench pinaccess figcheck xor block report` (each a CI step or a view; `CELLS=<cell> ...` limits any of
+them to some cells), `mc` (local-mismatch Monte Carlo:
 `MC_CASE` tt_0p30 / sf_0p35, `MC_RUNS`, `MC_SEED`), `vmin` (lowest converting VDDL at tt, ss and the worst corner,
 by bisection to 5 mV with a spot check above it), `sizing` (the seeded sizing search on the schematic),
-`benchmark` (speed of the library rebuild), `pending` (regenerate the pending list) and `release` (refused while
-the list holds a row or is stale). `bench`, `vmin` and `mc` write their short figures to `reports/results/`
-(committed) and every point or sample to `build/results/`; `mc-ci` and `vmin-check` are CI's gates on them.
+`benchmark` (CI's cost per cell and per step against the 60-minute bound, `build/results/benchmark.json`;
+`BENCHMARK_ARGS=--library` also times each cell's library build), `pending` (regenerate the pending list) and
+`release` (refused while the list holds a row or is stale). `bench`, `vmin` and `mc` write their short figures to
+`reports/results/` (committed) and every point or sample to `build/results/`; `mc-ci` and `vmin-check` are CI's
+gates on them.
