@@ -1,25 +1,20 @@
-# Block lsbus4: ORFS flow on ihp-sg13g2 + route/kit-DRC/kit-LVS/VDDL checks (kuls/block/run.py).
-# Level shifter views (absolute or repository-relative paths; give all four or none):
-#   make block KULS_LS_LEF=... KULS_LS_GDS=... KULS_LS_LIB=... KULS_LS_CDL=...
-# none given: the real views (cells/kuls_tscwls_x1/*.lef/.lib/.cdl, build/kuls_tscwls_x1/*.gds) when all
-# four exist, else the provisional stand-in regenerated under build/block/standin.
-# Results: build/results/block_{spec,flow,corners,timing,route,drc,lvs,vddl}.json; run folder build/block/.
-# corners: the Liberty files per corner, RC file and extraction the flow read (from its logs) against spec.yaml;
-# timing: OpenSTA on the routed design (worst setup/hold slack, max slew/capacitance/fanout) against spec.yaml,
-# and the record reports/results/block_lsbus4.json (commit it) that tests/test_block_signoff.py judges.
-KULS_LS_LEF ?=
-KULS_LS_GDS ?=
-KULS_LS_LIB ?=
-KULS_LS_CDL ?=
-BLOCK_VIEW_ARGS = $(if $(KULS_LS_LEF),--lef $(KULS_LS_LEF)) $(if $(KULS_LS_GDS),--gds $(KULS_LS_GDS)) \
-                  $(if $(KULS_LS_LIB),--lib $(KULS_LS_LIB)) $(if $(KULS_LS_CDL),--cdl $(KULS_LS_CDL))
+# Block lsbus4: ORFS flow on ihp-sg13g2 + placement read-back/route/kit-DRC/kit-LVS/VDDL checks (kuls/block/run.py).
+# The level shifters are the cells of block/lsbus4/spec.yaml `cells` (config.mk KULS_CELLS), each read from its
+# own views: cells/<cell>/<cell>.lef, build/<cell>/<cell>.gds (make cells), cells/<cell>/<cell>_typ_1p20V_0p40V_27C.lib,
+# cells/<cell>/<cell>.cdl. A missing file fails `make block`, naming it (no stand-in).
+# Results: build/results/block_{spec,flow,corners,placement,timing,route,drc,lvs,vddl,record}.json; run folder
+# build/block/. corners: the Liberty files per corner (each cell's in typ), RC file and extraction the flow read
+# (from its logs) against spec.yaml; placement: instance -> master -> orientation read back from the routed
+# DEF, ODB and merged GDS against spec.yaml shifters; timing: OpenSTA on the routed design against spec.yaml;
+# record: reports/results/block_lsbus4.json (commit it), which tests/test_block_signoff.py judges.
+.PHONY: block block-spec block-views
 
-.PHONY: block block-spec block-standin
 block:
-	$(PY) -m kuls.block.run all --num-cores $(NUM_CORES) $(BLOCK_VIEW_ARGS)
+	$(PY) -m kuls.block.run all --num-cores $(NUM_CORES)
 
 block-spec:
-	$(PY) -m kuls.block.run spec $(BLOCK_VIEW_ARGS)
+	$(PY) -m kuls.block.run spec
 
-block-standin:
-	$(PY) -m kuls.block.views standin --out $(BUILD)/block/standin
+# each cell's view paths, or the missing files
+block-views:
+	$(PY) -m kuls.block.views check

@@ -1,13 +1,24 @@
 # ORFS design config of KULS block lsbus4 (platform ihp-sg13g2).
-# Run through `make block` (mk/block.mk), which passes the level shifter's views as
-#   KULS_LS_LEF  KULS_LS_GDS  KULS_LS_LIB  KULS_LS_CDL
-# (absolute paths; defaults: the real views once all four exist, else the stand-in in build/block/standin).
+# Run through `make block` (mk/block.mk -> kuls.block.run), which resolves each cell of KULS_CELLS to its own
+# views and passes them as four lists, one absolute path per cell in KULS_CELLS order:
+#   KULS_CELL_LEFS  KULS_CELL_GDS  KULS_CELL_LIBS  KULS_CELL_CDLS
+# (cells/<cell>/<cell>.lef, build/<cell>/<cell>.gds, cells/<cell>/<cell>_typ_1p20V_0p40V_27C.lib,
+# cells/<cell>/<cell>.cdl; a missing file stops the run, naming it: there is no stand-in).
 # Numbers here are in spec.yaml; tests/test_block.py compares them.
 KULS_BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
-ifeq ($(strip $(KULS_LS_LEF)),)
-  $(error lsbus4: KULS_LS_LEF/GDS/LIB/CDL must be given (use `make block`))
-endif
+# the level shifter masters the block reads (spec.yaml cells)
+export KULS_CELLS = kuls_tscwls_x1 kuls_tscwls_x2 kuls_wls_x1
+
+# each list: one file per cell, in KULS_CELLS order, the cell's own (file name starts with the cell name)
+kuls_n := $(words $(KULS_CELLS))
+$(foreach v,KULS_CELL_LEFS KULS_CELL_GDS KULS_CELL_LIBS KULS_CELL_CDLS,\
+  $(if $(filter $(kuls_n),$(words $($(v)))),,\
+    $(error lsbus4: $(v) must list one file per cell of KULS_CELLS ($(KULS_CELLS)), got '$($(v))' (use `make block`))))
+$(foreach v,KULS_CELL_LEFS KULS_CELL_GDS KULS_CELL_LIBS KULS_CELL_CDLS,\
+  $(foreach i,$(shell seq $(kuls_n)),\
+    $(if $(filter $(word $(i),$(KULS_CELLS))%,$(notdir $(word $(i),$($(v))))),,\
+      $(error lsbus4: $(v) entry $(i) '$(word $(i),$($(v)))' is not a view of $(word $(i),$(KULS_CELLS))))))
 
 export DESIGN_NAME     = kuls_lsbus4
 export DESIGN_NICKNAME = lsbus4
@@ -20,15 +31,16 @@ export SDC_FILE      = $(KULS_BLOCK_DIR)/constraint.sdc
 # `read_liberty -corner typ` (scripts/read_liberty.tcl), which the block's corner check reads back from the logs
 export CORNERS = typ
 
-# the level shifter (typical corner only: the typ Liberty set is TYP_LIB_FILES, which synthesis reads as LIB_FILES)
-export KULS_LS_MASTER  = kuls_tscwls_x1
-export KULS_LS_SITE    = kuls_dh
-export ADDITIONAL_LEFS     += $(KULS_LS_LEF)
-export ADDITIONAL_GDS      += $(KULS_LS_GDS)
-export ADDITIONAL_TYP_LIBS += $(KULS_LS_LIB)
+# the level shifters (typical corner only: the typ Liberty set is TYP_LIB_FILES, which synthesis reads as LIB_FILES)
+# placement plan read by floorplan.tcl: instance:master:row orientation (spec.yaml shifters)
+export KULS_LS_PLAN = u_ls0:kuls_tscwls_x1:R0 u_ls1:kuls_tscwls_x2:R0 u_ls2:kuls_wls_x1:MX u_ls3:kuls_tscwls_x1:MX
+export KULS_LS_SITE = kuls_dh
+export ADDITIONAL_LEFS     += $(KULS_CELL_LEFS)
+export ADDITIONAL_GDS      += $(KULS_CELL_GDS)
+export ADDITIONAL_TYP_LIBS += $(KULS_CELL_LIBS)
 export ADDITIONAL_SITES     = kuls_dh
-export DONT_USE_CELLS      += kuls_tscwls_x1
-export CDL_FILE             = $(PLATFORM_DIR)/cdl/sg13g2_stdcell.cdl $(KULS_LS_CDL)
+export DONT_USE_CELLS      += $(KULS_CELLS)
+export CDL_FILE             = $(PLATFORM_DIR)/cdl/sg13g2_stdcell.cdl $(KULS_CELL_CDLS)
 export PWR_NETS_VOLTAGES    = VDD 1.2 VDDL 0.4
 export GND_NETS_VOLTAGES    = VSS 0.0
 

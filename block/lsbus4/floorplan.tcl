@@ -1,16 +1,25 @@
 # POST_FLOORPLAN_TCL of block lsbus4.
 # 1. Keep ORFS's port buffering (VDD-powered buffers) off the VDDL-domain inputs.
-# 2. Place the four level shifters FIRM on double-height rows, two in an R0 row and two in an MX row,
-#    so the block proves both orientations (the placer alone may put all of them in R0).
+# 2. Place the level shifters FIRM on double-height rows as KULS_LS_PLAN says (instance:master:orientation,
+#    spec.yaml shifters): those planned R0 in the lowest R0 row, those planned MX in the MX row above it, so
+#    the block proves both orientations (the placer alone may put all of them in R0). Each instance's master
+#    must be the planned one.
+set plan {}
+foreach entry $::env(KULS_LS_PLAN) {
+  set f [split $entry :]
+  if { [llength $f] != 3 || [lsearch -exact {R0 MX} [lindex $f 2]] < 0 } {
+    error "lsbus4: KULS_LS_PLAN entry '$entry' is not instance:master:R0|MX"
+  }
+  lappend plan $f
+}
 set lo_nets [get_nets {in_lo[*]}]
-if { [llength $lo_nets] != 4 } {
-  error "lsbus4: expected 4 in_lo nets, found [llength $lo_nets]"
+if { [llength $lo_nets] != [llength $plan] } {
+  error "lsbus4: expected [llength $plan] in_lo nets (one per planned shifter), found [llength $lo_nets]"
 }
 set_dont_touch $lo_nets
 
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
-set ls_master $::env(KULS_LS_MASTER)
 set site_name $::env(KULS_LS_SITE)
 
 # double-height rows of our site, bottom to top
@@ -22,37 +31,38 @@ foreach row [$block getRows] {
 }
 set dh_rows [lsort -integer -index 0 $dh_rows]
 puts "lsbus4: [llength $dh_rows] rows of site $site_name"
-set r0_row {}
-set mx_row {}
+set rows [dict create]
 foreach r $dh_rows {
   set o [lindex $r 1]
-  if { $o == "R0" && $r0_row == {} } { set r0_row [lindex $r 2] }
-  if { $o == "MX" && $mx_row == {} && $r0_row != {} } { set mx_row [lindex $r 2] }
+  if { $o == "R0" && ![dict exists $rows R0] } { dict set rows R0 [lindex $r 2] }
+  if { $o == "MX" && ![dict exists $rows MX] && [dict exists $rows R0] } { dict set rows MX [lindex $r 2] }
 }
-if { $r0_row == {} || $mx_row == {} } {
+if { ![dict exists $rows R0] || ![dict exists $rows MX] } {
   error "lsbus4: need one R0 and one MX row of site $site_name"
 }
 
-# shifters i = 0,1 -> R0 row, 2,3 -> MX row; x spread over the row, on the site grid
-set insts {}
-foreach i {0 1 2 3} {
-  set inst [$block findInst "u_ls$i"]
-  if { $inst == "NULL" } { error "lsbus4: instance u_ls$i not found" }
-  if { [[$inst getMaster] getName] != $ls_master } { error "lsbus4: u_ls$i is not $ls_master" }
-  lappend insts $inst
-}
-foreach i {0 1 2 3} {
-  set row [expr { $i < 2 ? $r0_row : $mx_row }]
+# in each row, its shifters spread from 15 % of the row width in steps of 45 %, on the site grid
+set k_in_row [dict create R0 0 MX 0]
+foreach f $plan {
+  lassign $f name master orient
+  set inst [$block findInst $name]
+  if { $inst == "NULL" } { error "lsbus4: instance $name not found" }
+  if { [[$inst getMaster] getName] != $master } {
+    error "lsbus4: $name is [[$inst getMaster] getName], planned $master"
+  }
+  set row [dict get $rows $orient]
+  set k [dict get $k_in_row $orient]
+  dict incr k_in_row $orient
   set bbox [$row getBBox]
   set site_w [[$row getSite] getWidth]
   set xl [$bbox xMin]
   set w [expr { [$bbox xMax] - $xl }]
-  set frac [expr { ($i % 2) == 0 ? 0.15 : 0.60 }]
+  set frac [expr { 0.15 + 0.45 * $k }]
+  if { $frac > 0.85 } { error "lsbus4: more than two shifters planned in the $orient row" }
   set x [expr { $xl + int($w * $frac / $site_w) * $site_w }]
   set y [lindex [$row getOrigin] 1]
-  set inst [lindex $insts $i]
   $inst setOrient [$row getOrient]
   $inst setLocation $x $y
   $inst setPlacementStatus FIRM
-  puts "lsbus4: u_ls$i at ([expr {double($x)/$dbu}], [expr {double($y)/$dbu}]) [$row getOrient] FIRM"
+  puts "lsbus4: $name ($master) at ([expr {double($x)/$dbu}], [expr {double($y)/$dbu}]) [$row getOrient] FIRM"
 }

@@ -84,29 +84,75 @@ def subckts(text: str) -> dict[str, dict]:
     return out
 
 
-def shifter_supplies(extracted_text: str, top: str, cell: str, supply: str = "VDDL") -> dict:
-    """Instances of `cell` in the extracted top circuit and the net on each one's `supply` pin."""
+def shifter_pins(extracted_text: str, top: str, cell: str) -> dict:
+    """Instances of `cell` in the extracted top circuit and the net on each of their pins:
+    {cell_extracted, top_ports, instances: {name: {pin: net}}, fanout: {net: number of top-level instances on it}}."""
     sub = subckts(extracted_text)
-    res = {"cell_extracted": cell in sub, "top_ports": sub.get(top, {}).get("ports", []), "instances": {}}
-    if cell not in sub or top not in sub:
+    res = {"cell_extracted": cell in sub, "top_ports": sub.get(top, {}).get("ports", []), "instances": {},
+           "fanout": {}}
+    if top not in sub:
+        return res
+    for inst in sub[top]["insts"]:
+        for net in set(inst[1:-1]):
+            res["fanout"][net] = res["fanout"].get(net, 0) + 1
+    if cell not in sub:
         return res
     ports = sub[cell]["ports"]
-    if supply not in ports:
-        return res
-    k = ports.index(supply)
     for inst in sub[top]["insts"]:
         name, nodes = inst[0], inst[1:]
         if nodes and nodes[-1] == cell and len(nodes) - 1 == len(ports):
-            res["instances"][name] = nodes[k]
+            res["instances"][name] = dict(zip(ports, nodes[:-1]))
     return res
 
 
-def judge_lvs(log_text: str | None, extracted_text: str | None, top: str, cell: str, n_cells: int,
+def lvs_expectation(spec: dict) -> dict[str, dict]:
+    """{cell: {count, A: [in_lo nets]}} of spec `shifters`, for judge_lvs (every cell of `cells`, even if unplanned)."""
+    out = {c: {"count": 0, "A": []} for c in spec["cells"]}
+    for s in spec["shifters"]:
+        e = out.setdefault(s["cell"], {"count": 0, "A": []})
+        e["count"] += 1
+        e["A"].append(f"in_lo[{s['bit']}]")
+    for e in out.values():
+        e["A"].sort()
+    return out
+
+
+def judge_lvs_netlist(extracted_text: str, top: str, expected: dict[str, dict], supply: str = "VDDL") -> dict:
+    """The extracted top (LVS's own layout netlist) holds, for each cell, `count` instances of it, each with
+    `supply` on its supply pin, its A pins on exactly the expected low-domain nets and its X pin on a net that
+    another instance reads; `supply` is a top-level port. An empty cell (no devices) is dropped by the
+    extractor on both sides, so a plain 'match' would say nothing about the shifters."""
+    reasons = []
+    found: dict[str, dict] = {}
+    ports: list[str] = []
+    for cell, e in expected.items():
+        sh = shifter_pins(extracted_text, top, cell)
+        ports = sh["top_ports"] or ports
+        insts = sh["instances"]
+        found[cell] = {"count": len(insts), "A": sorted(p.get("A") for p in insts.values()),
+                       supply: sorted({p.get(supply) for p in insts.values()}),
+                       "X_fanout": sorted(sh["fanout"].get(p.get("X"), 0) for p in insts.values())}
+        if not sh["cell_extracted"] and e["count"]:
+            reasons.append(f"{cell} not in the extracted netlist (a cell without devices is invisible to LVS)")
+        if len(insts) != e["count"]:
+            reasons.append(f"{len(insts)} extracted instance(s) of {cell}, expected {e['count']}")
+        bad = {i: p.get(supply) for i, p in insts.items() if p.get(supply) != supply}
+        if bad:
+            reasons.append(f"{cell}: {supply} pin not on net {supply}: {bad}")
+        if found[cell]["A"] != sorted(e["A"]):
+            reasons.append(f"{cell}: A pins on {found[cell]['A']}, expected {sorted(e['A'])}")
+        lone = {i: p.get("X") for i, p in insts.items() if sh["fanout"].get(p.get("X"), 0) < 2}
+        if lone:
+            reasons.append(f"{cell}: X drives nothing else: {lone}")
+    if supply not in ports:
+        reasons.append(f"{supply} is not a port of the extracted {top}")
+    return {"pass": not reasons, "shifters": found, "top_ports": ports, "reasons": reasons}
+
+
+def judge_lvs(log_text: str | None, extracted_text: str | None, top: str, expected: dict[str, dict],
               supply: str = "VDDL") -> dict:
-    """Kit LVS (run_lvs.py exits 0 on a mismatch, so the log is read) plus a proof that LVS saw the level
-    shifters: the extracted top must hold `n_cells` instances of `cell` with `supply` on their supply pin
-    and `supply` as a top-level port. An empty cell (no devices) is dropped by the extractor on both
-    sides, so a plain 'match' would say nothing about the shifters."""
+    """Kit LVS (run_lvs.py exits 0 on a mismatch, so the log is read) plus a proof that LVS saw each level
+    shifter as planned (judge_lvs_netlist; expected: lvs_expectation(spec))."""
     reasons = []
     matched = False
     if log_text is None:
@@ -115,27 +161,18 @@ def judge_lvs(log_text: str | None, extracted_text: str | None, top: str, cell: 
         matched = MATCH in log_text and MISMATCH not in log_text
         if not matched:
             reasons.append("LVS: netlists don't match" if MISMATCH in log_text else "LVS: no match verdict")
-    sh = {"cell_extracted": False, "top_ports": [], "instances": {}}
+    net = {"shifters": {}, "top_ports": [], "reasons": []}
     if extracted_text is None:
         reasons.append("no extracted netlist")
     else:
-        sh = shifter_supplies(extracted_text, top, cell, supply)
-        if not sh["cell_extracted"]:
-            reasons.append(f"{cell} not in the extracted netlist (a cell without devices is invisible to LVS)")
-        n = len(sh["instances"])
-        if n != n_cells:
-            reasons.append(f"{n} extracted instance(s) of {cell}, expected {n_cells}")
-        bad = {i: net for i, net in sh["instances"].items() if net != supply}
-        if bad:
-            reasons.append(f"{supply} pin not on net {supply}: {bad}")
-        if supply not in sh["top_ports"]:
-            reasons.append(f"{supply} is not a port of the extracted {top}")
-    return {"pass": not reasons, "match": matched, "shifters": sh["instances"],
-            "top_ports": sh["top_ports"], "reasons": reasons}
+        net = judge_lvs_netlist(extracted_text, top, expected, supply)
+        reasons += net["reasons"]
+    return {"pass": not reasons, "match": matched, "shifters": net["shifters"], "top_ports": net["top_ports"],
+            "reasons": reasons}
 
 
 # ------------------------------------------------------------------ (d) VDDL reaches every shifter
-_INST = re.compile(r"^KULS inst (\S+) orient (\S+) row_orient (\S+) iterm_net (\S+)\s+pins (\d+) "
+_INST = re.compile(r"^KULS inst (\S+) master (\S+) orient (\S+) row_orient (\S+) iterm_net (\S+)\s+pins (\d+) "
                    r"covered (\d+) status (\S+)")
 
 
@@ -153,8 +190,9 @@ def parse_vddl(text: str) -> dict:
             continue
         m = _INST.match(line.strip())
         if m:
-            insts[m.group(1)] = {"orient": m.group(2), "row_orient": m.group(3), "iterm_net": m.group(4),
-                                 "pins": int(m.group(5)), "covered": int(m.group(6)), "status": m.group(7)}
+            insts[m.group(1)] = {"master": m.group(2), "orient": m.group(3), "row_orient": m.group(4),
+                                 "iterm_net": m.group(5), "pins": int(m.group(6)), "covered": int(m.group(7)),
+                                 "status": m.group(8)}
         elif line.startswith("KULS psm_connected"):
             psm = line.split()[-1] == "1"
         elif line.startswith(("KULS psm_error", "KULS no_net")):
@@ -162,24 +200,28 @@ def parse_vddl(text: str) -> dict:
     return {"instances": insts, "lo_nets": lonets, "psm_connected": psm, "errors": errors}
 
 
-def judge_vddl(facts: dict, n_cells: int, supply: str = "VDDL", need_mx: bool = True,
-               cell: str = "kuls_tscwls_x1", data_pin: str = "A", require_lo_nets: bool = False) -> dict:
-    """Every shifter: supply pin logically on the supply net, at least one of its supply pin shapes lying
-    inside a special-wire stripe of that net, sitting in a row of its own orientation; PSM finds the whole
-    net connected; at least one shifter in an MX row. Every low-domain input port (if reported) drives
-    exactly one sink, a shifter's data pin: no VDD-powered buffer sits on a VDDL-domain net."""
+def judge_vddl(facts: dict, n_cells: int, cells: tuple[str, ...] | list[str], supply: str = "VDDL",
+               need_mx: bool = True, data_pin: str = "A", require_lo_nets: bool = False) -> dict:
+    """Every shifter (an instance of a master in `cells`): supply pin logically on the supply net, at least one
+    of its supply pin shapes lying inside a special-wire stripe of that net, sitting in a row of its own
+    orientation; PSM finds the whole net connected; at least one shifter in an MX row. Every low-domain input
+    port (if reported) drives exactly one sink, a shifter's data pin: no VDD-powered buffer sits on a
+    VDDL-domain net."""
     reasons = list(facts.get("errors", []))
     lo = facts.get("lo_nets", {})
     if (lo or require_lo_nets) and len(lo) != n_cells:
         reasons.append(f"{len(lo)} low-domain input port(s) found, expected {n_cells}")
     for port, f in sorted(lo.items()):
         sinks = f["sinks"]
-        if len(sinks) != 1 or not sinks[0].endswith(f"/{data_pin}:{cell}"):
-            reasons.append(f"low-domain port {port} drives {sinks}, not one {cell}/{data_pin}")
+        pin, _, master = sinks[0].partition(":") if len(sinks) == 1 else ("", "", "")
+        if len(sinks) != 1 or not pin.endswith(f"/{data_pin}") or master not in cells:
+            reasons.append(f"low-domain port {port} drives {sinks}, not one shifter's {data_pin} ({list(cells)})")
     insts = facts.get("instances", {})
     if len(insts) != n_cells:
         reasons.append(f"{len(insts)} shifter(s) found, expected {n_cells}")
     for name, f in sorted(insts.items()):
+        if f.get("master") not in cells:
+            reasons.append(f"{name}: master {f.get('master')} is not one of {list(cells)}")
         if f["iterm_net"] != supply:
             reasons.append(f"{name}: {supply} pin on net {f['iterm_net']}")
         if f["pins"] == 0:
@@ -197,18 +239,20 @@ def judge_vddl(facts: dict, n_cells: int, supply: str = "VDDL", need_mx: bool = 
 
 
 # ------------------------------------------------------------------ (e) corners and RC as the flow read them
-def judge_corners(logs: dict, headers: dict[str, dict], spec: dict, view_lib: str,
+def judge_corners(logs: dict, headers: dict[str, dict], spec: dict, view_libs: dict[str, str],
                   platform_dir: str = "$FLOW_HOME/platforms/ihp-sg13g2") -> dict:
     """The flow's logs (readback.read_flow_logs) against spec `corners`: every OpenROAD step read exactly the
     spec's Liberty files, in order, each into its corner; synthesis read the same files; each step sourced
     exactly the spec's RC file after its SDC (a derate file would show there too); the finish step extracted
     with the spec's OpenRCX rules and model index. The Liberty files the finish step read carry the spec's
     library names and nominal PVT, and a typ corner's voltage is spec supplies.VDD. Paths as the logs give
-    them (readback.norm): `view_lib` is the shifter Liberty given to the flow."""
+    them (readback.norm): `view_libs` maps each cell to the Liberty given to the flow for it. Explicitly, per
+    cell of spec `cells`: every OpenROAD step read that cell's Liberty once, into the spec's corner, and
+    synthesis read it."""
     from kuls.block.spec import Comparison, corner_files, rc_files  # noqa: PLC0415
 
     cmp = Comparison(spec["tolerance"]["rel"])
-    want = [[c, f] for c, f in corner_files(spec, view_lib, Path(platform_dir))]
+    want = [[c, f] for c, f in corner_files(spec, view_libs, Path(platform_dir))]
     synth = list(dict.fromkeys(f for _, f in want))
     rc = rc_files(spec["corners"][0], Path(platform_dir))
     orr, ys = logs.get("openroad", {}), logs.get("yosys", {})
@@ -219,6 +263,16 @@ def judge_corners(logs: dict, headers: dict[str, dict], spec: dict, view_lib: st
         cmp.eq(f"flow read: {step} sourced after its SDC (derate, RC)", [rc["estimate"]], f["sourced_after_sdc"])
     for step, libs in sorted(ys.items()):
         cmp.eq(f"flow read: {step} Liberty", synth, libs)
+    # each cell's own Liberty, in the corner(s) the spec reads it in, in every step
+    for cell in spec["cells"]:
+        lib = view_libs.get(cell)
+        cmp.eq(f"flow read: {cell} Liberty given to the flow", True, lib is not None)
+        corners = [c["name"] for c in spec["corners"] for x in c["liberty"] if x.get("cell") == cell]
+        for step, f in sorted(orr.items()):
+            cmp.eq(f"flow read: {step} read {cell}'s Liberty in corner(s)", corners,
+                   [c for c, x in f["liberty"] if x == lib])
+        for step, libs in sorted(ys.items()):
+            cmp.eq(f"flow read: {step} read {cell}'s Liberty", True, lib in libs)
     fin = orr.get("6_report", {}).get("rcx", {})
     cmp.eq("flow read: finish extracted with OpenRCX (no fallback to estimates)", False, fin.get("fallback", True))
     cmp.eq("flow read: finish OpenRCX rules", rc["rules"], fin.get("rules"))
@@ -292,3 +346,145 @@ def judge_timing(sta: dict, metrics: dict, spec: dict) -> dict:
     return {"pass": not reasons, "setup_ws": sta.get("setup_ws"), "hold_ws": sta.get("hold_ws"),
             "peak": sta.get("peak"), "worst": sta.get("worst"), "violators": sta.get("violators"),
             "reasons": reasons}
+
+
+# ------------------------------------------------------------------ (g) which cell sits where
+ORIENTS = ("R0", "MX")
+
+
+def plan_coverage(placements: list[dict], cells: list[str]) -> list[str]:
+    """Reasons a set of placements [{inst, cell, orient}] does not cover the cells: a cell of `cells` placed
+    nowhere, a master not in `cells`, R0 or MX rows unused, a cell placed more than once but in one orientation
+    only, an orientation other than R0/MX (the double-height rows are R0 or MX). Empty when covered."""
+    reasons = []
+    by_cell: dict[str, list[str]] = {}
+    for p in placements:
+        by_cell.setdefault(p["cell"], []).append(p["orient"])
+        if p["orient"] not in ORIENTS:
+            reasons.append(f"{p['inst']}: orientation {p['orient']} is not one of {list(ORIENTS)}")
+    for c in cells:
+        if c not in by_cell:
+            reasons.append(f"{c}: placed nowhere")
+    for c, os_ in sorted(by_cell.items()):
+        if c not in cells:
+            reasons.append(f"{c}: placed ({len(os_)}x) but not one of the block's cells {list(cells)}")
+        if len(os_) > 1 and not set(ORIENTS) <= set(os_):
+            reasons.append(f"{c}: placed {len(os_)} times, all in {sorted(set(os_))}: not in both R0 and MX rows")
+    used = {p["orient"] for p in placements}
+    for o in ORIENTS:
+        if o not in used:
+            reasons.append(f"no shifter in an {o} row")
+    return reasons
+
+
+def _pos(f: dict) -> tuple:
+    return (round(f["x_um"], 3), round(f["y_um"], 3)) if f.get("x_um") is not None else (None, None)
+
+
+def judge_placement(place: dict, spec: dict) -> dict:
+    """The routed block's shifters as read back (place: {def: readback.parse_def_placement, odb:
+    readback.parse_odb_placement, gds: readback.read_gds_placement}) against spec `shifters`: exactly the
+    planned instances; each of its planned master and orientation, in a row of its site and of that
+    orientation, FIXED/FIRM; in_lo[bit] reaches only that instance's A pin; the ODB and the merged GDS agree
+    with the DEF (master, orientation, position); and the cells are covered (plan_coverage)."""
+    reasons = []
+    d = place.get("def") or {}
+    comps = d.get("components") or {}
+    odb = place.get("odb") or {}
+    gds = place.get("gds") or []
+    plan = {s["inst"]: s for s in spec["shifters"]}
+    if not comps:
+        reasons.append("DEF: no shifter instance read")
+    if sorted(comps) != sorted(plan):
+        reasons.append(f"DEF shifter instances {sorted(comps)}, spec {sorted(plan)}")
+    for inst, s in sorted(plan.items()):
+        f = comps.get(inst)
+        if f is None:
+            continue
+        if f["master"] != s["cell"]:
+            reasons.append(f"{inst}: master {f['master']}, spec {s['cell']}")
+        if f["orient"] != s["orient"]:
+            reasons.append(f"{inst}: orientation {f['orient']}, spec {s['orient']}")
+        if f["row_orient"] != f["orient"]:
+            reasons.append(f"{inst}: orientation {f['orient']} in a {spec['site']} row of orientation {f['row_orient']}")
+        if f["status"] not in ("FIXED", "FIRM"):
+            reasons.append(f"{inst}: placement status {f['status']} (the plan places it FIRM)")
+        net = f"in_lo[{s['bit']}]"
+        sinks = [c for c in (d.get("lo_nets") or {}).get(net, []) if c[0] != "PIN"]
+        if sinks != [[inst, "A"]]:
+            reasons.append(f"DEF net {net} reaches {sinks}, spec [[{inst!r}, 'A']] only")
+    if sorted(odb) != sorted(comps):
+        reasons.append(f"ODB shifter instances {sorted(odb)}, DEF {sorted(comps)}")
+    for inst, f in sorted(comps.items()):
+        o = odb.get(inst)
+        if o is None:
+            continue
+        for k in ("master", "orient", "row_orient"):
+            if o.get(k) != f.get(k):
+                reasons.append(f"{inst}: ODB {k} {o.get(k)}, DEF {f.get(k)}")
+        if _pos(o) != _pos(f):
+            reasons.append(f"{inst}: ODB at {_pos(o)}, DEF at {_pos(f)}")
+    want = sorted((f["master"], f["orient"], *_pos(f)) for f in comps.values())
+    got = sorted((g["master"], g["orient"], *_pos(g)) for g in gds)
+    if got != want:
+        reasons.append(f"merged GDS shifters {got}, DEF {want}")
+    reasons += plan_coverage([{"inst": i, "cell": f["master"], "orient": f["orient"]} for i, f in comps.items()],
+                             spec["cells"])
+    table = [{"inst": i, "master": f["master"], "orient": f["orient"], "row": f.get("row"),
+              "row_orient": f["row_orient"], "x_um": f["x_um"], "y_um": f["y_um"], "status": f["status"]}
+             for i, f in sorted(comps.items())]
+    return {"pass": not reasons, "placement": table, "reasons": reasons}
+
+
+# ------------------------------------------------------------------ (h) the record's sign-off figures
+def judge_signoff(sig: dict, spec: dict, supply: str = "VDDL") -> dict:
+    """The route / kit DRC / kit LVS / VDDL parts of the record (kuls.block.run step record) judged again from
+    their figures: 0 detailed-route violations in report and metric; 0 kit DRC items; kit LVS matched, every
+    circuit Match, and per cell of spec `cells` the extracted instances as lvs_expectation(spec) says (count,
+    A nets, the supply net only, each X read by another instance), with the stripes-cut control failing; VDDL
+    connected (PSM) with its control failing. A missing figure fails."""
+    reasons = []
+    r = sig.get("route") or {}
+    for k in ("report_violations", "metric_drc_errors"):
+        if r.get(k) != 0:
+            reasons.append(f"route: {k} = {r.get(k)}")
+    d = sig.get("drc") or {}
+    if d.get("items") != 0 or d.get("by_rule") != {}:
+        reasons.append(f"kit DRC: {d.get('items')} item(s) {d.get('by_rule')}")
+    if d.get("exit_code") != 0:
+        reasons.append(f"kit DRC: run_drc.py exit code {d.get('exit_code')}")
+    lv = sig.get("lvs") or {}
+    if lv.get("match") is not True:
+        reasons.append("kit LVS: no match")
+    circ = lv.get("circuits") or {}
+    bad = {k: v for k, v in circ.items() if v not in ("Match", "Skipped")}
+    if not circ or bad:
+        reasons.append(f"kit LVS circuits not matching: {bad or 'none recorded'}")
+    for cell in spec["cells"]:
+        if circ.get(cell) != "Match":
+            reasons.append(f"kit LVS: circuit {cell} {circ.get(cell)}")
+    got = lv.get("shifters") or {}
+    for cell, e in lvs_expectation(spec).items():
+        f = got.get(cell) or {}
+        if f.get("count") != e["count"]:
+            reasons.append(f"kit LVS: {f.get('count')} extracted {cell}, expected {e['count']}")
+        if f.get("A") != e["A"]:
+            reasons.append(f"kit LVS: {cell} A pins on {f.get('A')}, expected {e['A']}")
+        if f.get(supply) != ([supply] if e["count"] else []):
+            reasons.append(f"kit LVS: {cell} {supply} pins on {f.get(supply)}")
+        fan = f.get("X_fanout")
+        if fan is None or len(fan) != e["count"] or any(x < 2 for x in fan):
+            reasons.append(f"kit LVS: {cell} X fanout {fan}")
+    if supply not in (lv.get("top_ports") or []):
+        reasons.append(f"kit LVS: {supply} not a port of the extracted top")
+    if lv.get("control_failed_as_expected") is not True:
+        reasons.append("kit LVS: the control with the VDDL stripes cut did not fail")
+    v = sig.get("vddl") or {}
+    if v.get("psm_connected") is not True:
+        reasons.append("VDDL: PSM does not find the net connected")
+    if v.get("control_failed_as_expected") is not True:
+        reasons.append("VDDL: the control with a displaced shifter did not fail")
+    for part in ("route", "drc", "lvs", "vddl"):
+        if (sig.get(part) or {}).get("pass") is not True:
+            reasons.append(f"{part}: its step did not pass")
+    return {"pass": not reasons, "reasons": reasons}

@@ -8,6 +8,8 @@
 * The Liberty files read are opened for their own `library (...)` name and nominal PVT.
 * The STA of the routed design (sta_signoff.tcl, run by kuls.block.run step timing) prints `KULS ...` lines
   and OpenSTA's reports, parsed here.
+* Which cell sits where: the routed DEF read as text (components, rows, the in_lo nets), the ODB through
+  placement.tcl, the merged GDS through KLayout (step placement).
 
 Paths are recorded with $FLOW_HOME and $ROOT in place of those prefixes, so a record made on one machine
 compares on another (reports/results/block_lsbus4.json is such a record).
@@ -22,7 +24,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-SCHEMA = "kuls.block.signoff/1"
+SCHEMA = "kuls.block.signoff/2"
 
 
 def norm(path: str | Path, flow_home: Path = FLOW_HOME, root: Path = ROOT) -> str:
@@ -209,3 +211,102 @@ def flow_metrics(report_json: Path) -> dict:
             "slew_violations": "finish__timing__drv__max_slew", "cap_violations": "finish__timing__drv__max_cap",
             "fanout_violations": "finish__timing__drv__max_fanout"}
     return {k: m.get(v) for k, v in keys.items()}
+
+
+# ------------------------------------------------------------------ placement of the routed design
+DEF_ORIENT = {"N": "R0", "S": "R180", "FN": "MY", "FS": "MX", "W": "R90", "E": "R270", "FW": "MX90", "FE": "MY90"}
+
+
+def _def_section(text: str, name: str) -> str:
+    m = re.search(rf"^\s*{name}\s+\d+\s*;(.*?)^\s*END\s+{name}\s*$", text, re.M | re.S)
+    return m.group(1) if m else ""
+
+
+def parse_def_placement(text: str, cells: list[str], site: str, lo_pattern: str = r"in_lo\[\d+\]") -> dict:
+    """Placement of the instances of `cells` in a DEF (the flow's 6_final.def), read as text, independently of
+    OpenROAD: {units, rows: [{name, site, x_um, y_um, orient, n, step_um}], components: {inst: {master, orient,
+    x_um, y_um, status, row, row_orient}}, lo_nets: {net: [[inst or PIN, pin], ...]}}. Orientations in
+    OpenDB's names (N -> R0, FS -> MX, ...); a component's row is the row of `site` whose origin y is its y and
+    whose span holds its x (row_orient "none" if there is none)."""
+    m = re.search(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text, re.M)
+    units = int(m.group(1)) if m else 1000
+    rows = []
+    for r in re.finditer(r"^\s*ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)\s+BY\s+(\d+)"
+                         r"(?:\s+STEP\s+(\d+)\s+(\d+))?", text, re.M):
+        rows.append({"name": r.group(1), "site": r.group(2), "x_um": int(r.group(3)) / units,
+                     "y_um": int(r.group(4)) / units, "orient": DEF_ORIENT.get(r.group(5), r.group(5)),
+                     "n": int(r.group(6)), "step_um": int(r.group(8) or 0) / units})
+    comps = {}
+    for stmt in _def_section(text, "COMPONENTS").split(";"):
+        c = re.match(r"\s*-\s+(\S+)\s+(\S+)(.*)$", stmt, re.S)
+        if not c or c.group(2) not in cells:
+            continue
+        p = re.search(r"\+\s*(PLACED|FIXED|FIRM|COVER)\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*(\S+)", c.group(3))
+        inst = c.group(1).replace("\\", "")
+        comps[inst] = {"master": c.group(2), "status": p.group(1) if p else "UNPLACED",
+                       "x_um": int(p.group(2)) / units if p else None, "y_um": int(p.group(3)) / units if p else None,
+                       "orient": DEF_ORIENT.get(p.group(4), p.group(4)) if p else None}
+    for inst, f in comps.items():
+        f["row"], f["row_orient"] = None, "none"
+        for r in rows:
+            if r["site"] != site or f["y_um"] is None or abs(r["y_um"] - f["y_um"]) > 1e-9:
+                continue
+            if r["x_um"] - 1e-9 <= f["x_um"] < r["x_um"] + r["n"] * r["step_um"] - 1e-9:
+                f["row"], f["row_orient"] = r["name"], r["orient"]
+    lo = {}
+    for stmt in _def_section(text, "NETS").split(";"):
+        n = re.match(r"\s*-\s+(\S+)(.*)$", stmt, re.S)
+        if not n:
+            continue
+        net = n.group(1).replace("\\", "")
+        if re.fullmatch(lo_pattern, net):
+            conns = n.group(2).split("+", 1)[0]      # the connection list comes before any + attribute
+            lo[net] = [[a.replace("\\", ""), b] for a, b in re.findall(r"\(\s*(\S+)\s+(\S+)\s*\)", conns)]
+    return {"units": units, "rows": rows, "components": comps, "lo_nets": lo}
+
+
+_ODB_PLACE = re.compile(r"^KULS place (\S+) master (\S+) orient (\S+) x (\S+) y (\S+) status (\S+) row_orient (\S+)")
+
+
+def parse_odb_placement(text: str) -> dict:
+    """Lines printed by kuls/block/placement.tcl: {inst: {master, orient, x_um, y_um, status, row_orient}}."""
+    out = {}
+    for line in text.splitlines():
+        m = _ODB_PLACE.match(line.strip())
+        if m:
+            out[m.group(1)] = {"master": m.group(2), "orient": m.group(3), "x_um": float(m.group(4)),
+                               "y_um": float(m.group(5)), "status": m.group(6), "row_orient": m.group(7)}
+    return out
+
+
+# KLayout's mirror/rotation codes of a simple transformation -> OpenDB orientation names
+_GDS_ORIENT = {(False, 0): "R0", (False, 1): "R90", (False, 2): "R180", (False, 3): "R270",
+               (True, 0): "MX", (True, 1): "MX90", (True, 2): "MY", (True, 3): "MY90"}
+
+
+def read_gds_placement(gds: Path, top: str, cells: list[str]) -> list[dict]:
+    """Instances of `cells` in the top cell of a GDS (the merged 6_final.gds the kit decks check): master,
+    orientation (OpenDB names) and the lower-left corner of the master's PR boundary (189/4; else its bounding
+    box) as placed, in um, sorted. Instance names are not in a GDS: tests match these to the DEF by position."""
+    import klayout.db as db  # noqa: PLC0415
+
+    ly = db.Layout()
+    ly.read(str(gds))
+    t = ly.cell(top)
+    if t is None:
+        return []
+    prb = ly.find_layer(189, 4)
+    out = []
+    for inst in t.each_inst():
+        m = inst.cell
+        if m.name not in cells:
+            continue
+        tr = inst.dcplx_trans
+        box = (m.dbbox_per_layer(prb) if prb is not None else db.DBox()) or m.dbbox()
+        if box.empty():
+            box = m.dbbox()
+        placed = box.transformed(tr)
+        code = int(tr.angle // 90) % 4 if tr.is_ortho() else -1
+        out.append({"master": m.name, "orient": _GDS_ORIENT.get((tr.is_mirror(), code), "other"),
+                    "x_um": round(placed.left, 4), "y_um": round(placed.bottom, 4)})
+    return sorted(out, key=lambda r: (r["y_um"], r["x_um"], r["master"]))

@@ -1,19 +1,23 @@
 """Driver of block lsbus4: ORFS flow on ihp-sg13g2, then the checks, each written as JSON under
 build/results/block_<step>.json and each failing (exit 1) on a miss.
 
-    build/venv/bin/python -m kuls.block.run all [--num-cores 2] [--lef L --gds G --lib B --cdl C]
-    steps: spec flow corners timing route drc lvs vddl (all = every step in that order; a failed step does
-    not stop the later ones, so every result is written; the exit code is non-zero if any failed)
+    build/venv/bin/python -m kuls.block.run all [--num-cores 2]
+    steps: spec flow corners placement timing route drc lvs vddl record (all = every step in that order; a
+    failed step does not stop the later ones, so every result is written; the exit code is non-zero if any
+    failed)
 
 corners and timing judge what the flow read and what it built, from its own logs and OpenSTA, against
-spec.yaml; timing also writes the record reports/results/block_lsbus4.json that tests/test_block.py judges.
+spec.yaml; placement reads back which cell sits where (routed DEF, ODB and merged GDS); record writes the
+record reports/results/block_lsbus4.json that tests/test_block_signoff.py judges, from the results of this run's
+steps (each stamped with the SHA-256 of the 6_final.gds it judged; a stale one is refused).
 
-Views: all four of --lef/--gds/--lib/--cdl, or none (then the real views when all exist, else the stand-in,
-regenerated under build/block/standin). mk/block.mk maps the make variables KULS_LS_LEF/GDS/LIB/CDL here.
+Views: each cell of spec.yaml `cells` brings its own LEF/GDS/Liberty/CDL (kuls.block.views.resolve); a
+missing file fails every step, naming it. There is no stand-in.
 """
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import os
 import shutil
@@ -36,30 +40,34 @@ PLATFORM = "ihp-sg13g2"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_CDL = FLOW_HOME / "platforms" / PLATFORM / "cdl" / "sg13g2_stdcell.cdl"
-STEPS = ("spec", "flow", "corners", "timing", "route", "drc", "lvs", "vddl")
+STEPS = ("spec", "flow", "corners", "placement", "timing", "route", "drc", "lvs", "vddl", "record")
+# steps whose results go into the record, each stamped with the 6_final.gds it judged
+RECORD_PARTS = ("placement", "timing", "route", "drc", "lvs", "vddl")
 RECORD = ROOT / "reports" / "results" / "block_lsbus4.json"
 
 
 class Ctx:
     def __init__(self, a):
         self.num_cores = int(a.num_cores)
-        given = {k: getattr(a, k) for k in views.VIEW_KEYS}
-        if any(given.values()) and not all(given.values()):
-            raise SystemExit("give all of --lef --gds --lib --cdl, or none")
-        if all(given.values()):
-            self.views = {k: Path(v).resolve() for k, v in given.items()}
-            std = views.standin_paths(BUILD / "standin")
-            self.kind = "standin" if self.views == {k: p.resolve() for k, p in std.items()} else "given"
-        else:
-            self.kind, self.views = views.resolve(ROOT, BUILD / "standin")
+        self.spec = spec.load_spec()
+        self.cells = list(self.spec["cells"])
+        self.views = views.resolve(self.cells, ROOT)      # MissingViews names every missing file
         self.work = BUILD / "work"
         self.res = self.work / "results" / PLATFORM / NICK / "base"
         self.rep = self.work / "reports" / PLATFORM / NICK / "base"
         self.logs = self.work / "logs" / PLATFORM / NICK / "base"
-        self.n = spec.load_spec()["n_shifters"]
+        self.n = self.spec["n_shifters"]
 
     def view_info(self) -> dict:
-        return {"kind": self.kind, **{k: str(v) for k, v in self.views.items()}}
+        return {c: {k: str(p) for k, p in v.items()} for c, v in self.views.items()}
+
+    def view_libs(self) -> dict[str, str]:
+        """cell -> its Liberty as the flow's logs name it (readback.norm)."""
+        return {c: readback.norm(v["lib"]) for c, v in self.views.items()}
+
+    def gds_sha(self) -> str | None:
+        g = self.res / "6_final.gds"
+        return hashlib.sha256(g.read_bytes()).hexdigest() if g.exists() else None
 
 
 def _env() -> dict:
@@ -70,9 +78,12 @@ def _env() -> dict:
     return env
 
 
-def _write(step: str, res: dict) -> bool:
+def _write(step: str, res: dict, c: Ctx | None = None) -> bool:
+    """build/results/block_<step>.json; with `c`, stamped with the SHA-256 of the 6_final.gds it judged."""
     RESULTS.mkdir(parents=True, exist_ok=True)
     res = {"step": step, **res}
+    if c is not None:
+        res["final_gds_sha256"] = c.gds_sha()
     (RESULTS / f"block_{step}.json").write_text(json.dumps(res, indent=1, default=str) + "\n")
     verdict = "PASS" if res["pass"] else "FAIL"
     print(f"[block {step}] {verdict}" + "".join(f"\n    {r}" for r in res.get("reasons", [])), flush=True)
@@ -85,11 +96,9 @@ def _read(p: Path) -> str | None:
 
 # ------------------------------------------------------------------ steps
 def step_spec(c: Ctx) -> bool:
-    if c.kind == "standin":
-        views.write_standin(BUILD / "standin")
     # also the corners and RC files as ORFS's own Makefile expands them for the command the flow step runs
-    r = spec.check_all(views={k: str(p) for k, p in c.views.items()}, orfs_cmd=flow_cmd(c))
-    vrows = views.check_views(c.views)
+    r = spec.check_all(views=c.view_info(), orfs_cmd=flow_cmd(c))
+    vrows = views.check_all_views(c.views)
     r["views"] = c.view_info()
     r["view_checks"] = vrows
     r["failures"] += [{"what": v["what"], "spec": True, "actual": v["actual"]} for v in vrows if not v["pass"]]
@@ -98,23 +107,10 @@ def step_spec(c: Ctx) -> bool:
     return _write("spec", r)
 
 
-def lef_arg(c: Ctx) -> str:
-    """The cell LEF, preceded by a LEF of the frame's SITE when the cell LEF does not define it (OpenROAD
-    resolves a macro's SITE across LEF libraries read before it)."""
-    lef = c.views["lef"]
-    if lef.exists() and not views.lef_defines_site(lef.read_text(errors="replace")):
-        site = BUILD / "views" / f"{views.SITE}_site.lef"
-        site.parent.mkdir(parents=True, exist_ok=True)
-        site.write_text('VERSION 5.8 ;\n' + views.site_lef() + "END LIBRARY\n")
-        return f"{site} {lef}"
-    return str(lef)
-
-
 def flow_cmd(c: Ctx) -> list[str]:
     """The ORFS make command without its target: step flow adds `finish`, step spec `print-VAR` targets, so
     the variables checked before the run are the ones the run gets."""
-    v = {k: str(p) for k, p in c.views.items()}
-    return spec.orfs_command({**v, "lef": lef_arg(c)}, c.work, c.num_cores)
+    return spec.orfs_command(c.view_info(), c.work, c.num_cores)
 
 
 def _metrics(path: Path) -> dict:
@@ -125,11 +121,6 @@ def _metrics(path: Path) -> dict:
 
 
 def step_flow(c: Ctx) -> bool:
-    if c.kind == "standin":
-        views.write_standin(BUILD / "standin")
-    missing = [str(p) for p in c.views.values() if not p.exists()]
-    if missing:
-        return _write("flow", {"pass": False, "views": c.view_info(), "reasons": [f"missing view {m}" for m in missing]})
     if c.work.exists():  # fresh WORK_HOME every run
         shutil.rmtree(c.work)
     c.work.mkdir(parents=True)
@@ -142,7 +133,7 @@ def step_flow(c: Ctx) -> bool:
     reasons = []
     if p.returncode != 0:
         reasons.append(f"ORFS make exited {p.returncode} (see {c.work / 'flow.log'})")
-    for f in ("6_final.gds", "6_final.odb"):
+    for f in ("6_final.gds", "6_final.odb", "6_final.def"):
         if not (c.res / f).exists():
             reasons.append(f"no {f}")
     if dt > limit:
@@ -164,8 +155,37 @@ def step_corners(c: Ctx) -> bool:
     files = sorted({f for s in logs["openroad"].values() for _, f in s["liberty"]} |
                    {f for fs in logs["yosys"].values() for f in fs})
     headers = readback.liberty_headers(files)
-    r = judge.judge_corners(logs, headers, spec.load_spec(), readback.norm(c.views["lib"]))
+    r = judge.judge_corners(logs, headers, c.spec, c.view_libs())
     return _write("corners", {**r, "logs": logs, "liberty_headers": headers, "log_dir": str(c.logs)})
+
+
+def read_placement(c: Ctx, odb: Path, out_dir: Path) -> dict:
+    """Which cell sits where, read back three ways: the routed DEF as text, the ODB through OpenDB
+    (placement.tcl), and the merged GDS through KLayout."""
+    d = readback.parse_def_placement(_read(c.res / "6_final.def") or "", c.cells, c.spec["site"])
+    env = _env()
+    env.update({"KULS_ODB": str(odb), "KULS_LS_MASTERS": " ".join(c.cells), "KULS_LS_SITE": c.spec["site"]})
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(Path(__file__).with_name("placement.tcl"))],
+                       cwd=out_dir, env=env, capture_output=True, text=True)
+    (out_dir / "placement_odb.log").write_text(p.stdout + p.stderr)
+    gds = c.res / "6_final.gds"
+    return {"def": d, "odb": readback.parse_odb_placement(p.stdout),
+            "gds": readback.read_gds_placement(gds, TOP, c.cells) if gds.exists() else [],
+            "odb_exit_code": p.returncode}
+
+
+def step_placement(c: Ctx) -> bool:
+    """Which cell sits where in the routed block (read_placement) against spec `shifters` (judge_placement)."""
+    missing = [str(c.res / f) for f in ("6_final.def", "6_final.odb", "6_final.gds") if not (c.res / f).exists()]
+    if missing:
+        return _write("placement", {"pass": False, "reasons": [f"missing {m}" for m in missing]}, c)
+    out = BUILD / "placement"
+    out.mkdir(parents=True, exist_ok=True)
+    place = read_placement(c, c.res / "6_final.odb", out)
+    r = judge.judge_placement(place, c.spec)
+    if place["odb_exit_code"] != 0:
+        r = {**r, "pass": False, "reasons": r["reasons"] + [f"placement.tcl: openroad exited {place['odb_exit_code']}"]}
+    return _write("placement", {**r, "record_part": {k: place[k] for k in ("def", "odb", "gds")}}, c)
 
 
 def _tcl_list(words: list[str]) -> str:
@@ -193,13 +213,13 @@ def step_timing(c: Ctx) -> bool:
     """The routed design in OpenSTA, set up as the finish step read it (its Liberty files and corners, its
     RC file, 6_final.sdc as the flow wrote it, the extracted 6_final.spef): worst setup/hold slack, the
     largest slew/capacitance/fanout and violators against spec (judge_timing), the constraints as OpenSTA
-    held them against spec (compare_sdc_flow). Writes the record the tests judge."""
-    s = spec.load_spec()
+    held them against spec (compare_sdc_flow). Its facts go into the record (step record)."""
+    s = c.spec
     missing = [str(c.res / f) for f in ("6_final.odb", "6_final.sdc", "6_final.spef") if not (c.res / f).exists()]
     if not (c.logs / "6_report.log").exists():
         missing.append(str(c.logs / "6_report.log"))
     if missing:
-        return _write("timing", {"pass": False, "reasons": [f"missing {m}" for m in missing]})
+        return _write("timing", {"pass": False, "reasons": [f"missing {m}" for m in missing]}, c)
     out = BUILD / "timing"
     if out.exists():
         shutil.rmtree(out)
@@ -213,25 +233,22 @@ def step_timing(c: Ctx) -> bool:
     flow_sdc = spec.read_sdc(c.res / "6_final.sdc")
     files = sorted({f for st in logs["openroad"].values() for _, f in st["liberty"]} |
                    {f for fs in logs["yosys"].values() for f in fs})
-    record = {"schema": readback.SCHEMA, "block": NICK, "written_by": "make block (kuls.block.run step timing)",
-              "view_lib": readback.norm(c.views["lib"]), "logs": logs,
-              "liberty_headers": readback.liberty_headers(files), "flow_sdc": flow_sdc, "sta": sta,
-              "flow_metrics": metrics}
-    RECORD.parent.mkdir(parents=True, exist_ok=True)
-    RECORD.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    part = {"logs": logs, "liberty_headers": readback.liberty_headers(files), "flow_sdc": flow_sdc, "sta": sta,
+            "flow_metrics": metrics}
     r = judge.judge_timing(sta, metrics, s)
     cmp = spec.Comparison(s["tolerance"]["rel"])
     spec.compare_sdc_flow(s, flow_sdc, sta["ports"], cmp)
     reasons = r["reasons"] + [f"{f['what']}: spec {f['spec']!r} flow {f['actual']!r}" for f in cmp.failures]
     return _write("timing", {**r, "pass": not reasons, "reasons": reasons, "sdc_rows": cmp.rows,
-                             "flow_metrics": metrics, "record": str(RECORD), "sta_log": str(out / "sta_signoff.log")})
+                             "flow_metrics": metrics, "sta_log": str(out / "sta_signoff.log"), "record_part": part}, c)
 
 
 def step_route(c: Ctx) -> bool:
     m = _metrics(c.logs / "5_2_route.json")
     metric = m.get("detailedroute__route__drc_errors")
     r = judge.judge_route(_read(c.rep / "5_route_drc.rpt"), None if metric is None else int(metric))
-    return _write("route", {**r, "report": str(c.rep / "5_route_drc.rpt")})
+    part = {k: r[k] for k in ("pass", "report_violations", "metric_drc_errors")}
+    return _write("route", {**r, "report": str(c.rep / "5_route_drc.rpt"), "record_part": part}, c)
 
 
 def gds_for_drc(gds: Path, run_dir: Path) -> tuple[Path, int]:
@@ -261,7 +278,7 @@ def gds_for_drc(gds: Path, run_dir: Path) -> tuple[Path, int]:
 
 def step_drc(c: Ctx) -> bool:
     if not (c.res / "6_final.gds").exists():
-        return _write("drc", {"pass": False, "reasons": [f"no {c.res / '6_final.gds'}"]})
+        return _write("drc", {"pass": False, "reasons": [f"no {c.res / '6_final.gds'}"]}, c)
     gds_dir = BUILD / "drc_in"
     if gds_dir.exists():
         shutil.rmtree(gds_dir)
@@ -273,9 +290,11 @@ def step_drc(c: Ctx) -> bool:
     r = judge.judge_kit_drc(_read(db) if db else None)
     if res["exit_code"] != 0 and r["pass"]:
         r = {**r, "pass": False, "reasons": [f"run_drc.py exited {res['exit_code']} with a clean report"]}
+    part = {"pass": r["pass"], "items": r["items"], "by_rule": r["by_rule"], "exit_code": res["exit_code"],
+            "deck": "run_drc.py (kit), full deck"}
     return _write("drc", {**r, "exit_code": res["exit_code"], "runtime_s": res["seconds"], "report": str(db),
                           "attempts": res["attempts"], "pin_datatype16_shapes_copied_to_20": copied,
-                          "command": res["command"]})
+                          "command": res["command"], "record_part": part}, c)
 
 
 def step_lvs(c: Ctx) -> bool:
@@ -285,21 +304,22 @@ def step_lvs(c: Ctx) -> bool:
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     if not (odb.exists() and gds.exists()):
-        return _write("lvs", {"pass": False, "reasons": ["no 6_final.odb/.gds"]})
+        return _write("lvs", {"pass": False, "reasons": ["no 6_final.odb/.gds"]}, c)
+    cdls = [v["cdl"] for v in c.views.values()]
     top_cdl = run_dir / f"{TOP}_top.cdl"
     tcl = run_dir / "write_cdl.tcl"
     tcl.write_text(f"read_db {{{odb}}}\n"
-                   f"write_cdl -include_fillers -masters {{{KIT_CDL} {c.views['cdl']}}} {{{top_cdl}}}\n")
+                   f"write_cdl -include_fillers -masters {{{' '.join(str(x) for x in [KIT_CDL, *cdls])}}} {{{top_cdl}}}\n")
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=run_dir, env=_env(),
                        capture_output=True, text=True)
     if p.returncode != 0 or not top_cdl.exists():
-        return _write("lvs", {"pass": False, "reasons": [f"write_cdl failed: {p.stdout[-500:]} {p.stderr[-500:]}"]})
+        return _write("lvs", {"pass": False, "reasons": [f"write_cdl failed: {p.stdout[-500:]} {p.stderr[-500:]}"]}, c)
     ref = run_dir / f"{TOP}.cdl"
-    ref.write_text(top_cdl.read_text() + "\n" + KIT_CDL.read_text() + "\n" + c.views["cdl"].read_text())
+    ref.write_text("\n".join([top_cdl.read_text(), KIT_CDL.read_text(), *(x.read_text() for x in cdls)]))
     res = signoff_lvs.run_lvs(gds, ref, TOP, BUILD / "lvs" / "run")
     run = Path(res["run_dir"])
-    r = judge.judge_lvs(_read(run / f"{gds.stem}.log"), _read(run / f"{gds.stem}_extracted.cir"),
-                        TOP, views.CELL, c.n)
+    expected = judge.lvs_expectation(c.spec)
+    r = judge.judge_lvs(_read(run / f"{gds.stem}.log"), _read(run / f"{gds.stem}_extracted.cir"), TOP, expected)
     # control: the same LVS on a copy of the GDS without the top cell's VDDL stripes and straps must fail
     ctrl_in = run_dir / "control_in"
     ctrl_in.mkdir()
@@ -309,7 +329,7 @@ def step_lvs(c: Ctx) -> bool:
         cres = signoff_lvs.run_lvs(ctrl_in / f"{TOP}_nostripes.gds", ref, TOP, run_dir / "control_no_vddl_stripes")
         cdir = Path(cres["run_dir"])
         ctrl = judge.judge_lvs(_read(cdir / f"{TOP}_nostripes.log"),
-                               _read(cdir / f"{TOP}_nostripes_extracted.cir"), TOP, views.CELL, c.n)
+                               _read(cdir / f"{TOP}_nostripes_extracted.cir"), TOP, expected)
     reasons = list(r["reasons"])
     circuits = lvs_circuit_status(run / f"{gds.stem}.lvsdb")
     bad = {k: v for k, v in circuits.items() if v not in ("Match", "Skipped")}
@@ -319,11 +339,15 @@ def step_lvs(c: Ctx) -> bool:
         reasons.append("control: no VDDL stripe found to cut in the merged GDS")
     elif ctrl["pass"]:
         reasons.append("control (VDDL stripes and straps cut) passed LVS: LVS does not see the VDDL connection")
+    part = {"pass": not reasons, "match": r["match"], "shifters": r["shifters"], "expected": expected,
+            "top_ports": r["top_ports"], "circuits": circuits, "control_stripes_cut": cut,
+            "control_failed_as_expected": bool(ctrl and not ctrl["pass"]), "exit_code": res["exit_code"],
+            "deck": "run_lvs.py (kit), --run_mode=deep"}
     return _write("lvs", {**r, "pass": not reasons, "reasons": reasons, "exit_code": res["exit_code"],
                           "runtime_s": res["seconds"], "views": c.view_info(), "circuits": circuits,
                           "control_stripes_cut": cut, "control_failed_as_expected": bool(ctrl and not ctrl["pass"]),
                           "control_reasons": ctrl["reasons"] if ctrl else None,
-                          "log": str(run / f"{gds.stem}.log"), "command": res["command"]})
+                          "log": str(run / f"{gds.stem}.log"), "command": res["command"], "record_part": part}, c)
 
 
 def lvs_circuit_status(lvsdb: Path) -> dict[str, str]:
@@ -372,9 +396,9 @@ def cut_vddl_stripes(gds: Path, out: Path) -> int:
     return n
 
 
-def run_vddl_check(odb: Path, out_dir: Path, tag: str) -> dict:
+def run_vddl_check(odb: Path, out_dir: Path, tag: str, cells: list[str]) -> dict:
     env = _env()
-    env.update({"KULS_ODB": str(odb), "KULS_LS_MASTER": views.CELL, "KULS_SUPPLY": "VDDL",
+    env.update({"KULS_ODB": str(odb), "KULS_LS_MASTERS": " ".join(cells), "KULS_SUPPLY": "VDDL",
                 "KULS_ERR": str(out_dir / f"vddl_psm_{tag}.rpt"), "KULS_LO_PORTS": "in_lo*"})
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(Path(__file__).with_name("vddl_check.tcl"))],
                        cwd=out_dir, env=env, capture_output=True, text=True)
@@ -395,8 +419,8 @@ def step_vddl(c: Ctx) -> bool:
         shutil.rmtree(out)
     out.mkdir(parents=True)
     if not odb.exists():
-        return _write("vddl", {"pass": False, "reasons": [f"no {odb}"]})
-    r = judge.judge_vddl(run_vddl_check(odb, out, "final"), c.n, require_lo_nets=True)
+        return _write("vddl", {"pass": False, "reasons": [f"no {odb}"]}, c)
+    r = judge.judge_vddl(run_vddl_check(odb, out, "final", c.cells), c.n, c.cells, require_lo_nets=True)
     bad = out / "control_displaced.odb"
     tcl = out / "displace.tcl"
     tcl.write_text(f"read_db {{{odb}}}\nset b [ord::get_db_block]\nset i [$b findInst u_ls0]\n"
@@ -405,36 +429,77 @@ def step_vddl(c: Ctx) -> bool:
                    f"write_db {{{bad}}}\n")
     subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=out, env=_env(),
                    capture_output=True, text=True)
-    ctrl = judge.judge_vddl(run_vddl_check(bad, out, "control"), c.n, require_lo_nets=True) if bad.exists() else None
+    ctrl = (judge.judge_vddl(run_vddl_check(bad, out, "control", c.cells), c.n, c.cells, require_lo_nets=True)
+            if bad.exists() else None)
     reasons = list(r["reasons"])
     if ctrl is None:
         reasons.append("control odb not written")
     elif ctrl["pass"]:
         reasons.append("control (u_ls0 moved off the VDDL stripe) passed: the check does not discriminate")
-    return _write("vddl", {**r, "pass": not reasons, "reasons": reasons,
+    part = {"pass": not reasons, "psm_connected": r["psm_connected"], "instances": r["instances"],
+            "lo_nets": r["lo_nets"], "control_failed_as_expected": bool(ctrl and not ctrl["pass"])}
+    return _write("vddl", {**r, "pass": not reasons, "reasons": reasons, "record_part": part,
                            "control_failed_as_expected": bool(ctrl and not ctrl["pass"]),
                            "control_reasons": ctrl["reasons"] if ctrl else None,
                            "method": "odb: each shifter's VDDL iterm on net VDDL and >=1 of its Metal3 VDDL pin "
                                      "rects on a VDDL special-wire stripe; PSM check_power_grid -net VDDL; every "
                                      "in_lo port drives one shifter A pin only; control with a displaced shifter "
                                      "must fail. LVS (step lvs) shows each shifter's VDDL pin on the VDDL port, "
-                                     "with a control GDS whose VDDL stripes/straps are cut that must fail."})
+                                     "with a control GDS whose VDDL stripes/straps are cut that must fail."}, c)
 
 
-FUNCS = {"spec": step_spec, "flow": step_flow, "corners": step_corners, "timing": step_timing, "route": step_route, "drc": step_drc, "lvs": step_lvs,
-         "vddl": step_vddl}
+def step_record(c: Ctx) -> bool:
+    """reports/results/block_lsbus4.json (commit it) from this run's step results: the cells and their views,
+    the timing facts (flow logs, Liberty headers, SDC as the flow wrote it, OpenSTA, flow metrics), which cell
+    sits where, and the route / kit DRC / kit LVS / VDDL verdicts with their figures. Every part must carry the
+    SHA-256 of the current 6_final.gds (a result of an earlier run is refused); the record is written even when
+    a part failed its judge (tests/cases/block holds such records), never with a part missing or stale."""
+    sha = c.gds_sha()
+    reasons, parts = [], {}
+    if sha is None:
+        reasons.append(f"no {c.res / '6_final.gds'}")
+    for step in RECORD_PARTS:
+        try:
+            res = json.loads((RESULTS / f"block_{step}.json").read_text())
+        except (OSError, ValueError):
+            reasons.append(f"no result of step {step}")
+            continue
+        if res.get("final_gds_sha256") != sha or "record_part" not in res:
+            reasons.append(f"step {step}: result is not of this run's 6_final.gds (run it again)")
+            continue
+        parts[step] = res["record_part"]
+    if reasons:
+        return _write("record", {"pass": False, "reasons": reasons}, c)
+    timing = parts.pop("timing")
+    record = {"schema": readback.SCHEMA, "block": NICK, "written_by": "make block (kuls.block.run step record)",
+              "cells": c.cells, "view_libs": c.view_libs(),
+              "views": {cell: {k: readback.norm(p) for k, p in v.items()} for cell, v in c.views.items()},
+              **timing, "placement": parts.pop("placement"), "signoff": parts}
+    RECORD.parent.mkdir(parents=True, exist_ok=True)
+    RECORD.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    return _write("record", {"pass": True, "record": str(RECORD), "reasons": []}, c)
+
+
+FUNCS = {"spec": step_spec, "flow": step_flow, "corners": step_corners, "placement": step_placement,
+         "timing": step_timing, "route": step_route, "drc": step_drc, "lvs": step_lvs, "vddl": step_vddl,
+         "record": step_record}
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="kuls.block.run")
     ap.add_argument("steps", nargs="+", choices=(*STEPS, "all"))
     ap.add_argument("--num-cores", default=os.environ.get("NUM_CORES", "2"))
-    for k in views.VIEW_KEYS:
-        ap.add_argument(f"--{k}", default=None)
     a = ap.parse_args(argv)
-    c = Ctx(a)
     steps = STEPS if "all" in a.steps else a.steps
-    print(f"[block] views: {c.view_info()}", flush=True)
+    try:
+        c = Ctx(a)
+    except views.MissingViews as e:
+        # no stand-in: every requested step fails, naming the missing files
+        for s in steps:
+            _write(s, {"pass": False, "reasons": [f"missing view: {cell} {key} {path}" for cell, key, path in e.missing]})
+        print(f"[block] FAIL: {e}", file=sys.stderr, flush=True)
+        return 1
+    print(f"[block] cells: {c.cells}; views: {json.dumps(c.view_info())}", flush=True)
     ok = True
     t0 = time.monotonic()
     for s in steps:

@@ -3,6 +3,8 @@
 * SDC and PDN Tcl are evaluated by a real Tcl interpreter (tkinter.Tcl) in which the SDC/pdngen commands
   are stubs that record their arguments: variables, `expr` and bracket substitution behave as in OpenSTA.
 * config.mk is evaluated by GNU make itself (the variables ORFS would see, with the view paths given).
+* kuls_lsbus4.v's instances (master, name, the in_lo bit on A) against spec `shifters`, and the plan's coverage
+  (every cell placed, both row orientations; judge.plan_coverage).
 * Numbers compare with a relative tolerance of spec `tolerance.rel` (1e-6): a value 1 % off fails.
 
     build/venv/bin/python -m kuls.block.spec [--out build/results/block_spec.json]
@@ -212,25 +214,38 @@ def read_pdn(path: Path) -> dict:
 
 
 # ------------------------------------------------------------------ config.mk through make
-# view paths for the comparisons when none are given: the real views' file names (the spec names the Liberty)
-DEFAULT_VIEWS = {"lef": "/views/kuls_tscwls_x1.lef", "gds": "/views/kuls_tscwls_x1.gds",
-                 "lib": "/views/kuls_tscwls_x1_typ_1p20V_0p40V_27C.lib", "cdl": "/views/kuls_tscwls_x1.cdl"}
+def default_views(spec: dict | None = None) -> dict[str, dict[str, str]]:
+    """View paths for the static comparisons when the real files are not needed: each cell's views under the
+    real names (kuls.block.views.cell_views) below /views."""
+    from kuls.block.views import cell_views  # noqa: PLC0415
+
+    spec = spec or load_spec()
+    return {c: {k: str(p) for k, p in cell_views(c, Path("/views")).items()} for c in spec["cells"]}
+
+
+# make variable carrying each view kind, one path per cell in KULS_CELLS order
+VIEW_VARS = {"lef": "KULS_CELL_LEFS", "gds": "KULS_CELL_GDS", "lib": "KULS_CELL_LIBS", "cdl": "KULS_CELL_CDLS"}
 CONFIG_VARS = ("DESIGN_NAME", "PLATFORM", "VERILOG_FILES", "SDC_FILE", "PDN_TCL", "POST_FLOORPLAN_TCL",
                "ADDITIONAL_LEFS", "ADDITIONAL_GDS", "ADDITIONAL_TYP_LIBS", "ADDITIONAL_SITES", "DONT_USE_CELLS",
                "CDL_FILE", "PWR_NETS_VOLTAGES", "GND_NETS_VOLTAGES", "DIE_AREA", "CORE_AREA", "FILL_CELLS",
-               "OR_SEED", "PLACE_DENSITY", "KULS_LS_MASTER", "KULS_LS_SITE", "PLACE_PINS_ARGS",
+               "OR_SEED", "PLACE_DENSITY", "KULS_CELLS", "KULS_LS_PLAN", "KULS_LS_SITE", "PLACE_PINS_ARGS",
                "DONT_BUFFER_PORTS", "CORNERS")
 
 
-def read_config(config: Path, views: dict[str, str] | None = None) -> dict[str, str]:
-    """Variables of config.mk as GNU make expands them (views: KULS_LS_LEF/GDS/LIB/CDL values)."""
-    views = views or DEFAULT_VIEWS
+def view_args(views: dict[str, dict[str, str]]) -> list[str]:
+    """make command-line assignments of the four per-cell view lists (cells in the dict's order)."""
+    return [f"{var}={' '.join(str(v[k]) for v in views.values())}" for k, var in VIEW_VARS.items()]
+
+
+def read_config(config: Path, views: dict[str, dict[str, str]] | None = None) -> dict[str, str]:
+    """Variables of config.mk as GNU make expands them (views: {cell: {lef, gds, lib, cdl}}, passed as the
+    KULS_CELL_* lists)."""
+    views = default_views() if views is None else views
     printer = "".join(f'$(info KULSVAR {v}=$({v}))\n' for v in CONFIG_VARS)
     with tempfile.TemporaryDirectory() as td:
         mk = Path(td) / "print.mk"
         mk.write_text(f"PLATFORM_DIR = /platform\ninclude {config}\n{printer}all: ;\n")
-        args = ["make", "--no-print-directory", "-s", "-f", str(mk)]
-        args += [f"KULS_LS_{k.upper()}={v}" for k, v in views.items()]
+        args = ["make", "--no-print-directory", "-s", "-f", str(mk), *view_args(views)]
         env = {k: v for k, v in os.environ.items() if not k.startswith(("KULS_", "MAKE"))}
         p = subprocess.run(args, capture_output=True, text=True, env=env, cwd=td)
     if p.returncode != 0:
@@ -392,23 +407,38 @@ def _area(s: str) -> list[float]:
     return [float(x) for x in s.split()]
 
 
-def compare_config(spec: dict, cfg: dict[str, str], views: dict[str, str], cmp: Comparison) -> None:
+def plan_words(spec: dict) -> list[str]:
+    """spec `shifters` as config.mk's KULS_LS_PLAN words (instance:master:orientation)."""
+    return [f"{s['inst']}:{s['cell']}:{s['orient']}" for s in spec["shifters"]]
+
+
+def compare_config(spec: dict, cfg: dict[str, str], views: dict[str, dict[str, str]], cmp: Comparison) -> None:
     f = spec["flow"]
     cmp.eq("config.DESIGN_NAME", spec["top"], cfg.get("DESIGN_NAME"))
     cmp.eq("config.PLATFORM", spec["platform"], cfg.get("PLATFORM"))
+    cmp.eq("config.VERILOG_FILES", str(BLOCK_DIR / "kuls_lsbus4.v"), cfg.get("VERILOG_FILES"))
     cmp.eq("config.SDC_FILE", str(BLOCK_DIR / "constraint.sdc"), cfg.get("SDC_FILE"))
     cmp.eq("config.PDN_TCL", str(BLOCK_DIR / "pdn.tcl"), cfg.get("PDN_TCL"))
     cmp.eq("config.POST_FLOORPLAN_TCL", str(BLOCK_DIR / "floorplan.tcl"), cfg.get("POST_FLOORPLAN_TCL"))
     cmp.eq("config.ADDITIONAL_SITES", spec["site"], cfg.get("ADDITIONAL_SITES"))
-    cmp.eq("config.KULS_LS_MASTER", spec["cell"], cfg.get("KULS_LS_MASTER"))
-    cmp.eq("config.dont_use has the cell", True, spec["cell"] in cfg.get("DONT_USE_CELLS", "").split())
+    cmp.eq("config.KULS_LS_SITE", spec["site"], cfg.get("KULS_LS_SITE"))
+    cmp.eq("config.KULS_CELLS", spec["cells"], cfg.get("KULS_CELLS", "").split())
+    cmp.eq("config.KULS_LS_PLAN", plan_words(spec), cfg.get("KULS_LS_PLAN", "").split())
+    cmp.eq("config.view cells = spec cells (in order)", spec["cells"], list(views))
+    dont = cfg.get("DONT_USE_CELLS", "").split()
+    for cell in spec["cells"]:
+        cmp.eq(f"config.dont_use has {cell}", True, cell in dont)
     cmp.eq("config.FILL_CELLS", f["fill_cells"], cfg.get("FILL_CELLS", "").split())
     cmp.eq("config.OR_SEED", str(f["or_seed"]), cfg.get("OR_SEED"))
-    cmp.eq("config.ADDITIONAL_LEFS has the cell LEF", True, views["lef"] in cfg.get("ADDITIONAL_LEFS", "").split())
-    cmp.eq("config.ADDITIONAL_GDS has the cell GDS", True, views["gds"] in cfg.get("ADDITIONAL_GDS", "").split())
-    cmp.eq("config.ADDITIONAL_TYP_LIBS", [views["lib"]], cfg.get("ADDITIONAL_TYP_LIBS", "").split())
+    # each cell's own views, every one of them, in the cells' order
+    lists = {k: [str(v[k]) for v in views.values()] for k in ("lef", "gds", "lib", "cdl")}
+    lefs = cfg.get("ADDITIONAL_LEFS", "").split()
+    cmp.eq("config.ADDITIONAL_LEFS has each cell's LEF (in order)", lists["lef"], [x for x in lefs if x in lists["lef"]])
+    cmp.eq("config.ADDITIONAL_GDS", lists["gds"], cfg.get("ADDITIONAL_GDS", "").split())
+    cmp.eq("config.ADDITIONAL_TYP_LIBS", lists["lib"], cfg.get("ADDITIONAL_TYP_LIBS", "").split())
     cmp.eq("config.CORNERS", [c["name"] for c in spec["corners"]], cfg.get("CORNERS", "").split())
-    cmp.eq("config.CDL_FILE has the cell CDL", True, views["cdl"] in cfg.get("CDL_FILE", "").split())
+    cmp.eq("config.CDL_FILE (kit CDL, then each cell's)", ["/platform/cdl/sg13g2_stdcell.cdl", *lists["cdl"]],
+           cfg.get("CDL_FILE", "").split())
     sup = spec["supplies"]
     pw = cfg.get("PWR_NETS_VOLTAGES", "").split()
     pwd = dict(zip(pw[0::2], map(float, pw[1::2])))
@@ -430,14 +460,52 @@ def compare_config(spec: dict, cfg: dict[str, str], views: dict[str, str], cmp: 
                          "actual": rows, "pass": abs(rows - round(rows)) < 1e-6 and round(rows) % 2 == 0})
 
 
+# ------------------------------------------------------------------ the block's Verilog and the plan
+_VERILOG_KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "always", "if", "else", "assign",
+                     "endmodule", "begin", "end", "parameter", "localparam"}
+_INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((.*?)\)\s*;", re.M | re.S)
+_PORT = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
+
+
+def read_verilog_instances(path: Path) -> list[dict]:
+    """Module instances of a structural Verilog file: [{inst, cell, pins: {port: net}}] in file order (comments
+    dropped; named port connections only)."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", Path(path).read_text(), flags=re.S)
+    out = []
+    for m in _INSTANCE.finditer(text):
+        cell, inst, conn = m.groups()
+        if cell in _VERILOG_KEYWORDS or inst in _VERILOG_KEYWORDS:
+            continue
+        out.append({"inst": inst, "cell": cell, "pins": {p: n for p, n in _PORT.findall(conn)}})
+    return out
+
+
+def compare_plan(spec: dict, instances: list[dict], cmp: Comparison) -> None:
+    """spec `shifters` against itself (n_shifters, every cell placed and both row orientations: judge.plan_coverage)
+    and against the Verilog's instances: the same instances, each of its planned master, its A pin on
+    in_lo[bit] and X on in_hi[bit]; no instance of another master."""
+    from kuls.block.judge import plan_coverage  # noqa: PLC0415
+
+    sh = spec["shifters"]
+    cmp.eq("plan.n_shifters", spec["n_shifters"], len(sh))
+    cmp.eq("plan.instances unique", len(sh), len({s["inst"] for s in sh}))
+    cmp.eq("plan.bits", list(range(spec["n_shifters"])), sorted(s["bit"] for s in sh))
+    cov = plan_coverage([{"inst": s["inst"], "cell": s["cell"], "orient": s["orient"]} for s in sh], spec["cells"])
+    cmp.rows.append({"what": "plan.coverage (every cell placed, R0 and MX used, a repeated cell in both)",
+                     "spec": [], "actual": cov, "pass": not cov})
+    want = [[s["inst"], s["cell"], {"A": f"in_lo[{s['bit']}]", "X": f"in_hi[{s['bit']}]"}] for s in sh]
+    got = [[i["inst"], i["cell"], i["pins"]] for i in instances]
+    cmp.eq("verilog.shifter instances [inst, master, pins]", want, got)
+
+
 # ------------------------------------------------------------------ the flow's own variables (ORFS make)
-def orfs_command(views: dict[str, str], work: Path, num_cores: int | str, *targets: str,
+def orfs_command(views: dict[str, dict[str, str]], work: Path, num_cores: int | str, *targets: str,
                  design_config: Path | None = None) -> list[str]:
     """The ORFS make command of the block (kuls.block.run runs it with target `finish`; the static check runs
-    it with `print-VAR` targets, so both see the same variables). design_config: tests pass altered copies."""
+    it with `print-VAR` targets, so both see the same variables). views: {cell: {lef, gds, lib, cdl}};
+    design_config: tests pass altered copies."""
     return ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={design_config or BLOCK_DIR / 'config.mk'}",
-            f"WORK_HOME={work}", f"NUM_CORES={num_cores}", f"KULS_LS_LEF={views['lef']}",
-            f"KULS_LS_GDS={views['gds']}", f"KULS_LS_LIB={views['lib']}", f"KULS_LS_CDL={views['cdl']}", *targets]
+            f"WORK_HOME={work}", f"NUM_CORES={num_cores}", *view_args(views), *targets]
 
 
 def orfs_var_names(spec: dict) -> list[str]:
@@ -463,19 +531,30 @@ def read_orfs_vars(cmd: list[str], names: list[str]) -> dict[str, str]:
     return out
 
 
-def corner_files(spec: dict, view_lib: str, platform_dir: Path = PLATFORM_DIR) -> list[tuple[str, str]]:
+def corner_files(spec: dict, view_libs: dict[str, str], platform_dir: Path = PLATFORM_DIR) -> list[tuple[str, str]]:
     """(corner, path) of every Liberty the spec says the flow reads, in order. A `view` entry lies beside the
-    shifter Liberty given to the flow, under the spec's file name: a view of another name does not match."""
+    Liberty given to the flow for its `cell` (view_libs: cell -> path), under the spec's file name: a view of
+    another name does not match. A view entry of a cell without a given Liberty is an error."""
     out = []
     for c in spec["corners"]:
         for lib in c["liberty"]:
             if lib["dir"] == "platform":
                 out.append((c["name"], str(platform_dir / "lib" / lib["file"])))
             elif lib["dir"] == "view":
-                out.append((c["name"], str(Path(view_lib).parent / lib["file"])))
+                if lib.get("cell") not in view_libs:
+                    raise SpecError(f"corner {c['name']}: liberty {lib['file']} names cell {lib.get('cell')!r}, "
+                                    f"which has no Liberty view given ({sorted(view_libs)})")
+                out.append((c["name"], str(Path(view_libs[lib["cell"]]).parent / lib["file"])))
             else:
                 raise SpecError(f"corner {c['name']}: liberty dir {lib['dir']!r} is neither platform nor view")
     return out
+
+
+def compare_corner_cells(spec: dict, cmp: Comparison) -> None:
+    """Every cell of `cells` has exactly one view Liberty in every corner, and no other cell has one."""
+    for c in spec["corners"]:
+        got = [lib.get("cell") for lib in c["liberty"] if lib["dir"] == "view"]
+        cmp.eq(f"corners.{c['name']}: one view Liberty per cell", spec["cells"], got)
 
 
 def rc_files(spec_corner: dict, platform_dir: Path = PLATFORM_DIR) -> dict:
@@ -492,7 +571,7 @@ def compare_orfs_vars(spec: dict, fv: dict[str, str], views: dict[str, str], cmp
     cmp.eq("orfs.PLATFORM_DIR", str(platform_dir), fv.get("PLATFORM_DIR"))
     names = [c["name"] for c in spec["corners"]]
     cmp.eq("orfs.CORNERS", names, fv.get("CORNERS", "").split())
-    want = corner_files(spec, views["lib"], platform_dir)
+    want = corner_files(spec, {c: v["lib"] for c, v in views.items()}, platform_dir)
     for c in names:
         var = f"{c.upper()}_LIB_FILES"
         cmp.eq(f"orfs.{var}", [f for k, f in want if k == c], fv.get(var, "").split())
@@ -506,17 +585,19 @@ def compare_orfs_vars(spec: dict, fv: dict[str, str], views: dict[str, str], cmp
     cmp.eq("orfs.RCX_RULES", rc["rules"], fv.get("RCX_RULES"))
 
 
-def check_all(spec_path: Path = SPEC, views: dict[str, str] | None = None, sdc_path: Path | None = None,
+def check_all(spec_path: Path = SPEC, views: dict[str, dict[str, str]] | None = None, sdc_path: Path | None = None,
               pdn_path: Path | None = None, config_path: Path | None = None,
-              orfs_cmd: list[str] | None = None) -> dict:
-    """Compare config.mk, the SDC and the PDN Tcl it names, with the spec. The SDC/PDN checked are the
-    files config.mk names unless given (tests pass altered copies). With `orfs_cmd` (the block's ORFS make
-    command without target), also the corners and RC files as ORFS's Makefile expands them."""
+              orfs_cmd: list[str] | None = None, verilog_path: Path | None = None) -> dict:
+    """Compare config.mk, the SDC, PDN Tcl and Verilog it names, with the spec. The SDC/PDN/Verilog checked
+    are the files config.mk names unless given (tests pass altered copies). With `orfs_cmd` (the block's ORFS
+    make command without target), also the corners and RC files as ORFS's Makefile expands them."""
     spec = load_spec(spec_path)
-    views = views or DEFAULT_VIEWS
+    views = default_views(spec) if views is None else views
     cmp = Comparison(spec["tolerance"]["rel"])
     cfg = read_config(config_path or BLOCK_DIR / "config.mk", views)
     compare_config(spec, cfg, views, cmp)
+    compare_plan(spec, read_verilog_instances(verilog_path or Path(cfg["VERILOG_FILES"])), cmp)
+    compare_corner_cells(spec, cmp)
     compare_sdc(spec, read_sdc(sdc_path or Path(cfg["SDC_FILE"])), cmp)
     compare_pdn(spec, read_pdn(pdn_path or Path(cfg["PDN_TCL"])), cmp)
     if orfs_cmd is not None:
@@ -525,14 +606,22 @@ def check_all(spec_path: Path = SPEC, views: dict[str, str] | None = None, sdc_p
 
 
 def main(argv=None) -> int:
+    from kuls.block import views as block_views  # noqa: PLC0415
+
     ap = argparse.ArgumentParser(prog="kuls.block.spec")
     ap.add_argument("--out", type=Path, default=None)
-    for k in ("lef", "gds", "lib", "cdl"):
-        ap.add_argument(f"--{k}", default=None)
+    ap.add_argument("--placeholder-views", action="store_true",
+                    help="compare with each cell's view names under /views (no file needed) instead of the real views")
     a = ap.parse_args(argv)
-    views = DEFAULT_VIEWS
-    if all(getattr(a, k) for k in ("lef", "gds", "lib", "cdl")):
-        views = {k: str(Path(getattr(a, k)).resolve()) for k in ("lef", "gds", "lib", "cdl")}
+    if a.placeholder_views:
+        views = default_views()
+    else:
+        try:
+            views = {c: {k: str(p) for k, p in v.items()}
+                     for c, v in block_views.resolve(load_spec()["cells"]).items()}
+        except block_views.MissingViews as e:
+            print(e, file=sys.stderr)
+            return 1
     res = check_all(views=views, orfs_cmd=orfs_command(views, ROOT / "build" / "block" / "work", 2))
     if a.out:
         a.out.parent.mkdir(parents=True, exist_ok=True)

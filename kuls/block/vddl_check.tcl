@@ -1,7 +1,8 @@
 # VDDL reach check on a routed block (run by kuls.block.run through `openroad -exit`).
-# env: KULS_ODB (6_final.odb), KULS_LS_MASTER, KULS_SUPPLY (net, default VDDL), KULS_ERR (PSM error file).
+# env: KULS_ODB (6_final.odb), KULS_LS_MASTERS (the shifter masters), KULS_SUPPLY (net, default VDDL),
+# KULS_ERR (PSM error file).
 # Prints one line per fact, prefixed "KULS " and parsed by kuls.block.judge.parse_vddl:
-#   KULS inst <name> orient <o> row_orient <o> iterm_net <net> pins <n> covered <n>
+#   KULS inst <name> master <m> orient <o> row_orient <o> iterm_net <net> pins <n> covered <n> status <s>
 #   KULS lonet <port> net <net> sinks <inst/pin:master,...>     (ports matching KULS_LO_PORTS)
 #   KULS psm_connected <0|1>
 # A pin rect counts as covered when a special-wire rectangle of the supply net on the same layer overlaps
@@ -10,7 +11,7 @@
 read_db $::env(KULS_ODB)
 set block [ord::get_db_block]
 set supply [expr {[info exists ::env(KULS_SUPPLY)] ? $::env(KULS_SUPPLY) : "VDDL"}]
-set master_name $::env(KULS_LS_MASTER)
+set masters $::env(KULS_LS_MASTERS)
 set net [$block findNet $supply]
 if { $net == "NULL" } {
   puts "KULS no_net $supply"
@@ -38,7 +39,7 @@ proc row_orient_at { block site_name x y } {
 }
 
 foreach inst [$block getInsts] {
-  if { [[$inst getMaster] getName] != $master_name } { continue }
+  if { [lsearch -exact $masters [[$inst getMaster] getName]] < 0 } { continue }
   set it [$inst findITerm $supply]
   set itnet "none"
   if { $it != "NULL" && [$it getNet] != "NULL" } { set itnet [[$it getNet] getName] }
@@ -86,7 +87,7 @@ foreach inst [$block getInsts] {
   }
   set bb [$inst getBBox]
   set rowo [row_orient_at $block [[[$inst getMaster] getSite] getName] [$bb xMin] [$bb yMin]]
-  puts "KULS inst [$inst getName] orient [$inst getOrient] row_orient $rowo iterm_net $itnet\
+  puts "KULS inst [$inst getName] master [[$inst getMaster] getName] orient [$inst getOrient] row_orient $rowo iterm_net $itnet\
         pins $npins covered $ncov status [$inst getPlacementStatus]"
 }
 
