@@ -50,6 +50,7 @@ export GND_NETS_VOLTAGES    = VSS 0.0
 export DIE_AREA  = 0 0 110.40 98.28
 export CORE_AREA = 24.00 26.46 86.40 71.82
 export PDN_TCL            = $(KULS_BLOCK_DIR)/pdn.tcl
+export PRE_FLOORPLAN_TCL  = $(KULS_BLOCK_DIR)/pre_floorplan.tcl
 export POST_FLOORPLAN_TCL = $(KULS_BLOCK_DIR)/floorplan.tcl
 export PLACE_DENSITY      = 0.45
 # tracks on the technology LEF's grid, where our pins' access points are (the core origin is on it)

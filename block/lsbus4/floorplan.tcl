@@ -3,7 +3,8 @@
 # 2. Place the level shifters FIRM on double-height rows as KULS_LS_PLAN says (instance:master:orientation,
 #    spec.yaml shifters): those planned R0 in the lowest R0 row, those planned MX in the MX row above it, so
 #    the block proves both orientations (the placer alone may put all of them in R0). Each instance's master
-#    must be the planned one.
+#    must still be the planned one after the step's repair_timing, during which pre_floorplan.tcl held it
+#    dont_touch; the mark is released here (global_connect skips dont_touch instances).
 set plan {}
 foreach entry $::env(KULS_LS_PLAN) {
   set f [split $entry :]
@@ -50,6 +51,8 @@ foreach f $plan {
   if { [[$inst getMaster] getName] != $master } {
     error "lsbus4: $name is [[$inst getMaster] getName], planned $master"
   }
+  if { ![$inst isDoNotTouch] } { error "lsbus4: $name not dont_touch: pre_floorplan.tcl did not run" }
+  $inst setDoNotTouch 0
   set row [dict get $rows $orient]
   set k [dict get $k_in_row $orient]
   dict incr k_in_row $orient

@@ -255,12 +255,16 @@ def judge_corners(logs: dict, headers: dict[str, dict], spec: dict, view_libs: d
     want = [[c, f] for c, f in corner_files(spec, view_libs, Path(platform_dir))]
     synth = list(dict.fromkeys(f for _, f in want))
     rc = rc_files(spec["corners"][0], Path(platform_dir))
+    # the block's own step hooks (spec flow.hooks) that ORFS sources right after the RC file (PRE_<STEP>_TCL)
+    hooks = {f"$ROOT/block/{spec['block']}/{f}" for f in (spec.get("flow", {}).get("hooks") or {}).values()}
     orr, ys = logs.get("openroad", {}), logs.get("yosys", {})
     cmp.eq("flow read: finish step (6_report) logged", True, "6_report" in orr)
     cmp.eq("flow read: a synthesis log names its Liberty", True, bool(ys))
     for step, f in sorted(orr.items()):
         cmp.eq(f"flow read: {step} Liberty [corner, file]", want, f["liberty"])
-        cmp.eq(f"flow read: {step} sourced after its SDC (derate, RC)", [rc["estimate"]], f["sourced_after_sdc"])
+        sourced = f["sourced_after_sdc"]
+        sourced = None if sourced is None else [x for x in sourced if x not in hooks]
+        cmp.eq(f"flow read: {step} sourced after its SDC (derate, RC)", [rc["estimate"]], sourced)
     for step, libs in sorted(ys.items()):
         cmp.eq(f"flow read: {step} Liberty", synth, libs)
     # each cell's own Liberty, in the corner(s) the spec reads it in, in every step

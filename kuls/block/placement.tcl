@@ -2,6 +2,7 @@
 # env: KULS_ODB (6_final.odb), KULS_LS_MASTERS (the shifter masters), KULS_LS_SITE (their rows' site).
 # One line per instance of a listed master, parsed by kuls.block.readback.parse_odb_placement:
 #   KULS place <inst> master <m> orient <o> x <um> y <um> status <s> row_orient <o of the site row at its origin>
+#     dont_touch <0|1>
 read_db $::env(KULS_ODB)
 set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
@@ -20,5 +21,6 @@ foreach inst [$block getInsts] {
     }
   }
   puts "KULS place [$inst getName] master $m orient [$inst getOrient] x [expr {double($x) / $dbu}]\
- y [expr {double($y) / $dbu}] status [$inst getPlacementStatus] row_orient $rowo"
+ y [expr {double($y) / $dbu}] status [$inst getPlacementStatus] row_orient $rowo\
+ dont_touch [expr {[$inst isDoNotTouch] ? 1 : 0}]"
 }

@@ -265,17 +265,20 @@ def parse_def_placement(text: str, cells: list[str], site: str, lo_pattern: str 
     return {"units": units, "rows": rows, "components": comps, "lo_nets": lo}
 
 
-_ODB_PLACE = re.compile(r"^KULS place (\S+) master (\S+) orient (\S+) x (\S+) y (\S+) status (\S+) row_orient (\S+)")
+_ODB_PLACE = re.compile(r"^KULS place (\S+) master (\S+) orient (\S+) x (\S+) y (\S+) status (\S+) row_orient (\S+)"
+                        r"(?: dont_touch ([01]))?")
 
 
 def parse_odb_placement(text: str) -> dict:
-    """Lines printed by kuls/block/placement.tcl: {inst: {master, orient, x_um, y_um, status, row_orient}}."""
+    """Lines printed by kuls/block/placement.tcl: {inst: {master, orient, x_um, y_um, status, row_orient,
+    dont_touch}}."""
     out = {}
     for line in text.splitlines():
         m = _ODB_PLACE.match(line.strip())
         if m:
             out[m.group(1)] = {"master": m.group(2), "orient": m.group(3), "x_um": float(m.group(4)),
-                               "y_um": float(m.group(5)), "status": m.group(6), "row_orient": m.group(7)}
+                               "y_um": float(m.group(5)), "status": m.group(6), "row_orient": m.group(7),
+                               "dont_touch": m.group(8) == "1"}
     return out
 
 

@@ -457,7 +457,7 @@ def step_record(c: Ctx) -> bool:
     sha = c.gds_sha()
     reasons, parts = [], {}
     if sha is None:
-        reasons.append(f"no {c.res / '6_final.gds'}")
+        return _write("record", {"pass": False, "reasons": [f"no {c.res / '6_final.gds'}: nothing to record"]}, c)
     for step in RECORD_PARTS:
         try:
             res = json.loads((RESULTS / f"block_{step}.json").read_text())

@@ -227,7 +227,7 @@ def default_views(spec: dict | None = None) -> dict[str, dict[str, str]]:
 VIEW_VARS = {"lef": "KULS_CELL_LEFS", "gds": "KULS_CELL_GDS", "lib": "KULS_CELL_LIBS", "cdl": "KULS_CELL_CDLS"}
 CONFIG_VARS = ("DESIGN_NAME", "PLATFORM", "VERILOG_FILES", "SDC_FILE", "PDN_TCL", "POST_FLOORPLAN_TCL",
                "ADDITIONAL_LEFS", "ADDITIONAL_GDS", "ADDITIONAL_TYP_LIBS", "ADDITIONAL_SITES", "DONT_USE_CELLS",
-               "CDL_FILE", "PWR_NETS_VOLTAGES", "GND_NETS_VOLTAGES", "DIE_AREA", "CORE_AREA", "FILL_CELLS",
+               "CDL_FILE", "PWR_NETS_VOLTAGES", "GND_NETS_VOLTAGES", "DIE_AREA", "CORE_AREA", "FILL_CELLS", "PRE_FLOORPLAN_TCL",
                "OR_SEED", "PLACE_DENSITY", "KULS_CELLS", "KULS_LS_PLAN", "KULS_LS_SITE", "PLACE_PINS_ARGS",
                "DONT_BUFFER_PORTS", "CORNERS")
 
@@ -419,7 +419,8 @@ def compare_config(spec: dict, cfg: dict[str, str], views: dict[str, dict[str, s
     cmp.eq("config.VERILOG_FILES", str(BLOCK_DIR / "kuls_lsbus4.v"), cfg.get("VERILOG_FILES"))
     cmp.eq("config.SDC_FILE", str(BLOCK_DIR / "constraint.sdc"), cfg.get("SDC_FILE"))
     cmp.eq("config.PDN_TCL", str(BLOCK_DIR / "pdn.tcl"), cfg.get("PDN_TCL"))
-    cmp.eq("config.POST_FLOORPLAN_TCL", str(BLOCK_DIR / "floorplan.tcl"), cfg.get("POST_FLOORPLAN_TCL"))
+    for var, f_ in f["hooks"].items():
+        cmp.eq(f"config.{var}", str(BLOCK_DIR / f_), cfg.get(var))
     cmp.eq("config.ADDITIONAL_SITES", spec["site"], cfg.get("ADDITIONAL_SITES"))
     cmp.eq("config.KULS_LS_SITE", spec["site"], cfg.get("KULS_LS_SITE"))
     cmp.eq("config.KULS_CELLS", spec["cells"], cfg.get("KULS_CELLS", "").split())
