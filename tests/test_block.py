@@ -1,8 +1,10 @@
 """Block lsbus4: the flow's inputs against block/lsbus4/spec.yaml, and the judges of the block checks.
 
-The comparator reads the files the flow reads (config.mk as make expands it, the SDC and PDN Tcl it
-names, evaluated by Tcl); the just-past-limit cases alter one number by 1 % and must fail. The judges
-are fed synthetic reports: one violation, one missing shifter, one floating pin must each fail.
+The comparator reads the files the flow reads (config.mk as make expands it, the SDC, PDN Tcl and Verilog it
+names, evaluated by Tcl / read as text); the just-past-limit cases alter one number by 1 % and must fail. The
+judges are fed synthetic reports: one violation, one missing shifter, one floating pin, one cell of the wrong
+kind must each fail. Each cell's own views are checked on the real ones (kuls_tscwls_x1's committed LEF,
+Liberty and CDL, its GDS generated here), and a missing view is an error naming the file.
 """
 from __future__ import annotations
 
@@ -16,7 +18,8 @@ from kuls.block import judge, spec, views
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "block" / "lsbus4"
 SPEC = spec.load_spec()
-VIEWS = {k: f"/views/kuls.{k}" for k in views.VIEW_KEYS}
+VIEWS = spec.default_views(SPEC)
+CELLS = SPEC["cells"]
 
 
 def _failing(res: dict) -> set[str]:
@@ -31,7 +34,9 @@ def test_flow_inputs_match_spec():
     whats = {r["what"] for r in res["rows"]}
     for must in ("sdc.clock.period_ns", "sdc.input_transition_ns[in_lo[*]]", "derates.late", "limits.max_fanout",
                  "pdn.stripes.vddl_m3.offset", "pdn.ring.nets", "config.ADDITIONAL_TYP_LIBS",
-                 "floorplan.core_margin_um >= ring need"):
+                 "floorplan.core_margin_um >= ring need", "config.KULS_CELLS", "config.KULS_LS_PLAN",
+                 "verilog.shifter instances [inst, master, pins]", "corners.typ: one view Liberty per cell",
+                 "plan.coverage (every cell placed, R0 and MX used, a repeated cell in both)"):
         assert must in whats
 
 
@@ -99,28 +104,68 @@ def test_pdn_change_fails(tmp_path, old, new, what):
     assert what in _failing(res)
 
 
-def test_config_margin_below_ring_need_fails(tmp_path):
+
+
+def _cfg_with(tmp_path: Path, old: str, new: str) -> Path:
     text = (BLOCK / "config.mk").read_text()
+    assert text.count(old) == 1, old
+    text = text.replace("KULS_BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))",
+                        f"KULS_BLOCK_DIR := {BLOCK}")
     cfg = tmp_path / "config.mk"
+    cfg.write_text(text.replace(old, new))
+    return cfg
+
+
+def _check_cfg(cfg: Path, v=None) -> set[str]:
+    return _failing(spec.check_all(views=v or VIEWS, config_path=cfg, sdc_path=BLOCK / "constraint.sdc",
+                                   pdn_path=BLOCK / "pdn.tcl"))
+
+
+def test_config_margin_below_ring_need_fails(tmp_path):
     # core moved 0.6 um left: left margin 23.4 < 23.5
-    cfg.write_text(text.replace("export CORE_AREA = 24.00 26.46 86.40 71.82",
-                                "export CORE_AREA = 23.40 26.46 85.80 71.82"))
-    res = spec.check_all(views=VIEWS, config_path=cfg, sdc_path=BLOCK / "constraint.sdc",
-                         pdn_path=BLOCK / "pdn.tcl")
-    assert "floorplan.core_margin_um >= ring need" in _failing(res)
+    cfg = _cfg_with(tmp_path, "export CORE_AREA = 24.00 26.46 86.40 71.82", "export CORE_AREA = 23.40 26.46 85.80 71.82")
+    assert "floorplan.core_margin_um >= ring need" in _check_cfg(cfg)
 
 
 def test_config_without_shifter_liberty_fails(tmp_path):
-    text = (BLOCK / "config.mk").read_text()
-    cfg = tmp_path / "config.mk"
-    cfg.write_text(text.replace("export ADDITIONAL_TYP_LIBS += $(KULS_LS_LIB)", ""))
-    res = spec.check_all(views=VIEWS, config_path=cfg, sdc_path=BLOCK / "constraint.sdc", pdn_path=BLOCK / "pdn.tcl")
-    assert "config.ADDITIONAL_TYP_LIBS" in _failing(res)
+    cfg = _cfg_with(tmp_path, "export ADDITIONAL_TYP_LIBS += $(KULS_CELL_LIBS)", "")
+    assert "config.ADDITIONAL_TYP_LIBS" in _check_cfg(cfg)
 
 
-def test_config_requires_views(tmp_path):
-    with pytest.raises(spec.SpecError, match="KULS_LS_LEF"):
-        spec.read_config(BLOCK / "config.mk", {"lef": "", "gds": "", "lib": "", "cdl": ""})
+@pytest.mark.parametrize("cell", CELLS)
+def test_config_dropping_one_cells_view_fails(tmp_path, cell):
+    # each view kind loses this one cell's file: each must be missed
+    for var, what in (("LIBS", "config.ADDITIONAL_TYP_LIBS"), ("LEFS", "config.ADDITIONAL_LEFS has each cell's LEF (in order)"),
+                      ("GDS", "config.ADDITIONAL_GDS"), ("CDLS", "config.CDL_FILE (kit CDL, then each cell's)")):
+        line = {"LIBS": "export ADDITIONAL_TYP_LIBS += $(KULS_CELL_LIBS)", "LEFS": "export ADDITIONAL_LEFS     += $(KULS_CELL_LEFS)",
+                "GDS": "export ADDITIONAL_GDS      += $(KULS_CELL_GDS)",
+                "CDLS": "export CDL_FILE             = $(PLATFORM_DIR)/cdl/sg13g2_stdcell.cdl $(KULS_CELL_CDLS)"}[var]
+        new = line.replace(f"$(KULS_CELL_{var})", f"$(filter-out %/{cell}_typ_1p20V_0p40V_27C.lib %/{cell}.lef "
+                                                  f"%/{cell}.gds %/{cell}.cdl,$(KULS_CELL_{var}))")
+        assert what in _check_cfg(_cfg_with(tmp_path, line, new)), (cell, var)
+
+
+def test_config_cells_and_plan_against_spec(tmp_path):
+    line = "export KULS_CELLS = kuls_tscwls_x1 kuls_tscwls_x2 kuls_wls_x1"
+    assert "config.KULS_CELLS" in _check_cfg(_cfg_with(tmp_path, line, "export KULS_CELLS = kuls_tscwls_x1 kuls_wls_x1 kuls_tscwls_x2"),
+                                             {c: VIEWS[c] for c in ("kuls_tscwls_x1", "kuls_wls_x1", "kuls_tscwls_x2")})
+    plan = "u_ls2:kuls_wls_x1:MX"
+    assert "config.KULS_LS_PLAN" in _check_cfg(_cfg_with(tmp_path, plan, "u_ls2:kuls_wls_x1:R0"))
+    dont = "export DONT_USE_CELLS      += $(KULS_CELLS)"
+    assert "config.dont_use has kuls_wls_x1" in _check_cfg(
+        _cfg_with(tmp_path, dont, "export DONT_USE_CELLS      += kuls_tscwls_x1 kuls_tscwls_x2"))
+
+
+def test_config_requires_each_cells_views(tmp_path):
+    with pytest.raises(spec.SpecError, match="KULS_CELL_LEFS must list one file per cell"):
+        spec.read_config(BLOCK / "config.mk", {})
+    two = {c: VIEWS[c] for c in CELLS[:2]}       # one cell's views missing from the lists
+    with pytest.raises(spec.SpecError, match="one file per cell"):
+        spec.read_config(BLOCK / "config.mk", two)
+    swapped = dict(VIEWS)                         # x1's slot holds x2's LEF: not x1's own view
+    swapped[CELLS[0]] = dict(VIEWS[CELLS[0]], lef=VIEWS[CELLS[1]]["lef"])
+    with pytest.raises(spec.SpecError, match=f"is not a view of {CELLS[0]}"):
+        spec.read_config(BLOCK / "config.mk", swapped)
 
 
 def test_spec_states_corner_rc_pairs_and_limits():
@@ -128,19 +173,22 @@ def test_spec_states_corner_rc_pairs_and_limits():
     c = SPEC["corners"]
     assert [x["name"] for x in c] == ["typ"]
     assert [lib["file"] for lib in c[0]["liberty"]] == ["sg13g2_stdcell_typ_1p20V_25C.lib",
-                                                        "kuls_tscwls_x1_typ_1p20V_0p40V_27C.lib"]
+                                                        "kuls_tscwls_x1_typ_1p20V_0p40V_27C.lib",
+                                                        "kuls_tscwls_x2_typ_1p20V_0p40V_27C.lib",
+                                                        "kuls_wls_x1_typ_1p20V_0p40V_27C.lib"]
+    assert [lib.get("cell") for lib in c[0]["liberty"]] == [None, *CELLS]
     assert c[0]["rc"] == {"estimate": "setRC.tcl", "extraction": {"rules": "rcx_patterns.rules", "ext_model_index": 0}}
     assert SPEC["signoff"] == {"setup_slack_min_ns": 0.0, "hold_slack_min_ns": 0.0}
     assert SPEC["tolerance"]["rel"] < 0.01
 
 
 def test_config_without_corners_fails(tmp_path):
-    text = (BLOCK / "config.mk").read_text()
-    assert "export CORNERS = typ\n" in text
-    cfg = tmp_path / "config.mk"
-    cfg.write_text(text.replace("export CORNERS = typ\n", ""))
-    res = spec.check_all(views=VIEWS, config_path=cfg, sdc_path=BLOCK / "constraint.sdc", pdn_path=BLOCK / "pdn.tcl")
-    assert "config.CORNERS" in _failing(res)
+    assert "config.CORNERS" in _check_cfg(_cfg_with(tmp_path, "export CORNERS = typ\n", ""))
+
+
+def test_config_copy_unchanged_passes(tmp_path):
+    # the altered-copy cases above differ from the committed config.mk only by their edit
+    assert _check_cfg(_cfg_with(tmp_path, "export CORNERS = typ\n", "export CORNERS = typ\n")) == set()
 
 
 def test_sdc_propagated_clock_in_source_fails(tmp_path):
@@ -195,13 +243,108 @@ def test_kit_drc_judge():
     assert not judge.judge_kit_drc(None)["pass"]
 
 
+# ------------------------------------------------------------------ the Verilog and the placement plan
+def _verilog_with(tmp_path: Path, old: str, new: str) -> Path:
+    text = (BLOCK / "kuls_lsbus4.v").read_text()
+    assert text.count(old) == 1, old
+    v = tmp_path / "kuls_lsbus4.v"
+    v.write_text(text.replace(old, new))
+    return v
+
+
+def test_verilog_instances_read_back():
+    got = spec.read_verilog_instances(BLOCK / "kuls_lsbus4.v")
+    assert [(i["inst"], i["cell"], i["pins"]["A"]) for i in got] == \
+        [(s["inst"], s["cell"], f"in_lo[{s['bit']}]") for s in SPEC["shifters"]]
+    assert {i["cell"] for i in got} == set(CELLS)          # every cell instantiated
+
+
+@pytest.mark.parametrize("old,new", [
+    ("kuls_tscwls_x2 u_ls1", "kuls_tscwls_x1 u_ls1"),                      # x2 no longer used
+    ("kuls_wls_x1    u_ls2", "kuls_tscwls_x2 u_ls2"),                      # WLS no longer used
+    (".A(in_lo[2]), .X(in_hi[2])", ".A(in_lo[3]), .X(in_hi[2])"),          # wrong bit on a shifter
+    ("  kuls_tscwls_x1 u_ls3 (.A(in_lo[3]), .X(in_hi[3]));\n", ""),        # three shifters
+    ("  kuls_tscwls_x1 u_ls3 (.A(in_lo[3]), .X(in_hi[3]));\n",
+     "  kuls_tscwls_x1 u_ls3 (.A(in_lo[3]), .X(in_hi[3]));\n  kuls_wls_x1 u_ls4 (.A(in_lo[3]), .X());\n"),   # a fifth
+])
+def test_verilog_other_than_plan_fails(tmp_path, old, new):
+    res = spec.check_all(views=VIEWS, verilog_path=_verilog_with(tmp_path, old, new))
+    assert "verilog.shifter instances [inst, master, pins]" in _failing(res)
+
+
+def _plan(*rows) -> list[dict]:
+    return [{"inst": f"u{i}", "cell": c, "orient": o} for i, (c, o) in enumerate(rows)]
+
+
+X1, X2, WLS = CELLS
+
+
+def test_plan_coverage():
+    assert judge.plan_coverage(_plan((X1, "R0"), (X2, "R0"), (WLS, "MX"), (X1, "MX")), CELLS) == []
+    # the committed plan is covered
+    assert judge.plan_coverage([{"inst": s["inst"], "cell": s["cell"], "orient": s["orient"]}
+                                for s in SPEC["shifters"]], CELLS) == []
+
+
+@pytest.mark.parametrize("rows,text", [
+    (((X1, "R0"), (X1, "R0"), (WLS, "MX"), (X1, "MX")), f"{X2}: placed nowhere"),
+    (((X1, "R0"), (X2, "R0"), (X2, "MX"), (X1, "MX")), f"{WLS}: placed nowhere"),
+    (((X2, "R0"), (X2, "R0"), (WLS, "MX"), (WLS, "MX")), f"{X1}: placed nowhere"),
+    (((X1, "R0"), (X2, "R0"), (WLS, "R0"), (X1, "R0")), "no shifter in an MX row"),
+    (((X1, "MX"), (X2, "MX"), (WLS, "MX"), (X1, "MX")), "no shifter in an R0 row"),
+    (((X1, "R0"), (X2, "R0"), (WLS, "MX"), (X1, "R0")), f"{X1}: placed 2 times, all in ['R0']"),
+    (((X1, "R0"), (X2, "R180"), (WLS, "MX"), (X1, "MX")), "orientation R180"),
+    (((X1, "R0"), (X2, "R0"), (WLS, "MX"), ("kuls_tscwls_x4", "MX")), "not one of the block's cells"),
+])
+def test_plan_coverage_miss_fails(rows, text):
+    reasons = judge.plan_coverage(_plan(*rows), CELLS)
+    assert any(text in r for r in reasons), reasons
+
+
+def _spec_file(tmp_path: Path, edit) -> Path:
+    import copy
+
+    import yaml
+
+    s = copy.deepcopy(SPEC)
+    edit(s)
+    p = tmp_path / "spec.yaml"
+    p.write_text(yaml.safe_dump(s))
+    return p
+
+
+@pytest.mark.parametrize("edit,what", [
+    (lambda s: s["shifters"][1].update(cell=X1), "plan.coverage (every cell placed, R0 and MX used, a repeated cell in both)"),
+    (lambda s: s["shifters"][3].update(orient="R0"), "plan.coverage (every cell placed, R0 and MX used, a repeated cell in both)"),
+    (lambda s: s["shifters"].pop(), "plan.n_shifters"),
+    (lambda s: s.update(n_shifters=5), "plan.n_shifters"),
+    (lambda s: s["shifters"][2].update(bit=1), "plan.bits"),
+    (lambda s: s["corners"][0]["liberty"].pop(), "corners.typ: one view Liberty per cell"),
+])
+def test_spec_plan_change_fails(tmp_path, edit, what):
+    # (the changed spec is also no longer what config.mk and the Verilog say; these rows name the plan itself)
+    s = _spec_file(tmp_path, edit)
+    import yaml
+    v = spec.default_views(yaml.safe_load(s.read_text()))
+    res = spec.check_all(spec_path=s, views=v)
+    assert what in _failing(res)
+
+
 # ------------------------------------------------------------------ (c) LVS judge
-def _extracted(nets: list[str], ports=("VSS", "VDD", "VDDL", "clk")) -> str:
+EXPECTED = judge.lvs_expectation(SPEC)     # x1: in_lo[0], in_lo[3]; x2: in_lo[1]; wls: in_lo[2]
+
+
+def _extracted(rows=None, ports=("VSS", "VDD", "VDDL", "clk")) -> str:
+    """An extracted top as KLayout writes it (pin order VSS A VDDL VDD X), rows (cell, A net, VDDL net, X fanout)."""
+    rows = rows if rows is not None else [(X1, "in_lo[3]", "VDDL", 2), (X2, "in_lo[1]", "VDDL", 2),
+                                          (WLS, "in_lo[2]", "VDDL", 2), (X1, "in_lo[0]", "VDDL", 2)]
     lines = [f".SUBCKT kuls_lsbus4 {' '.join(ports)}"]
-    for i, n in enumerate(nets):
-        lines.append(f"X$1{i} VSS in{i} \\$x{i}\n+ VDD {n} kuls_tscwls_x1")
-    lines += [".ENDS kuls_lsbus4", ".SUBCKT kuls_tscwls_x1 VSS A X VDD VDDL",
-              "M$1 VSS A X VSS sg13_lv_nmos L=0.13u W=0.5u", ".ENDS kuls_tscwls_x1"]
+    for i, (cell, a, vddl, fan) in enumerate(rows):
+        lines.append(f"X$1{i} VSS {a} {vddl}\n+ VDD \\$x{i} {cell}")
+        lines += [f"X$9{i}{k} VDD VSS \\$x{i} clk q{i} sg13g2_dfrbpq_1" for k in range(fan - 1)]
+    for c in CELLS:
+        lines += [f".SUBCKT {c} VSS A VDDL VDD X", "M$1 VSS A X VSS sg13_lv_nmos L=0.13u W=0.5u", f".ENDS {c}"]
+    lines.insert(len(rows) + sum(r[3] - 1 for r in rows) + 1, ".ENDS kuls_lsbus4")
     return "\n".join(lines) + "\n"
 
 
@@ -210,144 +353,107 @@ BAD_LOG = "... ERROR : Netlists don't match\n"
 
 
 def test_lvs_judge_match_with_shifters_passes():
-    r = judge.judge_lvs(OK_LOG, _extracted(["VDDL"] * 4), "kuls_lsbus4", "kuls_tscwls_x1", 4)
+    r = judge.judge_lvs(OK_LOG, _extracted(), "kuls_lsbus4", EXPECTED)
     assert r["pass"], r["reasons"]
+    assert r["shifters"][X1] == {"count": 2, "A": ["in_lo[0]", "in_lo[3]"], "VDDL": ["VDDL"], "X_fanout": [2, 2]}
 
 
 def test_lvs_judge_mismatch_fails():
-    assert not judge.judge_lvs(BAD_LOG, _extracted(["VDDL"] * 4), "kuls_lsbus4", "kuls_tscwls_x1", 4)["pass"]
-    assert not judge.judge_lvs("", _extracted(["VDDL"] * 4), "kuls_lsbus4", "kuls_tscwls_x1", 4)["pass"]
+    assert not judge.judge_lvs(BAD_LOG, _extracted(), "kuls_lsbus4", EXPECTED)["pass"]
+    assert not judge.judge_lvs("", _extracted(), "kuls_lsbus4", EXPECTED)["pass"]
 
 
 def test_lvs_judge_floating_vddl_pin_fails():
-    r = judge.judge_lvs(OK_LOG, _extracted(["VDDL", "VDDL", "\\$9", "VDDL"]), "kuls_lsbus4", "kuls_tscwls_x1", 4)
-    assert not r["pass"] and any("not on net VDDL" in x for x in r["reasons"])
+    rows = [(X1, "in_lo[3]", "VDDL", 2), (X2, "in_lo[1]", "\\$9", 2), (WLS, "in_lo[2]", "VDDL", 2),
+            (X1, "in_lo[0]", "VDDL", 2)]
+    r = judge.judge_lvs(OK_LOG, _extracted(rows), "kuls_lsbus4", EXPECTED)
+    assert not r["pass"] and any(f"{X2}: VDDL pin not on net VDDL" in x for x in r["reasons"])
 
 
-def test_lvs_judge_three_of_four_fails():
-    assert not judge.judge_lvs(OK_LOG, _extracted(["VDDL"] * 3), "kuls_lsbus4", "kuls_tscwls_x1", 4)["pass"]
+@pytest.mark.parametrize("drop", range(4))
+def test_lvs_judge_one_shifter_missing_fails(drop):
+    rows = [(X1, "in_lo[3]", "VDDL", 2), (X2, "in_lo[1]", "VDDL", 2), (WLS, "in_lo[2]", "VDDL", 2),
+            (X1, "in_lo[0]", "VDDL", 2)]
+    cell = rows.pop(drop)[0]
+    r = judge.judge_lvs(OK_LOG, _extracted(rows), "kuls_lsbus4", EXPECTED)
+    assert not r["pass"] and any(f"instance(s) of {cell}" in x for x in r["reasons"])
+
+
+def test_lvs_judge_cell_of_the_wrong_kind_fails():
+    # WLS in x2's place (counts per kind off by one each way), and two kinds swapping bits
+    rows = [(X1, "in_lo[3]", "VDDL", 2), (WLS, "in_lo[1]", "VDDL", 2), (WLS, "in_lo[2]", "VDDL", 2),
+            (X1, "in_lo[0]", "VDDL", 2)]
+    assert not judge.judge_lvs(OK_LOG, _extracted(rows), "kuls_lsbus4", EXPECTED)["pass"]
+    rows = [(X1, "in_lo[3]", "VDDL", 2), (X2, "in_lo[2]", "VDDL", 2), (WLS, "in_lo[1]", "VDDL", 2),
+            (X1, "in_lo[0]", "VDDL", 2)]
+    r = judge.judge_lvs(OK_LOG, _extracted(rows), "kuls_lsbus4", EXPECTED)
+    assert not r["pass"] and any(f"{X2}: A pins on ['in_lo[2]']" in x for x in r["reasons"])
+
+
+def test_lvs_judge_output_driving_nothing_fails():
+    rows = [(X1, "in_lo[3]", "VDDL", 2), (X2, "in_lo[1]", "VDDL", 1), (WLS, "in_lo[2]", "VDDL", 2),
+            (X1, "in_lo[0]", "VDDL", 2)]
+    r = judge.judge_lvs(OK_LOG, _extracted(rows), "kuls_lsbus4", EXPECTED)
+    assert not r["pass"] and any(f"{X2}: X drives nothing else" in x for x in r["reasons"])
 
 
 def test_lvs_judge_empty_cell_match_is_not_a_proof():
-    # what the stand-in (no devices) gives: a match in which the shifters do not appear at all
-    text = ".SUBCKT kuls_lsbus4 VSS VDD clk\nX$1 VDD VSS clk n1 sg13g2_buf_2\n.ENDS kuls_lsbus4\n"
-    r = judge.judge_lvs(OK_LOG, text, "kuls_lsbus4", "kuls_tscwls_x1", 4)
+    # a cell without devices: a match in which the shifters do not appear at all
+    text = ".SUBCKT kuls_lsbus4 VSS VDD VDDL clk\nX$1 VDD VSS clk n1 sg13g2_buf_2\n.ENDS kuls_lsbus4\n"
+    r = judge.judge_lvs(OK_LOG, text, "kuls_lsbus4", EXPECTED)
     assert not r["pass"] and r["match"]
+    assert all(any(f"{c} not in the extracted netlist" in x for x in r["reasons"]) for c in CELLS)
 
 
 def test_lvs_judge_vddl_not_a_port_fails():
-    r = judge.judge_lvs(OK_LOG, _extracted(["VDDL"] * 4, ports=("VSS", "VDD")), "kuls_lsbus4",
-                        "kuls_tscwls_x1", 4)
+    r = judge.judge_lvs(OK_LOG, _extracted(ports=("VSS", "VDD")), "kuls_lsbus4", EXPECTED)
     assert not r["pass"]
 
 
+def test_lvs_expectation_from_spec():
+    assert EXPECTED == {X1: {"count": 2, "A": ["in_lo[0]", "in_lo[3]"]}, X2: {"count": 1, "A": ["in_lo[1]"]},
+                        WLS: {"count": 1, "A": ["in_lo[2]"]}}
+
+
 # ------------------------------------------------------------------ (d) VDDL judge
+PLAN = [(X1, "R0"), (X2, "R0"), (WLS, "MX"), (X1, "MX")]
+
+
 def _vddl(rows, psm="1") -> str:
-    out = [f"KULS inst u_ls{i} orient {o} row_orient {ro} iterm_net {net}         pins 2 covered {cov} status FIRM"
-           for i, (o, ro, net, cov) in enumerate(rows)]
+    out = [f"KULS inst u_ls{i} master {m} orient {o} row_orient {ro} iterm_net {net}         pins 2 covered {cov} "
+           f"status FIRM" for i, (m, o, ro, net, cov) in enumerate(rows)]
     return "\n".join(out + [f"KULS psm_connected {psm}"]) + "\n"
 
 
-GOOD = [("R0", "R0", "VDDL", 1), ("R0", "R0", "VDDL", 1), ("MX", "MX", "VDDL", 1), ("MX", "MX", "VDDL", 1)]
+GOOD = [(m, o, o, "VDDL", 1) for m, o in PLAN]
 
 
 def test_vddl_judge_good_passes():
-    assert judge.judge_vddl(judge.parse_vddl(_vddl(GOOD)), 4)["pass"]
+    f = judge.parse_vddl(_vddl(GOOD))
+    assert judge.judge_vddl(f, 4, CELLS)["pass"]
+    assert [v["master"] for v in f["instances"].values()] == [m for m, _ in PLAN]
 
 
 @pytest.mark.parametrize("k,row", [
-    (0, ("R0", "R0", "VDDL", 0)),      # pin not on a stripe
-    (1, ("R0", "R0", "VDD", 1)),       # pin on the wrong net
-    (2, ("MX", "R0", "VDDL", 1)),      # orientation disagrees with the row
+    (0, (X1, "R0", "R0", "VDDL", 0)),      # pin not on a stripe
+    (1, (X2, "R0", "R0", "VDD", 1)),       # pin on the wrong net
+    (2, (WLS, "MX", "R0", "VDDL", 1)),     # orientation disagrees with the row
+    (3, ("kuls_tscwls_x4", "MX", "MX", "VDDL", 1)),   # a master that is not one of the block's cells
 ])
 def test_vddl_judge_one_bad_shifter_fails(k, row):
     rows = list(GOOD)
     rows[k] = row
-    assert not judge.judge_vddl(judge.parse_vddl(_vddl(rows)), 4)["pass"]
+    assert not judge.judge_vddl(judge.parse_vddl(_vddl(rows)), 4, CELLS)["pass"]
 
 
 def test_vddl_judge_psm_floating_fails():
-    assert not judge.judge_vddl(judge.parse_vddl(_vddl(GOOD, psm="0")), 4)["pass"]
+    assert not judge.judge_vddl(judge.parse_vddl(_vddl(GOOD, psm="0")), 4, CELLS)["pass"]
 
 
 def test_vddl_judge_needs_mx_and_all_shifters():
-    no_mx = [("R0", "R0", "VDDL", 1)] * 4
-    assert not judge.judge_vddl(judge.parse_vddl(_vddl(no_mx)), 4)["pass"]
-    assert not judge.judge_vddl(judge.parse_vddl(_vddl(GOOD[:3])), 4)["pass"]
-
-
-# ------------------------------------------------------------------ views: stand-in frame and resolution
-def test_standin_lef_follows_frame():
-    lef = views.standin_lef()
-    assert "SITE kuls_dh" in lef and "SIZE 0.48 BY 7.56" in lef and "SYMMETRY X Y" in lef
-    body = lef[lef.index("PIN VDDL"):lef.index("END VDDL")]
-    rects = [tuple(map(float, m)) for m in re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", body)]
-    assert "LAYER Metal3" in body and len(rects) == 2
-    for (x0, y0, x1, y1), yc in zip(sorted(rects, key=lambda r: r[1]), SPEC["frame"]["vddl_pin_y_um"]):
-        assert (x0, x1) == (0.0, views.STANDIN_W)
-        assert abs((y0 + y1) / 2 - yc) < 1e-9 and abs((y1 - y0) - SPEC["frame"]["vddl_pin_width_um"]) < 1e-9
-    # VDDL stripes symmetric about the mid-line: MX maps the pin set onto itself
-    ys = sorted((r[1] + r[3]) / 2 for r in rects)
-    assert [round(views.CELL_H - y, 6) for y in reversed(ys)] == [round(y, 6) for y in ys]
-    # signal pins: Metal1 only, >= 2 on-grid Metal2 access columns (x = k * 0.48)
-    for pin in ("A", "X"):
-        b = lef[lef.index(f"PIN {pin}\n"):lef.index(f"END {pin}\n")]
-        assert re.findall(r"LAYER (\w+)", b) == ["Metal1"]
-        x0, _, x1, _ = map(float, re.search(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)", b).groups())
-        cols = [k for k in range(0, 40) if x0 + 0.1 <= k * 0.48 <= x1 - 0.1]
-        assert len(cols) >= 2
-
-
-def test_standin_gds_has_exactly_the_lef_shapes(tmp_path):
-    import klayout.db as db
-
-    p = tmp_path / "s.gds"
-    views.write_standin_gds(p)
-    ly = db.Layout()
-    ly.read(str(p))
-    c = ly.cell(views.CELL)
-    got = {(ly.get_info(li).layer, ly.get_info(li).datatype): sorted(str(s.dbox) for s in c.shapes(li).each()
-                                                                      if not s.is_text())
-           for li in ly.layer_indexes()}
-    rl = views.rails()
-    m1 = sorted(str(db.DBox(*r)) for r in rl["VDD"] + rl["VSS"] + [views.PIN_A, views.PIN_X])
-    m3 = sorted(str(db.DBox(*r)) for r in rl["VDDL"])
-    assert got[(8, 0)] == m1 and got[(8, 2)] == m1
-    assert got[(30, 0)] == m3 and got[(30, 2)] == m3
-    assert set(got) - {(8, 25), (30, 25)} == {(8, 0), (8, 2), (30, 0), (30, 2), (189, 4)}
-
-
-def test_standin_liberty_is_a_two_supply_level_shifter():
-    lib = views.standin_lib()
-    for s in ("is_level_shifter : true", "level_shifter_type : LH", "level_shifter_data_pin : true",
-              "voltage_map (VDD, 1.2)", "voltage_map (VDDL, 0.4)", "pg_type : primary_ground",
-              "related_power_pin : VDDL", "related_power_pin : VDD"):
-        assert s in lib
-    assert lib.count("{") == lib.count("}")
-    assert "cell_leakage_power" not in lib   # each pg pin carries a complete set of states instead
-
-
-def test_views_resolution_prefers_complete_real_set(tmp_path):
-    real = views.real_paths(tmp_path)
-    kind, p = views.resolve(tmp_path, tmp_path / "si")
-    assert kind == "standin" and p == views.standin_paths(tmp_path / "si")
-    for k, f in list(real.items())[:3]:      # three of four: still the stand-in (never a mix)
-        f.parent.mkdir(parents=True, exist_ok=True)
-        f.write_text("x")
-    assert views.resolve(tmp_path, tmp_path / "si")[0] == "standin"
-    f = real["cdl"]
-    f.parent.mkdir(parents=True, exist_ok=True)
-    f.write_text("x")
-    kind, p = views.resolve(tmp_path, tmp_path / "si")
-    assert kind == "real" and p == real
-
-
-def test_site_definition_detected_only_outside_macro():
-    lef = views.standin_lef()
-    assert views.lef_defines_site(lef)
-    i, j = lef.index("SITE kuls_dh\n"), lef.index("END kuls_dh\n") + len("END kuls_dh\n")
-    without = lef[:i] + lef[j:]
-    assert "  SITE kuls_dh ;" in without and not views.lef_defines_site(without)
+    no_mx = [(m, "R0", "R0", "VDDL", 1) for m, _ in PLAN]
+    assert not judge.judge_vddl(judge.parse_vddl(_vddl(no_mx)), 4, CELLS)["pass"]
+    assert not judge.judge_vddl(judge.parse_vddl(_vddl(GOOD[:3])), 4, CELLS)["pass"]
 
 
 def _lonets(sinks: list[str]) -> str:
@@ -355,55 +461,142 @@ def _lonets(sinks: list[str]) -> str:
 
 
 def test_vddl_judge_low_domain_nets():
-    ok = [f"u_ls{i}/A:kuls_tscwls_x1" for i in range(4)]
-    assert judge.judge_vddl(judge.parse_vddl(_vddl(GOOD) + _lonets(ok)), 4)["pass"]
+    ok = [f"u_ls{i}/A:{m}" for i, (m, _) in enumerate(PLAN)]
+    assert judge.judge_vddl(judge.parse_vddl(_vddl(GOOD) + _lonets(ok)), 4, CELLS)["pass"]
     buffered = ok[:3] + ["input7/A:sg13g2_buf_1"]           # a VDD buffer on a VDDL-domain net
-    assert not judge.judge_vddl(judge.parse_vddl(_vddl(GOOD) + _lonets(buffered)), 4)["pass"]
-    fanout = ok[:3] + ["u_ls3/A:kuls_tscwls_x1,q_reg/D:sg13g2_dfrbpq_1"]
-    assert not judge.judge_vddl(judge.parse_vddl(_vddl(GOOD) + _lonets(fanout)), 4)["pass"]
-    assert not judge.judge_vddl(judge.parse_vddl(_vddl(GOOD) + _lonets(ok[:3])), 4)["pass"]
-    assert not judge.judge_vddl(judge.parse_vddl(_vddl(GOOD)), 4, require_lo_nets=True)["pass"]
+    assert not judge.judge_vddl(judge.parse_vddl(_vddl(GOOD) + _lonets(buffered)), 4, CELLS)["pass"]
+    fanout = ok[:3] + [f"u_ls3/A:{X1},q_reg/D:sg13g2_dfrbpq_1"]
+    assert not judge.judge_vddl(judge.parse_vddl(_vddl(GOOD) + _lonets(fanout)), 4, CELLS)["pass"]
+    assert not judge.judge_vddl(judge.parse_vddl(_vddl(GOOD) + _lonets(ok[:3])), 4, CELLS)["pass"]
+    assert not judge.judge_vddl(judge.parse_vddl(_vddl(GOOD)), 4, CELLS, require_lo_nets=True)["pass"]
 
 
-def _standin_set(tmp_path: Path) -> dict[str, Path]:
-    p = views.standin_paths(tmp_path)
-    p["lef"].write_text(views.standin_lef())
-    p["lib"].write_text(views.standin_lib())
-    p["cdl"].write_text(views.standin_cdl())
-    views.write_standin_gds(p["gds"])
-    return p
+# ------------------------------------------------------------------ views: each cell's own, none missing
+def _tree(root: Path, cells=CELLS, skip=()) -> dict:
+    """Empty view files of `cells` under `root` at the real places, except (cell, key) in skip."""
+    for c in cells:
+        for k, p in views.cell_views(c, root).items():
+            if (c, k) not in skip:
+                p.parent.mkdir(parents=True, exist_ok=True)
+                p.write_text("x")
+    return {c: views.cell_views(c, root) for c in cells}
 
 
-def _bad_views(rows) -> set[str]:
+def test_views_resolve_each_cells_own(tmp_path):
+    want = _tree(tmp_path)
+    got = views.resolve(CELLS, tmp_path)
+    assert got == want and list(got) == CELLS
+    assert got[X2]["lib"] == tmp_path / "cells" / X2 / f"{X2}_typ_1p20V_0p40V_27C.lib"
+    assert got[WLS]["gds"] == tmp_path / "build" / WLS / f"{WLS}.gds"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("key", views.VIEW_KEYS)
+def test_views_missing_file_is_named(tmp_path, cell, key):
+    _tree(tmp_path, skip={(cell, key)})
+    with pytest.raises(views.MissingViews) as e:
+        views.resolve(CELLS, tmp_path)
+    path = views.cell_views(cell, tmp_path)[key]
+    assert e.value.missing == [(cell, key, path)]
+    assert str(path) in str(e.value) and "no stand-in" in str(e.value)
+
+
+def test_views_resolve_refuses_no_cells_or_a_repeat(tmp_path):
+    with pytest.raises(ValueError):
+        views.resolve([], tmp_path)
+    with pytest.raises(ValueError):
+        views.resolve([X1, X1], tmp_path)
+
+
+def test_run_without_a_view_fails_naming_it(tmp_path, monkeypatch):
+    from kuls.block import run
+
+    monkeypatch.setattr(run, "RESULTS", tmp_path / "results")
+    monkeypatch.setattr(run, "ROOT", tmp_path)          # a tree where WLS's Liberty does not exist
+    _tree(tmp_path, skip={(WLS, "lib")})
+    assert run.main(["spec", "flow"]) == 1
+    import json
+
+    for step in ("spec", "flow"):
+        res = json.loads((tmp_path / "results" / f"block_{step}.json").read_text())
+        assert not res["pass"]
+        assert res["reasons"] == [f"missing view: {WLS} lib {views.cell_views(WLS, tmp_path)['lib']}"]
+
+
+@pytest.fixture(scope="module")
+def x1_views(tmp_path_factory) -> dict[str, Path]:
+    """kuls_tscwls_x1's real views: the committed LEF, Liberty, CDL, and its GDS generated here."""
+    from kuls.layout.gen import generate, write_gds
+
+    d = tmp_path_factory.mktemp("x1")
+    v = views.cell_views(X1)
+    out = {k: d / p.name for k, p in v.items()}
+    for k in ("lef", "lib", "cdl"):
+        out[k].write_text(v[k].read_text())
+    write_gds(generate(X1), out["gds"], X1)
+    return out
+
+
+def _bad(rows) -> set[str]:
     return {r["what"] for r in rows if not r["pass"]}
 
 
-def test_view_checks_pass_on_standin(tmp_path):
-    assert _bad_views(views.check_views(_standin_set(tmp_path))) == set()
+def test_view_checks_pass_on_the_real_cell(x1_views):
+    rows = views.check_views(X1, x1_views)
+    assert _bad(rows) == set() and len(rows) >= 20
+
+
+def test_view_checks_of_another_cell_fail(x1_views):
+    # x1's files offered as x2's views: none of them is x2's own
+    bad = _bad(views.check_views(X2, x1_views))
+    for what in ("lef.macro", "lib.cell", "lib.library_name", "cdl.subckt_ports", "gds.top_cell_and_boundary_match_lef"):
+        assert f"views.{X2}.{what}" in bad
 
 
 @pytest.mark.parametrize("key,old,new,what", [
-    ("lef", "LAYER Metal3", "LAYER Metal2", "views.lef.VDDL_on_Metal3_only"),
-    ("lef", "RECT 0.000 1.690 8.160 2.090", "RECT 0.000 1.730 8.160 2.130", "views.lef.VDDL_stripes_at_frame_heights"),
-    ("lef", "SITE kuls_dh ;", "SITE CoreSite ;", "views.lef.site"),
-    ("lef", "SIZE 8.160 BY 7.560", "SIZE 8.160 BY 3.780", "views.lef.size_on_frame"),
-    ("lef", "SIZE 8.160 BY 7.560", "SIZE 8.640 BY 7.560", "views.gds.top_cell_and_boundary_match_lef"),
-    ("lib", "is_level_shifter : true;", "", "views.lib.is_level_shifter"),
-    ("lib", "pg_pin (VDDL)", "pg_pin (VDDX)", "views.lib.pg_pin_VDDL"),
-    ("cdl", "A X VDD VDDL VSS", "A X VDD VSS", "views.cdl.subckt_ports"),
+    ("lef", "LAYER Metal3", "LAYER Metal2", "lef.VDDL_on_Metal3_only"),
+    ("lef", "RECT 0 1.69 9.6 2.09", "RECT 0 1.73 9.6 2.13", "lef.VDDL_stripes_at_frame_heights"),
+    ("lef", "SITE kuls_dh ;", "SITE CoreSite ;", "lef.site"),
+    ("lef", "SIZE 9.6 BY 7.56", "SIZE 9.6 BY 3.78", "lef.size_on_frame"),
+    ("lef", "SIZE 9.6 BY 7.56", "SIZE 10.08 BY 7.56", "gds.top_cell_and_boundary_match_lef"),
+    ("lib", "is_level_shifter : true;", "", "lib.is_level_shifter"),
+    ("lib", "pg_pin (VDDL)", "pg_pin (VDDX)", "lib.pg_pin_VDDL"),
+    ("lib", "area : 72.576;", "area : 73.30176;", "lib.area_matches_lef_size"),      # 1 % off
+    ("cdl", "A X VDD VDDL VSS", "A X VDD VSS", "cdl.subckt_ports"),
 ])
-def test_view_checks_catch_a_broken_view(tmp_path, key, old, new, what):
-    p = _standin_set(tmp_path)
+def test_view_checks_catch_a_broken_view(tmp_path, x1_views, key, old, new, what):
+    p = {k: tmp_path / v.name for k, v in x1_views.items()}
+    for k, v in x1_views.items():
+        p[k].write_bytes(v.read_bytes())
     text = p[key].read_text()
-    assert old in text
+    assert old in text, old
     p[key].write_text(text.replace(old, new, 1))
-    assert what in _bad_views(views.check_views(p))
+    assert f"views.{X1}.{what}" in _bad(views.check_views(X1, p))
 
 
-def test_view_checks_catch_stale_liberty_area(tmp_path):
-    p = _standin_set(tmp_path)
-    text = p["lib"].read_text()
-    area = round(views.STANDIN_W * views.CELL_H, 4)
-    assert f"area : {area};" in text
-    p["lib"].write_text(text.replace(f"area : {area};", f"area : {round(area * 1.01, 4)};"))
-    assert "views.lib.area_matches_lef_size" in _bad_views(views.check_views(p))
+def test_view_check_missing_file_fails(tmp_path, x1_views):
+    p = dict(x1_views, cdl=tmp_path / "none.cdl")
+    bad = _bad(views.check_views(X1, p))
+    assert f"views.{X1}.cdl.exists" in bad and f"views.{X1}.cdl.M_style_devices" in bad
+
+
+def test_every_lef_defines_the_site_alike(tmp_path, x1_views):
+    a = {k: tmp_path / f"a_{v.name}" for k, v in x1_views.items()}
+    for k, v in x1_views.items():
+        a[k].write_bytes(v.read_bytes())
+    two = {X1: x1_views, "copy": a}
+    assert "views.every_lef_defines_the_site_alike" not in _bad(views.check_all_views(two))
+    text = a["lef"].read_text()
+    a["lef"].write_text(text.replace("SIZE 0.48 BY 7.56", "SIZE 0.48 BY 3.78", 1))    # another frame
+    assert "views.every_lef_defines_the_site_alike" in _bad(views.check_all_views(two))
+    i, j = text.index("SITE kuls_dh\n"), text.index("END kuls_dh\n") + len("END kuls_dh\n")
+    a["lef"].write_text(text[:i] + text[j:])                                            # no SITE at all
+    assert "views.every_lef_defines_the_site_alike" in _bad(views.check_all_views(two))
+
+
+def test_site_definition_detected_only_outside_macro():
+    lef = views.cell_views(X1)["lef"].read_text()
+    assert views.lef_defines_site(lef)
+    i, j = lef.index("SITE kuls_dh\n"), lef.index("END kuls_dh\n") + len("END kuls_dh\n")
+    without = lef[:i] + lef[j:]
+    assert "  SITE kuls_dh ;" in without and not views.lef_defines_site(without)

@@ -1,10 +1,12 @@
 """Block lsbus4: what the flow read and what it built, judged against block/lsbus4/spec.yaml.
 
-The figures come from reports/results/block_lsbus4.json, the record `make block` writes (step timing) from the
-flow's own logs and an OpenSTA run on the routed design; the flow is not re-run here. Each limit has a case
-just inside and just outside. tests/cases/block/ holds the records of two flow runs with a fault injected
-(the kit's slow Liberty in the typical set; a 5 ns clock in both SDC and spec): the judges must fail them.
-The ORFS variables are read through ORFS's own Makefile (make print-VAR) for the command the flow step runs.
+The figures come from reports/results/block_lsbus4.json, the record `make block` writes (step record) from the
+flow's own logs, an OpenSTA run on the routed design, the placement read back from the routed DEF, ODB and
+merged GDS, and the route / kit DRC / kit LVS / VDDL results; the flow is not re-run here. Each limit has a
+case just inside and just outside. tests/cases/block/ holds the records of two flow runs with a fault
+injected (the kit's slow Liberty in the typical set; a 5 ns clock in both SDC and spec): the judges must fail
+them. The ORFS variables are read through ORFS's own Makefile (make print-VAR) for the command the flow step
+runs.
 """
 from __future__ import annotations
 
@@ -22,6 +24,7 @@ BLOCK = ROOT / "block" / "lsbus4"
 RECORD = ROOT / "reports" / "results" / "block_lsbus4.json"
 CASES = ROOT / "tests" / "cases" / "block"
 SPEC = spec.load_spec()
+CELLS = SPEC["cells"]
 REL = 1e-3      # "just past": 0.1 % beyond a limit (well above the figures' 6 printed digits)
 
 
@@ -30,7 +33,7 @@ def _record(path: Path = RECORD) -> dict:
 
 
 def _corners(rec: dict, s: dict = SPEC) -> dict:
-    return judge.judge_corners(rec["logs"], rec["liberty_headers"], s, rec["view_lib"])
+    return judge.judge_corners(rec["logs"], rec["liberty_headers"], s, rec["view_libs"])
 
 
 def _timing(rec: dict, s: dict = SPEC) -> dict:
@@ -53,7 +56,12 @@ def test_record_is_this_blocks_and_portable():
     assert rec["schema"] == readback.SCHEMA and rec["block"] == "lsbus4"
     text = RECORD.read_text()
     assert '"/work' not in text and '"/opt' not in text and '"/tmp' not in text   # $ROOT / $FLOW_HOME only
-    assert rec["view_lib"] == "$ROOT/cells/kuls_tscwls_x1/kuls_tscwls_x1_typ_1p20V_0p40V_27C.lib"
+    assert rec["cells"] == CELLS
+    assert rec["view_libs"] == {c: f"$ROOT/cells/{c}/{c}_typ_1p20V_0p40V_27C.lib" for c in CELLS}
+    # each cell read from its own views (the real ones: no stand-in)
+    assert rec["views"] == {c: {"lef": f"$ROOT/cells/{c}/{c}.lef", "gds": f"$ROOT/build/{c}/{c}.gds",
+                                "lib": f"$ROOT/cells/{c}/{c}_typ_1p20V_0p40V_27C.lib", "cdl": f"$ROOT/cells/{c}/{c}.cdl"}
+                            for c in CELLS}
 
 
 def test_record_passes_every_judge():
@@ -68,6 +76,19 @@ def test_record_passes_every_judge():
     assert math.isfinite(sta["setup_ws"]) and math.isfinite(sta["hold_ws"])
     assert all(sta["census_pins"][k] > 0 for k in ("slew", "capacitance", "fanout"))
     assert [x["library"] for x in sta["libraries"]] == [x["library"] for x in SPEC["corners"][0]["liberty"]]
+    p = judge.judge_placement(rec["placement"], SPEC)
+    assert p["pass"], p["reasons"]
+    so = judge.judge_signoff(rec["signoff"], SPEC)
+    assert so["pass"], so["reasons"]
+
+
+def test_record_states_route_drc_lvs_clean():
+    so = _record()["signoff"]
+    assert so["route"]["report_violations"] == 0 and so["route"]["metric_drc_errors"] == 0
+    assert so["drc"]["items"] == 0 and so["drc"]["by_rule"] == {}
+    assert so["lvs"]["match"] is True and all(so["lvs"]["circuits"][c] == "Match" for c in CELLS)
+    assert {c: so["lvs"]["shifters"][c]["count"] for c in CELLS} == {c: sum(s["cell"] == c for s in SPEC["shifters"])
+                                                                    for c in CELLS}
 
 
 # ------------------------------------------------------------------ timing: just inside / just outside
@@ -236,7 +257,7 @@ def test_slow_kit_liberty_in_typ_set_fails_by_name_and_voltage():
 
 def test_synthesis_reading_another_liberty_fails():
     r = _record()
-    r["logs"]["yosys"]["1_2_yosys"] = [SLOW, r["view_lib"]]
+    r["logs"]["yosys"]["1_2_yosys"] = [SLOW, *r["view_libs"].values()]
     assert _has(_corners(r), "1_2_yosys Liberty")
     r = _record()
     r["logs"]["yosys"] = {}
@@ -282,11 +303,12 @@ def test_finish_step_missing_fails():
     assert _has(_corners(r), "finish step (6_report) logged")
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("key", ["nom_voltage", "nom_temperature", "nom_process"])
-def test_liberty_nominal_one_percent_off_fails(key):
+def test_liberty_nominal_one_percent_off_fails(key, cell):
     r = _record()
-    h = r["liberty_headers"][r["view_lib"]]
-    h[key] = h[key] * 1.01
+    h = r["liberty_headers"][r["view_libs"][cell]]
+    h[key] = h[key] * (1 + REL)
     assert _has(_corners(r), f".{key}")
 
 
@@ -296,13 +318,61 @@ def test_liberty_library_name_fails():
     assert _has(_corners(r), ".library (name inside the file read)")
 
 
-def test_view_liberty_of_another_name_fails():
+@pytest.mark.parametrize("k,cell", list(enumerate(CELLS, start=1)))
+def test_view_liberty_of_another_name_fails(k, cell):
     r = _record()
-    other = "$ROOT/cells/kuls_tscwls_x1/kuls_tscwls_x1_ss_1p08V_0p36V_125C.lib"
+    other = f"$ROOT/cells/{cell}/{cell}_ss_1p08V_0p36V_125C.lib"
     for st in _steps(r).values():
-        st["liberty"][1][1] = other
-    r["view_lib"] = other
+        st["liberty"][k][1] = other
+    r["view_libs"][cell] = other
     assert not _corners(r)["pass"]
+
+
+# ------------------------------------------------------------------ every cell's Liberty read, in the typ corner
+def _lib_pair(rec: dict, step: str, cell: str) -> list:
+    return next(pair for pair in _steps(rec)[step]["liberty"] if pair[1] == rec["view_libs"][cell])
+
+
+def test_each_cells_liberty_read_in_typ_by_every_step():
+    r = _record()
+    assert len(_steps(r)) >= 12
+    for step, st in _steps(r).items():
+        for cell in CELLS:
+            assert [c for c, f in st["liberty"] if f == r["view_libs"][cell]] == ["typ"], (step, cell)
+    for step, libs in r["logs"]["yosys"].items():
+        assert all(r["view_libs"][c] in libs for c in CELLS), step
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("corner", ["", "slow"])
+def test_one_cells_liberty_outside_typ_fails(cell, corner):
+    # one step reads one cell's Liberty without a corner (OpenSTA's "default") or into another corner
+    r = _record()
+    _lib_pair(r, "5_2_route", cell)[0] = corner
+    res = _corners(r)
+    assert not res["pass"] and _has(res, f"5_2_route read {cell}'s Liberty in corner(s)")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_one_cells_liberty_not_read_fails(cell):
+    r = _record()
+    st = _steps(r)["3_3_place_gp"]
+    st["liberty"] = [p for p in st["liberty"] if p[1] != r["view_libs"][cell]]
+    assert _has(_corners(r), f"3_3_place_gp read {cell}'s Liberty in corner(s)")
+    r = _record()
+    r["logs"]["yosys"]["1_2_yosys"].remove(r["view_libs"][cell])
+    assert _has(_corners(r), f"1_2_yosys read {cell}'s Liberty")
+    r = _record()
+    _steps(r)["6_report"]["liberty"].append(["typ", r["view_libs"][cell]])       # read twice
+    assert _has(_corners(r), f"6_report read {cell}'s Liberty in corner(s)")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_one_cells_liberty_missing_in_sta_fails(cell):
+    r = _record()
+    lib = SPEC["corners"][0]["liberty"][1 + CELLS.index(cell)]["library"]
+    r["sta"]["libraries"] = [x for x in r["sta"]["libraries"] if x["library"] != lib]
+    assert _has(_timing(r), "OpenSTA libraries")
 
 
 # ------------------------------------------------------------------ a changed spec no longer matches the flow
@@ -336,12 +406,16 @@ def test_spec_corner_renamed_fails_timing_too():
 
 # ------------------------------------------------------------------ records of flow runs with a fault injected
 def test_fault_run_slow_liberty_in_typ_set_fails():
-    """config.mk's TYP_LIB_FILES given the kit's slow Liberty, `make block` run: recorded by its step timing."""
+    """config.mk's TYP_LIB_FILES given the kit's slow Liberty, `make block` run: recorded by its step record."""
     rec = _record(CASES / "fault_slow_typ_liberty.json")
     res = _corners(rec)
     assert not res["pass"]
     assert _has(res, "6_report Liberty") and _has(res, "nom_voltage = supplies.VDD")
     assert _has(_timing(rec), "OpenSTA libraries")
+    # only the kit's file was wrong: every cell's own Liberty still read in typ, and the layout is sound
+    assert not _has(res, "read kuls_")
+    assert rec["sta"]["setup_ws"] > 0                  # slack alone would not show the fault
+    assert judge.judge_placement(rec["placement"], SPEC)["pass"] and judge.judge_signoff(rec["signoff"], SPEC)["pass"]
 
 
 def test_fault_run_5ns_clock_in_sdc_and_spec_fails():
@@ -358,11 +432,13 @@ def test_fault_run_5ns_clock_in_sdc_and_spec_fails():
     assert rec["sta"]["setup_ws"] < -1.0
     # and the committed record (50 ns) against that spec: the period the flow read is not the spec's
     assert "flow_sdc.clock.period_ns" in _sdc_fail(_record(), s)
+    # the shifters kept their kinds through the failing repair_timing (dont_touch in the floorplan step)
+    assert judge.judge_placement(rec["placement"], s)["pass"] and judge.judge_signoff(rec["signoff"], s)["pass"]
 
 
 # ------------------------------------------------------------------ ORFS's own variables, before the flow runs
 def _orfs(views=None, config: Path | None = None, extra: tuple[str, ...] = ()) -> set[str]:
-    v = views or spec.DEFAULT_VIEWS
+    v = views or spec.default_views(SPEC)
     cmd = [*spec.orfs_command(v, ROOT / "build" / "block" / "work", 2, design_config=config), *extra]
     cmp = spec.Comparison(SPEC["tolerance"]["rel"])
     spec.compare_orfs_vars(SPEC, spec.read_orfs_vars(cmd, spec.orfs_var_names(SPEC)), v, cmp)
@@ -392,15 +468,23 @@ def test_orfs_slow_liberty_in_typ_set_fails(tmp_path):
 
 
 def test_orfs_slow_liberty_added_fails(tmp_path):
-    cfg = _config_with(tmp_path, "export ADDITIONAL_TYP_LIBS += $(KULS_LS_LIB)\n",
-                       "export ADDITIONAL_TYP_LIBS += $(KULS_LS_LIB) "
+    cfg = _config_with(tmp_path, "export ADDITIONAL_TYP_LIBS += $(KULS_CELL_LIBS)\n",
+                       "export ADDITIONAL_TYP_LIBS += $(KULS_CELL_LIBS) "
                        "$(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib\n")
     assert "orfs.TYP_LIB_FILES" in _orfs(config=cfg)
 
 
+@pytest.mark.parametrize("cell", CELLS)
+def test_orfs_one_cells_liberty_dropped_fails(tmp_path, cell):
+    cfg = _config_with(tmp_path, "export ADDITIONAL_TYP_LIBS += $(KULS_CELL_LIBS)\n",
+                       f"export ADDITIONAL_TYP_LIBS += $(filter-out %/{cell}_typ_1p20V_0p40V_27C.lib,$(KULS_CELL_LIBS))\n")
+    assert {"orfs.TYP_LIB_FILES", "orfs.LIB_FILES (synthesis)"} <= _orfs(config=cfg)
+
+
 def test_orfs_slow_liberty_on_the_command_line_fails():
     slow = str(spec.PLATFORM_DIR / "lib" / "sg13g2_stdcell_slow_1p08V_125C.lib")
-    assert "orfs.TYP_LIB_FILES" in _orfs(extra=(f"TYP_LIB_FILES={slow} {spec.DEFAULT_VIEWS['lib']}",))
+    libs = " ".join(v["lib"] for v in spec.default_views(SPEC).values())
+    assert "orfs.TYP_LIB_FILES" in _orfs(extra=(f"TYP_LIB_FILES={slow} {libs}",))
 
 
 def test_orfs_without_corners_or_other_rc_fails(tmp_path):
@@ -412,8 +496,10 @@ def test_orfs_without_corners_or_other_rc_fails(tmp_path):
     assert "orfs.RCX_RULES" in _orfs(extra=(f"RCX_RULES={spec.PLATFORM_DIR / 'IHP_rcx_patterns.rules'}",))
 
 
-def test_orfs_view_liberty_of_another_name_fails():
-    v = dict(spec.DEFAULT_VIEWS, lib="/views/kuls_tscwls_x1_ss_1p08V_0p36V_125C.lib")
+@pytest.mark.parametrize("cell", CELLS)
+def test_orfs_view_liberty_of_another_name_fails(cell):
+    v = spec.default_views(SPEC)
+    v[cell] = dict(v[cell], lib=f"/views/cells/{cell}/{cell}_ss_1p08V_0p36V_125C.lib")
     assert "orfs.TYP_LIB_FILES" in _orfs(views=v)
 
 
@@ -487,3 +573,226 @@ def test_norm_round_trip():
     p = str(readback.FLOW_HOME / "platforms" / "x.lib")
     assert readback.norm(p) == "$FLOW_HOME/platforms/x.lib" and str(readback.denorm(readback.norm(p))) == p
     assert readback.norm(str(ROOT) + "x/y") == str(ROOT) + "x/y"      # a sibling folder is not under $ROOT
+
+
+# ------------------------------------------------------------------ which cell sits where (read back)
+def _place(rec: dict, s: dict = SPEC) -> dict:
+    return judge.judge_placement(rec["placement"], s)
+
+
+def test_placement_read_back_three_ways():
+    rec = _record()
+    pl = rec["placement"]
+    comps = pl["def"]["components"]
+    plan = {s["inst"]: s for s in SPEC["shifters"]}
+    assert sorted(comps) == sorted(plan)
+    for inst, s in plan.items():
+        for reading in (comps[inst], pl["odb"][inst]):
+            assert (reading["master"], reading["orient"], reading["row_orient"]) == (s["cell"], s["orient"], s["orient"])
+    assert len(pl["gds"]) == len(plan)
+    # each kind at least once; the repeated kind in both orientations; both orientations used
+    by = {}
+    for f in comps.values():
+        by.setdefault(f["master"], set()).add(f["orient"])
+    assert set(by) == set(CELLS) and by["kuls_tscwls_x1"] == {"R0", "MX"}
+    assert set().union(*by.values()) == {"R0", "MX"}
+    res = _place(rec)
+    assert res["pass"], res["reasons"]
+    assert [(x["inst"], x["master"], x["orient"]) for x in res["placement"]] == \
+        [(s["inst"], s["cell"], s["orient"]) for s in SPEC["shifters"]]
+
+
+@pytest.mark.parametrize("inst", [s["inst"] for s in SPEC["shifters"]])
+def test_placement_one_shifter_flipped_fails(inst):
+    # one shifter in the other orientation, in a row of that orientation: a consistent but unplanned layout
+    r = _record()
+    f = r["placement"]["def"]["components"][inst]
+    flip = {"R0": "MX", "MX": "R0"}[f["orient"]]
+    for reading in (f, r["placement"]["odb"][inst]):
+        reading["orient"] = reading["row_orient"] = flip
+    g = next(x for x in r["placement"]["gds"] if (x["x_um"], x["y_um"]) == (f["x_um"], f["y_um"]))
+    g["orient"] = flip
+    res = _place(r)
+    assert not res["pass"] and _has(res, f"{inst}: orientation {flip}, spec")
+
+
+@pytest.mark.parametrize("reading", ["def", "odb", "gds"])
+def test_placement_readings_disagreeing_fails(reading):
+    r = _record()
+    if reading == "gds":
+        r["placement"]["gds"][2]["orient"] = "R0" if r["placement"]["gds"][2]["orient"] == "MX" else "MX"
+        text = "merged GDS shifters"
+    elif reading == "odb":
+        r["placement"]["odb"]["u_ls2"]["x_um"] += 0.48          # one site off
+        text = "u_ls2: ODB at"
+    else:
+        r["placement"]["def"]["components"]["u_ls3"]["row_orient"] = "R0"     # an MX cell in an R0 row
+        text = "u_ls3: orientation MX in a kuls_dh row of orientation R0"
+    res = _place(r)
+    assert not res["pass"] and _has(res, text)
+
+
+@pytest.mark.parametrize("inst,master", [("u_ls1", "kuls_tscwls_x1"), ("u_ls2", "kuls_tscwls_x2"),
+                                         ("u_ls0", "kuls_wls_x1")])
+def test_placement_other_master_fails(inst, master):
+    r = _record()
+    for reading in (r["placement"]["def"]["components"][inst], r["placement"]["odb"][inst]):
+        reading["master"] = master
+    res = _place(r)
+    assert not res["pass"] and _has(res, f"{inst}: master {master}, spec")
+
+
+def test_placement_instance_set_and_status_and_nets():
+    r = _record()
+    del r["placement"]["def"]["components"]["u_ls1"]
+    assert _has(_place(r), "DEF shifter instances")
+    r = _record()
+    extra = dict(r["placement"]["def"]["components"]["u_ls2"], x_um=50.0)
+    r["placement"]["def"]["components"]["u_ls4"] = extra
+    assert _has(_place(r), "DEF shifter instances")
+    r = _record()
+    r["placement"]["def"]["components"]["u_ls0"]["status"] = "PLACED"
+    assert _has(_place(r), "u_ls0: placement status PLACED")
+    r = _record()
+    r["placement"]["def"]["lo_nets"]["in_lo[2]"] = [["PIN", "in_lo[2]"], ["u_ls3", "A"]]
+    assert _has(_place(r), "DEF net in_lo[2] reaches")
+    r = _record()
+    r["placement"]["odb"] = {}
+    assert _has(_place(r), "ODB shifter instances")
+
+
+def test_placement_spec_with_one_kind_unplaced_fails():
+    s = copy.deepcopy(SPEC)
+    s["cells"] = [*CELLS, "kuls_tscwls_x4"]     # a fourth kind the block does not place
+    assert _has(_place(_record(), s), "kuls_tscwls_x4: placed nowhere")
+
+
+def test_parse_def_placement():
+    text = """VERSION 5.8 ;
+UNITS DISTANCE MICRONS 1000 ;
+ROW ROW_0 CoreSite 24000 26460 N DO 130 BY 1 STEP 480 0 ;
+ROW ROW_12 kuls_dh 24000 26460 N DO 130 BY 1 STEP 480 0 ;
+ROW ROW_13 kuls_dh 24000 34020 FS DO 130 BY 1 STEP 480 0 ;
+COMPONENTS 3 ;
+    - u_a kuls_wls_x1 + FIXED ( 33120 34020 ) FS ;
+    - u_b kuls_tscwls_x2
+      + SOURCE USER + PLACED ( 24480 26460 ) N ;
+    - q_reg sg13g2_dfrbpq_1 + PLACED ( 40000 26460 ) N ;
+END COMPONENTS
+NETS 1 ;
+    - in_lo[0] ( PIN in_lo[0] ) ( u_a A ) + USE SIGNAL
+      + ROUTED Metal2 ( 35520 2520 ) ( * 7560 ) ;
+    - in_hi\\[0\\] ( u_a X ) ( q_reg D ) + USE SIGNAL ;
+END NETS
+"""
+    d = readback.parse_def_placement(text, CELLS, "kuls_dh")
+    assert d["components"] == {
+        "u_a": {"master": "kuls_wls_x1", "status": "FIXED", "x_um": 33.12, "y_um": 34.02, "orient": "MX",
+                "row": "ROW_13", "row_orient": "MX"},
+        "u_b": {"master": "kuls_tscwls_x2", "status": "PLACED", "x_um": 24.48, "y_um": 26.46, "orient": "R0",
+                "row": "ROW_12", "row_orient": "R0"}}
+    assert d["lo_nets"] == {"in_lo[0]": [["PIN", "in_lo[0]"], ["u_a", "A"]]}
+    o = readback.parse_odb_placement("KULS place u_a master kuls_wls_x1 orient MX x 33.12 y 34.02 status FIRM "
+                                     "row_orient MX dont_touch 0\nother line\n")
+    assert o == {"u_a": {"master": "kuls_wls_x1", "orient": "MX", "x_um": 33.12, "y_um": 34.02, "status": "FIRM",
+                         "row_orient": "MX", "dont_touch": False}}
+
+
+def test_gds_placement_orientation(tmp_path):
+    import klayout.db as db
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("kuls_lsbus4")
+    m = ly.create_cell("kuls_wls_x1")
+    m.shapes(ly.layer(189, 4)).insert(db.DBox(0, 0, 10.08, 7.56))
+    top.insert(db.DCellInstArray(m.cell_index(), db.DTrans(db.DTrans.R0, db.DVector(33.12, 26.46))))
+    top.insert(db.DCellInstArray(m.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(33.12, 34.02 + 7.56))))
+    ly.write(str(tmp_path / "t.gds"))
+    got = readback.read_gds_placement(tmp_path / "t.gds", "kuls_lsbus4", CELLS)
+    assert got == [{"master": "kuls_wls_x1", "orient": "R0", "x_um": 33.12, "y_um": 26.46},
+                   {"master": "kuls_wls_x1", "orient": "MX", "x_um": 33.12, "y_um": 34.02}]
+
+
+# ------------------------------------------------------------------ route / kit DRC / kit LVS / VDDL figures
+def _sig(rec: dict, s: dict = SPEC) -> dict:
+    return judge.judge_signoff(rec["signoff"], s)
+
+
+@pytest.mark.parametrize("part,key,value,text", [
+    ("route", "report_violations", 1, "route: report_violations = 1"),
+    ("route", "metric_drc_errors", 1, "route: metric_drc_errors = 1"),
+    ("route", "metric_drc_errors", None, "route: metric_drc_errors = None"),
+    ("drc", "items", 1, "kit DRC: 1 item(s)"),
+    ("drc", "by_rule", {"M1.b": 1}, "kit DRC"),
+    ("drc", "exit_code", 1, "run_drc.py exit code 1"),
+    ("lvs", "match", False, "kit LVS: no match"),
+    ("lvs", "control_failed_as_expected", False, "VDDL stripes cut did not fail"),
+    ("lvs", "top_ports", ["VSS", "VDD"], "VDDL not a port"),
+    ("vddl", "psm_connected", False, "PSM does not find"),
+    ("vddl", "control_failed_as_expected", False, "displaced shifter did not fail"),
+    ("vddl", "pass", False, "vddl: its step did not pass"),
+])
+def test_signoff_figure_past_its_limit_fails(part, key, value, text):
+    r = _record()
+    r["signoff"][part][key] = value
+    res = _sig(r)
+    assert not res["pass"] and _has(res, text)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_signoff_lvs_per_cell(cell):
+    r = _record()
+    r["signoff"]["lvs"]["circuits"][cell] = "NoMatch"
+    assert _has(_sig(r), f"kit LVS: circuit {cell} NoMatch")
+    r = _record()
+    f = r["signoff"]["lvs"]["shifters"][cell]
+    f["count"] -= 1
+    assert _has(_sig(r), f"extracted {cell}")
+    r = _record()
+    del r["signoff"]["lvs"]["shifters"][cell]          # the cell not extracted at all
+    assert _has(_sig(r), f"extracted {cell}")
+    r = _record()
+    r["signoff"]["lvs"]["shifters"][cell]["VDDL"] = ["VDDL", "$9"]
+    assert _has(_sig(r), f"{cell} VDDL pins on")
+    r = _record()
+    r["signoff"]["lvs"]["shifters"][cell]["X_fanout"][0] = 1
+    assert _has(_sig(r), f"{cell} X fanout")
+
+
+def test_signoff_lvs_bits_swapped_between_kinds_fails():
+    r = _record()
+    sh = r["signoff"]["lvs"]["shifters"]
+    sh["kuls_tscwls_x2"]["A"], sh["kuls_wls_x1"]["A"] = sh["kuls_wls_x1"]["A"], sh["kuls_tscwls_x2"]["A"]
+    assert _has(_sig(r), "kuls_tscwls_x2 A pins on")
+
+
+def test_record_step_refuses_a_stale_part(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+
+    from kuls.block import run
+
+    monkeypatch.setattr(run, "RESULTS", tmp_path / "results")
+    monkeypatch.setattr(run, "RECORD", tmp_path / "record.json")
+    (tmp_path / "results").mkdir()
+    rec = _record()
+    parts = {"placement": rec["placement"], "route": rec["signoff"]["route"], "drc": rec["signoff"]["drc"],
+             "lvs": rec["signoff"]["lvs"], "vddl": rec["signoff"]["vddl"],
+             "timing": {k: rec[k] for k in ("logs", "liberty_headers", "flow_sdc", "sta", "flow_metrics")}}
+    for step, part in parts.items():
+        (tmp_path / "results" / f"block_{step}.json").write_text(
+            json.dumps({"step": step, "pass": True, "final_gds_sha256": "abc", "record_part": part}))
+    c = SimpleNamespace(gds_sha=lambda: "abc", res=tmp_path, cells=CELLS, view_libs=lambda: rec["view_libs"],
+                        views={cell: {k: Path(readback.denorm(p)) for k, p in v.items()} for cell, v in rec["views"].items()})
+    assert run.step_record(c)
+    written = json.loads((tmp_path / "record.json").read_text())
+    assert written["signoff"] == rec["signoff"] and written["placement"] == rec["placement"]
+    assert written["view_libs"] == rec["view_libs"] and written["schema"] == readback.SCHEMA
+    # the LVS result of an earlier run (another 6_final.gds): refused, the record not rewritten
+    (tmp_path / "record.json").unlink()
+    lvs = json.loads((tmp_path / "results" / "block_lvs.json").read_text())
+    (tmp_path / "results" / "block_lvs.json").write_text(json.dumps({**lvs, "final_gds_sha256": "old"}))
+    assert not run.step_record(c)
+    assert not (tmp_path / "record.json").exists()
+    res = json.loads((tmp_path / "results" / "block_record.json").read_text())
+    assert res["reasons"] == ["step lvs: result is not of this run's 6_final.gds (run it again)"]
