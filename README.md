@@ -86,13 +86,16 @@ traces every number printed in `reports/*.md`, `cells/*/datasheet.md` and `docs/
 file or view it comes from, with its own reading of both (kuls/signoff/figcheck.py), so that a writer that
 prints a figure wrong fails CI even when every view was regenerated with it.
 
-Make targets: `netlists cells drc lvs lvs-magic pex bench mc-ci vmin-check char views lef lefcheck viewcheck
-indep indep-bench pinaccess figcheck xor block report` (each a CI step or a view; `CELLS=<cell> ...` limits any of
-them to some cells), `mc` (local-mismatch Monte Carlo:
+Make targets: `netlists cells drc drc-mixed lvs lvs-magic pex bench bench-check drive drive-check mc-ci vmin-check
+char views lef lefcheck viewcheck indep indep-bench compare compare-check pinaccess figcheck xor block report`
+(each a CI step or a view; `CELLS=<cell> ...` limits any of them to some cells; `drc-mixed` is the array of every
+shifter beside every other, `drive` each xN into N x 100 fF against its x1, `compare` TSCWLS x1 against WLS x1 on
+one bench: `reports/compare.md`), `mc` (local-mismatch Monte Carlo:
 `MC_CASE` tt_0p30 / sf_0p35, `MC_RUNS`, `MC_SEED`), `vmin` (lowest converting VDDL at tt, ss and the worst corner,
 by bisection to 5 mV with a spot check above it), `sizing` (the seeded sizing search on the schematic),
 `benchmark` (CI's cost per cell and per step against the 60-minute bound, `build/results/benchmark.json`;
 `BENCHMARK_ARGS=--library` also times each cell's library build), `pending` (regenerate the pending list) and
 `release` (refused while the list holds a row or is stale). `bench`, `vmin` and `mc` write their short figures to
-`reports/results/` (committed) and every point or sample to `build/results/`; `mc-ci` and `vmin-check` are CI's
-gates on them.
+`reports/results/` (committed) and every point or sample to `build/results/`; `bench-check`, `drive-check`,
+`compare-check`, `mc-ci` and `vmin-check` are CI's gates on them (CI never writes a committed file: the run fails
+if a step changed one).
