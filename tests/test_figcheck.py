@@ -218,15 +218,15 @@ PRINTED_EDITS = [   # (file, printed text, the same with one figure one unit of 
     (DATASHEET, "| 0.5 ns | 30.71 / 18.00 |", "| 0.5 ns | 30.72 / 18.00 |", "| 0.5 ns | 30.70 / 18.00 |"),
     (DATASHEET, "| size | 9.60 x 7.56 um", "| size | 9.61 x 7.56 um", "| size | 9.59 x 7.56 um"),
     (DATASHEET, "| VSS | VSS | 0.53 / 0.3 |", "| VSS | VSS | 0.54 / 0.3 |", "| VSS | VSS | 0.52 / 0.3 |"),
-    (DATASHEET, "| mos_tt (pex) | 9.624 |", "| mos_tt (pex) | 9.625 |", "| mos_tt (pex) | 9.623 |"),
+    (DATASHEET, "| mos_tt (pex) | 9.621 |", "| mos_tt (pex) | 9.622 |", "| mos_tt (pex) | 9.620 |"),
     (SIZING, "| 1 | c0380 | 7.0703 |", "| 1 | c0380 | 7.0704 |", "| 1 | c0380 | 7.0702 |"),
     (SIZING, "MI1P 2.45/0.13 (2)", "MI1P 2.46/0.13 (2)", "MI1P 2.44/0.13 (2)"),
     (SIZING, "seed 2026,", "seed 2027,", "seed 2025,"),
     (SIZING, "(5 mV)", "(6 mV)", "(4 mV)"),
     (PENDING, "  measured: 9.62 ns\n", "  measured: 9.63 ns\n", "  measured: 9.61 ns\n"),
     (PENDING, "  target: <= 16 sites\n", "  target: <= 17 sites\n", "  target: <= 15 sites\n"),
-    (PENDING, "  issue: 7\n- id: view/kuls_tscwls_x2/spice", "  issue: 8\n- id: view/kuls_tscwls_x2/spice",
-     "  issue: 6\n- id: view/kuls_tscwls_x2/spice"),
+    (PENDING, "  issue: 7\n- id: figure/kuls_wls_x1/vddl-min-ss", "  issue: 8\n- id: figure/kuls_wls_x1/vddl-min-ss",
+     "  issue: 6\n- id: figure/kuls_wls_x1/vddl-min-ss"),
 ]
 
 
@@ -240,11 +240,11 @@ def test_printed_figure_one_unit_off_fails(repo, rel, old, up, down, side):
     assert len(f) == 1 and f[0].startswith(rel) and "printed" in f[0], f
 
 
-@pytest.mark.parametrize("new", ["9.623982853048412e-09", "9.623982853048410e-09"])
+@pytest.mark.parametrize("new", ["9.621070788982253e-09", "9.621070788982251e-09"])
 def test_full_precision_value_one_unit_off_fails(repo, new):
     """docs/pending.yaml quotes a figure's value as Python prints a double (its digits finer than the double):
     compared in exact decimals, one unit of its last digit either side fails."""
-    edit(repo / PENDING, "  value: 9.623982853048411e-09\n", f"  value: {new}\n")
+    edit(repo / PENDING, "  value: 9.621070788982252e-09\n", f"  value: {new}\n")
     f = failures(repo, ["pending"])
     assert len(f) == 1 and "figure/kuls_tscwls_x1/delay-tt value: printed" in f[0], f
 
@@ -272,9 +272,13 @@ HALF = [   # (source, how to set it, printed value, its unit, the source's scale
 @pytest.mark.parametrize("side", [1, -1])
 @pytest.mark.parametrize("rel,key,printed,unit,scale", HALF, ids=[h[1] for h in HALF])
 def test_result_at_half_a_unit_passes_and_just_past_fails(repo, rel, key, printed, unit, scale, side):
-    _set_json(repo / rel, key, (printed + side * 0.5 * unit) * scale)
+    def put(v):
+        _set_json(repo / rel, key, v)
+        if key == "cases.tt_27C.lowest_vddl_nominal_v":     # at tt the applied VDDL is the nominal one
+            _set_json(repo / rel, "cases.tt_27C.lowest_vddl_applied_v", v)
+    put((printed + side * 0.5 * unit) * scale)
     assert [f for f in failures(repo) if "pending" not in f] == []
-    _set_json(repo / rel, key, (printed + side * 0.5 * unit * (1 + 1e-6)) * scale)
+    put((printed + side * 0.5 * unit * (1 + 1e-6)) * scale)
     f = failures(repo, ["report", "datasheet"])
     assert f and all("printed" in x for x in f), f
 
@@ -303,7 +307,8 @@ def test_cdl_at_half_a_unit_passes_and_just_past_fails(repo, side):
 
 def _set_vmin_tt(repo: Path, v: float) -> None:
     _set_json(repo / f"reports/results/vmin_{CELL}.json", "cases.tt_27C.lowest_vddl_nominal_v", v)
-    for args in (MAKE_REPORT, ["pending"]):
+    _set_json(repo / f"reports/results/vmin_{CELL}.json", "cases.tt_27C.lowest_vddl_applied_v", v)
+    for args in (MAKE_REPORT, ["pending"], ["compare-vmin"]):
         r = make(repo, *args)
         assert r.returncode == 0, r.stdout + r.stderr
 
@@ -385,8 +390,8 @@ def test_rewritten_list_passes(repo):
     assert failures(repo, ["pending"]) == []
 
 
-@pytest.mark.parametrize("rid", ["figure/kuls_tscwls_x1/width", "liberty/kuls_tscwls_x1/typ", "view/kuls_tscwls_x2/lef",
-                                 "damage/kuls_wls_x1/spacing_cut", "block/kuls_tap/lsbus4"])
+@pytest.mark.parametrize("rid", ["figure/kuls_tscwls_x1/width", "liberty/kuls_tscwls_x1/typ", "view/kuls_cls_x1/lef",
+                                 "damage/kuls_cls_x1/spacing_cut", "block/kuls_tap/lsbus4"])
 def test_one_owed_row_deleted_fails(repo, rid):
     rows = _rows(repo)
     assert rid in {r["id"] for r in rows}
@@ -444,7 +449,7 @@ WRITER_FAULTS = {   # name: (file, old, new, what must fail)
     "figures doubled in the shared evaluation": (TARGETS_PY,
                                                  "return f\"{value / t['scale']:.{t['digits']}f} {t['unit']}\"",
                                                  "return f\"{2 * value / t['scale']:.{t['digits']}f} {t['unit']}\"",
-                                                 "delay-tt now: printed 19.25"),
+                                                 "delay-tt now: printed 19.24"),
     "datasheet size doubled": (DATASHEET_PY, "| size | {size[0]:.2f} x", "| size | {2 * size[0]:.2f} x",
                                "size: printed 19.20"),
     "datasheet leakage doubled": (DATASHEET_PY, "{leak['VDD'][w]:.4g} | {leak['VDDL'][w]:.4g}",
@@ -519,7 +524,7 @@ def test_rows_deleted_from_the_committed_list_fail_release(repo):
 
 
 @pytest.mark.parametrize("old,new,says", [
-    ('"ss_27C": [0.45, 0.6]', '"ss_27C": [0.45, 0.65]', "check points: printed 0.6"),
+    ('"ss_27C": [0.45, 0.6]', '"ss_27C": [0.45, 0.7]', "check points: printed 0.6"),
     ("every 25 mV above", "every 50 mV above", "spot check: printed 50"),
 ])
 def test_sizing_check_points_and_spot_step_are_traced(repo, old, new, says):

@@ -44,6 +44,7 @@ rising edge of A; T = 1/f):
 from __future__ import annotations
 
 import argparse
+import os
 import json
 import sys
 import time
@@ -425,6 +426,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--vddl", type=float, default=0.4)
     ap.add_argument("--vdd", type=float, default=1.2)
     ap.add_argument("--temp", type=float, default=27.0)
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("NUM_CORES", "1")),
+                    help="corners simulated at a time, one ngspice thread each (default NUM_CORES)")
     ap.add_argument("--report", help="also copy each corner's result to DIR/bench_<cell>_<corner>.json "
                     "(the committed copy; pex netlist only)")
     ap.add_argument("--check", metavar="DIR", help="compare each corner's fresh result with the committed "
@@ -451,8 +454,14 @@ def main(argv: list[str] | None = None) -> int:
     out = build / "results"
     out.mkdir(parents=True, exist_ok=True)
     nfail = 0
-    for corner in args.corners:
-        r = bench_result(netlist, args.cell, corner, build, kind, vdd=args.vdd, vddl=args.vddl, temp_c=args.temp)
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(corner):
+        return bench_result(netlist, args.cell, corner, build, kind, vdd=args.vdd, vddl=args.vddl, temp_c=args.temp)
+
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as ex:
+        results = list(ex.map(one, args.corners))      # each corner in its own run folder
+    for corner, r in zip(args.corners, results):
         suffix = "" if kind == "pex" else f"_{kind}"
         path = out / f"bench_{args.cell}_{corner}{suffix}.json"
         path.write_text(json.dumps(r, indent=1) + "\n")

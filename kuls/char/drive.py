@@ -13,8 +13,10 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kuls.char import bench
@@ -36,11 +38,20 @@ def drive_of(cell: str) -> tuple[str, int]:
 def measure(cell: str, build: Path) -> dict:
     ref, n = drive_of(cell)
     rows = {}
-    for c, load in ((cell, n * UNIT_LOAD_F), (ref, UNIT_LOAD_F)):
+    runs = ((cell, n * UNIT_LOAD_F), (ref, UNIT_LOAD_F))
+    for c, _ in runs:
+        if not (build / c / "pex" / f"{c}.pex.spice").is_file():
+            raise FileNotFoundError(f"{build / c / 'pex' / f'{c}.pex.spice'} missing (make cells pex CELLS={c})")
+
+    def one(run):
+        c, load = run
         net = build / c / "pex" / f"{c}.pex.spice"
-        if not net.is_file():
-            raise FileNotFoundError(f"{net} missing (make cells pex CELLS={c})")
-        r = bench.bench_result(net, c, CORNER, build, "pex", vddl=VDDL, cload_f=load)
+        # its own run folder (bench_result's is per cell and corner: the x1's committed bench uses it too)
+        return net, bench.bench_result(net, c, CORNER, build / "drive" / cell, "pex", vddl=VDDL, cload_f=load)
+
+    with ThreadPoolExecutor(max_workers=max(1, int(os.environ.get("NUM_CORES", "1")))) as ex:
+        done = list(ex.map(one, runs))
+    for (c, load), (net, r) in zip(runs, done):
         f = r["figures"]
         rows[c] = {"cload_f": load, "delay_s": f["delay_s"], "delay_rise_s": f["delay_rise_s"],
                    "delay_fall_s": f["delay_fall_s"], "duty": f["duty"], "judge_pass": r["judge"]["pass"],

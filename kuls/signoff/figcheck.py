@@ -514,6 +514,25 @@ def added_reasons(root: Path, cell: str) -> dict[str, str]:
     return {}
 
 
+def py_constants(src: Path) -> dict:
+    """A module's top-level NAME = <literal> assignments (also `A, B = 1, 2`), read as data, not imported."""
+    out = {}
+    for node in ast.parse(src.read_text()).body:
+        if not isinstance(node, ast.Assign):
+            continue
+        for t in node.targets:
+            try:
+                if isinstance(t, ast.Name):
+                    out[t.id] = ast.literal_eval(node.value)
+                elif isinstance(t, ast.Tuple) and isinstance(node.value, ast.Tuple):
+                    for n, v in zip(t.elts, node.value.elts):
+                        if isinstance(n, ast.Name):
+                            out[n.id] = ast.literal_eval(v)
+            except ValueError:
+                continue
+    return out
+
+
 def cases_literal(root: Path, rel: str, cls: str) -> dict[str, dict]:
     """The CASES literal of a module, read as data: {case: {field of cls: value}} (positional arguments)."""
     tree = ast.parse((root / rel).read_text())
@@ -1436,11 +1455,12 @@ def check_sizing(root: Path, cell: str) -> Doc:
     elif spot is None:
         doc.fail(None, f"no line stating the finalists' spot check ({rel} vmin_spot_v)")
     else:
-        from kuls.char import vmin as _vmin
+        consts = py_constants(root / "kuls" / "char" / "vmin.py")     # read as text: figcheck imports no writer
         doc.match(spot, doc.line(spot), [
             "Each finalist's lowest VDDL is also run every ",
-            N([sm["vmin_spot_v"] * 1e3, _vmin.SPOT_STEP_V * 1e3], f"{rel} vmin_spot_v, kuls/char/vmin.py SPOT_STEP_V"),
-            " mV above its bisection point up to ", N(_vmin.HI_V, "kuls/char/vmin.py HI_V"), " V", WILD], "spot check")
+            N([sm["vmin_spot_v"] * 1e3, consts["SPOT_STEP_V"] * 1e3], f"{rel} vmin_spot_v, kuls/char/vmin.py SPOT_STEP_V"),
+            " mV above its bisection point up to ", N(consts["HI_V"], "kuls/char/vmin.py HI_V"), " V", WILD],
+            "spot check")
     chk = next((i for i, ln in enumerate(doc.lines) if ln.startswith("Check points above the screen")), None)
     checks = sm.get("check") or {}
     if not checks:
