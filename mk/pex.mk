@@ -14,19 +14,23 @@
 #               -> build/results/vmin_<cell>.json (every point) + committed reports/results/vmin_<cell>.json
 #               (phony: a measurement, re-run on demand and gated by vmin-check; `make char` reads the committed
 #               record as an input and measures it only when a cell has none yet)
-#   make vmin-check  the same procedure again (CI): fails if a case's fresh figure differs from the committed
-#               reports/results/vmin_<cell>.json by more than its resolution
+#   make vmin-check  CI's gate (kuls.char.vmin --verify): per case, the two points that pin the committed figure
+#               of reports/results/vmin_<cell>.json to within its resolution (F + 5 mV converts, F - 10 mV does
+#               not) and every spot point above it; `kuls.char.vmin --check FILE` re-runs the whole procedure
 #   make mc     local-mismatch Monte Carlo (kuls/char/mc.py) of the bench transient + static power, cases
 #               $(MC_CASE) (tt_0p30: tt 27 C VDDL 0.30 V, 200 samples; sf_0p35: sf -25 C VDD 1.32 V VDDL
 #               0.35 V x 0.9, 50 samples), $(MC_RUNS) samples each if set, seeds $(MC_SEED), $(MC_SEED)+1, ...
 #               -> build/results/mc_<cell>_<case>.json (every sample) + committed reports/results/ summary
-#   make mc-ci  CI gate: $(MC_CI_RUNS) samples of tt_0p30 from seed $(MC_CI_SEED); fails unless all convert
+#   make mc-ci  CI gate: $(MC_CI_RUNS) samples of tt_0p30 from seed $(MC_CI_SEED) for the central cell,
+#               $(MC_CI_RUNS_OTHER) for each other shifter; fails unless all convert
 # CC: devices + caps. RC works too, but its milliohm resistors spoil ngspice's pA-level (static) currents.
 PEX_MODE      ?= CC
 MC_CASE       ?= tt_0p30 sf_0p35
 MC_RUNS       ?=
 MC_SEED       ?= 1
 MC_CI_RUNS    ?= 20
+MC_CI_RUNS_OTHER ?= 8
+CENTRAL_CELL  := kuls_tscwls_x1
 MC_CI_SEED    ?= 1
 
 .PHONY: pex bench bench-check mc mc-ci vmin vmin-check
@@ -69,10 +73,12 @@ mc:
 	    --report $(REPORT_RESULTS) || exit 1; \
 	done; done
 
+# the central cell's CI Monte Carlo is the brief's (about 20 samples); the other shifters' a smaller sanity gate
 mc-ci:
 	@rc=0; for c in $(CELLS); do \
+	  runs=$(MC_CI_RUNS_OTHER); [ "$$c" = "$(CENTRAL_CELL)" ] && runs=$(MC_CI_RUNS); \
 	  $(PY) -m kuls.char.mc --cell $$c --netlist $(BUILD)/$$c/pex/$$c.pex.spice --case tt_0p30 \
-	    --runs $(MC_CI_RUNS) --seed $(MC_CI_SEED) --jobs $(NUM_CORES) --build $(BUILD) --gate || rc=1; \
+	    --runs $$runs --seed $(MC_CI_SEED) --jobs $(NUM_CORES) --build $(BUILD) --gate || rc=1; \
 	done; exit $$rc
 
 vmin:
@@ -84,5 +90,5 @@ vmin:
 vmin-check:
 	@rc=0; for c in $(CELLS); do \
 	  $(PY) -m kuls.char.vmin --cell $$c --netlist $(BUILD)/$$c/pex/$$c.pex.spice --kind pex \
-	    --jobs $(NUM_CORES) --build $(BUILD) --check $(REPORT_RESULTS)/vmin_$$c.json || rc=1; \
+	    --jobs $(NUM_CORES) --build $(BUILD) --verify $(REPORT_RESULTS)/vmin_$$c.json || rc=1; \
 	done; exit $$rc

@@ -329,3 +329,51 @@ def test_ci_steps_hold_the_gates():
     assert names[:i + 1] == ["netlist-check", "cells", "drc", "drc-mixed", "lvs", "lvs-magic", "pex", "bench-check"]
     assert names[i + 4:] == ["lefcheck", "viewcheck", "indep", "indep-bench", "compare-check", "pinaccess",
                                "figcheck", "xor", "block", "pytest"]
+
+
+# ---------------------------------------------------------------- vmin-check's quick gate (--verify)
+
+@pytest.mark.parametrize("true_mv,ok", [(275, True), (280, True), (270, True), (285, False), (265, False)])
+def test_vmin_verify_pins_the_figure_to_one_step(tmp_path, monkeypatch, true_mv, ok):
+    """Committed 0.275 V; the cell's true threshold moved to true_mv: within one 5 mV step passes, two fails on
+    each side (the tolerance of the full re-run, `compare`)."""
+    path = tmp_path / "committed.json"
+    path.write_text(json.dumps(_summary({"tt_27C": 0.275})))
+    monkeypatch.setattr(vmin, "run_point", synthetic(lambda corner, v: v >= true_mv / 1000 - 1e-9))
+    net = tmp_path / "x.spice"
+    net.write_text("*\n")
+    rc = vmin.main(["--cell", CELL, "--netlist", str(net), "--kind", "pex", "--jobs", "2", "--cases", "tt_27C",
+                    "--build", str(tmp_path), "--verify", str(path)])
+    assert rc == (0 if ok else 1)
+
+
+def test_vmin_verify_catches_a_window_and_a_null_figure(tmp_path, monkeypatch):
+    """A failure at one spot point above the figure (a conversion window) fails the gate; a committed null (no
+    conversion at the top) passes only while the top still fails."""
+    net = tmp_path / "x.spice"
+    net.write_text("*\n")
+    path = tmp_path / "committed.json"
+    path.write_text(json.dumps(_summary({"tt_27C": 0.275})))
+    monkeypatch.setattr(vmin, "run_point", synthetic(lambda corner, v: v >= 0.275 - 1e-9 and abs(v - 0.45) > 1e-6))
+    args = ["--cell", CELL, "--netlist", str(net), "--kind", "pex", "--jobs", "2", "--cases", "tt_27C",
+            "--build", str(tmp_path)]
+    assert vmin.main(args + ["--verify", str(path)]) == 1
+    path.write_text(json.dumps(_summary({"tt_27C": None})))
+    monkeypatch.setattr(vmin, "run_point", synthetic(lambda corner, v: False))
+    assert vmin.main(args + ["--verify", str(path)]) == 0
+    monkeypatch.setattr(vmin, "run_point", synthetic(lambda corner, v: True))
+    assert vmin.main(args + ["--verify", str(path)]) == 1
+
+
+def test_vmin_verify_runs_no_bisection(tmp_path, monkeypatch):
+    """F + 5 mV, F - 10 mV and the spot grid above F + 5 mV (every 25 mV, and 0.6 V): nothing else."""
+    path = tmp_path / "committed.json"
+    path.write_text(json.dumps(_summary({"tt_27C": 0.275})))
+    rp = synthetic(lambda corner, v: v >= 0.275 - 1e-9)
+    monkeypatch.setattr(vmin, "run_point", rp)
+    net = tmp_path / "x.spice"
+    net.write_text("*\n")
+    assert vmin.main(["--cell", CELL, "--netlist", str(net), "--kind", "pex", "--jobs", "2", "--cases", "tt_27C",
+                      "--build", str(tmp_path), "--verify", str(path)]) == 0
+    got = sorted(round(v, 4) for _, v in rp.calls)
+    assert got == [0.265, 0.28] + [round(0.3 + 0.025 * k, 4) for k in range(13)]

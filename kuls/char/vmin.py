@@ -167,6 +167,38 @@ def find_vmin(evaluate: Callable[[float], dict], lo: float = LO_V, hi: float = H
     return res
 
 
+def verify_figure(evaluate: Callable[[float], dict], figure: float | None, lo: float = LO_V, hi: float = HI_V,
+                  resolution: float = RESOLUTION_V, spot_step: float = SPOT_STEP_V,
+                  pmap: Callable[[Callable, Iterable], Iterable] = map) -> dict:
+    """CI's quick gate on a committed figure F, with the tolerance of `compare` (one resolution step), without
+    the bisection: a fresh run's figure lies within F +- resolution exactly when F + resolution converts and
+    F - 2 x resolution does not; and every spot point above (the grid of spot_step, and the top) must convert,
+    as the procedure demands. F = null (no conversion at the top): the top must fail. Returns {"pass",
+    "reasons", "points"}."""
+    lo_uv, hi_uv, res_uv, spot_uv = _uv(lo), _uv(hi), _uv(resolution), _uv(spot_step)
+    want: dict[int, bool] = {}
+    if figure is None:
+        want[hi_uv] = False
+    else:
+        f = _uv(figure)
+        up = min(f + res_uv, hi_uv)
+        want[up] = True
+        if f - 2 * res_uv >= lo_uv:
+            want[f - 2 * res_uv] = False
+        for k in range(up + 1, hi_uv + 1):
+            if (k - lo_uv) % spot_uv == 0 or k == hi_uv:
+                want[k] = True
+    volts = sorted(want)
+    recs = list(pmap(lambda uv: dict(evaluate(_v(uv)), vddl_nominal_v=_v(uv)), volts))
+    reasons = []
+    for uv, r in zip(volts, recs):
+        if r["pass"] != want[uv]:
+            reasons.append(f"{_v(uv):.3f} V nominal: {'converts' if r['pass'] else 'fails'}, expected "
+                           f"{'to convert' if want[uv] else 'to fail'}"
+                           + ("" if r["pass"] else f" ({'; '.join(r.get('reasons') or [])})"))
+    return {"pass": not reasons, "reasons": reasons, "points": recs}
+
+
 def _spot(p: dict) -> dict:
     d = {"vddl_nominal_v": p["vddl_nominal_v"], "pass": p["pass"]}
     if not p["pass"]:
@@ -306,6 +338,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--build", default=str(ROOT / "build"))
     ap.add_argument("--report", help="also write the short summary DIR/vmin_<cell>.json (the committed one)")
     ap.add_argument("--check", help="compare with this committed summary; exit 1 when a figure moved")
+    ap.add_argument("--verify", help="CI's quick gate on this committed summary: per case, the points that pin "
+                    "its figure to within one resolution step and the spot points above it (verify_figure), "
+                    "no bisection; exit 1 on a miss")
     args = ap.parse_args(argv)
     build = Path(args.build)
     try:
@@ -313,6 +348,8 @@ def main(argv: list[str] | None = None) -> int:
     except FileNotFoundError as e:
         print(f"vmin: {e}", file=sys.stderr)
         return 2
+    if args.verify:
+        return verify_main(args, netlist)
     committed = None
     if args.check:
         try:
@@ -354,6 +391,42 @@ def main(argv: list[str] | None = None) -> int:
         print(f"vmin-check {args.cell}: {'FAIL' if why else 'PASS'} against {args.check}")
         return 1 if why else 0
     return 0
+
+
+def verify_main(args, netlist: Path) -> int:
+    try:
+        committed = json.loads(Path(args.verify).read_text())
+    except (OSError, ValueError) as e:
+        print(f"vmin-check: cannot read the committed result {args.verify}: {e} (run `make vmin`)", file=sys.stderr)
+        return 1
+    kind = args.kind or ("pex" if ".pex." in netlist.name else "schematic")
+    why = [f"{k}: committed {committed.get(k)!r}, this run {v!r}" for k, v in
+           (("schema", SCHEMA), ("cell", args.cell), ("netlist_kind", kind), ("resolution_v", args.resolution))
+           if committed.get(k) != v]
+    gate = threading.Semaphore(max(1, args.jobs))
+    run_root = Path(args.build) / args.cell / "vmin_verify"
+    names = [n for n in CASES if n in args.cases]
+    missing = [n for n in names if n not in committed.get("cases", {})]
+    why += [f"{n}: case missing from the committed result" for n in missing]
+
+    def one(name):
+        case = CASES[name]
+        fig = committed["cases"][name].get("lowest_vddl_nominal_v")
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as ex:
+            return name, fig, verify_figure(lambda v: evaluate_point(netlist, args.cell, case, v, run_root / name, gate),
+                                            fig, LO_V, HI_V, args.resolution, args.spot_step, pmap=ex.map)
+
+    t0 = time.monotonic()
+    with ThreadPoolExecutor(max_workers=len(names) or 1) as ex:
+        for name, fig, r in ex.map(one, [n for n in names if n not in missing]):
+            print(f"vmin-check {args.cell} {name}: committed {fig} V nominal, {len(r['points'])} runs: "
+                  f"{'PASS' if r['pass'] else 'FAIL'}")
+            why += [f"{name}: {w}" for w in r["reasons"]]
+    for w in why:
+        print(f"vmin-check: {w}")
+    print(f"vmin-check {args.cell}: {'FAIL' if why else 'PASS'} against {args.verify} "
+          f"({time.monotonic() - t0:.0f} s)")
+    return 1 if why else 0
 
 
 if __name__ == "__main__":

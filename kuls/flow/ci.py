@@ -28,8 +28,8 @@ STEPS = [
     ("pex", "parasitic extraction (klayout-pex)"),
     ("bench-check", "paper bench on the extracted netlist, mos_tt and mos_ss: the committed records within 0.1 %"),
     ("drive-check", "each xN into N x 100 fF against its x1 into 100 fF: the committed ratio within 0.1 %"),
-    ("mc-ci", "local-mismatch Monte Carlo, 20 samples at tt VDDL 0.30 V, fixed seed: every sample converts"),
-    ("vmin-check", "lowest converting VDDL re-run (3 cases): within the resolution of the committed figures"),
+    ("mc-ci", "local-mismatch Monte Carlo at tt VDDL 0.30 V, fixed seeds (central cell 20 samples, other shifters 8): every sample converts"),
+    ("vmin-check", "lowest converting VDDL (3 cases): the committed figure pinned to 5 mV by two runs, every spot point above it converts"),
     ("lefcheck", "LEF regenerated equals committed; pins lie on their shapes; DIRECTION/USE, OBS cover and "
                  "antenna areas read from the schematic and the GDS"),
     ("viewcheck", "Liberty re-characterised within 1 %/0.5 ps; Verilog from it, its function simulated against "
