@@ -58,12 +58,18 @@ def cell_gds(gen, work, cell):
     return write_gds(gen, work / f"{cell}.gds", cell)
 
 
+# the clean cell, its arrays and the at-the-rule case: the central cell here; CI's drc step runs every cell's clean
+# DRC and arrays, and the failing side (spacing one step under its rule) runs on every cell below
+@pytest.mark.parametrize("cell", [CELL], indirect=True)
 def test_clean_cell_passes_drc(cell_gds, work, cell):
     res = run_drc(cell_gds, cell, work / "drc_cell")
     assert res["merged"], res.get("error")
     assert res["violations"] == 0 and res["clean"], res["by_rule"]
 
 
+# the clean cell, its arrays and the at-the-rule case: the central cell here; CI's drc step runs every cell's clean
+# DRC and arrays, and the failing side (spacing one step under its rule) runs on every cell below
+@pytest.mark.parametrize("cell", [CELL], indirect=True)
 def test_abutment_arrays_pass_drc(cell_gds, work, cell):
     arrays = build_arrays(cell, cell_gds, work)
     assert [n for n, _ in arrays] == [f"{cell}_arr_stack", f"{cell}_arr_single"]
@@ -85,6 +91,7 @@ def test_spacing_one_grid_step_under_rule_fails(gen, work, cell, layer, rule, de
     assert res["by_rule"].get(deck_name, 0) >= 1, res["by_rule"]
 
 
+@pytest.mark.parametrize("cell", [CELL], indirect=True)
 @pytest.mark.parametrize("layer,rule", [("Metal1", "M1_b"), ("GatPoly", "Gat_b")])
 def test_spacing_exactly_at_rule_passes(gen, work, cell, layer, rule):
     """The same shape grown to exactly the rule value is clean: the failing case above fails on the step."""

@@ -47,6 +47,38 @@ STEPS = [
 ]
 
 
+# steps whose tool runs one thread per cell (kit DRC --mp=1, LVS, Magic, OpenROAD pin access, XOR, LEF checks):
+# CI runs one `make <step> CELLS=<cell>` per cell, NUM_CORES at a time; each cell's files are its own
+CELL_PARALLEL = {"drc", "lvs", "lvs-magic", "lefcheck", "pinaccess", "xor"}
+
+
+def step_cells(target: str) -> list[str]:
+    """The cells a step loops over, as the Makefile says (`make -s print-CELLS`)."""
+    out = subprocess.run(["make", "--no-print-directory", "-s", "print-CELLS"], cwd=ROOT, text=True,
+                         capture_output=True, check=True).stdout
+    return out.split()
+
+
+def run_per_cell(target: str, log: Path, jobs: int) -> int:
+    """`make <target> CELLS=<cell>` for every cell, `jobs` at a time (one core each); the step's log holds each
+    cell's output in turn; the step fails if any cell does."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(cell):
+        clog = log.with_name(f"{target}_{cell}.log")
+        with clog.open("w") as fh:
+            rc = subprocess.call(["make", "--no-print-directory", target, f"CELLS={cell}", "NUM_CORES=1"],
+                                 cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        return cell, rc, clog
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        done = list(ex.map(one, step_cells(target)))
+    with log.open("w") as fh:
+        for cell, rc, clog in done:
+            fh.write(f"==== {target} CELLS={cell}: exit {rc}\n{clog.read_text(errors='replace')}")
+    return max((rc for _, rc, _ in done), default=0)
+
+
 def run_step(target: str, logdir: Path, jobs: str) -> tuple[bool, float]:
     log = logdir / f"{target}.log"
     if target == "pytest":
@@ -56,8 +88,11 @@ def run_step(target: str, logdir: Path, jobs: str) -> tuple[bool, float]:
     else:
         cmd = ["make", "--no-print-directory", target, f"NUM_CORES={jobs}"]
     t0 = time.monotonic()
-    with log.open("w") as fh:
-        rc = subprocess.call(cmd, cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    if target in CELL_PARALLEL:
+        rc = run_per_cell(target, log, int(jobs))
+    else:
+        with log.open("w") as fh:
+            rc = subprocess.call(cmd, cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     dt = time.monotonic() - t0
     if rc != 0 or target == "pytest":
         lines = log.read_text(errors="replace").splitlines()
