@@ -6,7 +6,8 @@ reads cells/CELL/CELL.py (which defines `module()` returning the flat Hdl21 modu
   DIR/CELL.spice : Hdl21's own SPICE (x-instances of sg13_lv_nmos/sg13_lv_pmos), for ngspice with the kit models;
   DIR/CELL.cdl   : CDL with M device lines, the reference netlist of the kit's KLayout LVS, e.g.
                    `MMC1 VN VINB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1` (w = total width of all ng fingers).
-DIR defaults to cells/CELL. Subckt port order: A X VDD VDDL VSS (from the module's port declaration order).
+DIR defaults to cells/CELL. Subckt port order: the module's port declaration order (a shifter: A X VDD VDDL VSS;
+a row cell, kuls/circuits/row.py: VDD VDDL VSS).
 Device names are the Hdl21 instance names (MC1 -> `xMC1` in .spice, `MMC1` in .cdl, i.e. KLayout name MC1).
 The output depends only on the source (no dates, no paths), so a re-run gives the same bytes.
 """

@@ -651,9 +651,18 @@ class Gen:
     def frame(self) -> None:
         r = self.R.nm
         H, RH = nm(F.CELL_H), nm(F.ROW_H)
-        right = max(b.right for _, b in self.acts)
         pitch = nm(F.SITE_W)
-        fits = (right + r("Act_b") // 2 + pitch - 1) // pitch     # the fewest sites the devices fit in
+        if self.acts:
+            right = max(b.right for _, b in self.acts)
+            fits = (right + r("Act_b") // 2 + pitch - 1) // pitch     # the fewest sites the devices fit in
+        elif self.s.width_sites:
+            fits = 1                                                  # a row cell: no devices
+        else:
+            raise LayoutError(f"{self.s.cell}: no devices and no width_sites: the stick must give the width")
+        if self.s.vdd_well not in ("devices", "through"):
+            raise LayoutError(f"{self.s.cell}: vdd_well {self.s.vdd_well!r} is not 'devices' or 'through'")
+        if set(self.s.ties) - {"VSS", "VDD"}:
+            raise LayoutError(f"{self.s.cell}: ties {self.s.ties!r}: only 'VSS' and 'VDD' strips exist")
         if self.s.width_sites:
             if self.s.width_sites < fits:
                 raise LayoutError(f"width {self.s.width_sites} sites: the devices need {fits}")
@@ -664,17 +673,21 @@ class Gen:
         nw_lo, nw_hi = nm(F.NW_LO), nm(F.NW_HI)
         # VDD well: from the leftmost VDD PMOS, to beyond the right edge like a kit cell
         pacts = [b for row, b in self.acts if row in ("PB", "PT")]
-        if pacts:
-            wl = min(b.left for b in pacts) - r("NW_c")
+        if pacts or self.s.vdd_well == "through":
+            if self.s.vdd_well == "through":    # a row cell: the band runs on through it, like a kit cell's
+                wl, pl = -nm(F.NW_OVER_EDGE), -nm(F.PSD_OVER_EDGE)
+            else:
+                wl = pl = min(b.left for b in pacts) - r("NW_c")
             self.add("NWell", "VDD", db.Box(wl, nw_lo, W + nm(F.NW_OVER_EDGE), nw_hi))
             psd_hi = RH - nm(F.TAP_ACT_HALF) - r("pSD_d1")
-            self.add("pSD", "", db.Box(wl, nw_lo, W + nm(F.PSD_OVER_EDGE), psd_hi))
-            self.add("pSD", "", db.Box(wl, H - psd_hi, W + nm(F.PSD_OVER_EDGE), nw_hi))
+            self.add("pSD", "", db.Box(pl, nw_lo, W + nm(F.PSD_OVER_EDGE), psd_hi))
+            self.add("pSD", "", db.Box(pl, H - psd_hi, W + nm(F.PSD_OVER_EDGE), nw_hi))
             # n-tap under the VDD rail inside the VDD well
-            t = nm(F.TAP_ACT_HALF)
-            tap = db.Box(wl + r("NW_e"), RH - t, W, RH + t)
-            self.add("Activ", "VDD", tap)
-            self._tap_conts(tap, "VDD")
+            if "VDD" in self.s.ties:
+                t = nm(F.TAP_ACT_HALF)
+                tap = db.Box(max(0, wl + r("NW_e")), RH - t, W, RH + t)
+                self.add("Activ", "VDD", tap)
+                self._tap_conts(tap, "VDD")
             self.vdd_well_left = wl
         # VDDL well with its own tap: above the VL Activ if it fits under the VDD rail, else above the rail
         vacts = [b for row, b in self.acts if row == "VL"]
@@ -717,6 +730,8 @@ class Gen:
         # p-tap strips under the VSS rails
         t, ps = nm(F.TAP_ACT_HALF), nm(F.TAP_PSD_HALF)
         for y in (0, H):
+            if "VSS" not in self.s.ties:    # a tapless row cell: neither the tie nor its implant
+                continue
             tap = db.Box(0, y - t, W, y + t)
             self.add("Activ", "VSS", tap)
             self.add("pSD", "", db.Box(-nm(F.PSD_OVER_EDGE), y - ps, W + nm(F.PSD_OVER_EDGE), y + ps))
@@ -754,6 +769,8 @@ class Gen:
         w = self.m2w
         v2 = r("Vn_a") // 2
         v = self.v1 // 2
+        if not self.s.vddl:
+            return
         tap = self.vddl_tap_m1
         for ref in self.s.vddl:
             for c in self.term_cols(ref):

@@ -58,6 +58,12 @@ resolves from the frame (kuls.layout.frame) and the rule table (kuls.rules). A f
     track K). ``"via:-N"`` / ``"via:+N"``: track K is N tracks left / right of the Metal2 track nearest the
     wire's other point (so the wire follows the device placement when the CDL sizes change).
 - ``pins``: Metal1 pin of a signal net = named terminal's Metal1 (strip or pad+bar).
+- row cells (tap, fill: no devices, ``chains`` empty) give their width in sites (``width_sites``) and say what of
+  the frame they carry: ``ties`` (the tie strips: ``"VSS"`` a p-tap under both VSS rails, ``"VDD"`` an n-tap under
+  the VDD rail; a shifter carries both), ``vdd_well`` (``"devices"``: from the leftmost VDD PMOS to
+  ``NW_OVER_EDGE`` beyond the right edge, as a shifter; ``"through"``: ``NW_OVER_EDGE`` beyond both edges, as a kit
+  cell, so that the band runs on through the cell). A row cell draws the rails and both VDDL stripes and does
+  not tie the stripes together (a shifter does, through its VDDL columns): the abutting cells and the PDN do.
 """
 from __future__ import annotations
 
@@ -105,6 +111,8 @@ class Stick:
     width_sites: Optional[int] = None          # fixed width in sites, else the smallest that fits
     extra_sites: int = 0                       # sites added to the smallest width that fits (say why)
     notes: str = ""
+    ties: Tuple[str, ...] = ("VSS", "VDD")     # tie strips under the rails: "VSS" (p-tap), "VDD" (n-tap)
+    vdd_well: str = "devices"                  # "devices" (from the VDD PMOS) or "through" (both edges)
 
     def chain_of(self, device: str) -> Chain:
         for c in self.chains:
