@@ -61,33 +61,39 @@ def _sub(g: Gen, layer: str, box: db.Box, net: str | None = None) -> int:
 
 
 # ---------------------------------------------------------------------------------------------- DRC
-def spacing_cut(g: Gen, layer: str = "Metal1", rule: str = "M1_b", grid: int = 5) -> Gen:
+def spacing_cut(g: Gen, layer: str = "Metal1", rule: str = "M1_b", grid: int = 5, other: str | None = None,
+                other_net: str | None = None) -> Gen:
     """Bring the closest different-net pair of `layer` shapes (not already under rule - grid) to exactly
-    rule - grid apart (grid=0: to exactly the rule, which may be a pair already there)."""
+    rule - grid apart (grid=0: to exactly the rule, which may be a pair already there). With `other` (a second
+    layer, its shapes of net `other_net`): the closest pair of a `layer` shape and such an `other` shape instead,
+    the `layer` shape grown (an implant toward a tie, e.g. pSD toward the n-tap: pSD.d1)."""
     d = _clone(g)
     target = g.R.nm(rule) - grid
     nets = sorted({n for (ly, n) in g.shapes if ly == layer})
     regs = {n: g.region(layer, n).merged() for n in nets}
+    pairs = [(a, regs[a], b, regs[b]) for i, a in enumerate(nets) for b in nets[i + 1:]]
+    if other is not None:
+        mine = g.region(layer).merged()
+        pairs = [("", mine, other_net, g.region(other, other_net).merged())]
     best = None
     act = g.region("Activ").merged()
-    for i, a in enumerate(nets):
-        for b in nets[i + 1:]:
-            # candidates: pairs within three times the rule (the closest one is moved)
-            eps = regs[a].separation_check(regs[b], 3 * g.R.nm(rule), False, db.Metrics.Projection)
-            for ep in eps.each():
-                e1, e2 = ep.first, ep.second
-                if e1.dx() != 0 and e1.dy() != 0:
-                    continue
-                dist = ep.distance()
-                if dist < target or (grid > 0 and dist == target):
-                    continue
-                # keep off the transistors: the grown strip must not touch Activ
-                if act.interacting(db.Region(ep.bbox())).count() and layer == "GatPoly":
-                    continue
-                if best is None or dist < best[0]:
-                    best = (dist, a, e1, e2)
+    for a, ra, b, rb in pairs:
+        # candidates: pairs within three times the rule (the closest one is moved)
+        eps = ra.separation_check(rb, 3 * g.R.nm(rule), False, db.Metrics.Projection)
+        for ep in eps.each():
+            e1, e2 = ep.first, ep.second
+            if e1.dx() != 0 and e1.dy() != 0:
+                continue
+            dist = ep.distance()
+            if dist < target or (grid > 0 and dist == target):
+                continue
+            # keep off the transistors: the grown strip must not touch Activ
+            if act.interacting(db.Region(ep.bbox())).count() and layer == "GatPoly":
+                continue
+            if best is None or dist < best[0]:
+                best = (dist, a, e1, e2)
     if best is None:
-        raise LayoutError(f"no {layer} spacing to cut")
+        raise LayoutError(f"no {layer} spacing to cut" + (f" toward {other} of {other_net}" if other else ""))
     dist, net, e1, e2 = best
     grow = dist - target
     if e1.dy() == 0:      # horizontal edges: vertical gap
@@ -109,9 +115,23 @@ def spacing_cut(g: Gen, layer: str = "Metal1", rule: str = "M1_b", grid: int = 5
 
 # ---------------------------------------------------------------------------------------------- LVS
 def remove_contact(g: Gen, term: str = "MC5.D") -> Gen:
-    """Remove the contact(s) of one terminal column ("DEV.D"/"DEV.S"/"DEV.G" for the gate contact)."""
+    """Remove the contact(s) of one terminal column ("DEV.D"/"DEV.S"/"DEV.G" for the gate contact), or ("tie:NET")
+    every contact of the tie strip(s) of supply NET (the body that tie holds is then on no net: no device
+    terminal is rewired, the ties check must see it)."""
     d = _clone(g)
     h = g.ca // 2
+    if term.startswith("tie:"):
+        net = term[4:]
+        tie = g.region("Activ", net).merged()
+        conts = g.region("Cont", net).merged() & tie
+        if conts.is_empty():
+            raise LayoutError(f"{g.s.cell}: no tie contact of {net}")
+        boxes = [p.bbox() for p in conts.each()]
+        for b in boxes:
+            _sub(d, "Cont", b, net)
+        d.notes.append(f"damage: {len(boxes)} contact(s) of the {net} tie removed")
+        d.damage = dict(kind="remove_contact", term=term, net=net, contacts=len(boxes), rewired={})
+        return d
     # the terminals the contact served are left on a net of their own (the column's diffusion, or the gate)
     if term.endswith(".G"):
         p = g.pads[term[:-2]]
@@ -557,9 +577,13 @@ def rewired_reference(text: str, rewired: Dict[str, str]) -> str:
 # WLS: MW5's drain contact (VN), its input pair MW1 (VIN, left branch) / MW2 (VINB, pulls VZ) -- the asymmetric
 # core's two inputs -- and VZ, the node the mirror charges (MW4's drain to MW5's gate and the buffer). WLS has
 # no feedback wire of its own to cut: MW5's gate is VZ itself, the paper's negative feedback.
+# The tap (no device): its VDD n-tap's contacts (the VDD well then floats: the ties check must see it), and its
+# DRC spacing the band's pSD to that n-tap (pSD.d1: the strip's implant must stay N+); it has no poly, and no two
+# nets' Metal1 within three times M1.b of each other.
 FAMILIES = {
     "tscwls": {"contact": "MC5.D", "feedback": ("MC5", "VOB"), "swap": ("MC2", "MC1"), "node": "VZ"},
     "wls": {"contact": "MW5.D", "feedback": None, "swap": ("MW1", "MW2"), "node": "VZ"},
+    "tap": {"contact": "tie:VDD", "feedback": None, "swap": None, "node": None},
 }
 
 
@@ -582,12 +606,20 @@ def _feedback(g: Gen, tie: str | None = None) -> Gen:
 DAMAGES = {
     "spacing_m1": lambda g: spacing_cut(g, "Metal1", "M1_b"),
     "spacing_poly": lambda g: spacing_cut(g, "GatPoly", "Gat_b"),
+    "spacing_psd": lambda g: spacing_cut(g, "pSD", "pSD_d1", other="Activ", other_net="VDD"),
     "no_contact": lambda g: remove_contact(g, family(g)["contact"]),
     "feedback_cut": _feedback,
     "feedback_cut_vss": lambda g: _feedback(g, tie="VSS"),
-    "inputs_swapped": lambda g: swap_inputs(g, *family(g)["swap"]),
-    "node_cut": lambda g: cut_node(g, family(g)["node"]),
+    "inputs_swapped": lambda g: _site(g, "swap", lambda v: swap_inputs(g, *v)),
+    "node_cut": lambda g: _site(g, "node", lambda v: cut_node(g, v)),
 }
+
+
+def _site(g: Gen, key: str, fn):
+    v = family(g)[key]
+    if v is None:
+        raise LayoutError(f"{g.s.cell}: its family has no {key} site")
+    return fn(v)
 
 
 def write(d: Gen, path: Path, name: str) -> Path:
@@ -609,7 +641,7 @@ def main(argv=None) -> int:
         try:
             d = fn(g)
         except LayoutError as e:
-            if "no feedback wire" in str(e):     # not a damage of this family
+            if "its family has no" in str(e) or "spacing to cut" in str(e):     # not a damage of this cell
                 print(f"{a.cell} {key}: {e}")
                 continue
             raise

@@ -42,6 +42,9 @@ DECK_CODED = {
     "M2_d": ("sg13g2_maximal.drc", r'output\("M2\.d",\s*"[^"]*=\s*([0-9.]+)"'),
     "M1_c1": ("sg13g2_maximal.drc", r'output\("M1\.c1",\s*"[^"]*=\s*([0-9.]+)"'),
     "M1_d": ("sg13g2_maximal.drc", r'output\("M1\.d",\s*"[^"]*=\s*([0-9.]+)"'),
+    # latch-up: LU.a, LU.b, LU.c and LU.d are in the json; the substrate-tie twins of LU.c and LU.d are not
+    "LU_c1": ("sg13g2_maximal.drc", r'output\("LU\.c1",\s*"[^"]*=\s*([0-9.]+)"'),
+    "LU_d1": ("sg13g2_maximal.drc", r'output\("LU\.d1",\s*"[^"]*=\s*([0-9.]+)"'),
 }
 
 

@@ -1,10 +1,17 @@
-"""Kit LVS sign-off: the kit's run_lvs.py (--run_mode=deep) against an M-style CDL, judged from its report.
+"""Kit LVS sign-off: the kit's run_lvs.py (--run_mode=deep) against an M-style CDL, judged from its report, and
+the ties (kuls.signoff.ties: which net each well and the substrate are on, read with the kit's LVS deck files).
 
     python -m kuls.signoff.lvs --gds build/X/X.gds --cdl cells/X/X.cdl --top X [--name X] [--run-dir DIR]
+                               [--no-ties]
 
 run_lvs.py exits 0 even when the netlists differ, so the verdict is read from its log:
 "Congratulations! Netlists match." -> match; "Netlists don't match" (or neither) -> mismatch.
-Writes build/results/lvs_<name>.json and exits 1 unless the netlists match.
+A cell without devices (a row cell: its CDL subckt holds no element) cannot be compared by the kit's deck: both
+its netlists are empty after the deck's alignment and it reports a mismatch, for the kit's own sg13g2_fill_1 too;
+such a cell's verdict is the ties check alone (its ports, no short, each body on the supply its tap policy says).
+The command line checks the ties of every cell (--no-ties: the kit's compare alone, for a cell with devices);
+run_lvs() checks them where the kit cannot compare, or when asked.
+Writes build/results/lvs_<name>.json and exits 1 unless the netlists match (and the ties hold).
 """
 from __future__ import annotations
 
@@ -37,30 +44,35 @@ def python_exe() -> str:
 DEVICE_MODEL = re.compile(r"\bsg13_(lv|hv)_(n|p)mos\b", re.I)
 
 
-def check_cdl(cdl: Path, top: str) -> None:
+def check_cdl(cdl: Path, top: str) -> int:
     """The kit's LVS reads X-instance device lines (Hdl21's form) as empty circuits: insist that every device
-    is an M line. Instances of subcircuits (a block's cells) may be X lines."""
+    is an M line. Instances of subcircuits (a block's cells) may be X lines. Returns the number of M lines; none
+    only for a CDL whose subckts hold no element line at all (cells without devices, like the kit's fills)."""
     lines: list[str] = []
     for raw in Path(cdl).read_text().splitlines():  # join '+' continuations: a model name may sit on one
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
-    subckts, n_m = set(), 0
+    subckts, n_m, n_el = set(), 0, 0
     for ln in lines:
         t = ln.split()
-        if not t:
+        if not t or t[0].startswith("*"):
             continue
         if t[0].upper() == ".SUBCKT":
             subckts.add(t[1])
+        elif t[0].startswith("."):
+            continue
         elif t[0][0] in "xX" and DEVICE_MODEL.search(ln):
             raise ValueError(f"{cdl}: X-instance device line {t[0]!r}; the kit LVS needs M-style devices")
-        elif t[0][0] in "mM":
-            n_m += 1
+        else:
+            n_el += 1
+            n_m += t[0][0] in "mM"
     if top not in subckts:
         raise ValueError(f"{cdl}: no subckt {top}")
-    if n_m == 0:
+    if n_m == 0 and n_el:
         raise ValueError(f"{cdl}: no M device lines")
+    return n_m
 
 
 def judge(log_text: str) -> str:
@@ -71,12 +83,29 @@ def judge(log_text: str) -> str:
     return "error"
 
 
-def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, timeout: int = 900) -> Dict:
+NO_DEVICES = ("not run: the CDL has no device; the kit's deck cannot compare a cell without devices (both of its "
+              "netlists are empty after its alignment: the kit's sg13g2_fill_1 fails it too)")
+
+
+def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, timeout: int = 900, ties: Optional[bool] = None,
+            cell: Optional[str] = None) -> Dict:
+    """The kit's LVS of gds/top against cdl; the ties too when `ties`, or (None) when the cell has no device, in
+    which case they are the whole verdict. `cell`: whose tap policy applies (default: top)."""
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
-    check_cdl(cdl, top)
+    n_dev = check_cdl(cdl, top)
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
+    if ties is None:
+        ties = n_dev == 0
+    tie = None
+    if ties:
+        from kuls.signoff import ties as T
+        tie = T.check(gds, top, cdl, run_dir / "ties", cell=cell or top)
+    if n_dev == 0:
+        verdict = "match" if tie["ok"] else "mismatch"
+        return {"gds": str(gds), "cdl": str(cdl), "top": top, "run_dir": str(run_dir), "kit_lvs": NO_DEVICES,
+                "verdict": verdict, "match": verdict == "match", "seconds": tie["seconds"], "ties": tie}
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     cmd = [python_exe(), str(kit_tech() / "lvs" / "run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={top}", "--run_mode=deep", f"--run_dir={run_dir}"]
@@ -87,12 +116,17 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, timeout: int = 900) -
     logs = sorted(run_dir.glob("*.log"))
     text = out + "".join(l.read_text(errors="replace") for l in logs)
     verdict = judge(text)
-    return {
+    if tie is not None and verdict == "match" and not tie["ok"]:
+        verdict = "mismatch"
+    res = {
         "gds": str(gds), "cdl": str(cdl), "top": top, "run_dir": str(run_dir), "command": " ".join(cmd),
         "exit_code": p.returncode, "logs": [str(l) for l in logs], "verdict": verdict,
         "match": verdict == "match", "seconds": round(time.time() - t0, 1),
         "lvsdb": [str(x) for x in run_dir.glob("*.lvsdb")],
     }
+    if tie is not None:
+        res["ties"] = tie
+    return res
 
 
 def main(argv=None) -> int:
@@ -103,12 +137,20 @@ def main(argv=None) -> int:
     ap.add_argument("--name", default=None)
     ap.add_argument("--run-dir", default=None)
     ap.add_argument("--results-dir", default=None, help="where the json goes (default build/results)")
+    ap.add_argument("--no-ties", action="store_true", help="a cell with devices: the kit's compare alone")
     a = ap.parse_args(argv)
     name = a.name or a.top
     run_dir = Path(a.run_dir) if a.run_dir else REPO / "build" / "lvs" / name
-    res = run_lvs(Path(a.gds), Path(a.cdl), a.top, run_dir)
+    res = run_lvs(Path(a.gds), Path(a.cdl), a.top, run_dir, ties=None if a.no_ties else True)
     out = write_result("lvs", name, res, Path(a.results_dir) if a.results_dir else None)
     print(f"LVS {name}: {res['verdict'].upper()} ({res['seconds']} s) -> {out}")
+    if "kit_lvs" in res:
+        print(f"  kit LVS {res['kit_lvs']}")
+    if "ties" in res:
+        for b in res["ties"]["bodies"]:
+            print(f"  ties: {b['kind']} {b['box_nm']} on {b['net'] or '(no supply)'}")
+        for f in res["ties"]["faults"]:
+            print(f"  ties fault: {f}")
     return 0 if res["match"] else 1
 
 

@@ -8,6 +8,12 @@
    ihp-sg13g2_setup.tcl: MOSFETs merge in parallel (w adds, l must be equal), w and l within 1 %, ng is not
    compared, so a device drawn as any number of fingers matches the schematic's total width.
 
+A cell without devices (a row cell: no element in its SPICE subckt) is one Netgen does not compare ("has no
+elements and/or nodes. Not checked."): its verdict is read from Magic's own extraction instead (judge_ext(), the
+.ext file): the ports are the schematic's, and the ties are what the cell's tap policy (kuls.layout.taps) says --
+a cell that ties its bodies has its substrate node on the policy's supply and no node that is not a port (a well
+whose tie lost its contacts is a node of its own); a tapless cell has its substrate and a well on no port.
+
 Netgen exits 0 whatever it finds, so the verdict is read from its report (judge()): "match" only when the text
 after the last "Final result:" is "Circuits match uniquely." and the report has no property error, no port/pin
 error and no mismatch; the JSON report's top cell must agree (no property, net or element errors, same pins).
@@ -96,6 +102,54 @@ def subckt_names(spice: Path) -> List[str]:
     return re.findall(r"^\s*\.subckt\s+(\S+)", Path(spice).read_text(), re.I | re.M)
 
 
+def subckt_body(spice: Path, top: str) -> Tuple[List[str], List[str]]:
+    """(ports, element lines) of one subckt of a SPICE file ('+' continuations joined)."""
+    lines: List[str] = []
+    for raw in Path(spice).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    ports, body, inside = [], [], False
+    for ln in lines:
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].lower() == ".subckt":
+            inside = t[1] == top
+            if inside:
+                ports = t[2:]
+            continue
+        if t[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            body.append(ln)
+    return ports, body
+
+
+def judge_ext(ext: str, ports: List[str], ties) -> List[str]:
+    """Faults of Magic's extraction (.ext text) of a cell without devices against its schematic ports and its
+    tap policy (kuls.layout.taps.Ties)."""
+    got = re.findall(r'^port "([^"]+)"', ext, re.M)
+    nodes = re.findall(r'^node "([^"]+)"\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)', ext, re.M)
+    sub = re.findall(r'^substrate "([^"]+)"', ext, re.M)
+    faults = []
+    if sorted(set(got)) != sorted(set(ports)):
+        faults.append(f"ports {sorted(set(got))} are not the schematic's {sorted(set(ports))}")
+    others = [(n, t) for n, t in nodes if n not in ports]
+    if ties.tapless:
+        if any(s in ports for s in sub):
+            faults.append(f"tapless cell: its substrate is on {sub[0]}")
+        if not any(t == "nw" for _, t in others):
+            faults.append("tapless cell: no well of its own (a well on a supply is a tie)")
+        return faults
+    if sub != [ties.substrate]:
+        faults.append(f"substrate on {sub or 'nothing'}, not {ties.substrate}")
+    for n, t in others:
+        faults.append(f"node {n} ({t}) is on no port: a body or a piece no tie holds")
+    return faults
+
+
 def extract(gds: Path, top: str, run_dir: Path, timeout: int = 600) -> Dict:
     """Magic batch extraction of `top` into run_dir/<top>_magic.spice."""
     out = run_dir / f"{top}_magic.spice"
@@ -146,7 +200,15 @@ def run_lvs_magic(gds: Path, spice: Path, top: str, run_dir: Path) -> Dict:
     except LefError as e:        # e.g. no such cell: Magic will say so too
         pins, unread = [], str(e)
     mag = extract(gds, top, run_dir)
-    if mag["ok"]:
+    ports, elements = subckt_body(spice, top)
+    if mag["ok"] and not elements:      # nothing for Netgen to compare: Magic's own extraction of the ties
+        from kuls.layout.taps import policy
+
+        ext = run_dir / f"{top}.ext"
+        faults = judge_ext(ext.read_text(), ports, policy(top)) if ext.is_file() else [f"Magic wrote no {ext.name}"]
+        ng = {"verdict": "mismatch" if faults else "match", "reasons": faults, "seconds": 0,
+              "note": "no device: not compared by Netgen; ports and ties read from Magic's extraction"}
+    elif mag["ok"]:
         ng = compare(Path(mag["spice"]), spice, top, run_dir)
     else:
         ng = {"verdict": "error", "reasons": ["Magic wrote no netlist of " + top] + mag["errors"], "seconds": 0}
