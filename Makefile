@@ -19,8 +19,13 @@ export PDK   := ihp-sg13g2
 NUM_CORES    ?= 2
 export NUM_CORES
 BUILD        := build
-CELLS        := kuls_tscwls_x1 kuls_tscwls_x2 kuls_wls_x1
+CELLS        := kuls_tscwls_x1 kuls_tscwls_x2 kuls_wls_x1 kuls_tap kuls_fill_x1 kuls_fill_x2
 CELL         ?= kuls_tscwls_x1
+# the row cells (tap, fills: no device, no signal pin) and the level shifters, of whatever CELLS holds: the steps
+# that simulate a shifter's A -> X (pex, bench, vmin, Monte Carlo, drive, compare, indep-bench, and its NLDM
+# characterisation) run on SHIFTERS only; a row cell's Liberty comes from its extraction's DC operating point
+ROW_CELLS     = $(filter kuls_tap kuls_fill_x%,$(CELLS))
+SHIFTERS      = $(filter-out $(ROW_CELLS),$(CELLS))
 PY           := $(BUILD)/venv/bin/python
 PYH          := $(BUILD)/venv-hdl21/bin/python
 KPEX         := $(BUILD)/venv-kpex/bin/kpex
@@ -57,9 +62,10 @@ reads1     = $(filter-out $1,$(wildcard $(shell sed -nE \
                's|.*"(kuls_[a-z0-9_]+)"[[:space:]]*/[[:space:]]*"([A-Za-z0-9_.]+)".*|cells/\1/\2|p; \
                 s|.*"(kuls_[a-z0-9_]+)/([A-Za-z0-9_.]+)".*|cells/\1/\2|p' $1 2>/dev/null)))
 reads      = $(sort $(foreach f,$(call reads1,$1),$f $(call reads1,$f)))
-# every file `make library` makes for one cell
-views_of   = $(call cdl,$1) $(call spice,$1) $(call gds,$1) $(call layout_js,$1) $(call lef,$1) $(call pexnet,$1) \
-             $(call bench_js,$1) $(call bench_rec,$1) $(call char_js,$1) $(call char_lib,$1) $(call lib,$1) \
+# every file `make library` makes for one cell (a row cell: no extraction, no bench)
+views_of   = $(call cdl,$1) $(call spice,$1) $(call gds,$1) $(call layout_js,$1) $(call lef,$1) \
+             $(if $(filter $1,$(ROW_CELLS)),,$(call pexnet,$1) $(call bench_js,$1) $(call bench_rec,$1)) \
+             $(call char_js,$1) $(call char_lib,$1) $(call lib,$1) \
              $(call verilog,$1) $(call datasheet,$1) $(call pinacc_js,$1) $(call report_md,$1)
 # for scripts and tests: `make -s print-VAR`
 print-%:
@@ -70,6 +76,11 @@ all: library
 
 include mk/*.mk
 
-# the per-cell rules each mk/*.mk defines (define <x>_rules ... endef), made for every cell of CELLS
-CELL_RULES := netlist_rules layout_rules lef_rules pex_rules views_rules report_rules
+# the per-cell rules each mk/*.mk defines (define <x>_rules ... endef): the common ones for every cell of CELLS,
+# the shifters' and the row cells' own for theirs
+CELL_RULES     := netlist_rules layout_rules lef_rules
+SHIFTER_RULES  := pex_rules views_rules report_rules
+ROW_CELL_RULES := row_views_rules row_report_rules
 $(foreach c,$(CELLS),$(foreach r,$(CELL_RULES),$(eval $(call $r,$c))))
+$(foreach c,$(SHIFTERS),$(foreach r,$(SHIFTER_RULES),$(eval $(call $r,$c))))
+$(foreach c,$(ROW_CELLS),$(foreach r,$(ROW_CELL_RULES),$(eval $(call $r,$c))))

@@ -1,9 +1,17 @@
-# Abutment array mixing every shifter (kuls/layout/array.py build_mixed): each beside each other in both orders,
-# in R0/MY and MX/R180 rows, with kit cells around; kit DRC (full deck, --no_density) must be clean.
-#   make drc-mixed   -> $(BUILD)/arrays/kuls_shifters_arr_mixed.gds, $(BUILD)/results/drc_kuls_shifters_arr_mixed.json
-SHIFTERS := $(filter kuls_tscwls_% kuls_wls_% kuls_cls_%,$(CELLS))
+# Abutment arrays (kuls/layout/array.py), kit DRC (full deck, --no_density) clean on each:
+#   every shifter beside every other in both orders, R0/MY and MX/R180 rows, kit cells around (build_mixed)
+#     -> $(BUILD)/arrays/kuls_shifters_arr_mixed.gds, $(BUILD)/results/drc_kuls_shifters_arr_mixed.json
+#   every cell beside every other, row cells too, directly and with each fill between, in the same rows with kit
+#   cells around (build_row_mixed; when CELLS holds a fill)
+#     -> $(BUILD)/arrays/kuls_row_arr_mixed.gds, $(BUILD)/results/drc_kuls_row_arr_mixed.json
 .PHONY: drc-mixed
 drc-mixed: cells
-	$(PY) -m kuls.layout.array --mixed $(SHIFTERS) --out-dir $(BUILD)/arrays
-	$(PY) -m kuls.signoff.drc --gds $(BUILD)/arrays/kuls_shifters_arr_mixed.gds --top kuls_shifters_arr_mixed \
-	  --run-dir $(BUILD)/arrays/drc_mixed
+	@rc=0; \
+	$(PY) -m kuls.layout.array --mixed $(SHIFTERS) --out-dir $(BUILD)/arrays && \
+	  $(PY) -m kuls.signoff.drc --gds $(BUILD)/arrays/kuls_shifters_arr_mixed.gds --top kuls_shifters_arr_mixed \
+	    --run-dir $(BUILD)/arrays/drc_mixed || rc=1; \
+	if [ -n "$(filter kuls_fill_x%,$(ROW_CELLS))" ]; then \
+	  $(PY) -m kuls.layout.array --row-mixed $(CELLS) --out-dir $(BUILD)/arrays && \
+	  $(PY) -m kuls.signoff.drc --gds $(BUILD)/arrays/kuls_row_arr_mixed.gds --top kuls_row_arr_mixed \
+	    --run-dir $(BUILD)/arrays/drc_row_mixed || rc=1; \
+	fi; exit $$rc

@@ -25,7 +25,8 @@ release: setup
 
 .PHONY: report
 # the committed short report of each cell (reports/<cell>.md): figures against targets (docs/targets.yaml on the
-# committed results), sizes beside kit cells, bench figures, Monte Carlo, pin access
+# committed results), sizes beside kit cells, bench figures, Monte Carlo, pin access; a row cell's: its size and
+# area and its leakage beside the kit's fills
 KIT_LEF    := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 REPORT_SRC := kuls/flow/report.py kuls/flow/targets.py docs/targets.yaml $(wildcard $(KIT_LEF))
 
@@ -34,6 +35,12 @@ report: $(foreach c,$(CELLS),$(call report_md,$c))
 define report_rules
 $(call report_md,$1): $(call lef,$1) $(call bench_js,$1) $(call bench_rec,$1) $(call vmin_rec,$1) \
     $(wildcard $(REPORT_RESULTS)/mc_$1_*.json) $(call pinacc_js,$1) $(REPORT_SRC) | $(SETUP_MAIN)
+	$(PY) -m kuls.flow.report $1
+endef
+
+# a row cell's report: its size and area beside the kit's fills, its Liberty leakage beside theirs
+define row_report_rules
+$(call report_md,$1): $(call lef,$1) $(call lib,$1) $(wildcard $(KIT_LIB)) $(REPORT_SRC) | $(SETUP_MAIN)
 	$(PY) -m kuls.flow.report $1
 endef
 

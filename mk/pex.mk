@@ -1,4 +1,5 @@
-# Parasitic extraction and the paper's bench on the extracted netlist (kuls/signoff/pex.py, kuls/char/bench.py).
+# Parasitic extraction and the paper's bench on the extracted netlist (kuls/signoff/pex.py, kuls/char/bench.py),
+# of the level shifters (SHIFTERS: a row cell has no A -> X to simulate).
 #   make pex    klayout-pex 2.5D ($(PEX_MODE)) of build/<cell>/<cell>.gds against cells/<cell>/<cell>.cdl
 #               -> build/<cell>/pex/<cell>.pex.spice (+ pex_report.json); fails on missing devices/ports or LVS
 #               (a file target: remade when the GDS, the CDL, kuls/signoff/pex.py or the pinned kpex is newer)
@@ -33,9 +34,9 @@ MC_CI_SEED    ?= 1
 
 BENCH_SRC := kuls/char/bench.py kuls/char/spice.py
 
-pex: $(foreach c,$(CELLS),$(call pexnet,$c))
+pex: $(foreach c,$(SHIFTERS),$(call pexnet,$c))
 
-bench: $(foreach c,$(CELLS),$(call bench_js,$c) $(call bench_rec,$c))
+bench: $(foreach c,$(SHIFTERS),$(call bench_js,$c) $(call bench_rec,$c))
 
 # the vmin record is a committed input of the Liberty (its input_voltage_range): measured here only when a cell
 # has none, from the extracted netlist; `make vmin` re-measures it
@@ -57,32 +58,32 @@ endef
 
 # CI's bench: the same runs, compared with the committed records (kuls.char.bench --check), which it never writes
 bench-check:
-	@rc=0; for c in $(CELLS); do \
+	@rc=0; for c in $(SHIFTERS); do \
 	  $(PY) -m kuls.char.bench --cell $$c --netlist $(BUILD)/$$c/pex/$$c.pex.spice --kind pex \
 	    --corners $(BENCH_CORNERS) --build $(BUILD) --check $(REPORT_RESULTS) || rc=1; \
 	done; exit $$rc
 
 mc:
-	@for c in $(CELLS); do for k in $(MC_CASE); do \
+	@for c in $(SHIFTERS); do for k in $(MC_CASE); do \
 	  $(PY) -m kuls.char.mc --cell $$c --netlist $(BUILD)/$$c/pex/$$c.pex.spice --case $$k \
 	    $(if $(MC_RUNS),--runs $(MC_RUNS)) --seed $(MC_SEED) --jobs $(NUM_CORES) --build $(BUILD) \
 	    --report $(REPORT_RESULTS) || exit 1; \
 	done; done
 
 mc-ci:
-	@rc=0; for c in $(CELLS); do \
+	@rc=0; for c in $(SHIFTERS); do \
 	  $(PY) -m kuls.char.mc --cell $$c --netlist $(BUILD)/$$c/pex/$$c.pex.spice --case tt_0p30 \
 	    --runs $(MC_CI_RUNS) --seed $(MC_CI_SEED) --jobs $(NUM_CORES) --build $(BUILD) --gate || rc=1; \
 	done; exit $$rc
 
 vmin:
-	@for c in $(CELLS); do \
+	@for c in $(SHIFTERS); do \
 	  $(PY) -m kuls.char.vmin --cell $$c --netlist $(BUILD)/$$c/pex/$$c.pex.spice --kind pex \
 	    --jobs $(NUM_CORES) --build $(BUILD) --report $(REPORT_RESULTS) || exit 1; \
 	done
 
 vmin-check:
-	@rc=0; for c in $(CELLS); do \
+	@rc=0; for c in $(SHIFTERS); do \
 	  $(PY) -m kuls.char.vmin --cell $$c --netlist $(BUILD)/$$c/pex/$$c.pex.spice --kind pex \
 	    --jobs $(NUM_CORES) --build $(BUILD) --check $(REPORT_RESULTS)/vmin_$$c.json || rc=1; \
 	done; exit $$rc

@@ -1,9 +1,12 @@
 # Liberty / Verilog / datasheet views and their checks (kuls/char/liberty_char.py, kuls/views/{liberty,verilog,
 # datasheet}.py, kuls/signoff/{viewcheck,indep}.py).
-#   make char       characterise (ngspice, mos_tt 27 C, VDD 1.2 V, VDDL 0.4 V, $(NUM_CORES) runs at a time) the
+#   make char       a shifter: characterise (ngspice, mos_tt 27 C, VDD 1.2 V, VDDL 0.4 V, $(NUM_CORES) runs at a time) the
 #                   extracted netlist $(BUILD)/<cell>/pex/<cell>.pex.spice (the schematic cells/<cell>/<cell>.spice
 #                   if there is none) -> $(BUILD)/<cell>/char/typ/char.json + the Liberty file beside it; reads the
-#                   LEF (area) and the committed reports/results/vmin_<cell>.json (input_voltage_range)
+#                   LEF (area) and the committed reports/results/vmin_<cell>.json (input_voltage_range);
+#                   a row cell (kuls/char/row_char.py): its GDS extracted with the kit's LVS deck files
+#                   (kuls.signoff.ties), the extraction's DC operating point in ngspice at the same corner
+#                   (leakage per pg pin) and the LEF's area -> the same two files
 #   make views      from those results write the committed views: cells/<cell>/<cell>_typ_1p20V_0p40V_27C.lib,
 #                   cells/<cell>/<cell>.v (from that Liberty), cells/<cell>/datasheet.md (Liberty + bench results
 #                   $(BUILD)/results/bench_<cell>_<corner>.json + LEF size)
@@ -19,6 +22,9 @@
 .PHONY: char views viewcheck indep
 
 CHAR_SRC      := kuls/char/liberty_char.py kuls/char/spice.py kuls/views/liberty.py
+ROW_CHAR_SRC  := kuls/char/row_char.py kuls/char/spice.py kuls/signoff/ties.py kuls/layout/taps.py kuls/views/liberty.py
+# the kit's own fills, beside which a row cell's datasheet puts its area and leakage
+KIT_LIB       := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 DATASHEET_SRC := kuls/views/datasheet.py kuls/views/liberty.py kuls/signoff/viewcheck.py kuls/layout/cdl.py \
                  $(CIRCUITS_SRC)
 
@@ -38,6 +44,21 @@ $(call verilog,$1): $(call lib,$1) kuls/views/verilog.py kuls/views/liberty.py |
 	$(PY) -m kuls.views.verilog --lib $(call lib,$1) --out $$@
 
 $(call datasheet,$1): $(call lib,$1) $(call lef,$1) $(call cdl,$1) $(call bench_js,$1) $(DATASHEET_SRC) \
+    | $(SETUP_MAIN)
+	$(PY) -m kuls.views.datasheet --cell $1 --results $(BUILD)/results --out $$@
+endef
+
+define row_views_rules
+$(call char_js,$1) $(call char_lib,$1) &: $(call gds,$1) $(call cdl,$1) $(call lef,$1) $(ROW_CHAR_SRC) | $(SETUP_MAIN)
+	$(PY) -m kuls.char.row_char --cell $1 --gds $(call gds,$1) --out $(call char_dir,$1)
+
+$(call lib,$1): $(call char_js,$1) kuls/views/liberty.py | $(SETUP_MAIN)
+	$(PY) -m kuls.views.liberty --json $(call char_js,$1) --out-dir $$(@D)
+
+$(call verilog,$1): $(call lib,$1) kuls/views/verilog.py kuls/views/liberty.py | $(SETUP_MAIN)
+	$(PY) -m kuls.views.verilog --lib $(call lib,$1) --out $$@
+
+$(call datasheet,$1): $(call lib,$1) $(call lef,$1) $(call cdl,$1) $(wildcard $(KIT_LEF) $(KIT_LIB)) $(DATASHEET_SRC) \
     | $(SETUP_MAIN)
 	$(PY) -m kuls.views.datasheet --cell $1 --results $(BUILD)/results --out $$@
 endef

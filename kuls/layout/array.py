@@ -12,6 +12,10 @@ Arrays (names: <cell>_arr_stack, <cell>_arr_single):
           and kit cells left and right;
 - mixed (kuls_shifters_arr_mixed, `--mixed CELL...`): every shifter beside every other in both orders, R0/MY
           and MX/R180 rows (build_mixed), kit cells around as in stack.
+- row mixed (kuls_row_arr_mixed, `--row-mixed CELL...`, build_row_mixed): every cell (shifters, the tap, the
+          fills) beside every other in both orders, in three pairs of rows: abutted directly, with kuls_fill_x1
+          between each two, with kuls_fill_x2 between each two; each pair an R0/MY row and an MX/R180 row, kit
+          cells around as in stack.
 
     python -m kuls.layout.array --cell kuls_tscwls_x1 [--gds build/<cell>/<cell>.gds] [--out-dir build/<cell>]
 """
@@ -72,6 +76,28 @@ def build_mixed(gds: dict, out_dir: Path, name: str = "kuls_shifters_arr_mixed")
     seq = pair_walk(list(gds))
     rows = [[(c, "R0" if i % 2 == 0 else "MY") for i, c in enumerate(seq)],
             [(c, "MX" if i % 2 == 0 else "R180") for i, c in enumerate(seq[::-1])]]
+    return _array(name, gds, rows, out_dir)
+
+
+FILLS = ("kuls_fill_x1", "kuls_fill_x2")
+
+
+def build_row_mixed(gds: dict, out_dir: Path, name: str = "kuls_row_arr_mixed") -> Tuple[str, Path]:
+    """Every cell of `gds` beside every other (the pair walk), abutted and with each fill of FILLS (which `gds`
+    must hold) between each two; R0/MY and MX/R180 rows of each (module doc)."""
+    missing = [f for f in FILLS if f not in gds]
+    if missing:
+        raise RuntimeError(f"the row array needs the fills {missing}")
+    seq = pair_walk(list(gds))
+    rows = []
+    for fill in (None,) + FILLS:
+        slots = []
+        for i, c in enumerate(seq):
+            if fill and i:
+                slots.append(fill)
+            slots.append(c)
+        rows.append([(c, "R0" if i % 2 == 0 else "MY") for i, c in enumerate(slots)])
+        rows.append([(c, "MX" if i % 2 == 0 else "R180") for i, c in enumerate(slots[::-1])])
     return _array(name, gds, rows, out_dir)
 
 
@@ -183,7 +209,14 @@ def main(argv=None) -> int:
     ap.add_argument("--out-dir", default=None)
     ap.add_argument("--mixed", nargs="+", metavar="CELL", help="instead: the mixed array of these cells "
                     "(GDS from build/<cell>/<cell>.gds)")
+    ap.add_argument("--row-mixed", nargs="+", metavar="CELL", help="instead: the row array of these cells, the "
+                    "fills among them (GDS from build/<cell>/<cell>.gds)")
     a = ap.parse_args(argv)
+    if a.row_mixed:
+        out_dir = Path(a.out_dir) if a.out_dir else REPO / "build" / "arrays"
+        name, path = build_row_mixed({c: REPO / "build" / c / f"{c}.gds" for c in a.row_mixed}, out_dir)
+        print(f"{path} (top {name})")
+        return 0
     if a.mixed:
         out_dir = Path(a.out_dir) if a.out_dir else REPO / "build" / "arrays"
         name, path = build_mixed({c: REPO / "build" / c / f"{c}.gds" for c in a.mixed}, out_dir)

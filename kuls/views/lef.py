@@ -1,7 +1,9 @@
 """LEF view of a cell, written from its GDS (klayout.db).
 
 What the LEF holds, all read from the GDS:
-- MACRO <cell> CLASS CORE, ORIGIN 0 0, FOREIGN, SIZE from the PR boundary (189/4), SYMMETRY X Y, SITE kuls_dh.
+- MACRO <cell> CLASS CORE (the tap: CORE WELLTAP, a fill: CORE SPACER, by the cell's family in
+  docs/catalogue.yaml; the kit's fills are CORE SPACER, and it has no tap cell: WELLTAP is the LEF class of one),
+  ORIGIN 0 0, FOREIGN, SIZE from the PR boundary (189/4), SYMMETRY X Y, SITE kuls_dh.
   The SITE itself (0.48 BY 7.56, CLASS CORE, SYMMETRY X Y) is declared once, at the head of the same file, so
   that OpenROAD reads it together with the macro (ORFS: ADDITIONAL_LEFS + ADDITIONAL_SITES = kuls_dh).
 - PINs from the pin-purpose shapes (<layer>/2) that carry a label (<layer>/25 or <layer>/2 text); every pin shape
@@ -33,6 +35,8 @@ SITE_H_UM = 7.56
 
 # pin names the frame treats as supplies (USE and SHAPE); every other labelled pin is a signal
 POWER_PINS = {"VDD": ("POWER", "ABUTMENT"), "VSS": ("GROUND", "ABUTMENT"), "VDDL": ("POWER", None)}
+# the MACRO CLASS of a catalogue family's cells (every other family: CORE)
+FAMILY_CLASS = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 # output pin names of the library (drive side); other signal pins are inputs
 OUTPUT_PINS = {"X", "Y", "Z", "Q", "QN"}
 
@@ -105,6 +109,15 @@ class Macro:
     dbu: float
     pins: list[Pin] = field(default_factory=list)
     obs: dict[str, list[tuple[int, int, int, int]]] = field(default_factory=dict)
+    klass: str = "CORE"
+
+
+def macro_class(cell: str) -> str:
+    """CLASS of the cell's MACRO, from its family in docs/catalogue.yaml (a cell not listed there: CORE)."""
+    from kuls.flow import catalogue  # noqa: PLC0415 (yaml: loaded only when a LEF is written)
+
+    fam = {c["name"]: c["family"] for c in catalogue.load()["cells"]}.get(cell)
+    return FAMILY_CLASS.get(fam, "CORE")
 
 
 class LefError(Exception):
@@ -286,7 +299,7 @@ def extract(gds: Path, cell: str, directions: dict[str, str] | None = None) -> M
     if abs(ly.dbu - 0.001) > 1e-12:
         raise LefError(f"database unit {ly.dbu} um; the kit uses 0.001")
     w, h = boundary(ly, c, L)
-    macro = Macro(cell, w, h, ly.dbu)
+    macro = Macro(cell, w, h, ly.dbu, klass=macro_class(cell))
 
     # labels per metal layer -> pin name -> points
     found: dict[str, dict[str, list[tuple[int, int]]]] = {}
@@ -386,7 +399,7 @@ def format_lef(macro: Macro, with_site: bool = True) -> str:
          "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
     if with_site:
         o += [site_text()]
-    o += [f"MACRO {macro.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {macro.name} 0 0 ;",
+    o += [f"MACRO {macro.name}", f"  CLASS {macro.klass} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {macro.name} 0 0 ;",
           f"  SIZE {um(macro.width, d)} BY {um(macro.height, d)} ;", "  SYMMETRY X Y ;", f"  SITE {SITE_NAME} ;"]
     for p in sorted(macro.pins, key=lambda p: (PIN_ORDER.get(p.use, 3), p.name)):
         o += [f"  PIN {p.name}", f"    DIRECTION {p.direction} ;", f"    USE {p.use} ;"]

@@ -1,4 +1,5 @@
-"""Liberty view of a two-supply level shifter: writer (from the characteriser's JSON) and a small reader.
+"""Liberty view of a two-supply level shifter (and of a row cell): writer (from the characteriser's JSON) and a
+small reader.
 
 Writer: `write_liberty(data) -> str`, deterministic (no date, fixed number format), from the dict that
 kuls.char.liberty_char writes (build/<cell>/char/<corner>/char.json). What the file holds:
@@ -18,6 +19,13 @@ kuls.char.liberty_char writes (build/<cell>/char/<corner>/char.json). What the f
   timing() positive_unate combinational with cell_rise/cell_fall/rise_transition/fall_transition,
   internal_power() with related_pg_pin VDD and one with related_pg_pin VDDL (energy per output edge, fJ, the
   load's C*VDD^2 removed from the VDD rise entry).
+
+A row cell (the tap, a fill: data["kind"] == "row", kuls.char.row_char) gets write_row_liberty's file instead:
+the same header (units, voltage_map, operating_conditions) without tables or thresholds, and a cell with area,
+cell_footprint, dont_touch and dont_use, is_filler_cell and is_tap_cell (the kit's fills: is_filler_cell; its
+sg13g2_io_dummy.lib states is_tap_cell beside it), the pg_pins, cell_leakage_power (as the kit's fills state it)
+and one leakage_power per supply pg pin (related_pg_pin, no `when`: no input), from the extraction's DC
+operating point.
 
 Reader: `parse(text) -> Group` (groups, simple and complex attributes, comments, line continuations) and helpers
 `find_cell`, `table(group) -> (index_1, index_2, values)` used by the Verilog/datasheet writers and viewcheck.
@@ -106,8 +114,71 @@ def _table(name: str, template: str, idx1, idx2, rows, ind: str) -> list[str]:
             + [f"{ind}}}"])
 
 
+def _header(lib: str, opc: str, vdd: float, vddl: float, temp: float) -> list[str]:
+    """library( ... up to and with default_operating_conditions: units, nominal conditions, voltage_map (a row
+    cell's; the shifter's writer states the same lines between its thresholds' and tables')."""
+    return [f"library ({lib}) {{",
+            "  delay_model : table_lookup;",
+            f'  time_unit : "{TIME_UNIT}";',
+            '  voltage_unit : "1V";',
+            '  current_unit : "1uA";',
+            '  pulling_resistance_unit : "1kohm";',
+            '  leakage_power_unit : "1nW";',
+            "  capacitive_load_unit (1, ff);",
+            "  nom_process : 1;",
+            f"  nom_temperature : {fmt(temp)};",
+            f"  nom_voltage : {fmt(vdd)};",
+            f"  voltage_map (VDD, {fmt(vdd)});",
+            f"  voltage_map (VDDL, {fmt(vddl)});",
+            "  voltage_map (VSS, 0);",
+            f"  operating_conditions ({opc}) {{",
+            "    process : 1;",
+            f"    temperature : {fmt(temp)};",
+            f"    voltage : {fmt(vdd)};",
+            "    tree_type : balanced_tree;",
+            "  }",
+            f"  default_operating_conditions : {opc};"]
+
+
+def _pg_pins(ind: str) -> list[str]:
+    return [f"{ind}pg_pin (VDD) {{", f"{ind}  voltage_name : VDD;", f"{ind}  pg_type : primary_power;",
+            f"{ind}  std_cell_main_rail : true;", f"{ind}}}",
+            f"{ind}pg_pin (VDDL) {{", f"{ind}  voltage_name : VDDL;", f"{ind}  pg_type : primary_power;", f"{ind}}}",
+            f"{ind}pg_pin (VSS) {{", f"{ind}  voltage_name : VSS;", f"{ind}  pg_type : primary_ground;", f"{ind}}}"]
+
+
+def write_row_liberty(data: dict) -> str:
+    """Liberty text of a row cell (module doc) from kuls.char.row_char's result dict."""
+    cell = data["cell"]
+    vdd, vddl, temp = float(data["vdd"]), float(data["vddl"]), float(data["temp"])
+    lib = library_name(cell, data["corner"], vdd, vddl, temp)
+    leak = data["leakage_nw"]
+    what = "double-height tap" if data["is_tap_cell"] else "double-height fill"
+    L = [f"/* {lib}: {cell}, {what} of the KULS library (IHP SG13G2): supply pins only.",
+         f"   Leakage: DC operating point (ngspice, {data['process']} {fmt(temp)} C, VDD {fmt(vdd)} V, VDDL {fmt(vddl)} V)",
+         f"   of the {data['netlist_kind']} netlist {data['netlist_name']} (kuls.char.row_char).",
+         "   Written by kuls.views.liberty; do not edit. */"]
+    L += _header(lib, lib[len(cell) + 1:], vdd, vddl, temp)
+    L += [f"  cell ({cell}) {{",
+          f"    area : {fmt(float(data['area_um2']))};",
+          f'    cell_footprint : "{data["footprint"]}";',
+          "    dont_touch : true;",
+          "    dont_use : true;",
+          f"    is_filler_cell : {'true' if data['is_filler_cell'] else 'false'};",
+          f"    is_tap_cell : {'true' if data['is_tap_cell'] else 'false'};",
+          f"    cell_leakage_power : {fmt(sum(float(v) for v in leak.values()))};"]
+    L += _pg_pins("    ")
+    for pg in ("VDD", "VDDL"):
+        L += ["    leakage_power () {", f"      value : {fmt(float(leak[pg]))};", f"      related_pg_pin : {pg};",
+              "    }"]
+    L += ["  }", "}"]
+    return "\n".join(L) + "\n"
+
+
 def write_liberty(data: dict) -> str:
     """Liberty text for one cell at one corner from the characteriser's result dict (see module doc)."""
+    if data.get("kind") == "row":
+        return write_row_liberty(data)
     cell = data["cell"]
     vdd, vddl, temp = float(data["vdd"]), float(data["vddl"]), float(data["temp"])
     lib = library_name(cell, data["corner"], vdd, vddl, temp)

@@ -1,4 +1,5 @@
-"""Verilog view of a level shifter, written from its Liberty file only (so it can be regenerated and compared).
+"""Verilog view of a level shifter (or a row cell), written from its Liberty file only (so it can be regenerated and
+compared).
 
 - Functional model: `buf (X, A);` (X follows A; the cell is non-inverting).
 - Power pins VDD, VDDL, VSS are `inout` ports only when `USE_POWER_PINS` is defined (power-aware netlists,
@@ -12,6 +13,9 @@
             (10 ns full edges, 100 fF),
       max = the largest entry of the table.
   Times are rounded to 1 ps.
+- A row cell (its Liberty cell is_filler_cell or is_tap_cell, and has no pin): a module with the power pins as
+  its only ports (under `USE_POWER_PINS`, none without it), no function and an empty specify block, as the kit
+  writes its fills (`module sg13g2_fill_1 (); ... specify endspecify`).
 
     python -m kuls.views.verilog --lib cells/<cell>/<lib>.lib --out cells/<cell>/<cell>.v
 """
@@ -41,11 +45,40 @@ def _mtm(t: tuple[float, float, float]) -> str:
     return ":".join(str(int(round(v * 1000.0))) for v in t)
 
 
+def write_row_verilog(c: liberty.Group, lib_name: str) -> str:
+    """A row cell's model: power pins only, no function, an empty specify block (module doc)."""
+    cell = c.args[0]
+    if c.groups("pin"):
+        raise ValueError(f"{cell}: a row cell's Liberty with signal pins {[g.args[0] for g in c.groups('pin')]}")
+    what = "double-height tap" if c.attr("is_tap_cell") == "true" else "double-height fill"
+    return "\n".join([
+        f"// {cell}: {what} of the KULS library (IHP SG13G2): supply pins only, no function.",
+        f"// Written by kuls.views.verilog from {lib_name}; do not edit.",
+        "// Power pins are ports only with `define USE_POWER_PINS.",
+        "`timescale 1ps/1ps",
+        "`celldefine",
+        f"module {cell} (",
+        "`ifdef USE_POWER_PINS",
+        "    inout VDD,",
+        "    inout VDDL,",
+        "    inout VSS",
+        "`endif",
+        ");",
+        "  specify",
+        "  endspecify",
+        "endmodule",
+        "`endcelldefine",
+        "",
+    ])
+
+
 def write_verilog(lib_text: str, lib_name: str, cell: str | None = None) -> str:
     lib = liberty.parse(lib_text)
     if lib.attr("time_unit") != "1ns":
         raise ValueError(f"time_unit {lib.attr('time_unit')!r}: this writer expects 1ns")
     c = liberty.find_cell(lib, cell)
+    if "true" in (c.attr("is_filler_cell"), c.attr("is_tap_cell")):
+        return write_row_verilog(c, lib_name)
     cell = c.args[0]
     if c.group("pin", "X").attr("function") != "A":
         raise ValueError(f"{cell}: X is not a buffer of A in the Liberty file; this writer only knows X = A")
