@@ -10,7 +10,11 @@ both. So this module imports nothing from kuls.views and reads every figure its 
   Activ = Activ - GatPoly), not by KLayout's LayoutToNetlist the writer uses;
 - the schematic: DIRECTION from the CDL's `*.PININFO` (written from the Hdl21 port directions: I, O, B), USE from
   the devices: a net that is the body of an NMOS is GROUND, of a PMOS POWER, any other port on a transistor
-  SIGNAL (tests/test_lef.py holds this reading against the kit's own CDL and LEF, cell by cell).
+  SIGNAL (tests/test_lef.py holds this reading against the kit's own CDL and LEF, cell by cell). A port on no
+  transistor (a row cell: the tap, a fill) takes its USE from the cell's committed Liberty files beside the CDL
+  (<cell>_*.lib, read here with a regex of its own): a pg_pin of pg_type primary_power / backup_power is POWER,
+  primary_ground / backup_ground GROUND; every such file must agree, and a port none of them declares stays
+  unread (a finding).
 
 Checks (each returns findings; none = pass):
 - pins_vs_schematic: every LEF pin has the DIRECTION and USE the schematic gives it, and the same pin set;
@@ -153,17 +157,49 @@ def schematic_pins(cdl: Path, cell: str) -> dict[str, dict]:
     return out
 
 
+PG_USE = {"primary_power": "POWER", "backup_power": "POWER", "primary_ground": "GROUND",
+          "backup_ground": "GROUND"}
+
+
+def liberty_pg_use(folder: Path, cell: str) -> tuple[dict[str, str], list[str]]:
+    """({pg pin: USE}, findings) from every committed Liberty file of the cell in `folder`."""
+    uses: dict[str, str] = {}
+    probs = []
+    files = sorted(Path(folder).glob(f"{cell}_*.lib"))
+    for f in files:
+        text = re.sub(r"/\*.*?\*/", " ", f.read_text(), flags=re.S)
+        m = re.search(r"\bcell\s*\(\s*\"?" + re.escape(cell) + r"\"?\s*\)\s*\{", text)
+        if not m:
+            probs.append(f"{f.name}: no cell ({cell})")
+            continue
+        for name, body in re.findall(r"\bpg_pin\s*\(\s*\"?(\w+)\"?\s*\)\s*\{([^{}]*)\}", text[m.end():]):
+            t = re.search(r"pg_type\s*:\s*\"?(\w+)\"?\s*;", body)
+            use = PG_USE.get(t.group(1)) if t else None
+            if use is None:
+                probs.append(f"{f.name}: pg_pin {name} has no power/ground pg_type")
+            elif uses.setdefault(name, use) != use:
+                probs.append(f"{f.name}: pg_pin {name} is {use}, another file of {cell} says {uses[name]}")
+    return uses, probs
+
+
 def pins_vs_schematic(lef_text: str, cell: str, cdl: Path) -> list[str]:
     lp = lef_pin_attrs(lef_text, cell)
     sp = schematic_pins(cdl, cell)
     probs = []
+    if any(v["USE"] is None for v in sp.values()):      # ports on no transistor: the Liberty's pg_pins say
+        lib_use, lib_probs = liberty_pg_use(Path(cdl).parent, cell)
+        probs += lib_probs
+        for n, v in sp.items():
+            if v["USE"] is None and n in lib_use:
+                v["USE"] = lib_use[n]
     if set(lp) != set(sp):
         probs.append(f"LEF pins {sorted(lp)} differ from the schematic ports {sorted(sp)}")
     for name in sorted(set(lp) & set(sp)):
         if sp[name]["DIRECTION"] is None:
             probs.append(f"pin {name}: the schematic's PININFO gives no direction")
         if sp[name]["USE"] is None:
-            probs.append(f"pin {name}: on no transistor of the schematic, its USE cannot be read")
+            probs.append(f"pin {name}: on no transistor of the schematic and no pg_pin of its Liberty, its USE cannot "
+                         "be read")
         for key in ("DIRECTION", "USE"):
             if sp[name][key] is not None and lp[name][key] != sp[name][key]:
                 probs.append(f"pin {name}: {key} {lp[name][key]} in the LEF, {sp[name][key]} by the schematic")

@@ -16,6 +16,12 @@ phase on the 5 nm grid is tried and the minimum is reported (information; the ga
     python -m kuls.signoff.pinaccess --lef cells/<c>/<c>.lef --cell <c> [--json build/results/pinaccess_<c>.json]
 Exit 1 if any signal pin has fewer than 2 access points; with --openroad also if OpenROAD's pin access (FlexPA)
 did not run, finds fewer than 2 on-grid points, or finds other on-grid points than the script.
+
+A row cell (MACRO CLASS CORE SPACER or CORE WELLTAP: the tap, a fill) has no signal pin to reach; it passes when
+it leaves the router every track through it: no Metal2 or Via1 in its LEF (PORT or OBS), so that each Metal2
+track of the frame grid crossing the cell is free over its whole height (counted in the JSON), and OpenROAD
+reads the LEF and places two instances of it (its FlexPA run then has no pin to report). A cell of any other
+class without a signal pin fails.
 """
 from __future__ import annotations
 
@@ -106,6 +112,18 @@ class Cell:
         self.use = {n: p["use"] for n, p in m.pins.items()}
         self.obs = {lay: [nm(r) for r in rs] for lay, rs in m.obs.items()}
         self.R = R or rules()
+        mm = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$.*?^\s*CLASS\s+([^;]+);", lef_text, re.S | re.M)
+        self.klass = " ".join(mm.group(1).split()) if mm else None
+
+    def row_cell(self) -> bool:
+        return self.klass in ("CORE SPACER", "CORE WELLTAP")
+
+    def track_blockers(self) -> list[str]:
+        """Metal2 / Via1 shapes of the LEF (PORT or OBS): each blocks a router's Metal2 track through the cell."""
+        out = [f"OBS {lay} {r}" for lay in ("Metal2", "Via1") for r in self.obs.get(lay, [])]
+        out += [f"pin {n} {lay} {r}" for n, lays in self.pins.items() for lay in ("Metal2", "Via1")
+                for r in lays.get(lay, [])]
+        return out
 
     def signal_pins(self) -> list[str]:
         return sorted(n for n, u in self.use.items() if u in (None, "SIGNAL", "CLOCK", "ANALOG"))
@@ -242,7 +260,8 @@ def openroad_check(lef_path: Path, cell: str, pins: list[str], w: int, h: int, w
     kit = plat_lef if (plat_lef / "sg13g2_tech.lef").exists() else lefw.pdk_root() / "libs.ref/sg13g2_stdcell/lef"
     lefs = [str(kit / "sg13g2_tech.lef"), str(kit / "sg13g2_stdcell.lef"), str(Path(lef_path).resolve())]
     conns = ", ".join(f".{p}(n_{p})" for p in pins)
-    (workdir / "top.v").write_text("module top ();\n  wire " + ", ".join(f"n_{p}" for p in pins) + ";\n"
+    wires = ("  wire " + ", ".join(f"n_{p}" for p in pins) + ";\n") if pins else ""
+    (workdir / "top.v").write_text("module top ();\n" + wires +
                                   f"  {cell} u0 ({conns});\n  {cell} u1 ({conns});\nendmodule\n")
     (workdir / "pa.py").write_text(_OR_SCRIPT)
     step = 3360
@@ -308,9 +327,17 @@ def analyse(lef_text: str, cell: str, need: int = 2, sweep: bool = True, R: dict
         res["orfs_grid"] = og
     ok_all = True
     sig = c.signal_pins()
-    if not sig:
+    if not sig and c.row_cell():
+        blockers = c.track_blockers()
+        p, o = FRAME_GRID["m2_x_pitch"], FRAME_GRID["m2_x_offset"]
+        res["row_cell"] = {"class": c.klass, "metal2_tracks": len(range(-(-(0 - o) // p), (c.w - o) // p + 1)),
+                           "blockers": blockers}
+        if blockers:
+            ok_all = False
+            res["error"] = f"row cell ({c.klass}) blocks Metal2 tracks: {blockers[:5]}"
+    elif not sig:
         ok_all = False
-        res["error"] = "no signal pin in the LEF"
+        res["error"] = f"no signal pin in the LEF, and CLASS {c.klass} is no row cell's (CORE SPACER / CORE WELLTAP)"
     for p in sig:
         lat = c.valid_lattice(p)
         pts = c.count(p, FRAME_GRID, lat)
@@ -362,8 +389,10 @@ def run(lef: Path, cell: str, need: int = 2, sweep: bool = True, openroad: bool 
     res = analyse(text, cell, need, sweep, R)
     if openroad:
         c = Cell(text, cell, R)
+        # no signal pin: no access point to count over the ORFS grid's phases, the frame run alone
         orr = openroad_check(Path(lef), cell, c.signal_pins(), c.w, c.h,
-                             workdir or ROOT / "build/results" / f"pinaccess_{cell}_openroad", orfs=orfs)
+                             workdir or ROOT / "build/results" / f"pinaccess_{cell}_openroad",
+                             orfs=orfs and bool(c.signal_pins()))
         res["openroad"] = orr
         judge_openroad(res, orr, c.signal_pins(), need)
     return res
