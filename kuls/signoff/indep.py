@@ -47,6 +47,14 @@ x2, x0.5, the other edge's entry, the other pg pin's or state's, the table's min
 row clamped by +-5 %, the sign flipped) and which it cannot ("does_not_catch"), and sums up per entry type the
 wrong kinds that no compared point can tell apart (e.g. rise vs fall capacitance of a balanced input).
 
+A row cell (the tap, a fill: its family in docs/catalogue.yaml is tap or fill; run_row) has no arc: its own
+extraction here is Magic's (batch, the kit's magicrc, an extraction script of this module's own, `ext2spice lvs`)
+of build/<cell>/<cell>.gds, whose subckt must hold no element and only the supply ports; the hand-written
+tests/indep/leak_row.sp takes its DC operating point, and each supply's power (V x I) is compared with the
+Liberty's leakage_power of that related_pg_pin (one each for VDD and VDDL, no `when`: TOL leakage) and their sum
+with cell_leakage_power; besides: the conditions and pg_pins as above, no pin group, area = the LEF's SIZE
+(COND_REL), and is_filler_cell / is_tap_cell as the family says (fill: filler, tap: tap cell, never both).
+
     python -m kuls.signoff.indep --cell kuls_tscwls_x1 [--lib L] [--netlist N] [--vmin J] [--jobs 2] [--out DIR]
 Runs go to build/indep/<cell>/runs/<deck>-<hash>/ and are reused while the deck text and the netlist are unchanged
 (one progress line per run); the comparison goes to build/results/indep_<cell>.json; exit 1 on any failure.
@@ -69,7 +77,7 @@ from string import Template
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATES = ROOT / "tests" / "indep"
-TEMPLATE_FILES = ("arc.sp", "leak.sp", "vrange.sp")
+TEMPLATE_FILES = ("arc.sp", "leak.sp", "vrange.sp", "leak_row.sp")
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 # the conditions this bench simulates; the Liberty must state the same (checked)
@@ -979,6 +987,113 @@ def summary(checks: list[dict]) -> dict:
     return out
 
 
+# ------------------------------------------------------------------------------------------------- row cells
+
+ROW_FLAGS = {"tap": {"is_filler_cell": "false", "is_tap_cell": "true"},
+             "fill": {"is_filler_cell": "true", "is_tap_cell": "false"}}
+MAGIC_TCL = """# kuls.signoff.indep: Magic's extraction of one cell, for the row-cell leakage bench
+gds read $::env(KULS_INDEP_GDS)
+load $::env(KULS_INDEP_TOP)
+select top cell
+extract style ngspice()
+extract all
+ext2spice lvs
+ext2spice -o $::env(KULS_INDEP_SPICE)
+puts stdout KULS-INDEP-MAGIC-DONE
+quit -noprompt
+"""
+
+
+def family(cell: str) -> str | None:
+    import yaml
+
+    cat = yaml.safe_load((ROOT / "docs" / "catalogue.yaml").read_text())
+    return {c["name"]: c["family"] for c in cat["cells"]}.get(cell)
+
+
+def magic_extract(gds: Path, cell: str, folder: Path) -> Path:
+    """Magic's extraction of gds/cell into folder/<cell>.spice (no parasitics)."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    out = folder / f"{cell}.spice"
+    (folder / "extract.tcl").write_text(MAGIC_TCL)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), KULS_INDEP_GDS=str(Path(gds).resolve()),
+               KULS_INDEP_TOP=cell, KULS_INDEP_SPICE=str(out))
+    rc = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(folder / "extract.tcl")],
+                       cwd=folder, env=env, capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
+    (folder / "magic.out.txt").write_text(p.stdout + p.stderr)
+    if "KULS-INDEP-MAGIC-DONE" not in p.stdout or not out.is_file():
+        raise RuntimeError(f"Magic wrote no extraction of {cell} (see {folder / 'magic.out.txt'})")
+    return out
+
+
+def row_subckt(netlist: Path, cell: str) -> tuple[list[str], list[str]]:
+    """(ports, element lines) of the extraction's .subckt cell."""
+    text = re.sub(r"\n\+", " ", netlist.read_text(errors="replace"))
+    m = re.search(r"^\s*\.subckt\s+" + re.escape(cell) + r"\s+([^\n]*)\n(.*?)^\s*\.ends", text, re.I | re.M | re.S)
+    if not m:
+        raise ValueError(f"{netlist}: .subckt {cell} not found")
+    body = [ln for ln in m.group(2).splitlines() if ln.strip() and not ln.lstrip().startswith("*")]
+    return [p for p in m.group(1).split() if "=" not in p], body
+
+
+def run_row(cell: str, lib_text: str, gds: Path, lef_text: str, out: Path | None = None) -> dict:
+    """The row-cell comparisons of the module doc."""
+    out = out or ROOT / "build" / "indep" / cell
+    rep = {"cell": cell, "gds": str(gds)}
+    try:
+        lib = read_liberty(lib_text, cell)
+    except LibertyError as e:
+        rep.update({"pass": False, "checks": [_plain("read the Liberty", "read", False, str(e), None)], "summary": {}})
+        return rep
+    fam = family(cell)
+    c = parse(lib_text).one("cell", cell)
+    checks = [ch for ch in _condition_checks(lib, {}) if not ch["name"].startswith("related_power_pin")]
+    checks.append(_plain("no pin group (a row cell has no signal pin)", "coverage", not lib["pins"],
+                         sorted(lib["pins"]), []))
+    flags = {k: c.simple.get(k) for k in ("is_filler_cell", "is_tap_cell")}
+    checks.append(_plain(f"is_filler_cell / is_tap_cell of a {fam} cell", "flags", flags == ROW_FLAGS.get(fam),
+                         flags, ROW_FLAGS.get(fam)))
+    m = re.search(r"^MACRO\s+" + re.escape(cell) + r"\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef_text, re.S | re.M)
+    area = float(m.group(1)) * float(m.group(2)) if m else None
+    la = _num(c.simple.get("area"), "area") if "area" in c.simple else None
+    checks.append(_plain("area = the LEF's SIZE (um2)", "area", area is not None and la is not None
+                         and abs(la - area) <= COND_REL * area, la, area))
+    net = magic_extract(gds, cell, out / "magic")
+    ports, body = row_subckt(net, cell)
+    checks.append(_plain("Magic's extraction: no element, the supply ports", "extraction",
+                         not body and sorted(p.upper() for p in ports) == ["VDD", "VDDL", "VSS"],
+                         {"ports": ports, "elements": body[:5]}, {"ports": ["VDD", "VDDL", "VSS"], "elements": []}))
+    nets = {"VDD": "nvdd", "VDDL": "nvddl", "VSS": "nvss"}
+    deck = Template((TEMPLATES / "leak_row.sp").read_text()).substitute(
+        process=PROCESS, netlist=str(net.resolve()), temp=f"{TEMP_C:g}", vdd=f"{VDD_V:g}", vddl=f"{VDDL_V:g}",
+        ports=" ".join(nets[p.upper()] for p in ports), cell=cell)
+    meas = _run(out, "leak_row", deck, net)["meas"]
+    sim = {"VDD": -VDD_V * meas["i_hi"], "VDDL": -VDDL_V * meas["i_lo"]} if {"i_hi", "i_lo"} <= set(meas) else None
+    groups = {}
+    for g in lib["leakage"]:
+        groups.setdefault(g["pg"], []).append(g)
+    for pg in ("VDD", "VDDL"):
+        gs = groups.get(pg, [])
+        ok_one = len(gs) == 1 and not gs[0]["when"]
+        checks.append(_plain(f"leakage_power of {pg}: one, no `when`", "coverage", ok_one, len(gs), 1))
+        if gs:
+            v = gs[0]["W"]
+            other = groups.get("VDDL" if pg == "VDD" else "VDD", [{}])[0].get("W")
+            checks.append(_check(f"leakage_power[{pg}]", "leakage", f"leakage_power[{pg}]", v,
+                                 sim[pg] if sim else None, {"pg pin swapped": other},
+                                 why_missing=None if sim else "leakage bench printed no currents"))
+    tot = sum(g["W"] for g in lib["leakage"])
+    cl = lib.get("cell_leakage_W")
+    checks.append(_plain("cell_leakage_power = the sum of leakage_power (W)", "leakage",
+                         cl is not None and abs(cl - tot) <= max(COND_REL * abs(tot), 1e-18), cl, tot))
+    rep.update({"units": lib["declared"], "netlist": net.name, "simulated_w": sim,
+                "pass": all(ch["pass"] for ch in checks), "checks": checks, "summary": summary(checks)})
+    return rep
+
+
 def default_netlist(cell: str) -> Path:
     pex = ROOT / "build" / cell / "pex" / f"{cell}.pex.spice"
     return pex if pex.is_file() else ROOT / "cells" / cell / f"{cell}.spice"
@@ -1054,6 +1169,19 @@ def main(argv=None) -> int:
     ap.add_argument("--report", type=Path, help="report JSON (default build/results/indep_<cell>.json)")
     a = ap.parse_args(argv)
     lib_path = a.lib or default_lib(a.cell)
+    if family(a.cell) in ROW_FLAGS:
+        t0 = time.monotonic()
+        gds = ROOT / "build" / a.cell / f"{a.cell}.gds"
+        rep = run_row(a.cell, lib_path.read_text(), gds, (ROOT / "cells" / a.cell / f"{a.cell}.lef").read_text(),
+                      a.out)
+        rep.update({"liberty": str(lib_path), "wall_s": round(time.monotonic() - t0, 1)})
+        dest = a.report or ROOT / "build" / "results" / f"indep_{a.cell}.json"
+        dest.parent.mkdir(parents=True, exist_ok=True)
+        dest.write_text(json.dumps(rep, indent=1, default=str) + "\n")
+        print_report(rep)
+        print(f"indep {a.cell}: {'PASS' if rep['pass'] else 'FAIL'} ({lib_path.name}, Magic's extraction of "
+              f"{gds.name}, {rep['wall_s']} s) -> {dest}")
+        return 0 if rep["pass"] else 1
     netlist = a.netlist or default_netlist(a.cell)
     vpath = a.vmin or default_vmin(a.cell)
     vmin = json.loads(vpath.read_text()) if vpath.is_file() else None

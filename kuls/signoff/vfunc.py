@@ -12,6 +12,12 @@ both and passes. So here the two are run, not read:
 - every sample must agree, and the netlist's samples must all be 0 or 1 (an x there is a failure too).
 The model states it ignores the supply levels (no x for a supply off), so supply-off states are not compared.
 
+A row cell (the tap, a fill: check_row) has no function: its extracted netlist holds no element
+(kuls.char.row_char) and its Liberty no pin. Icarus Verilog elaborates the committed model twice, as block flows
+read it (an instance with no connection) and with `define USE_POWER_PINS (the Liberty's pg_pins connected by
+name), with -Wportbind: any error, or any warning (a port of the model left unbound, i.e. a port the Liberty does
+not declare), fails.
+
     python -m kuls.signoff.vfunc --cell kuls_tscwls_x1 [--verilog V] [--netlist N]
 """
 from __future__ import annotations
@@ -158,6 +164,26 @@ def check(cell: str, vfile: Path | None = None, netlist: Path | None = None, wor
     return {"pass": not probs, "problems": probs, "states_A": STATES, "netlist": str(netlist),
             "verilog": str(vfile), "netlist_X_V": spice_v, "netlist_X": [classify(v) for v in spice_v],
             "verilog_X": models}
+
+
+def check_row(cell: str, vfile: Path, pg_pins: list[str], workdir: Path) -> dict:
+    """check_row (module doc): the model elaborated with no connection and with the pg pins connected by name."""
+    if shutil.which("iverilog") is None:
+        return {"pass": False, "problems": ["iverilog not on PATH"]}
+    workdir.mkdir(parents=True, exist_ok=True)
+    probs, runs = [], {}
+    for tag, pp in (("plain", False), ("USE_POWER_PINS", True)):
+        nets = "".join(f"  wire n_{p};\n" for p in pg_pins) if pp else ""
+        conn = ", ".join(f".{p}(n_{p})" for p in pg_pins) if pp else ""
+        tb = workdir / f"tb_{tag}.v"
+        tb.write_text(f"`timescale 1ps/1ps\nmodule kuls_vfunc_tb;\n{nets}  {cell} u ({conn});\nendmodule\n")
+        cmd = ["iverilog", "-Wportbind", "-o", str(workdir / f"{tag}.vvp")] + (["-DUSE_POWER_PINS"] if pp else [])
+        r = subprocess.run(cmd + [str(vfile), str(tb)], capture_output=True, text=True, timeout=120)
+        out = (r.stdout + r.stderr).strip()
+        runs[tag] = {"rc": r.returncode, "output": out[-500:]}
+        if r.returncode != 0 or out:
+            probs.append(f"Verilog ({tag}): iverilog rc {r.returncode}: {out[-300:] or 'no output'}")
+    return {"pass": not probs, "problems": probs, "verilog": str(vfile), "pg_pins": pg_pins, "iverilog": runs}
 
 
 def main(argv=None) -> int:

@@ -15,6 +15,11 @@
    the committed model must do what the transistor netlist does (kuls.signoff.vfunc: ngspice against Icarus
    Verilog at A = 0, 1, 0, 1, with and without USE_POWER_PINS).
 
+A row cell (its committed Liberty's cell is_filler_cell or is_tap_cell): 1. regenerates through kuls.char.row_char
+(extraction, DC operating point) from build/<cell>/<cell>.gds, compared by the same rules (a committed 0 must come
+back 0); 2. as above; 3. the Verilog regenerated as above, and its model elaborated by kuls.signoff.vfunc.check_row
+(no function: the pg pins its only ports).
+
     python -m kuls.signoff.viewcheck --cell kuls_tscwls_x1 [--jobs 2] [--no-regen --regen-lib FILE]
 Exit 0 when everything passes; the report goes to build/results/viewcheck_<cell>.json.
 """
@@ -172,9 +177,21 @@ def main(argv=None) -> int:
         print(f"FAIL: committed Liberty {paths['lib']} missing")
         return 1
     t0 = time.monotonic()
+    committed_cell = liberty.find_cell(liberty.read(paths["lib"]), a.cell)
+    row = "true" in (committed_cell.attr("is_filler_cell"), committed_cell.attr("is_tap_cell"))
     if a.regen_lib:
         regen = a.regen_lib
         report["regenerated_from"] = str(regen)
+    elif row:
+        from kuls.char import row_char
+
+        out = a.out or ROOT / "build" / "viewcheck" / a.cell
+        if out.exists():
+            shutil.rmtree(out)
+        data = row_char.characterise(a.cell, ROOT / "build" / a.cell / f"{a.cell}.gds", out)
+        regen = out / f"{paths['name']}.lib"
+        regen.write_text(liberty.write_liberty(data))
+        report["regenerated_from"] = f"kuls.char.row_char on build/{a.cell}/{a.cell}.gds, {data['wall_s']} s"
     else:
         from kuls.char import liberty_char as lc
 
@@ -202,7 +219,14 @@ def main(argv=None) -> int:
         report["checks"]["verilog_regenerated"] = {"pass": False, "problems": [f"{paths['v']} missing"]}
     ok &= same
     # the regeneration runs the same writer: the model's function is checked against the netlist as well
-    if paths["v"].is_file():
+    if paths["v"].is_file() and row:
+        from kuls.signoff import vfunc
+
+        vf = vfunc.check_row(a.cell, paths["v"], [g.args[0] for g in committed_cell.groups("pg_pin")],
+                             ROOT / "build" / "viewcheck" / a.cell / "vfunc")
+        report["checks"]["verilog_function"] = vf
+        ok &= vf["pass"]
+    elif paths["v"].is_file():
         from kuls.signoff import vfunc
 
         vf = vfunc.check(a.cell, paths["v"], a.netlist)
