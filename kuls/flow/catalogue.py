@@ -51,6 +51,9 @@ def load(root: Path = ROOT) -> dict:
         unknown = set(fam["damages"]) - set(cat["damages"])
         if unknown:
             raise CatalogueError(f"{path}: family {name} names unknown damage kinds {sorted(unknown)}")
+        extra = set(fam.get("damage_keys", {})) - set(fam["damages"])
+        if extra:
+            raise CatalogueError(f"{path}: family {name} gives damage_keys for kinds it does not owe {sorted(extra)}")
     for v in cat["views"]:
         if v["check"] not in VIEW_CHECKS:
             raise CatalogueError(f"{path}: view {v['id']} has unknown check {v['check']}")
@@ -261,6 +264,14 @@ def damage_tested(root: Path, pattern: str, cell: str, kind: dict) -> str | None
            f"or {'/'.join(kind['keys'])}"
 
 
+def damage_kind(cat: dict, family: dict, name: str) -> dict:
+    """The damage kind `name` as a family owes it: the family's damage_keys for it, if it gives any."""
+    kind = dict(cat["damages"][name])
+    if name in family.get("damage_keys", {}):
+        kind["keys"] = list(family["damage_keys"][name])
+    return kind
+
+
 def damage_reason(root: Path, cell: str, kind: dict, pattern: str) -> str | None:
     offered = [r for r in (_damage_trial(root, cell, k) for k in kind["keys"]) if r]
     if offered:
@@ -315,7 +326,7 @@ def items(root: Path = ROOT) -> list[Item]:
                             f"{names} declares cell ({cell}) at that corner", k.get("issue", c["issue"]),
                             liberty_reason(root, cell, k)))
         for d in fam["damages"]:
-            kind = cat["damages"][d]
+            kind = damage_kind(cat, fam, d)
             out.append(Item(f"damage/{cell}/{d}", "damage", cell, d, f"{cell}: damaged copy, {kind['what']}",
                             f"kuls/layout/damage.py {'/'.join(kind['keys'])} applies to {cell} and a test uses it",
                             c["issue"], damage_reason(root, cell, kind, cat["damage_tests"])))

@@ -92,3 +92,23 @@ def vddl_tie_cell_sites(R: Rules) -> int:
     well = max(R.NW_a, tie + 2 * R.NW_e)
     width = 2 * (F.KIT_NW_REACH + R.NW_b1) + well
     return math.ceil(round(width / F.SITE_W, 6))
+
+
+def main() -> int:
+    """Print the policy and its figures (docs/frame.md, "Tap policy", quotes them)."""
+    from kuls.rules import load_rules
+
+    R = load_rules()
+    for fam, t in POLICY.items():
+        print(f"{fam:<10} substrate on {t.substrate or '-'}, wells on {', '.join(t.wells) or '-'}"
+              f"{'  (tapless)' if t.tapless else ''}")
+    for name, v in lu_limits(R).items():
+        print(f"{name:<6} {v:.2f} um")
+    print(f"tap_gap_limit_um     {tap_gap_limit_um(R):.2f} um")
+    print(f"tie_contact_reach_um {tie_contact_reach_um(R):.2f} um")
+    print(f"vddl_tie_cell_sites  {vddl_tie_cell_sites(R)}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -39,6 +39,11 @@ Sources per document
 - cells/<cell>/datasheet.md: the committed Liberty (units as declared), the committed LEF, the committed CDL,
   the ADDED reasons of kuls/circuits/<family>.py, build/results/bench_<cell>_<corner>.json.
 - docs/pending.yaml: docs/catalogue.yaml, docs/targets.yaml and the files they name.
+- a row cell's (family tap or fill in docs/catalogue.yaml) reports/<cell>.md and cells/<cell>/datasheet.md: its
+  committed LEF (SIZE, SITE, CLASS) and Liberty (area, voltage_map, operating_conditions, leakage_power per pg pin,
+  cell_leakage_power, in the declared units), the kit's LEF (SIZE of its fills, sites and rows of its CoreSite)
+  and the kit's typical Liberty (area, cell_leakage_power in its leakage_power_unit); every kit fill the page
+  names, and the cell itself, must have its row.
 
     python -m kuls.signoff.figcheck [--root R] [--only report datasheet pending] [--json F]
 """
@@ -256,6 +261,14 @@ class Doc:
             return None
         return found[0]
 
+    def table_with(self, header: list[str]) -> Table | None:
+        """The one table whose header is exactly `header`; a failure if there is none or several."""
+        found = [t for t in self.tables() if [c.text for c in t.header] == header]
+        if len(found) != 1:
+            self.fail(None, f"{len(found)} tables with the header {header}, expected one")
+            return None
+        return found[0]
+
     def row_cells(self, t: Table, i: int, cells: list[Cell]) -> bool:
         if len(cells) != len(t.header):
             self.fail(i, f"row of {len(cells)} cells under a header of {len(t.header)}")
@@ -465,6 +478,39 @@ def read_liberty(path: Path, cell: str) -> Liberty:
                    _unit(lib.attr("voltage_unit"), "V"), _unit(lib.attr("leakage_power_unit"), "W"))
 
 
+KIT_LIB = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+
+
+def kit_lib() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIB
+
+
+def kit_liberty_cell(path: Path, name: str) -> tuple[LGroup, float]:
+    """(the cell group, SI watts per leakage unit) of one cell of a large Liberty: its group cut out and read."""
+    text = path.read_text()
+    m = re.search(r"^\s*cell\s*\(\s*\"?" + re.escape(name) + r"\"?\s*\)\s*\{", text, re.M)
+    if not m:
+        raise SourceError(f"{path.name}: no cell ({name})")
+    depth, i = 0, m.end() - 1
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        i += 1
+        if depth == 0:
+            break
+    unit = re.search(r'^\s*leakage_power_unit\s*:\s*"?([^";]+)"?\s*;', text, re.M)
+    if not unit:
+        raise SourceError(f"{path.name}: no leakage_power_unit")
+    lib = parse_liberty("library (kit) {\n" + text[m.start():i] + "\n}\n")
+    return lib.one("cell", name), _unit(unit.group(1), "W")
+
+
+def row_family(root: Path, cell: str) -> str | None:
+    """tap / fill when docs/catalogue.yaml lists the cell in one of those families."""
+    cat = yaml.safe_load((root / "docs" / "catalogue.yaml").read_text())
+    fam = {c["name"]: c["family"] for c in cat["cells"]}.get(cell)
+    return fam if fam in ("tap", "fill") else None
+
+
 # ---------------------------------------------------------------------------------------------- CDL
 
 def _si_value(text: str) -> float:
@@ -667,6 +713,82 @@ def deck_duty(root: Path, b: dict) -> float | None:
     return (tr / 2 + pw + tf / 2) / per * 100
 
 
+SIZE_HEADER = ["cell", "width µm", "height µm", "area µm²", "sites × rows"]
+
+
+def _size_table(doc: Doc, root: Path, cell: str) -> None:
+    """The size table of a report: the cell from its committed LEF, kit cells from the kit's LEF."""
+    lef = root / "cells" / cell / f"{cell}.lef"
+    kit = kit_lef()
+    t = doc.table_with(SIZE_HEADER)
+    if t:
+        try:
+            kit_text = kit.read_text()
+            sw, sh = lef_site(kit_text, KIT_SITE)
+        except (OSError, SourceError) as e:
+            doc.fail(t.header_line, f"kit LEF {kit}: {e}")
+            kit_text, sw, sh = "", None, None
+        names = []
+        for i, cells in t.rows:
+            if not doc.row_cells(t, i, cells):
+                continue
+            name = cells[0].text
+            names.append(name)
+            src = f"cells/{cell}/{cell}.lef" if name == cell else f"kit LEF {KIT_LEF.name}"
+            try:
+                w, h, _ = lef_macro(lef.read_text() if name == cell else kit_text, name)
+            except (OSError, SourceError) as e:
+                doc.fail(i, f"size of {name}: {e}")
+                continue
+            doc.match(i, cells[1], [N(w, f"{src} SIZE width")], f"{name} width")
+            doc.match(i, cells[2], [N(h, f"{src} SIZE height")], f"{name} height")
+            doc.match(i, cells[3], [N(w * h, f"{src} SIZE width x height")], f"{name} area")
+            if sw:
+                doc.match(i, cells[4], [N(w / sw, f"{src} width / kit {KIT_SITE} width"), " × ",
+                                        N(h / sh, f"{src} height / kit {KIT_SITE} height")], f"{name} sites × rows")
+        if cell not in names:
+            doc.fail(t.header_line, f"no size row for {cell}")
+
+
+def check_row_report(root: Path, cell: str) -> Doc:
+    """A row cell's report: size table, leakage table, ties line."""
+    doc = Doc(root, f"reports/{cell}.md")
+    if not doc.text:
+        doc.finish()
+        return doc
+    _size_table(doc, root, cell)
+    t = doc.table_with(["cell", "leakage nW", "from"])
+    if t:
+        names = []
+        for i, cells in t.rows:
+            if not doc.row_cells(t, i, cells):
+                continue
+            name = cells[0].text
+            names.append(name)
+            try:
+                if name == cell:
+                    lib = next(iter(sorted((root / "cells" / cell).glob(f"{cell}_*.lib"))), None)
+                    if lib is None:
+                        raise SourceError(f"no committed Liberty of {cell}")
+                    L = read_liberty(lib, cell)
+                    v, src = L.cell.num("cell_leakage_power") * L.leak / 1e-9, f"{lib.name} cell_leakage_power"
+                    rel = f"`cells/{cell}/{lib.name}`"
+                else:
+                    g, unit = kit_liberty_cell(kit_lib(), name)
+                    v, src, rel = g.num("cell_leakage_power") * unit / 1e-9, f"kit {KIT_LIB.name}", f"`{KIT_LIB.name}`"
+            except (OSError, SourceError) as e:
+                doc.fail(i, f"leakage of {name}: {e}")
+                continue
+            doc.match(i, cells[1], [N(v, src)], f"{name} leakage")
+            doc.match(i, cells[2], [rel], f"{name} from")
+        st = next((x for x in doc.tables() if [c.text for c in x.header] == SIZE_HEADER), None)
+        size_names = [c[0].text for _, c in (st.rows if st else [])]
+        if sorted(names) != sorted(size_names):
+            doc.fail(t.header_line, f"leakage rows {names} are not the size table's cells {size_names}")
+    doc.finish()
+    return doc
+
+
 def check_report(root: Path, results: Path, cell: str) -> Doc:
     doc = Doc(root, f"reports/{cell}.md")
     if not doc.text:
@@ -708,36 +830,7 @@ def check_report(root: Path, results: Path, cell: str) -> Doc:
         doc.match(i, doc.line(i), [" VDD ", N(vdds, "docs/targets.yaml require figures.vdd_v / vdd_v"),
                                    " V (docs/targets.yaml)"], "targets' supply", full=False)
     # ---- size
-    lef = root / "cells" / cell / f"{cell}.lef"
-    kit = kit_lef()
-    t = doc.table("cell")
-    if t and doc.header_is(t, ["cell", "width µm", "height µm", "area µm²", "sites × rows"]):
-        try:
-            kit_text = kit.read_text()
-            sw, sh = lef_site(kit_text, KIT_SITE)
-        except (OSError, SourceError) as e:
-            doc.fail(t.header_line, f"kit LEF {kit}: {e}")
-            kit_text, sw, sh = "", None, None
-        names = []
-        for i, cells in t.rows:
-            if not doc.row_cells(t, i, cells):
-                continue
-            name = cells[0].text
-            names.append(name)
-            src = f"cells/{cell}/{cell}.lef" if name == cell else f"kit LEF {KIT_LEF.name}"
-            try:
-                w, h, _ = lef_macro(lef.read_text() if name == cell else kit_text, name)
-            except (OSError, SourceError) as e:
-                doc.fail(i, f"size of {name}: {e}")
-                continue
-            doc.match(i, cells[1], [N(w, f"{src} SIZE width")], f"{name} width")
-            doc.match(i, cells[2], [N(h, f"{src} SIZE height")], f"{name} height")
-            doc.match(i, cells[3], [N(w * h, f"{src} SIZE width x height")], f"{name} area")
-            if sw:
-                doc.match(i, cells[4], [N(w / sw, f"{src} width / kit {KIT_SITE} width"), " × ",
-                                        N(h / sh, f"{src} height / kit {KIT_SITE} height")], f"{name} sites × rows")
-        if cell not in names:
-            doc.fail(t.header_line, f"no size row for {cell}")
+    _size_table(doc, root, cell)
     # ---- bench
     corners = bench_results(root, results, cell)
     t = doc.table("corner")
@@ -884,6 +977,91 @@ def _mc_table(doc: Doc, root: Path, cell: str) -> None:
 # ============================================================================================ the datasheet
 
 GRIDS = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition")}
+
+
+def check_row_datasheet(root: Path, cell: str) -> Doc:
+    """A row cell's datasheet (kuls.views.datasheet write_row_datasheet): item table and the kit-fill table."""
+    doc = Doc(root, f"cells/{cell}/datasheet.md")
+    if not doc.text:
+        doc.finish()
+        return doc
+    name = next((re.search(r"`([^`]+\.lib)`", ln).group(1) for ln in doc.lines if ln.startswith("| Liberty | `")), None)
+    lib_path = root / "cells" / cell / name if name else None
+    lef = root / "cells" / cell / f"{cell}.lef"
+    try:
+        if lib_path is None or not lib_path.is_file():
+            raise SourceError(f"the Liberty it names ({name}) is not a committed file of cells/{cell}")
+        L = read_liberty(lib_path, cell)
+        w, h, site = lef_macro(lef.read_text(), cell)
+        sw, sh = lef_site(lef.read_text(), site)
+        klass = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$.*?^\s*CLASS\s+([^;]+?)\s*;", lef.read_text(), re.S | re.M)
+    except (OSError, SourceError) as e:
+        doc.fail(None, str(e))
+        doc.unsourced = True
+        doc.finish()
+        return doc
+    lsrc, lefsrc = lib_path.name, f"cells/{cell}/{cell}.lef"
+    vmap = {a[0]: float(a[1]) for a in L.lib.attrs.get("voltage_map", [])}
+    leak = {g.attr("related_pg_pin"): g.num("value") * L.leak / 1e-9 for g in L.cell.sub("leakage_power")}
+    area = L.cell.num("area")
+
+    def vm(k):
+        return N(vmap.get(k) * L.volt if k in vmap else None, f"{lsrc} voltage_map {k}")
+    t = doc.table("item")
+    if t and doc.header_is(t, ["item", "value"]):
+        rows = {cells[0].text: (i, cells[1]) for i, cells in t.rows if doc.row_cells(t, i, cells)}
+        n = round(w / sw)
+        want = {
+            "size": [N(w, f"{lefsrc} SIZE width"), " x ", N(h, f"{lefsrc} SIZE height"), " um (",
+                     N(w / sw, f"{lefsrc} SIZE width / SITE {site} width"), f" site{'' if n == 1 else 's'} of the "
+                     f"double-height site {site} ", N(sw, f"{lefsrc} SITE {site} width"), " x ",
+                     N(sh, f"{lefsrc} SITE {site} height"), " um)"],
+            "area (Liberty)": [N(area, f"{lsrc} area"), " um2"],
+            "LEF": [f"CLASS {klass.group(1) if klass else '?'}"],
+            "Liberty": [f"`{lsrc}`: is_filler_cell {L.cell.attr('is_filler_cell')}, is_tap_cell "
+                        f"{L.cell.attr('is_tap_cell')}, dont_use {L.cell.attr('dont_use')}, pg_pins VDD/VDDL/VSS"],
+            "leakage (DC operating point of the extraction)": [
+                "VDD ", N(leak.get("VDD"), f"{lsrc} leakage_power VDD"), " nW, VDDL ",
+                N(leak.get("VDDL"), f"{lsrc} leakage_power VDDL"), " nW"],
+        }
+        opc = L.lib.sub("operating_conditions")
+        if len(opc) == 1:
+            want["conditions"] = [Q(opc[0].args[0], f"{lsrc} operating_conditions"), ": ", WILD, ", ",
+                                  N(opc[0].num("temperature"), f"{lsrc} operating_conditions temperature"), " C, VDD ",
+                                  vm("VDD"), " V, VDDL ", vm("VDDL"), " V"]
+        for key, parts in want.items():
+            if key not in rows:
+                doc.fail(t.header_line, f"no {key} row")
+                continue
+            i, c = rows[key]
+            doc.match(i, c, parts, key)
+    t = doc.table_with(["cell", "size (um)", "area (um2)", "leakage (nW)"])
+    if t:
+        names = []
+        for i, cells in t.rows:
+            if not doc.row_cells(t, i, cells):
+                continue
+            n = cells[0].text
+            names.append(n)
+            try:
+                if n == cell:
+                    kw, kh, ka = w, h, area
+                    kl, src = sum(leak.values()), lsrc
+                else:
+                    kw, kh, _ = lef_macro(kit_lef().read_text(), n)
+                    g, unit = kit_liberty_cell(kit_lib(), n)
+                    ka, kl, src = g.num("area"), g.num("cell_leakage_power") * unit / 1e-9, f"kit {KIT_LIB.name}"
+            except (OSError, SourceError) as e:
+                doc.fail(i, f"{n}: {e}")
+                continue
+            ssrc = lefsrc if n == cell else f"kit LEF {KIT_LEF.name}"
+            doc.match(i, cells[1], [N(kw, f"{ssrc} SIZE width"), " x ", N(kh, f"{ssrc} SIZE height")], f"{n} size")
+            doc.match(i, cells[2], [N(ka, f"{src} area")], f"{n} area")
+            doc.match(i, cells[3], [N(kl, f"{src} leakage")], f"{n} leakage")
+        if cell not in names or len(names) < 2:
+            doc.fail(t.header_line, f"rows {names}: the cell and at least one kit fill")
+    doc.finish()
+    return doc
 
 
 def check_datasheet(root: Path, results: Path, cell: str) -> Doc:
@@ -1241,7 +1419,9 @@ def owed(root: Path) -> list[Owed]:
                             [f"{names} declares cell ({cell}) at that corner"], k.get("issue", c["issue"]),
                             _liberty_missing(root, cell, k)))
         for d in fam["damages"]:
-            kind = cat["damages"][d]
+            kind = dict(cat["damages"][d])
+            if d in fam.get("damage_keys", {}):     # the family's own keys for the kind
+                kind["keys"] = list(fam["damage_keys"][d])
             why = None
             for rel in (f"cells/{cell}/sticks.py", f"cells/{cell}/{cell}.cdl"):
                 if why is None and not (root / rel).is_file():
@@ -1744,7 +1924,9 @@ def documents(root: Path, results: Path, only=None) -> list[Doc]:
     cells = {c["name"] for c in cat["cells"]}
     if not only or "report" in only:
         for p in sorted((root / "reports").glob("*.md")):
-            if p.stem in cells:
+            if p.stem in cells and row_family(root, p.stem):
+                docs.append(check_row_report(root, p.stem))
+            elif p.stem in cells:
                 docs.append(check_report(root, results, p.stem))
             elif p.stem.startswith("sizing_") and p.stem.removeprefix("sizing_") in cells:
                 docs.append(check_sizing(root, p.stem.removeprefix("sizing_")))
@@ -1756,7 +1938,10 @@ def documents(root: Path, results: Path, only=None) -> list[Doc]:
                 docs.append(d)
     if not only or "datasheet" in only:
         for p in sorted((root / "cells").glob("*/datasheet.md")):
-            docs.append(check_datasheet(root, results, p.parent.name))
+            if row_family(root, p.parent.name):
+                docs.append(check_row_datasheet(root, p.parent.name))
+            else:
+                docs.append(check_datasheet(root, results, p.parent.name))
     if not only or "pending" in only:
         docs.append(check_pending(root))
     return docs

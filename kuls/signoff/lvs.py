@@ -54,23 +54,26 @@ def check_cdl(cdl: Path, top: str) -> int:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
-    subckts, n_m, n_el = set(), 0, 0
+    subckts, n_m, n_top, cur = set(), 0, 0, None
     for ln in lines:
         t = ln.split()
         if not t or t[0].startswith("*"):
             continue
         if t[0].upper() == ".SUBCKT":
             subckts.add(t[1])
+            cur = t[1]
+        elif t[0].upper() == ".ENDS":
+            cur = None
         elif t[0].startswith("."):
             continue
         elif t[0][0] in "xX" and DEVICE_MODEL.search(ln):
             raise ValueError(f"{cdl}: X-instance device line {t[0]!r}; the kit LVS needs M-style devices")
         else:
-            n_el += 1
             n_m += t[0][0] in "mM"
+            n_top += cur == top
     if top not in subckts:
         raise ValueError(f"{cdl}: no subckt {top}")
-    if n_m == 0 and n_el:
+    if n_m == 0 and n_top:
         raise ValueError(f"{cdl}: no M device lines")
     return n_m
 

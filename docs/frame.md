@@ -57,14 +57,59 @@ compares the total W; the kit's LVS ignores ng). Fingers narrower than a contact
 
 ## Tap policy (how each body is tied)
 
-- **Substrate (VSS)**: the p-tap strips under both VSS rails, full width, contacted every 0.48 to the rail.
-  Every NMOS is within LU.b of them (the cell is 7.56 high).
-- **VDD well**: the n-tap strip under the VDD rail, contacted every 0.48 to the rail.
-- **VDDL well**: an n-tap inside the VDDL well, on the same Metal2 risers that carry VDDL from the stripes to
+The policy as data is `kuls/layout/taps.py` (`POLICY`, by catalogue family); `kuls.signoff.ties` holds every
+cell's extraction to it (`make lvs`, `make lvs-magic`), and its figures come from the rule table
+(`build/venv/bin/python -m kuls.layout.taps` prints them; `tests/test_row.py` holds this page's to them).
+
+**Every cell with devices ties all its bodies itself; the only tapless cells are the fills, which have no
+Activ. The tap ties the substrate and the VDD well of the row it stands in, and no VDDL well: no shifter leaves
+its VDDL well untied.**
+
+- **Shifters** (tscwls, wls, and every later family with devices): p-tap strips under both VSS rails (full
+  width, a contact every 0.48 to the rail: the substrate on VSS), an n-tap strip under the VDD rail (the VDD well
+  on VDD), and an n-tap inside the cell's own VDDL well, on the Metal2 risers that carry VDDL from the stripes to
   the VDDL PMOS sources. When the VDDL PMOS are too tall for the tap to sit between them and the VDD rail (as in
   kuls_tscwls_x1, MI1P 2 × 1.225 µm), the VDDL well continues over the rail line (no Activ is under the rail
-  there) and the tap sits just above the rail, its Metal1 M1.e = 0.22 from it.
-- The cell carries all its own ties: no tap cell is needed next to it.
+  there) and the tap sits just above the rail, its Metal1 M1.e = 0.22 from it. Why in the cell:
+  - the substrate and VDD-well strips sit under the rails, where nothing else can go: they cost no site, as in
+    every kit cell;
+  - the VDDL well is an island that keeps NW.b1 = 1.80 from every VDD well, its own and a neighbour's reaching
+    `KIT_NW_REACH` into the cell (zone L): it can reach no cell edge, so no tap cell beside it could tie it, and
+    untied its PMOS bodies would float (the cell's own LVS sees them off VDDL). In the cell its tie costs no
+    site: the tap lies within the x-span of the VDDL PMOS' Activ, inside the well they need anyway
+    (`tests/test_row.py` measures it). A separate cell tying a VDDL well of its own would need **11 sites**
+    (`vddl_tie_cell_sites`: its well NW.b1 from the wells reaching 0.30 into it from both sides, NW.a wide and
+    holding an n-tie with NW.e around it), and the shifter's well would still not reach it.
+- **kuls_tap** (2 sites, CLASS CORE WELLTAP): the p-tap strips under both VSS rails and the n-tap strip under the
+  VDD rail of the frame, the VDD well running through it beyond both edges (as a kit cell's); no device, no VDDL
+  well. Two sites: in one, the p-tap's pSD (the strip and its 0.07 beyond both edges) stays under pSD.k. It ties
+  the well and substrate of the row where it stands: a run of fills between two zone-L sides (two shifters whose
+  VDDL sides face each other) holds a VDD-well segment that only a tap in it ties; the block places it by
+  OpenROAD's tapcell.
+- **kuls_fill_x1, kuls_fill_x2** (1 and 2 sites, CLASS CORE SPACER): tapless. Rails, both VDDL stripes, the VDD
+  well band (0.24 beyond both edges, like a kit cell's) and its pSD run through; no Activ, no contact, no pSD
+  under the VSS rails (no p-tap to implant; and in one site that strip would stay under pSD.k). Their well
+  merges with the neighbours' tied wells, their substrate is the chip's.
+
+**How far a tapless cell may be from a tap** (the kit's latch-up rules, `kuls.rules` `LU_*`, `lu_limits`):
+LU.a (20.00 µm: P+ Activ in an NWell to an n-tie of that well; coded in the kit's maximal deck) and LU.b
+(20.00 µm: N+ Activ to a substrate tie; in the kit's rule table, not coded in its deck) measure from device
+Activ. A fill has none: **a fill may be any distance from a tap**, and no cell of the library with devices is
+tapless, so no distance binds the block's tap pitch. Were a tapless cell with devices ever added, every one of
+its P+ Activ would have to lie within LU.a of a tap's n-tie along the well and every N+ Activ within LU.b of a
+p-tie: taps whose tie strips are at most 2 × min(LU.a, LU.b) = 40.00 µm apart edge to edge
+(`tap_gap_limit_um`), and that cell would need its own DRC array at that distance (clean) and one site beyond
+(failing LU.a). LU.c/LU.c1 and LU.d/LU.d1 (6.00 µm: a tie's Activ beyond its nearest contact) hold in every
+strip of the frame: a contact every 0.48, so no Activ lies more than 0.16 beyond one (`tie_contact_reach_um`).
+
+**LVS sees each tie.** The kit's LVS compares devices: for a cell without any (the tap, a fill, and the kit's
+own sg13g2_fill_1) both of its netlists are empty after its alignment and it reports a mismatch. So
+`kuls.signoff.ties` runs the kit's LVS deck files up to its device extraction (layers, derivations, the connect
+statements: NWell–ntap–Cont, substrate–pwell–ptap–Cont, Cont–Metal1–…–Metal3) and reads which net each well and
+the substrate are on; `make lvs` judges every cell so (a cell with devices: the kit's compare as well), and
+`make lvs-magic` reads the same from Magic's extraction for a cell without devices (Netgen compares none).
+`tests/test_row.py` extracts the tap alone and beside a fill and a shifter (substrate on VSS, VDD well on VDD,
+VDDL well on VDDL), and a copy with the VDD tie's contacts removed fails both.
 
 ## Signal pins and routing grid
 
@@ -96,3 +141,6 @@ compares the total W; the kit's LVS ignores ng). Fingers narrower than a contact
 - `tests/test_layout.py`: rails, stripes, labels, boundary, the NW.b1 distances (incl. a neighbour's well
   `KIT_NW_REACH` into either side, checked against the kit's GDS) and the pins' access points.
 - The abutment arrays put the kit cell whose NWell reaches farthest toward us beside our cell on both sides.
+- `make drc-mixed`: every shifter beside every other (kuls_shifters_arr_mixed), and every cell of the library,
+  the row cells too, beside every other in both orders, abutted and with kuls_fill_x1 and kuls_fill_x2 between
+  each two, in R0/MY and MX/R180 rows with kit cells on all four sides (kuls_row_arr_mixed).
