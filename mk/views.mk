@@ -22,7 +22,7 @@
 .PHONY: char views viewcheck indep
 
 CHAR_SRC      := kuls/char/liberty_char.py kuls/char/spice.py kuls/views/liberty.py
-ROW_CHAR_SRC  := kuls/char/row_char.py kuls/char/spice.py kuls/signoff/ties.py kuls/layout/taps.py kuls/views/liberty.py
+ROW_CHAR_SRC  := kuls/char/row_char.py kuls/char/liberty_char.py kuls/char/spice.py kuls/signoff/ties.py kuls/layout/taps.py kuls/views/liberty.py
 # the kit's own fills, beside which a row cell's datasheet puts its area and leakage
 KIT_LIB       := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 DATASHEET_SRC := kuls/views/datasheet.py kuls/views/liberty.py kuls/signoff/viewcheck.py kuls/layout/cdl.py \

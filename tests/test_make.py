@@ -24,12 +24,23 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 X1, X2, WLS = "kuls_tscwls_x1", "kuls_tscwls_x2", "kuls_wls_x1"
+TAP, FILL1, FILL2 = "kuls_tap", "kuls_fill_x1", "kuls_fill_x2"
+ROW = (TAP, FILL1, FILL2)
 CORNERS = ("mos_tt", "mos_ss")
 LIB_CORNER = "typ_1p20V_0p40V_27C"
 
 
 def views(cell: str) -> dict[str, list[str]]:
-    """Every file `make library` makes for one cell, by stage (written out here, not read from the Makefile)."""
+    """Every file `make library` makes for one cell, by stage (written out here, not read from the Makefile); a row
+    cell has no extraction and no bench."""
+    if cell in ROW:
+        v = shifter_views(cell)
+        v["pex"], v["bench"] = [], []
+        return v
+    return shifter_views(cell)
+
+
+def shifter_views(cell: str) -> dict[str, list[str]]:
     return {
         "netlists": [f"cells/{cell}/{cell}.cdl", f"cells/{cell}/{cell}.spice"],
         "gds": [f"build/{cell}/{cell}.gds", f"build/{cell}/{cell}_layout.json"],
@@ -123,10 +134,21 @@ def out_of_date(repo: Path, cells=(X1, X2, WLS)) -> set[str]:
 
 def test_library_makes_every_view_of_every_cell(built):
     cells = printed(built, "CELLS").split()
-    assert set(cells) >= {X1, X2, WLS}
+    assert set(cells) >= {X1, X2, WLS, *ROW}
     listed = set(printed(built, "LIBRARY_FILES").split())
     for cell in cells:
         assert files(cell) <= listed, (cell, files(cell) - listed)
+    # a row cell has no extraction and no bench: the shifter-only steps make nothing of it
+    for cell in ROW:
+        assert not set(shifter_views(cell)["pex"] + shifter_views(cell)["bench"]) & listed, cell
+
+
+def test_cells_split_into_shifters_and_row_cells(built):
+    assert printed(built, "ROW_CELLS").split() == list(ROW)
+    assert printed(built, "SHIFTERS").split() == [X1, X2, WLS]
+    assert printed(built, "DRIVE_CELLS").split() == [X2]
+    r = make(built, "-s", "print-SHIFTERS", f"CELLS={X1} {TAP}")
+    assert r.stdout.split() == [X1]
 
 
 def test_liberty_name_is_the_characterisers(built):
@@ -152,6 +174,16 @@ def test_missing_view_is_made_and_nothing_else(repo):
     plan = make(repo, "-n", "library").stdout.strip().splitlines()
     assert plan == [f"build/venv/bin/python -m kuls.views.verilog --lib cells/{WLS}/{WLS}_{LIB_CORNER}.lib "
                     f"--out cells/{WLS}/{WLS}.v"], plan
+
+
+def test_row_cell_sticks_touched_rebuild_its_views_from_the_gds(repo):
+    """A row cell's stick: its GDS, LEF, pin access, characterisation, views and report; no extraction."""
+    touch(repo, f"cells/{TAP}/sticks.py")
+    assert out_of_date(repo, (X1, X2, WLS) + ROW) == files(TAP, *FROM_GDS)
+    plan = make(repo, "-n", "library").stdout.strip().splitlines()
+    assert plan and all(TAP in line for line in plan), plan
+    assert plan[0] == f"build/venv/bin/python -m kuls.layout.gen --cell {TAP} --out build/{TAP}/{TAP}.gds"
+    assert not [line for line in plan if "kuls.signoff.pex" in line or "kuls.char.bench" in line]
 
 
 def test_sticks_touched_rebuild_that_cell_from_its_gds(repo):
@@ -223,12 +255,19 @@ def test_ci_steps_always_run(built):
 
 
 def test_check_loops_cover_every_cell(built):
+    """The sign-off loops run over every cell; those that simulate a shifter's A -> X over the shifters only."""
     loop = "for c in " + printed(built, "CELLS")
-    for step in ("drc", "lvs", "lvs-magic", "bench-check", "mc-ci", "vmin-check", "lefcheck", "viewcheck", "indep",
-                 "indep-bench", "pinaccess", "xor"):
+    for step in ("drc", "lvs", "lvs-magic", "lefcheck", "viewcheck", "indep", "pinaccess", "xor"):
         r = make(built, "-n", step)
         assert r.returncode == 0, r.stderr
         assert loop in r.stdout.replace(";", ""), (step, r.stdout)
+    shifters = "for c in " + printed(built, "SHIFTERS")
+    for step in ("bench-check", "mc-ci", "vmin-check", "indep-bench"):
+        r = make(built, "-n", step)
+        assert r.returncode == 0, r.stderr
+        assert shifters in r.stdout.replace(";", "") and not any(c in r.stdout for c in ROW), (step, r.stdout)
+    r = make(built, "-n", "pex")
+    assert r.returncode == 0 and not any(c in r.stdout for c in ROW), r.stdout
 
 
 # ---------------------------------------------------------------------------------------------- the environments
