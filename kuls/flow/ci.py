@@ -22,9 +22,12 @@ STEPS = [
     ("netlist-check", "rebuild the schematics from the Hdl21 sources; committed CDL/SPICE equal them"),
     ("cells", "rebuild every cell's GDS from its stick diagram"),
     ("drc", "kit DRC (--no_density): cell alone and abutment arrays"),
-    ("drc-mixed", "kit DRC of the array mixing every shifter, each beside each other in all orientations"),
-    ("lvs", "kit LVS (deep) against the Hdl21 schematic"),
-    ("lvs-magic", "Magic extraction + Netgen LVS (kit setup) against the Hdl21 SPICE; pin shapes rectangles"),
+    ("drc-mixed", "kit DRC of the array mixing every shifter, each beside each other in all orientations, and of "
+                  "every cell beside every other, abutted and with each fill between"),
+    ("lvs", "kit LVS (deep) against the Hdl21 schematic; each well and the substrate on its supply (the ties, "
+            "read with the kit's LVS deck files: the whole verdict of a cell without devices)"),
+    ("lvs-magic", "Magic extraction + Netgen LVS (kit setup) against the Hdl21 SPICE; pin shapes rectangles; a "
+                  "cell without devices: ports and ties from Magic's extraction"),
     ("pex", "parasitic extraction (klayout-pex)"),
     ("bench-check", "paper bench on the extracted netlist, mos_tt and mos_ss: the committed records within 0.1 %"),
     ("drive-check", "each xN into N x 100 fF against its x1 into 100 fF: the committed ratio within 0.1 %"),

@@ -9,11 +9,15 @@ split its net into exactly one piece more.
 
 DRC:
 - ``spacing_cut(g, "Metal1", "M1_b")``: the closest pair of different-net shapes on a layer is brought to
-  exactly one grid step (0.005 um) under the rule by growing one shape toward the other.
+  exactly one grid step (0.005 um) under the rule by growing one shape toward the other; with ``other`` (a second
+  layer and net) the closest pair of a shape of the layer and one of that net: ``spacing_psd`` grows the band's
+  pSD toward the VDD n-tap (pSD.d1), the tap's spacing cut (it has no poly and no close Metal1).
 LVS:
 Each family's sites are in FAMILIES (TSCWLS: MC5, VOB, MC2/MC1, VZ; WLS: MW5, MW1/MW2, VZ); DAMAGES picks them
 by the cell's name, so every cell of a family gets the same damages.
 - ``remove_contact(g, "MC5.D")``: removes the contact(s) of one terminal column (MC5's drain has one);
+  ``remove_contact(g, "tie:VDD")`` every contact of a supply's tie strip(s) (the tap's no_contact: its VDD well
+  then floats, which the ties check of LVS sees);
 - ``cut_feedback(g)``: cuts the VOB wire beside MC5's gate contact (MC5's gate then floats: VOB -> MC5 cut);
   ``cut_feedback(g, tie="VSS")`` also wires MC5's gate to VSS (series PMOS always on, for benches);
 - ``swap_inputs(g)``: the core's complementary inputs exchanged: MC2's gate cut off VIN and wired to VINB,

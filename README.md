@@ -88,9 +88,12 @@ prints a figure wrong fails CI even when every view was regenerated with it.
 
 Make targets: `netlists cells drc drc-mixed lvs lvs-magic pex bench bench-check drive drive-check mc-ci vmin-check
 char views lef lefcheck viewcheck indep indep-bench compare compare-check pinaccess figcheck xor block report`
-(each a CI step or a view; `CELLS=<cell> ...` limits any of them to some cells; `drc-mixed` is the array of every
-shifter beside every other, `drive` each xN into N x 100 fF against its x1, `compare` TSCWLS x1 against WLS x1 on
-one bench: `reports/compare.md`), `mc` (local-mismatch Monte Carlo:
+(each a CI step or a view; `CELLS=<cell> ...` limits any of them to some cells; the steps that simulate a
+shifter's A -> X run on the shifters only (`SHIFTERS`), not on the row cells kuls_tap, kuls_fill_x1 and
+kuls_fill_x2 (`ROW_CELLS`: no device, their Liberty from their extraction's operating point, their LVS the ties
+check of docs/frame.md); `drc-mixed` is the array of every shifter beside every other and the array of every cell
+beside every other, abutted and with each fill between, `drive` each xN into N x 100 fF against its x1, `compare`
+TSCWLS x1 against WLS x1 on one bench: `reports/compare.md`), `mc` (local-mismatch Monte Carlo:
 `MC_CASE` tt_0p30 / sf_0p35, `MC_RUNS`, `MC_SEED`), `vmin` (lowest converting VDDL at tt, ss and the worst corner,
 by bisection to 5 mV with a spot check above it), `sizing` (the seeded sizing search on the schematic),
 `benchmark` (CI's cost per cell and per step against the 60-minute bound, `build/results/benchmark.json`;
