@@ -126,11 +126,39 @@ def test_vddl_tie_costs_the_shifter_no_site(gens):
 
 # ---------------------------------------------------------------------------------------------- the policy's figures
 
+def _reach(tie: db.Region, cont: db.Region, hi: int) -> int:
+    """The smallest growth of the contacts (5 nm grid, up to hi) that covers the tie Activ."""
+    lo = 0
+    while hi - lo > 5:
+        mid = (lo + hi) // 10 * 5
+        lo, hi = (lo, mid) if (tie - cont.sized(mid)).is_empty() else (mid, hi)
+    return hi
+
+
+def test_every_tie_lies_within_the_contact_reach(gens, R):
+    """Each cell's tie Activ (the strips, the VDDL tap) lies within tie_contact_reach_um of a contact of its net;
+    grown one grid step less than its farthest part needs, the contacts leave some of it uncovered."""
+    reach = nm(taps.tie_contact_reach_um(R))
+    for cell, g in gens.items():
+        found = 0
+        for net in ("VSS", "VDD", "VDDL"):
+            tie = g.region("Activ", net).merged()
+            if tie.is_empty():
+                continue
+            found += 1
+            cont = g.region("Cont", net).merged() & tie
+            assert (tie - cont.sized(reach)).is_empty(), (cell, net)
+            r = _reach(tie, cont, reach)
+            assert not (tie - cont.sized(r - 5)).is_empty(), (cell, net, r)
+        assert found == (0 if cell in FILLS else 3 if cell in SHIFTERS else 2), (cell, found)
+    assert R.LU_c > taps.tie_contact_reach_um(R) and R.LU_d1 > taps.tie_contact_reach_um(R)
+
+
 def test_figures_of_the_policy_come_from_the_rule_table(R):
     lu = taps.lu_limits(R)
     assert lu["LU.a"] == R.LU_a and R.source("LU_c1").endswith("sg13g2_maximal.drc")
     assert taps.tap_gap_limit_um(R) == 2 * min(R.LU_a, R.LU_b)
-    assert taps.tie_contact_reach_um(R) < min(R.LU_c, R.LU_c1, R.LU_d, R.LU_d1)
+    assert taps.tie_contact_reach_um(R) == F.TAP_CONT_PITCH + R.Cnt_c < min(R.LU_c, R.LU_c1, R.LU_d, R.LU_d1)
     # just past the limit each way: one site less would not hold the well, the figure itself does
     sites = taps.vddl_tie_cell_sites(R)
     need = 2 * (F.KIT_NW_REACH + R.NW_b1) + max(R.NW_a, R.Cnt_a + 2 * R.Cnt_c + 2 * R.NW_e)

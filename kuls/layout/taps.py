@@ -78,10 +78,10 @@ def tap_gap_limit_um(R: Rules) -> float:
 
 
 def tie_contact_reach_um(R: Rules) -> float:
-    """The farthest a frame tie strip's Activ extends beyond its nearest contact: contacts every site pitch at
-    (k + 1/2) * pitch, so at most half a pitch minus half a contact, at the strip's ends too (LU.c/d/c1/d1 bound
-    it)."""
-    return F.TAP_CONT_PITCH / 2 - R.Cnt_a / 2
+    """A bound on how far a frame tie strip's Activ extends beyond its nearest contact (LU.c/d/c1/d1 limit it):
+    the contacts stand every site pitch at (k + 1/2) * pitch, the first one Cnt.c inside the strip's end, so no
+    part of the strip lies more than one pitch plus Cnt.c from a contact."""
+    return F.TAP_CONT_PITCH + R.Cnt_c
 
 
 def vddl_tie_cell_sites(R: Rules) -> int:

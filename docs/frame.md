@@ -100,7 +100,8 @@ its P+ Activ would have to lie within LU.a of a tap's n-tie along the well and e
 p-tie: taps whose tie strips are at most 2 × min(LU.a, LU.b) = 40.00 µm apart edge to edge
 (`tap_gap_limit_um`), and that cell would need its own DRC array at that distance (clean) and one site beyond
 (failing LU.a). LU.c/LU.c1 and LU.d/LU.d1 (6.00 µm: a tie's Activ beyond its nearest contact) hold in every
-strip of the frame: a contact every 0.48, so no Activ lies more than 0.16 beyond one (`tie_contact_reach_um`).
+strip of the frame: a contact every 0.48, so no tie Activ lies more than 0.55 beyond one
+(`tie_contact_reach_um`; `tests/test_row.py` measures every cell's ties against it).
 
 **LVS sees each tie.** The kit's LVS compares devices: for a cell without any (the tap, a fill, and the kit's
 own sg13g2_fill_1) both of its netlists are empty after its alignment and it reports a mismatch. So
