@@ -11,6 +11,7 @@ from __future__ import annotations
 import hdl21 as h
 
 PORT_ORDER = ("VDD", "VDDL", "VSS")
+SUPPLY = {"VDD": "high supply", "VDDL": "low supply", "VSS": "ground"}
 
 # what each kind of row cell is, for its module's description (and the datasheet)
 KINDS = {
@@ -25,7 +26,6 @@ def row_module(name: str, kind: str) -> h.Module:
     if kind not in KINDS:
         raise ValueError(f"{name}: unknown row cell kind {kind!r} (known: {', '.join(KINDS)})")
     m = h.Module(name=name)
-    m.VDD = h.Inout(desc="high supply")
-    m.VDDL = h.Inout(desc="low supply")
-    m.VSS = h.Inout(desc="ground")
+    for port in PORT_ORDER:          # the subckt's port order is the declaration order
+        setattr(m, port, h.Inout(desc=SUPPLY[port]))
     return m
