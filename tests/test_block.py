@@ -128,7 +128,8 @@ def test_config_margin_below_ring_need_fails(tmp_path):
 
 
 def test_config_without_shifter_liberty_fails(tmp_path):
-    cfg = _cfg_with(tmp_path, "export ADDITIONAL_TYP_LIBS += $(KULS_CELL_LIBS)", "")
+    cfg = _cfg_with(tmp_path, "export ADDITIONAL_TYP_LIBS += $(KULS_CELL_LIBS) $(KULS_ROW_LIBS)",
+                    "export ADDITIONAL_TYP_LIBS += $(KULS_ROW_LIBS)")
     assert "config.ADDITIONAL_TYP_LIBS" in _check_cfg(cfg)
 
 
@@ -148,7 +149,8 @@ def test_config_dropping_one_cells_view_fails(tmp_path, cell):
 def test_config_cells_and_plan_against_spec(tmp_path):
     line = "export KULS_CELLS = kuls_tscwls_x1 kuls_tscwls_x2 kuls_wls_x1"
     assert "config.KULS_CELLS" in _check_cfg(_cfg_with(tmp_path, line, "export KULS_CELLS = kuls_tscwls_x1 kuls_wls_x1 kuls_tscwls_x2"),
-                                             {c: VIEWS[c] for c in ("kuls_tscwls_x1", "kuls_wls_x1", "kuls_tscwls_x2")})
+                                             {c: VIEWS[c] for c in ("kuls_tscwls_x1", "kuls_wls_x1", "kuls_tscwls_x2",
+                                                                    *SPEC["row_cells"])})
     plan = "u_ls2:kuls_wls_x1:MX"
     assert "config.KULS_LS_PLAN" in _check_cfg(_cfg_with(tmp_path, plan, "u_ls2:kuls_wls_x1:R0"))
     dont = "export DONT_USE_CELLS      += $(KULS_CELLS)"
@@ -175,8 +177,11 @@ def test_spec_states_corner_rc_pairs_and_limits():
     assert [lib["file"] for lib in c[0]["liberty"]] == ["sg13g2_stdcell_typ_1p20V_25C.lib",
                                                         "kuls_tscwls_x1_typ_1p20V_0p40V_27C.lib",
                                                         "kuls_tscwls_x2_typ_1p20V_0p40V_27C.lib",
-                                                        "kuls_wls_x1_typ_1p20V_0p40V_27C.lib"]
-    assert [lib.get("cell") for lib in c[0]["liberty"]] == [None, *CELLS]
+                                                        "kuls_wls_x1_typ_1p20V_0p40V_27C.lib",
+                                                        "kuls_tap_typ_1p20V_0p40V_27C.lib",
+                                                        "kuls_fill_x1_typ_1p20V_0p40V_27C.lib",
+                                                        "kuls_fill_x2_typ_1p20V_0p40V_27C.lib"]
+    assert [lib.get("cell") for lib in c[0]["liberty"]] == [None, *CELLS, *SPEC["row_cells"]]
     assert c[0]["rc"] == {"estimate": "setRC.tcl", "extraction": {"rules": "rcx_patterns.rules", "ext_model_index": 0}}
     assert SPEC["signoff"] == {"setup_slack_min_ns": 0.0, "hold_slack_min_ns": 0.0}
     assert SPEC["tolerance"]["rel"] < 0.01
@@ -513,7 +518,7 @@ def test_run_without_a_view_fails_naming_it(tmp_path, monkeypatch):
 
     monkeypatch.setattr(run, "RESULTS", tmp_path / "results")
     monkeypatch.setattr(run, "ROOT", tmp_path)          # a tree where WLS's Liberty does not exist
-    _tree(tmp_path, skip={(WLS, "lib")})
+    _tree(tmp_path, cells=[*CELLS, *SPEC["row_cells"]], skip={(WLS, "lib")})
     assert run.main(["spec", "flow"]) == 1
     import json
 
@@ -600,3 +605,61 @@ def test_site_definition_detected_only_outside_macro():
     i, j = lef.index("SITE kuls_dh\n"), lef.index("END kuls_dh\n") + len("END kuls_dh\n")
     without = lef[:i] + lef[j:]
     assert "  SITE kuls_dh ;" in without and not views.lef_defines_site(without)
+
+
+# ------------------------------------------------------------------ row cells: views, taps, fills
+ROW_CELLS = SPEC["row_cells"]
+
+
+def test_row_cells_are_the_rest_of_the_library():
+    # the block uses every cell of the library: the shifters and the row cells together are the Makefile's CELLS
+    mk = (ROOT / "Makefile").read_text()
+    lib = re.search(r"^CELLS\s*:=\s*(.*)$", mk, re.M).group(1).split()
+    assert sorted([*CELLS, *ROW_CELLS]) == sorted(lib)
+    assert SPEC["taps"]["master"] in ROW_CELLS and set(SPEC["fills"]["ours"]) <= set(ROW_CELLS)
+
+
+def test_tap_gap_is_the_policy_figure():
+    from kuls.layout import taps
+    from kuls.rules import load_rules
+
+    assert SPEC["taps"]["gap_max_um"] == pytest.approx(taps.tap_gap_limit_um(load_rules()), rel=1e-9)
+
+
+@pytest.mark.parametrize("old,new,what", [
+    ("export KULS_TAP_GAP_UM = 40.0", "export KULS_TAP_GAP_UM = 40.04", "config.KULS_TAP_GAP_UM"),
+    ("export KULS_TAP_MASTER = kuls_tap", "export KULS_TAP_MASTER = kuls_fill_x2", "config.KULS_TAP_MASTER"),
+    ("export KULS_ROW_FILLS = kuls_fill_x2 kuls_fill_x1", "export KULS_ROW_FILLS = kuls_fill_x2",
+     "config.KULS_ROW_FILLS"),
+    ("export TAPCELL_TCL = $(KULS_BLOCK_DIR)/tapcell.tcl", "", "config.TAPCELL_TCL"),
+    ("export PRE_FILLCELL_TCL = $(KULS_BLOCK_DIR)/fillcell.tcl", "", "config.PRE_FILLCELL_TCL"),
+    ("export DONT_USE_CELLS      += $(KULS_CELLS) $(KULS_ROW_CELLS)", "export DONT_USE_CELLS      += $(KULS_CELLS)",
+     "config.dont_use has kuls_tap"),
+])
+def test_config_taps_and_fills_against_spec(tmp_path, old, new, what):
+    assert what in _check_cfg(_cfg_with(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("cell", ROW_CELLS)
+def test_config_dropping_one_row_cells_view_fails(tmp_path, cell):
+    line = "export ADDITIONAL_GDS      += $(KULS_CELL_GDS) $(KULS_ROW_GDS)"
+    new = line.replace("$(KULS_ROW_GDS)", f"$(filter-out %/{cell}.gds,$(KULS_ROW_GDS))")
+    assert "config.ADDITIONAL_GDS" in _check_cfg(_cfg_with(tmp_path, line, new))
+
+
+def test_config_requires_each_row_cells_views(tmp_path):
+    no_tap = {c: v for c, v in VIEWS.items() if c != "kuls_tap"}
+    with pytest.raises(spec.SpecError, match="KULS_ROW_LEFS must list one file per cell of KULS_ROW_CELLS"):
+        spec.read_config(BLOCK / "config.mk", no_tap)
+
+
+def test_missing_row_cell_view_file_fails(tmp_path):
+    # a row cell's GDS not built: resolve names it, as for a shifter
+    for c in [*CELLS, *ROW_CELLS]:
+        for k, p in views.cell_views(c, ROOT).items():
+            d = tmp_path / p.relative_to(ROOT)
+            d.parent.mkdir(parents=True, exist_ok=True)
+            if not (c == "kuls_fill_x1" and k == "gds"):
+                d.write_text("x")
+    with pytest.raises(views.MissingViews, match="kuls_fill_x1 gds"):
+        views.resolve([*CELLS, *ROW_CELLS], tmp_path)

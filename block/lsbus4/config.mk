@@ -9,16 +9,23 @@ KULS_BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
 # the level shifter masters the block reads (spec.yaml cells)
 export KULS_CELLS = kuls_tscwls_x1 kuls_tscwls_x2 kuls_wls_x1
+# the row cells it reads (spec.yaml row_cells), their views passed the same way as the shifters' but in four lists
+# of their own, KULS_ROW_LEFS KULS_ROW_GDS KULS_ROW_LIBS KULS_ROW_CDLS (a missing file stops the run)
+export KULS_ROW_CELLS = kuls_tap kuls_fill_x1 kuls_fill_x2
 
 # each list: one file per cell, in KULS_CELLS order, the cell's own (file name starts with the cell name)
-kuls_n := $(words $(KULS_CELLS))
-$(foreach v,KULS_CELL_LEFS KULS_CELL_GDS KULS_CELL_LIBS KULS_CELL_CDLS,\
-  $(if $(filter $(kuls_n),$(words $($(v)))),,\
-    $(error lsbus4: $(v) must list one file per cell of KULS_CELLS ($(KULS_CELLS)), got '$($(v))' (use `make block`))))
-$(foreach v,KULS_CELL_LEFS KULS_CELL_GDS KULS_CELL_LIBS KULS_CELL_CDLS,\
-  $(foreach i,$(shell seq $(kuls_n)),\
-    $(if $(filter $(word $(i),$(KULS_CELLS))%,$(notdir $(word $(i),$($(v))))),,\
-      $(error lsbus4: $(v) entry $(i) '$(word $(i),$($(v)))' is not a view of $(word $(i),$(KULS_CELLS))))))
+# kuls_views_check(cells variable, list variables)
+define kuls_views_check
+$(foreach v,$(2),\
+  $(if $(filter $(words $($(1))),$(words $($(v)))),,\
+    $(error lsbus4: $(v) must list one file per cell of $(1) ($($(1))), got '$($(v))' (use `make block`))))
+$(foreach v,$(2),\
+  $(foreach i,$(shell seq $(words $($(1)))),\
+    $(if $(filter $(word $(i),$($(1)))%,$(notdir $(word $(i),$($(v))))),,\
+      $(error lsbus4: $(v) entry $(i) '$(word $(i),$($(v)))' is not a view of $(word $(i),$($(1)))))))
+endef
+$(eval $(call kuls_views_check,KULS_CELLS,KULS_CELL_LEFS KULS_CELL_GDS KULS_CELL_LIBS KULS_CELL_CDLS))
+$(eval $(call kuls_views_check,KULS_ROW_CELLS,KULS_ROW_LEFS KULS_ROW_GDS KULS_ROW_LIBS KULS_ROW_CDLS))
 
 export DESIGN_NAME     = kuls_lsbus4
 export DESIGN_NICKNAME = lsbus4
@@ -35,12 +42,12 @@ export CORNERS = typ
 # placement plan read by floorplan.tcl: instance:master:row orientation (spec.yaml shifters)
 export KULS_LS_PLAN = u_ls0:kuls_tscwls_x1:R0 u_ls1:kuls_tscwls_x2:R0 u_ls2:kuls_wls_x1:MX u_ls3:kuls_tscwls_x1:MX
 export KULS_LS_SITE = kuls_dh
-export ADDITIONAL_LEFS     += $(KULS_CELL_LEFS)
-export ADDITIONAL_GDS      += $(KULS_CELL_GDS)
-export ADDITIONAL_TYP_LIBS += $(KULS_CELL_LIBS)
+export ADDITIONAL_LEFS     += $(KULS_CELL_LEFS) $(KULS_ROW_LEFS)
+export ADDITIONAL_GDS      += $(KULS_CELL_GDS) $(KULS_ROW_GDS)
+export ADDITIONAL_TYP_LIBS += $(KULS_CELL_LIBS) $(KULS_ROW_LIBS)
 export ADDITIONAL_SITES     = kuls_dh
-export DONT_USE_CELLS      += $(KULS_CELLS)
-export CDL_FILE             = $(PLATFORM_DIR)/cdl/sg13g2_stdcell.cdl $(KULS_CELL_CDLS)
+export DONT_USE_CELLS      += $(KULS_CELLS) $(KULS_ROW_CELLS)
+export CDL_FILE             = $(PLATFORM_DIR)/cdl/sg13g2_stdcell.cdl $(KULS_CELL_CDLS) $(KULS_ROW_CDLS)
 export PWR_NETS_VOLTAGES    = VDD 1.2 VDDL 0.4
 export GND_NETS_VOLTAGES    = VSS 0.0
 
@@ -56,8 +63,18 @@ export PLACE_DENSITY      = 0.45
 # tracks on the technology LEF's grid, where our pins' access points are (the core origin is on it)
 export MAKE_TRACKS        = $(KULS_BLOCK_DIR)/make_tracks.tcl
 
-# fill cells only: kit decaps next to router vias gave M1.b in the kit deck
+# fill cells only: kit decaps next to router vias gave M1.b in the kit deck. They fill every gap that
+# fillcell.tcl (PRE_FILLCELL_TCL) leaves: it fills the gaps next to the shifters in their double-height rows
+# with ours (KULS_ROW_FILLS) first.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export KULS_ROW_FILLS = kuls_fill_x2 kuls_fill_x1
+export PRE_FILLCELL_TCL = $(KULS_BLOCK_DIR)/fillcell.tcl
+
+# taps: the kit rows as the kit platform does (cut_rows, no tap cell); kuls_tap in every double-height row, tie
+# strips at most KULS_TAP_GAP_UM apart edge to edge (spec.yaml taps: tap_gap_limit_um of docs/frame.md)
+export TAPCELL_TCL = $(KULS_BLOCK_DIR)/tapcell.tcl
+export KULS_TAP_MASTER = kuls_tap
+export KULS_TAP_GAP_UM = 40.0
 
 # determinism
 export OR_SEED = 42

@@ -437,7 +437,86 @@ def judge_placement(place: dict, spec: dict) -> dict:
     table = [{"inst": i, "master": f["master"], "orient": f["orient"], "row": f.get("row"),
               "row_orient": f["row_orient"], "x_um": f["x_um"], "y_um": f["y_um"], "status": f["status"]}
              for i, f in sorted(comps.items())]
-    return {"pass": not reasons, "placement": table, "reasons": reasons}
+    rc = judge_row_cells(place, spec)
+    reasons += rc["reasons"]
+    return {"pass": not reasons, "placement": table, "row_cells": rc["summary"], "reasons": reasons}
+
+
+def judge_row_cells(place: dict, spec: dict, eps: float = 1e-6) -> dict:
+    """The row cells as read back (place["row_cells"]: {def, odb, gds, width_um}; the shifters' rows and
+    instances from place["def"]) against spec row_cells / taps / fills:
+    - every row cell placed at least once (the block uses every cell of the library), the ODB and the merged GDS
+      holding the same instances as the DEF (master, orientation, position);
+    - each in a double-height row (site) of its orientation;
+    - taps FIXED; in every double-height row, neighbouring taps' edges at most taps.gap_max_um apart and each row
+      end at most half of it from a tap;
+    - our fills only in double-height rows that hold a shifter.
+    summary: per master its count and the rows holding it ({row: count})."""
+    reasons: list[str] = []
+    rc = place.get("row_cells")
+    if not rc:
+        return {"reasons": ["no row cells read back (placement.row_cells missing)"], "summary": {}}
+    comps = (rc.get("def") or {}).get("components") or {}
+    odb = rc.get("odb") or {}
+    gds = rc.get("gds") or []
+    widths = rc.get("width_um") or {}
+    rows = {r["name"]: r for r in ((place.get("def") or {}).get("rows") or []) if r["site"] == spec["site"]}
+    summary = {}
+    for cell in spec["row_cells"]:
+        mine = {i: f for i, f in comps.items() if f["master"] == cell}
+        per_row: dict[str, int] = {}
+        for f in mine.values():
+            per_row[str(f.get("row"))] = per_row.get(str(f.get("row")), 0) + 1
+        summary[cell] = {"count": len(mine), "rows": dict(sorted(per_row.items()))}
+        if not mine:
+            reasons.append(f"row cell {cell}: placed nowhere in the routed block")
+    for i, f in sorted(comps.items()):
+        if f["master"] not in spec["row_cells"]:
+            reasons.append(f"{i}: master {f['master']} is not a row cell")
+        if f.get("row") not in rows:
+            reasons.append(f"{i} ({f['master']}): in no {spec['site']} row")
+        elif f["orient"] != f["row_orient"]:
+            reasons.append(f"{i} ({f['master']}): orientation {f['orient']} in a row of {f['row_orient']}")
+    if sorted(odb) != sorted(comps):
+        reasons.append(f"ODB row-cell instances ({len(odb)}) differ from the DEF's ({len(comps)})")
+    for i, f in sorted(comps.items()):
+        o = odb.get(i)
+        if o is not None and (o["master"] != f["master"] or o["orient"] != f["orient"] or _pos(o) != _pos(f)
+                              or o.get("row") != f.get("row")):
+            reasons.append(f"{i}: ODB {o['master']} {o['orient']} {_pos(o)} {o.get('row')}, DEF {f['master']} "
+                           f"{f['orient']} {_pos(f)} {f.get('row')}")
+    want = sorted((f["master"], f["orient"], *_pos(f)) for f in comps.values())
+    got = sorted((g["master"], g["orient"], *_pos(g)) for g in gds)
+    if got != want:
+        reasons.append(f"merged GDS row cells ({len(got)}) differ from the DEF's ({len(want)})")
+    # taps: FIXED, and the pitch in every double-height row
+    t = spec["taps"]
+    gap, tw = float(t["gap_max_um"]), widths.get(t["master"])
+    if tw is None:
+        reasons.append(f"no width of {t['master']} read from its LEF")
+    else:
+        for name, r in sorted(rows.items()):
+            xs = sorted(f["x_um"] for f in comps.values() if f["master"] == t["master"] and f.get("row") == name)
+            if not xs:
+                reasons.append(f"row {name}: no {t['master']}")
+                continue
+            x0, x1 = r["x_um"], r["x_um"] + r["n"] * r["step_um"]
+            if xs[0] - x0 > gap / 2 + eps:
+                reasons.append(f"row {name}: first tap {xs[0] - x0:.2f} um from the row start > {gap / 2:.2f}")
+            if x1 - (xs[-1] + tw) > gap / 2 + eps:
+                reasons.append(f"row {name}: last tap {x1 - xs[-1] - tw:.2f} um from the row end > {gap / 2:.2f}")
+            for a, b in zip(xs, xs[1:]):
+                if b - (a + tw) > gap + eps:
+                    reasons.append(f"row {name}: taps {b - a - tw:.2f} um apart edge to edge > {gap:.2f}")
+        for i, f in sorted(comps.items()):
+            if f["master"] == t["master"] and f["status"] != "FIXED":
+                reasons.append(f"{i}: tap placement status {f['status']}, not FIXED")
+    # our fills: only in the shifters' double-height rows
+    sh_rows = {f.get("row") for f in ((place.get("def") or {}).get("components") or {}).values()}
+    for i, f in sorted(comps.items()):
+        if f["master"] in spec["fills"]["ours"] and f.get("row") not in sh_rows:
+            reasons.append(f"{i} ({f['master']}): in row {f.get('row')}, which holds no shifter")
+    return {"reasons": reasons, "summary": summary}
 
 
 # ------------------------------------------------------------------ (h) the record's sign-off figures

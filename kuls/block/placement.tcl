@@ -24,3 +24,19 @@ foreach inst [$block getInsts] {
  y [expr {double($y) / $dbu}] status [$inst getPlacementStatus] row_orient $rowo\
  dont_touch [expr {[$inst isDoNotTouch] ? 1 : 0}]"
 }
+# The row cells (env KULS_ROW_MASTERS: kuls_tap, kuls_fill_x1, kuls_fill_x2), parsed by
+# kuls.block.readback.parse_odb_rows:
+#   KULS row <inst> master <m> orient <o> x <um> y <um> status <s> row <name of the site row at its origin|none>
+foreach inst [$block getInsts] {
+  set m [[$inst getMaster] getName]
+  if { [lsearch -exact $::env(KULS_ROW_MASTERS) $m] < 0 } { continue }
+  lassign [$inst getLocation] x y
+  set rown "none"
+  foreach row [$block getRows] {
+    if { [[$row getSite] getName] != $site_name } { continue }
+    set bb [$row getBBox]
+    if { [$bb xMin] <= $x && $x < [$bb xMax] && [lindex [$row getOrigin] 1] == $y } { set rown [$row getName] }
+  }
+  puts "KULS row [$inst getName] master $m orient [$inst getOrient] x [expr {double($x) / $dbu}]\
+ y [expr {double($y) / $dbu}] status [$inst getPlacementStatus] row $rown"
+}

@@ -313,3 +313,25 @@ def read_gds_placement(gds: Path, top: str, cells: list[str]) -> list[dict]:
         out.append({"master": m.name, "orient": _GDS_ORIENT.get((tr.is_mirror(), code), "other"),
                     "x_um": round(placed.left, 4), "y_um": round(placed.bottom, 4)})
     return sorted(out, key=lambda r: (r["y_um"], r["x_um"], r["master"]))
+
+
+_ODB_ROW = re.compile(r"^KULS row (\S+) master (\S+) orient (\S+) x (\S+) y (\S+) status (\S+) row (\S+)")
+
+
+def parse_odb_rows(text: str) -> dict:
+    """The `KULS row` lines of kuls/block/placement.tcl: {inst: {master, orient, x_um, y_um, status, row}} of the
+    row cells (row: the name of the site row at the instance's origin, None if none)."""
+    out = {}
+    for line in text.splitlines():
+        m = _ODB_ROW.match(line.strip())
+        if m:
+            out[m.group(1)] = {"master": m.group(2), "orient": m.group(3), "x_um": float(m.group(4)),
+                               "y_um": float(m.group(5)), "status": m.group(6),
+                               "row": None if m.group(7) == "none" else m.group(7)}
+    return out
+
+
+def lef_width(lef: Path, cell: str) -> float | None:
+    """SIZE width (um) of MACRO `cell` in a LEF file."""
+    m = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$.*?SIZE\s+([\d.]+)\s+BY", Path(lef).read_text(), re.M | re.S)
+    return float(m.group(1)) if m else None

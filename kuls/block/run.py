@@ -51,7 +51,11 @@ class Ctx:
         self.num_cores = int(a.num_cores)
         self.spec = spec.load_spec()
         self.cells = list(self.spec["cells"])
-        self.views = views.resolve(self.cells, ROOT)      # MissingViews names every missing file
+        self.row_cells = list(self.spec["row_cells"])
+        # MissingViews names every missing file, of a shifter or of a row cell
+        self.all_views = views.resolve([*self.cells, *self.row_cells], ROOT)
+        self.views = {k: self.all_views[k] for k in self.cells}
+        self.row_views = {k: self.all_views[k] for k in self.row_cells}
         self.work = BUILD / "work"
         self.res = self.work / "results" / PLATFORM / NICK / "base"
         self.rep = self.work / "reports" / PLATFORM / NICK / "base"
@@ -59,11 +63,12 @@ class Ctx:
         self.n = self.spec["n_shifters"]
 
     def view_info(self) -> dict:
-        return {c: {k: str(p) for k, p in v.items()} for c, v in self.views.items()}
+        """{cell: {lef, gds, lib, cdl}} of every cell, shifters then row cells."""
+        return {c: {k: str(p) for k, p in v.items()} for c, v in self.all_views.items()}
 
     def view_libs(self) -> dict[str, str]:
         """cell -> its Liberty as the flow's logs name it (readback.norm)."""
-        return {c: readback.norm(v["lib"]) for c, v in self.views.items()}
+        return {c: readback.norm(v["lib"]) for c, v in self.all_views.items()}
 
     def gds_sha(self) -> str | None:
         g = self.res / "6_final.gds"
@@ -164,14 +169,22 @@ def read_placement(c: Ctx, odb: Path, out_dir: Path) -> dict:
     (placement.tcl), and the merged GDS through KLayout."""
     d = readback.parse_def_placement(_read(c.res / "6_final.def") or "", c.cells, c.spec["site"])
     env = _env()
-    env.update({"KULS_ODB": str(odb), "KULS_LS_MASTERS": " ".join(c.cells), "KULS_LS_SITE": c.spec["site"]})
+    env.update({"KULS_ODB": str(odb), "KULS_LS_MASTERS": " ".join(c.cells), "KULS_LS_SITE": c.spec["site"],
+                "KULS_ROW_MASTERS": " ".join(c.row_cells)})
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(Path(__file__).with_name("placement.tcl"))],
                        cwd=out_dir, env=env, capture_output=True, text=True)
     (out_dir / "placement_odb.log").write_text(p.stdout + p.stderr)
     gds = c.res / "6_final.gds"
+    def_text = _read(c.res / "6_final.def") or ""
+    rows = {"def": readback.parse_def_placement(def_text, c.row_cells, c.spec["site"]),
+            "odb": readback.parse_odb_rows(p.stdout),
+            "gds": readback.read_gds_placement(gds, TOP, c.row_cells) if gds.exists() else [],
+            "width_um": {cell: readback.lef_width(v["lef"], cell) for cell, v in c.row_views.items()}}
+    for k in ("rows", "lo_nets", "units"):
+        rows["def"].pop(k, None)       # the rows are in the shifters' part already
     return {"def": d, "odb": readback.parse_odb_placement(p.stdout),
             "gds": readback.read_gds_placement(gds, TOP, c.cells) if gds.exists() else [],
-            "odb_exit_code": p.returncode}
+            "row_cells": rows, "odb_exit_code": p.returncode}
 
 
 def step_placement(c: Ctx) -> bool:
@@ -185,7 +198,7 @@ def step_placement(c: Ctx) -> bool:
     r = judge.judge_placement(place, c.spec)
     if place["odb_exit_code"] != 0:
         r = {**r, "pass": False, "reasons": r["reasons"] + [f"placement.tcl: openroad exited {place['odb_exit_code']}"]}
-    return _write("placement", {**r, "record_part": {k: place[k] for k in ("def", "odb", "gds")}}, c)
+    return _write("placement", {**r, "record_part": {k: place[k] for k in ("def", "odb", "gds", "row_cells")}}, c)
 
 
 def _tcl_list(words: list[str]) -> str:
@@ -305,7 +318,7 @@ def step_lvs(c: Ctx) -> bool:
     run_dir.mkdir(parents=True)
     if not (odb.exists() and gds.exists()):
         return _write("lvs", {"pass": False, "reasons": ["no 6_final.odb/.gds"]}, c)
-    cdls = [v["cdl"] for v in c.views.values()]
+    cdls = [v["cdl"] for v in c.all_views.values()]
     top_cdl = run_dir / f"{TOP}_top.cdl"
     tcl = run_dir / "write_cdl.tcl"
     tcl.write_text(f"read_db {{{odb}}}\n"
@@ -314,6 +327,11 @@ def step_lvs(c: Ctx) -> bool:
                        capture_output=True, text=True)
     if p.returncode != 0 or not top_cdl.exists():
         return _write("lvs", {"pass": False, "reasons": [f"write_cdl failed: {p.stdout[-500:]} {p.stderr[-500:]}"]}, c)
+    # the row cells' instances in the netlist LVS compares against (write_cdl -include_fillers)
+    import re  # noqa: PLC0415
+
+    top_text = top_cdl.read_text()
+    cdl_rows = {cell: len(re.findall(rf"^X\S+\s.*\s{re.escape(cell)}\s*$", top_text, re.M)) for cell in c.row_cells}
     ref = run_dir / f"{TOP}.cdl"
     ref.write_text("\n".join([top_cdl.read_text(), KIT_CDL.read_text(), *(x.read_text() for x in cdls)]))
     res = signoff_lvs.run_lvs(gds, ref, TOP, BUILD / "lvs" / "run")
@@ -335,12 +353,15 @@ def step_lvs(c: Ctx) -> bool:
     bad = {k: v for k, v in circuits.items() if v not in ("Match", "Skipped")}
     if bad:
         reasons.append(f"LVS circuits not matching: {bad}")
+    for cell, n in cdl_rows.items():
+        if n == 0:
+            reasons.append(f"LVS netlist: no instance of row cell {cell}")
     if ctrl is None:
         reasons.append("control: no VDDL stripe found to cut in the merged GDS")
     elif ctrl["pass"]:
         reasons.append("control (VDDL stripes and straps cut) passed LVS: LVS does not see the VDDL connection")
     part = {"pass": not reasons, "match": r["match"], "shifters": r["shifters"], "expected": expected,
-            "top_ports": r["top_ports"], "circuits": circuits, "control_stripes_cut": cut,
+            "top_ports": r["top_ports"], "circuits": circuits, "control_stripes_cut": cut, "cdl_row_cells": cdl_rows,
             "control_failed_as_expected": bool(ctrl and not ctrl["pass"]), "exit_code": res["exit_code"],
             "deck": "run_lvs.py (kit), --run_mode=deep"}
     return _write("lvs", {**r, "pass": not reasons, "reasons": reasons, "exit_code": res["exit_code"],

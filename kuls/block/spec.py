@@ -220,7 +220,8 @@ def default_views(spec: dict | None = None) -> dict[str, dict[str, str]]:
     from kuls.block.views import cell_views  # noqa: PLC0415
 
     spec = spec or load_spec()
-    return {c: {k: str(p) for k, p in cell_views(c, Path("/views")).items()} for c in spec["cells"]}
+    return {c: {k: str(p) for k, p in cell_views(c, Path("/views")).items()}
+            for c in [*spec["cells"], *spec["row_cells"]]}
 
 
 # make variable carrying each view kind, one path per cell in KULS_CELLS order
@@ -229,12 +230,23 @@ CONFIG_VARS = ("DESIGN_NAME", "PLATFORM", "VERILOG_FILES", "SDC_FILE", "PDN_TCL"
                "ADDITIONAL_LEFS", "ADDITIONAL_GDS", "ADDITIONAL_TYP_LIBS", "ADDITIONAL_SITES", "DONT_USE_CELLS",
                "CDL_FILE", "PWR_NETS_VOLTAGES", "GND_NETS_VOLTAGES", "DIE_AREA", "CORE_AREA", "FILL_CELLS", "PRE_FLOORPLAN_TCL",
                "OR_SEED", "PLACE_DENSITY", "KULS_CELLS", "KULS_LS_PLAN", "KULS_LS_SITE", "PLACE_PINS_ARGS",
-               "DONT_BUFFER_PORTS", "CORNERS")
+               "DONT_BUFFER_PORTS", "CORNERS", "KULS_ROW_CELLS", "KULS_ROW_FILLS", "KULS_TAP_MASTER",
+               "KULS_TAP_GAP_UM", "TAPCELL_TCL", "PRE_FILLCELL_TCL")
 
 
-def view_args(views: dict[str, dict[str, str]]) -> list[str]:
-    """make command-line assignments of the four per-cell view lists (cells in the dict's order)."""
-    return [f"{var}={' '.join(str(v[k]) for v in views.values())}" for k, var in VIEW_VARS.items()]
+# the same for the row cells (spec row_cells, config.mk KULS_ROW_CELLS)
+ROW_VIEW_VARS = {"lef": "KULS_ROW_LEFS", "gds": "KULS_ROW_GDS", "lib": "KULS_ROW_LIBS", "cdl": "KULS_ROW_CDLS"}
+
+
+def view_args(views: dict[str, dict[str, str]], row_cells: list[str] | None = None) -> list[str]:
+    """make command-line assignments of the per-cell view lists (cells in the dict's order): the shifters' in
+    KULS_CELL_*, the row cells' (spec row_cells) in KULS_ROW_*."""
+    rows = set(load_spec()["row_cells"] if row_cells is None else row_cells)
+    out = []
+    for which, vars_ in ((False, VIEW_VARS), (True, ROW_VIEW_VARS)):
+        sel = [v for c, v in views.items() if (c in rows) == which]
+        out += [f"{var}={' '.join(str(v[k]) for v in sel)}" for k, var in vars_.items()]
+    return out
 
 
 def read_config(config: Path, views: dict[str, dict[str, str]] | None = None) -> dict[str, str]:
@@ -425,9 +437,18 @@ def compare_config(spec: dict, cfg: dict[str, str], views: dict[str, dict[str, s
     cmp.eq("config.KULS_LS_SITE", spec["site"], cfg.get("KULS_LS_SITE"))
     cmp.eq("config.KULS_CELLS", spec["cells"], cfg.get("KULS_CELLS", "").split())
     cmp.eq("config.KULS_LS_PLAN", plan_words(spec), cfg.get("KULS_LS_PLAN", "").split())
-    cmp.eq("config.view cells = spec cells (in order)", spec["cells"], list(views))
+    cmp.eq("config.view cells = spec cells, then row_cells (in order)", [*spec["cells"], *spec["row_cells"]],
+           list(views))
+    cmp.eq("config.KULS_ROW_CELLS", spec["row_cells"], cfg.get("KULS_ROW_CELLS", "").split())
+    t = spec["taps"]
+    cmp.eq("config.KULS_TAP_MASTER", t["master"], cfg.get("KULS_TAP_MASTER"))
+    cmp.num("config.KULS_TAP_GAP_UM", t["gap_max_um"], float(cfg.get("KULS_TAP_GAP_UM") or "nan"))
+    cmp.eq("config.TAPCELL_TCL", str(BLOCK_DIR / t["tcl"]), cfg.get("TAPCELL_TCL"))
+    fl = spec["fills"]
+    cmp.eq("config.KULS_ROW_FILLS", fl["ours"], cfg.get("KULS_ROW_FILLS", "").split())
+    cmp.eq("config.PRE_FILLCELL_TCL", str(BLOCK_DIR / fl["tcl"]), cfg.get("PRE_FILLCELL_TCL"))
     dont = cfg.get("DONT_USE_CELLS", "").split()
-    for cell in spec["cells"]:
+    for cell in [*spec["cells"], *spec["row_cells"]]:
         cmp.eq(f"config.dont_use has {cell}", True, cell in dont)
     cmp.eq("config.FILL_CELLS", f["fill_cells"], cfg.get("FILL_CELLS", "").split())
     cmp.eq("config.OR_SEED", str(f["or_seed"]), cfg.get("OR_SEED"))
@@ -552,10 +573,11 @@ def corner_files(spec: dict, view_libs: dict[str, str], platform_dir: Path = PLA
 
 
 def compare_corner_cells(spec: dict, cmp: Comparison) -> None:
-    """Every cell of `cells` has exactly one view Liberty in every corner, and no other cell has one."""
+    """Every cell of `cells` and `row_cells` has exactly one view Liberty in every corner, and no other cell has
+    one."""
     for c in spec["corners"]:
         got = [lib.get("cell") for lib in c["liberty"] if lib["dir"] == "view"]
-        cmp.eq(f"corners.{c['name']}: one view Liberty per cell", spec["cells"], got)
+        cmp.eq(f"corners.{c['name']}: one view Liberty per cell", [*spec["cells"], *spec["row_cells"]], got)
 
 
 def rc_files(spec_corner: dict, platform_dir: Path = PLATFORM_DIR) -> dict:
