@@ -57,11 +57,11 @@ def test_record_is_this_blocks_and_portable():
     text = RECORD.read_text()
     assert '"/work' not in text and '"/opt' not in text and '"/tmp' not in text   # $ROOT / $FLOW_HOME only
     assert rec["cells"] == CELLS
-    assert rec["view_libs"] == {c: f"$ROOT/cells/{c}/{c}_typ_1p20V_0p40V_27C.lib" for c in CELLS}
+    assert rec["view_libs"] == {c: f"$ROOT/cells/{c}/{c}_typ_1p20V_0p40V_27C.lib" for c in [*CELLS, *SPEC["row_cells"]]}
     # each cell read from its own views (the real ones: no stand-in)
     assert rec["views"] == {c: {"lef": f"$ROOT/cells/{c}/{c}.lef", "gds": f"$ROOT/build/{c}/{c}.gds",
                                 "lib": f"$ROOT/cells/{c}/{c}_typ_1p20V_0p40V_27C.lib", "cdl": f"$ROOT/cells/{c}/{c}.cdl"}
-                            for c in CELLS}
+                            for c in [*CELLS, *SPEC["row_cells"]]}
 
 
 def test_record_passes_every_judge():
@@ -468,16 +468,17 @@ def test_orfs_slow_liberty_in_typ_set_fails(tmp_path):
 
 
 def test_orfs_slow_liberty_added_fails(tmp_path):
-    cfg = _config_with(tmp_path, "export ADDITIONAL_TYP_LIBS += $(KULS_CELL_LIBS)\n",
-                       "export ADDITIONAL_TYP_LIBS += $(KULS_CELL_LIBS) "
+    cfg = _config_with(tmp_path, "export ADDITIONAL_TYP_LIBS += $(KULS_CELL_LIBS) $(KULS_ROW_LIBS)\n",
+                       "export ADDITIONAL_TYP_LIBS += $(KULS_CELL_LIBS) $(KULS_ROW_LIBS) "
                        "$(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib\n")
     assert "orfs.TYP_LIB_FILES" in _orfs(config=cfg)
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_orfs_one_cells_liberty_dropped_fails(tmp_path, cell):
-    cfg = _config_with(tmp_path, "export ADDITIONAL_TYP_LIBS += $(KULS_CELL_LIBS)\n",
-                       f"export ADDITIONAL_TYP_LIBS += $(filter-out %/{cell}_typ_1p20V_0p40V_27C.lib,$(KULS_CELL_LIBS))\n")
+    cfg = _config_with(tmp_path, "export ADDITIONAL_TYP_LIBS += $(KULS_CELL_LIBS) $(KULS_ROW_LIBS)\n",
+                       f"export ADDITIONAL_TYP_LIBS += $(filter-out %/{cell}_typ_1p20V_0p40V_27C.lib,$(KULS_CELL_LIBS)) "
+                       "$(KULS_ROW_LIBS)\n")
     assert {"orfs.TYP_LIB_FILES", "orfs.LIB_FILES (synthesis)"} <= _orfs(config=cfg)
 
 
@@ -783,7 +784,7 @@ def test_record_step_refuses_a_stale_part(tmp_path, monkeypatch):
         (tmp_path / "results" / f"block_{step}.json").write_text(
             json.dumps({"step": step, "pass": True, "final_gds_sha256": "abc", "record_part": part}))
     c = SimpleNamespace(gds_sha=lambda: "abc", res=tmp_path, cells=CELLS, view_libs=lambda: rec["view_libs"],
-                        views={cell: {k: Path(readback.denorm(p)) for k, p in v.items()} for cell, v in rec["views"].items()})
+                        all_views={cell: {k: Path(readback.denorm(p)) for k, p in v.items()} for cell, v in rec["views"].items()})
     assert run.step_record(c)
     written = json.loads((tmp_path / "record.json").read_text())
     assert written["signoff"] == rec["signoff"] and written["placement"] == rec["placement"]
@@ -796,3 +797,86 @@ def test_record_step_refuses_a_stale_part(tmp_path, monkeypatch):
     assert not (tmp_path / "record.json").exists()
     res = json.loads((tmp_path / "results" / "block_record.json").read_text())
     assert res["reasons"] == ["step lvs: result is not of this run's 6_final.gds (run it again)"]
+
+
+# ------------------------------------------------------------------ row cells in the routed block
+ROW_CELLS = SPEC["row_cells"]
+
+
+def _drop_master(rec: dict, cell: str) -> dict:
+    r = copy.deepcopy(rec)
+    rc = r["placement"]["row_cells"]
+    rc["def"]["components"] = {i: f for i, f in rc["def"]["components"].items() if f["master"] != cell}
+    rc["odb"] = {i: f for i, f in rc["odb"].items() if f["master"] != cell}
+    rc["gds"] = [g for g in rc["gds"] if g["master"] != cell]
+    return r
+
+
+def test_row_cells_placed_and_in_the_lvs_netlist():
+    rec = _record()
+    p = judge.judge_placement(rec["placement"], SPEC)
+    assert p["pass"], p["reasons"]
+    summ = p["row_cells"]
+    dh = [r["name"] for r in rec["placement"]["def"]["rows"] if r["site"] == SPEC["site"]]
+    assert set(summ["kuls_tap"]["rows"]) == set(dh) and all(n >= 2 for n in summ["kuls_tap"]["rows"].values())
+    sh_rows = {f["row"] for f in rec["placement"]["def"]["components"].values()}
+    for f in SPEC["fills"]["ours"]:
+        assert summ[f]["count"] > 0 and set(summ[f]["rows"]) <= sh_rows
+    # LVS compared against a netlist holding every tap and fill instance placed
+    assert rec["signoff"]["lvs"]["cdl_row_cells"] == {c: summ[c]["count"] for c in ROW_CELLS}
+
+
+@pytest.mark.parametrize("cell", ROW_CELLS)
+def test_row_cell_missing_fails(cell):
+    p = judge.judge_placement(_drop_master(_record(), cell)["placement"], SPEC)
+    assert not p["pass"] and any(f"row cell {cell}: placed nowhere" in x for x in p["reasons"])
+
+
+def test_row_cells_not_read_back_fails():
+    r = copy.deepcopy(_record())
+    del r["placement"]["row_cells"]
+    assert not judge.judge_placement(r["placement"], SPEC)["pass"]
+
+
+def _max_tap_gap(rec: dict) -> float:
+    rc = rec["placement"]["row_cells"]
+    tw = rc["width_um"]["kuls_tap"]
+    by_row: dict = {}
+    for f in rc["def"]["components"].values():
+        if f["master"] == "kuls_tap":
+            by_row.setdefault(f["row"], []).append(f["x_um"])
+    return max(b - a - tw for xs in by_row.values() for a, b in zip(sorted(xs), sorted(xs)[1:]))
+
+
+def test_tap_gap_at_and_just_past_limit():
+    rec = _record()
+    g = _max_tap_gap(rec)
+    at = copy.deepcopy(SPEC)
+    at["taps"]["gap_max_um"] = max(g, 2 * g)      # row ends within half of it too
+    assert judge.judge_placement(rec["placement"], at)["pass"]
+    past = copy.deepcopy(SPEC)
+    past["taps"]["gap_max_um"] = g * (1 - REL)
+    p = judge.judge_placement(rec["placement"], past)
+    assert not p["pass"] and any("apart edge to edge" in x for x in p["reasons"])
+
+
+def test_tap_moved_off_its_row_fails():
+    r = copy.deepcopy(_record())
+    comps = r["placement"]["row_cells"]["def"]["components"]
+    i = next(k for k, f in comps.items() if f["master"] == "kuls_tap")
+    comps[i]["row"], comps[i]["row_orient"] = None, "none"
+    assert not judge.judge_placement(r["placement"], SPEC)["pass"]
+
+
+def test_our_fill_outside_the_shifters_rows_fails():
+    r = copy.deepcopy(_record())
+    rows = [x["name"] for x in r["placement"]["def"]["rows"] if x["site"] == SPEC["site"]]
+    sh_rows = {f["row"] for f in r["placement"]["def"]["components"].values()}
+    other = next(x for x in rows if x not in sh_rows)
+    for part in ("def", "odb"):
+        src = r["placement"]["row_cells"][part]
+        comps = src["components"] if part == "def" else src
+        i = next(k for k, f in comps.items() if f["master"] == "kuls_fill_x2")
+        comps[i]["row"] = other
+    p = judge.judge_placement(r["placement"], SPEC)
+    assert not p["pass"] and any("holds no shifter" in x for x in p["reasons"])

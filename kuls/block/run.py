@@ -494,7 +494,7 @@ def step_record(c: Ctx) -> bool:
     timing = parts.pop("timing")
     record = {"schema": readback.SCHEMA, "block": NICK, "written_by": "make block (kuls.block.run step record)",
               "cells": c.cells, "view_libs": c.view_libs(),
-              "views": {cell: {k: readback.norm(p) for k, p in v.items()} for cell, v in c.views.items()},
+              "views": {cell: {k: readback.norm(p) for k, p in v.items()} for cell, v in c.all_views.items()},
               **timing, "placement": parts.pop("placement"), "signoff": parts}
     RECORD.parent.mkdir(parents=True, exist_ok=True)
     RECORD.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
