@@ -391,7 +391,7 @@ def test_rewritten_list_passes(repo):
 
 
 @pytest.mark.parametrize("rid", ["figure/kuls_tscwls_x1/width", "liberty/kuls_tscwls_x1/typ", "view/kuls_cls_x1/lef",
-                                 "damage/kuls_cls_x1/spacing_cut", "block/kuls_tap/lsbus4"])
+                                 "damage/kuls_cls_x1/spacing_cut", "block/kuls_tiehi/lsbus4"])
 def test_one_owed_row_deleted_fails(repo, rid):
     rows = _rows(repo)
     assert rid in {r["id"] for r in rows}

@@ -486,10 +486,10 @@ def test_datasheet_and_report_put_the_kit_fills_beside(R):
 
 
 def test_row_cells_leave_the_pending_list():
-    """Every view and damage kind of the three row cells is built; what stays is the block's use (its own step)
-    and the Liberty corners of issue 9."""
+    """Every view, damage kind and the block's use of the three row cells is built; what stays is the Liberty
+    corners of issue 9."""
     from kuls.flow import catalogue
 
     left = {it.id for it in catalogue.items(ROOT) if it.cell in ROW and not it.built}
     assert left == {f"{k}/{c}/{n}" for c in ROW for k, n in
-                    [("block", "lsbus4"), ("liberty", "typ"), ("liberty", "slow"), ("liberty", "fast")]}, left
+                    [("liberty", "typ"), ("liberty", "slow"), ("liberty", "fast")]}, left
