@@ -1,5 +1,5 @@
 # The two commands of the README, and the pending list.
-.PHONY: library test release pending benchmark
+.PHONY: library test release pending benchmark cases
 
 # the main job: every view of every cell (kuls/flow/benchmark.py lists them too: `make -s print-LIBRARY_FILES`),
 # each made when missing or older than what it is made from; `make -B library` rebuilds everything
@@ -50,3 +50,9 @@ endef
 BENCHMARK_ARGS ?=
 benchmark: setup
 	$(PY) -m kuls.flow.benchmark --cores $(NUM_CORES) $(BENCHMARK_ARGS)
+
+# the issues' cases (../shared/cases/<case>/run.sh, CASES_DIR): each must exit 0 (kuls/flow/cases.py); run from the
+# project root on the built cells, a case that starts from a built library in a scratch copy after `make -t library`
+CASES_DIR ?= ../shared/cases
+cases: setup cells
+	$(PY) -m kuls.flow.cases --dir $(CASES_DIR)

@@ -16,6 +16,7 @@ import pytest
 
 from kuls.layout import damage
 from kuls.layout.array import build_arrays
+from kuls.layout.cdl import read_subckt
 from kuls.layout.gen import generate, write_gds
 from kuls.signoff.drc import run_drc
 from kuls.signoff.lvs import judge, run_lvs
@@ -291,3 +292,38 @@ def test_mixed_array_of_all_shifters_passes_drc(tmp_path):
     res = run_drc(path, name, tmp_path / "drc_mixed")
     assert res["merged"], res.get("error")
     assert res["violations"] == 0, res["by_rule"]
+
+
+# --------------------------------------------------------------------- schematic damages: LVS alone must fail
+# the layout is the cell's own; the reference is damaged (kuls.layout.damage: swap_ports, resize)
+@pytest.mark.parametrize("cell,pair", [("kuls_tscwls_x1", ("A", "X")), ("kuls_tscwls_x1", ("VDDL", "VSS")),
+                                       ("kuls_tap", ("VDD", "VSS"))])
+def test_ports_exchanged_fail_lvs(tmp_path, cell, pair):
+    """Two ports exchanged on the CDL's subckt line, the devices untouched: the kit pairs pins by name and would
+    match; the interface order read from the layout (kuls.signoff.ports) makes it a mismatch."""
+    gds = write_gds(generate(cell, ROOT / "cells" / cell / f"{cell}.cdl"), tmp_path / f"{cell}.gds", cell)
+    ref = tmp_path / "swapped.cdl"
+    ref.write_text(damage.swap_ports((ROOT / "cells" / cell / f"{cell}.cdl").read_text(), cell, *pair))
+    res = run_lvs(gds, ref, cell, tmp_path / "lvs", ties=True)
+    assert res["verdict"] == "mismatch", res
+    assert len(res["port_order"]) == 1 and all(f"{p} at" in res["port_order"][0] for p in pair), res["port_order"]
+    if "ties" in res and "kit_lvs" not in res:      # a cell with devices: the kit itself matched it by name
+        assert res["ties"]["ok"]
+
+
+@pytest.mark.parametrize("cell", [CELL], indirect=True)
+@pytest.mark.parametrize("key", ["w", "l"])
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_size_one_grid_step_past_fails_lvs(cell_gds, work, cell, key, side):
+    """The KLayout path compares W and L exactly (no tolerance): one grid step (0.005 um) off either way on the
+    first device fails; the committed size (test_clean_cell_matches_lvs) is the value at the limit."""
+    text = CDL.read_text()
+    dev = read_subckt(text, cell)[1][0][0][1:]
+    v = damage.size(text, dev, key)
+    past = damage.past_tolerance(v, 0.0)[f"{side}_past"]
+    assert past is not None and abs(abs(past - v) - 0.005) < 1e-9
+    ref = work / f"size_{key}_{side}.cdl"
+    ref.write_text(damage.resize(text, dev, key, past))
+    res = run_lvs(cell_gds, ref, cell, work / f"lvs_size_{key}_{side}", ties=False)
+    assert res["verdict"] == "mismatch", (dev, key, past, res)
+    assert res["port_order"] == []

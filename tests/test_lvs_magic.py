@@ -4,13 +4,15 @@ Every case really runs Magic and Netgen. The clean cell matches its Hdl21 SPICE;
 must catch (a node's only contact removed, the VOB -> MC5 feedback cut, MC5's gate tied to VSS, the core inputs
 VIN/VINB exchanged at MC2/MC1, an inner node cut) mismatches it and matches the SPICE rewired as the damage says
 (the mismatch is the damage, not an accidental short or open), while a DRC-only damage (a spacing cut) still
-matches. Netgen's own limits: a schematic width or
-length 2 % off fails on a property error, 0.5 % off passes (the kit's 1 % tolerance); the finger count (ng) is
-not compared, the total width is. Pin shapes: two touching rectangles pass, the same area as one L polygon fails
+matches. Netgen's own limits, on every shifter: a schematic width
+or length one grid step past the kit setup's 1 % tolerance, on either side, fails on a property error, the
+farthest grid value inside it passes; the finger count (ng) is not compared, the total width is. Every exchange
+of two ports on the subckt line fails (the interface order, kuls.signoff.ports). Pin shapes: two touching rectangles pass, the same area as one L polygon fails
 the GDS check, the LEF writer and Magic (which drops the port).
 """
 from __future__ import annotations
 
+import itertools
 import re
 from pathlib import Path
 
@@ -18,8 +20,9 @@ import klayout.db as db
 import pytest
 
 from kuls.layout import damage
+from kuls.layout.cdl import read_subckt
 from kuls.layout.gen import generate, write_gds
-from kuls.signoff.lvs_magic import judge, run_lvs_magic, subckt_names
+from kuls.signoff.lvs_magic import judge, mos_tolerance, run_lvs_magic, subckt_names
 from kuls.views import lef as lefw
 
 CELL = "kuls_tscwls_x1"
@@ -151,19 +154,71 @@ def _edit_first_device(text: str, key: str, fn) -> str:
     return text[:a] + new + text[b:]
 
 
-@pytest.mark.parametrize("key,factor,verdict", [
-    ("w", 1.02, "mismatch"), ("l", 1.02, "mismatch"),     # just past the kit setup's 1 % tolerance
-    ("w", 1.005, "match"),                                  # inside it
-])
-def test_schematic_size_tolerance(cell_gds, work, key, factor, verdict):
-    ref = work / f"ref_{key}_{factor}.spice"
-    ref.write_text(_edit_first_device(SPICE.read_text(), key, lambda v: round(v * factor, 6)))
-    res = run_lvs_magic(cell_gds, ref, CELL, work / f"prop_{key}_{factor}")
-    assert res["verdict"] == verdict, res["reasons"]
+def _size_cases():
+    """(cell, device, key, side, value, verdict) about the kit setup's MOS tolerance, for every shifter: the grid
+    value farthest inside it each side matches, the first one past it mismatches; on the first device whose side
+    has an unambiguous pair (a side whose limit falls on a grid value has none: kuls.layout.damage.past_tolerance)."""
+    tol = mos_tolerance()
+    out = []
+    for cell in ("kuls_tscwls_x1", "kuls_tscwls_x2", "kuls_wls_x1"):
+        text = (ROOT / "cells" / cell / f"{cell}.spice").read_text()
+        for key in ("w", "l"):
+            for side in ("low", "high"):
+                for name, _, _ in read_subckt(text, cell)[1]:
+                    dev = name[1:]
+                    b = damage.past_tolerance(damage.size(text, dev, key), tol[key])
+                    if b[f"{side}_past"] is not None:
+                        out.append((cell, dev, key, side, b[f"{side}_past"], "mismatch"))
+                        if b[f"{side}_within"] != damage.size(text, dev, key):
+                            out.append((cell, dev, key, side, b[f"{side}_within"], "match"))
+                        break
+    return out
+
+
+@pytest.mark.parametrize("cell,dev,key,side,value,verdict", _size_cases())
+def test_schematic_size_tolerance(tmp_path, cell, dev, key, side, value, verdict):
+    """A schematic W or L one grid step past the kit setup's tolerance (1 %) on either side fails on a property
+    error; the farthest grid value inside it matches."""
+    spice = ROOT / "cells" / cell / f"{cell}.spice"
+    gds = write_gds(generate(cell, ROOT / "cells" / cell / f"{cell}.cdl"), tmp_path / f"{cell}.gds", cell)
+    ref = tmp_path / "ref.spice"
+    ref.write_text(damage.resize(spice.read_text(), dev, key, value))
+    res = run_lvs_magic(gds, ref, cell, tmp_path / "prop")
+    assert res["verdict"] == verdict, (dev, key, value, res["reasons"])
     if verdict == "mismatch":
         # the topology matches: it is the property error that fails it
         assert res["netgen"]["final_result"].startswith("Circuits match uniquely.")
         assert any("Property errors" in r for r in res["reasons"]), res["reasons"]
+
+
+def test_size_cases_cover_both_sides_of_w_and_l():
+    cases = _size_cases()
+    for cell in ("kuls_tscwls_x1", "kuls_tscwls_x2", "kuls_wls_x1"):
+        for key in ("w", "l"):
+            for side in ("low", "high"):
+                assert any(c[:1] == (cell,) and c[2:4] == (key, side) and c[5] == "mismatch" for c in cases)
+        assert any(c[0] == cell and c[5] == "match" for c in cases)
+
+
+# ------------------------------------------------------------------ the subckt line: ports exchanged fail
+@pytest.mark.parametrize("cell", ["kuls_tscwls_x1", "kuls_tscwls_x2", "kuls_wls_x1", "kuls_tap", "kuls_fill_x1",
+                                  "kuls_fill_x2"])
+def test_ports_exchanged_fail(tmp_path, cell):
+    """Every exchange of two ports on the SPICE's subckt line (devices untouched) is a mismatch: Netgen (or, for
+    a cell without devices, Magic's extraction) pairs pins by name; the interface order read from Magic's
+    extraction does not."""
+    spice = ROOT / "cells" / cell / f"{cell}.spice"
+    gds = write_gds(generate(cell, ROOT / "cells" / cell / f"{cell}.cdl"), tmp_path / f"{cell}.gds", cell)
+    names = read_subckt(spice.read_text(), cell)[0]
+    pairs = list(itertools.combinations(names, 2))
+    if cell != CELL:
+        pairs = pairs[:1] + pairs[-1:]      # the central cell every pair, the others a signal and a supply pair
+    for a, b in pairs:
+        ref = tmp_path / f"swap_{a}_{b}.spice"
+        ref.write_text(damage.swap_ports(spice.read_text(), cell, a, b))
+        res = run_lvs_magic(gds, ref, cell, tmp_path / f"swap_{a}_{b}")
+        assert res["verdict"] == "mismatch", (a, b, res["reasons"])
+        assert any("interface order" in r and f"{a} at" in r and f"{b} at" in r for r in res["reasons"]), res["reasons"]
 
 
 def test_finger_count_is_not_compared(cell_gds, work):

@@ -91,18 +91,9 @@ def tracked() -> list[str]:
 @pytest.fixture(scope="module")
 def built(tmp_path_factory) -> Path:
     """The tracked files in a scratch folder, then `make -t library`: the state after a full build."""
-    repo = tmp_path_factory.mktemp("make") / "repo"
-    for rel in tracked():
-        src = ROOT / rel
-        if src.is_file():
-            (repo / rel).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(src, repo / rel)
-    stamps = [printed(repo, v) for v in ("SETUP_MAIN", "SETUP_HDL21", "SETUP_KPEX")]
-    for rel in printed(repo, "LIBRARY_FILES").split() + stamps:
-        (repo / rel).parent.mkdir(parents=True, exist_ok=True)
-    r = make(repo, "-t", "library")
-    assert r.returncode == 0, r.stdout + r.stderr
-    return repo
+    from kuls.flow.cases import built_copy
+    tracked()           # skips outside a git checkout
+    return built_copy(tmp_path_factory.mktemp("make") / "repo")
 
 
 @pytest.fixture

@@ -28,7 +28,7 @@ from pathlib import Path
 from kuls.flow.ci import ROOT, STEPS
 
 BOUND_S = 3600.0                                # CI's bound, at NUM_CORES=2
-LIBRARY_WIDE = ("figcheck", "block", "pytest")  # steps that read or build the whole library, run once
+LIBRARY_WIDE = ("figcheck", "block", "pytest", "cases")  # steps that read or build the whole library, run once
 LIBRARY_STAGES = ("netlists", "cells", "lef", "pex", "bench", "char", "views", "report")
 VENVS = ("venv", "venv-hdl21", "venv-kpex")
 WORK = ROOT / "build" / "benchmark"

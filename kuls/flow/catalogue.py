@@ -207,6 +207,13 @@ def _damage_trial(root: Path, cell: str, key: str) -> str | None:
     if root != ROOT:
         raise CatalogueError("the damage probe generates this repository's layouts only")
     from kuls.layout import damage
+    if key in damage.SCHEMATIC_DAMAGES:        # the schematic damaged, the layout the cell's own
+        text = (root / f"cells/{cell}/{cell}.cdl").read_text()
+        try:
+            changed = damage.SCHEMATIC_DAMAGES[key](text, cell) != text
+        except Exception as e:
+            return f"damage {key} does not apply to {cell}: {type(e).__name__}: {e}"
+        return None if changed else f"damage {key} leaves {cell} unchanged"
     if key not in damage.DAMAGES:
         return f"kuls/layout/damage.py has no {key}"
     cell_layout = _layout(cell)

@@ -24,10 +24,12 @@ STEPS = [
     ("drc", "kit DRC (--no_density): cell alone and abutment arrays"),
     ("drc-mixed", "kit DRC of the array mixing every shifter, each beside each other in all orientations, and of "
                   "every cell beside every other, abutted and with each fill between"),
-    ("lvs", "kit LVS (deep) against the Hdl21 schematic; each well and the substrate on its supply (the ties, "
-            "read with the kit's LVS deck files: the whole verdict of a cell without devices)"),
-    ("lvs-magic", "Magic extraction + Netgen LVS (kit setup) against the Hdl21 SPICE; pin shapes rectangles; a "
-                  "cell without devices: ports and ties from Magic's extraction"),
+    ("lvs", "kit LVS (deep) against the Hdl21 schematic, its subckt port order against the interface read from "
+            "the layout; each well and the substrate on its supply (the ties, read with the kit's LVS deck files: "
+            "the whole verdict of a cell without devices)"),
+    ("lvs-magic", "Magic extraction + Netgen LVS (kit setup) against the Hdl21 SPICE, its subckt port order "
+                  "against the interface read from Magic's extraction; pin shapes rectangles; a cell without "
+                  "devices: ports and ties from Magic's extraction"),
     ("pex", "parasitic extraction (klayout-pex)"),
     ("bench-check", "paper bench on the extracted netlist, mos_tt and mos_ss: the committed records within 0.1 %"),
     ("drive-check", "each xN into N x 100 fF against its x1 into 100 fF: the committed ratio within 0.1 %"),
@@ -47,6 +49,7 @@ STEPS = [
     ("block", "OpenROAD block: corners and RC read back from the flow logs, timing and DRV judged, route clean, "
                "kit DRC and LVS on the merged GDS"),
     ("pytest", "unit tests, gate cases just past each limit, damaged copies"),
+    ("cases", "the issues' cases (../shared/cases/*/run.sh): each exits 0"),
 ]
 
 

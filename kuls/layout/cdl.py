@@ -1,4 +1,5 @@
-"""Read device sizes (W, L, ng) and connections of a cell from its M-style CDL (the LVS reference).
+"""Read device sizes (W, L, ng) and connections of a cell from its M-style CDL (the LVS reference); read_subckt()
+reads the ports and element nets of any SPICE/CDL subckt (M or X device lines, an extraction's too).
 
 The layout generator takes every device size from here, never from the stick diagram.
 """
@@ -7,8 +8,9 @@ from __future__ import annotations
 import re
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Dict, List
+from typing import Dict, List, Tuple
 
+MOS = re.compile(r"^sg13_(lv|hv)_(n|p)mos$", re.I)
 _SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}  # to um (bare numbers in CDL = metres)
 
 
@@ -83,6 +85,41 @@ def read_cdl(path: str | Path, cell: str) -> Subckt:
         if dev.name[:1].upper() == "M" and len(dev.name) > 1:
             cur.devices.setdefault(dev.name[1:], dev)
     raise ValueError(f"subckt {cell!r} not found in {path}")
+
+
+def read_subckt(text: str, top: str) -> Tuple[List[str], List[Tuple[str, List[str], str]]]:
+    """(ports, elements) of subckt `top` in a SPICE/CDL text: each element (name, its nets, its model or ''),
+    '+' continuations joined. M lines and X lines of MOS models give their four nets d g s b; another element
+    all its tokens before the first parameter but the last (its model/value)."""
+    lines: List[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    ports, elements, inside, seen = [], [], False, False
+    for ln in lines:
+        t = ln.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].lower() == ".subckt":
+            inside = t[1] == top
+            if inside:
+                ports, seen = [p for p in t[2:] if "=" not in p], True
+            continue
+        if t[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or t[0].startswith("."):
+            continue
+        words = [w for w in t[1:] if "=" not in w]
+        if len(words) >= 5 and MOS.match(words[4]):
+            elements.append((t[0], words[:4], words[4]))
+        else:
+            elements.append((t[0], words[:-1] if len(words) > 1 else words, words[-1] if len(words) > 1 else ""))
+    if not seen:
+        raise ValueError(f"no subckt {top}")
+    return ports, elements
 
 
 def write_cdl(path: str | Path, cell: str, ports: List[str], devices: List[Device]) -> None:

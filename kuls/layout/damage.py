@@ -32,6 +32,7 @@ from __future__ import annotations
 
 import argparse
 import copy
+import re
 import sys
 from pathlib import Path
 from typing import Dict, List, Tuple
@@ -39,6 +40,7 @@ from typing import Dict, List, Tuple
 import klayout.db as db
 
 from kuls.layout import frame as F
+from kuls.layout.cdl import MOS, read_subckt
 from kuls.layout.gen import Gen, LayoutError, REPO, generate, nm, write_gds
 
 
@@ -574,6 +576,101 @@ def rewired_reference(text: str, rewired: Dict[str, str]) -> str:
     if done != set(todo):
         raise LayoutError(f"rewired_reference: no device line for {sorted(set(todo) - done)}")
     return "\n".join(out)
+
+
+# ---------------------------------------------------------------------------------------------- schematic
+# Damages of the reference netlist (the layout stays the cell's own) that LVS alone must fail: its subckt line
+# with two ports exchanged, and one device's W or L just past an LVS path's tolerance. Each takes and returns the
+# text of a CDL (M lines) or of Hdl21's X-style SPICE ("x<dev>", "+ d g s b", "+ model", "+ w='..u' l='..u' ...").
+def swap_ports(text: str, top: str, a: str, b: str) -> str:
+    """The netlist with ports a and b exchanged on top's .SUBCKT line (its '+' continuations included)."""
+    out, head, done = [], False, False
+    for line in text.split("\n"):
+        t = line.split()
+        if t and t[0].lower() == ".subckt" and t[1:2] == [top] and not done:
+            head = done = True
+            line = " ".join(t[:2] + [b if x == a else a if x == b else x for x in t[2:]])
+        elif head and line.startswith("+"):
+            line = "+ " + " ".join(b if x == a else a if x == b else x for x in line[1:].split()) + " "
+        else:
+            head = False
+        out.append(line)
+    new = "\n".join(out)
+    if a == b or sorted(read_subckt(new, top)[0]) != sorted(read_subckt(text, top)[0]) or new == text:
+        raise LayoutError(f"swap_ports: {a} and {b} are not two ports of {top}")
+    return new
+
+
+def _device_lines(lines: List[str], dev: str) -> List[int]:
+    """Indices of device `dev`'s lines: its M or x line and the '+' continuations after it."""
+    for i, line in enumerate(lines):
+        t = line.split()
+        if t and t[0] in (f"M{dev}", f"m{dev}", f"x{dev}", f"X{dev}"):
+            j = i + 1
+            while j < len(lines) and lines[j].startswith("+"):
+                j += 1
+            return list(range(i, j))
+    raise LayoutError(f"no device line of {dev}")
+
+
+def _size_re(key: str) -> re.Pattern:
+    return re.compile(rf"(?<![A-Za-z]){key}=('?)([0-9.eE+-]+)u('?)")
+
+
+def size(text: str, dev: str, key: str) -> float:
+    """Device `dev`'s w or l in um, as its line writes it (in u)."""
+    found = [m.group(2) for i in _device_lines(text.split("\n"), dev) for m in _size_re(key).finditer(text.split("\n")[i])]
+    if len(found) != 1:
+        raise LayoutError(f"{len(found)} {key}= of device {dev} found, not one")
+    return float(found[0])
+
+
+def resize(text: str, dev: str, key: str, value: float) -> str:
+    """The netlist with device `dev`'s w or l (`key`) set to `value` um (its M line, or its x<dev> lines)."""
+    if key not in ("w", "l"):
+        raise LayoutError(f"resize: {key!r} is not w or l")
+    size(text, dev, key)          # exactly one to change
+    lines = text.split("\n")
+    for i in _device_lines(lines, dev):
+        lines[i] = _size_re(key).sub(lambda m: f"{key}={m.group(1)}{value:g}u{m.group(3)}", lines[i])
+    return "\n".join(lines)
+
+
+def past_tolerance(value: float, tol: float, grid: float = F.GRID) -> Dict[str, float]:
+    """The grid values about `value` (um) that bound a relative tolerance `tol` on each side: the farthest still
+    inside it however the difference is referred (to either value) and the first past it so; `None` where a grid
+    value lies between the two readings (that side has no unambiguous case)."""
+    k = round(value / grid)
+    out = {}
+    for side, sgn in (("low", -1), ("high", 1)):
+        n, within = 0, value
+        while True:
+            v = round((k + sgn * (n + 1)) * grid, 6)
+            d = abs(v - value)
+            if d <= tol * min(v, value) * (1 - 1e-9):
+                within, n = v, n + 1
+                continue
+            past = v if d > tol * max(v, value) * (1 + 1e-9) else None
+            break
+        out[f"{side}_within"], out[f"{side}_past"] = within, past
+    return out
+
+
+def _first_device(text: str, top: str):
+    mos = [e for e in read_subckt(text, top)[1] if MOS.match(e[2])]
+    if not mos:
+        raise LayoutError(f"{top}: no device to resize")
+    return mos[0][0].removeprefix("M").removeprefix("x").removeprefix("X")
+
+
+# the schematic damages each cell's reference gets: (netlist text, top) -> damaged text
+SCHEMATIC_DAMAGES = {
+    # its first two ports exchanged (a shifter's A and X, a row cell's VDD and VDDL)
+    "ports_exchanged": lambda text, top: swap_ports(text, top, *read_subckt(text, top)[0][:2]),
+    # its first device's W one grid step wider: past the KLayout path's (exact) compare
+    "size_past_tolerance": lambda text, top: resize(text, _first_device(text, top), "w",
+                                                    round(size(text, _first_device(text, top), "w") + F.GRID, 6)),
+}
 
 
 # Where each family's damages strike (device and net names of its Hdl21 source). TSCWLS (x1, x2): MC5's drain

@@ -12,6 +12,8 @@ CELL_H = 2 * ROW_H     # 7.56: double height, bottom row like a kit R0 row, top 
 M2_PITCH = 0.48        # Metal2 vertical tracks x = k * 0.48 (offset 0)
 M1_PITCH = 0.42        # Metal1 horizontal tracks y = k * 0.42 (offset 0); 7.56 = 18 tracks
 RAIL_W = 0.44          # Metal1 VSS/VDD rails, like the kit's (VSS on y=0 and 7.56, VDD on y=3.78)
+# the supplies, in the order they close every subckt's port list (docs/naming.md, "Port order")
+SUPPLIES = ("VDD", "VDDL", "VSS")
 
 # VDD NWell band (kit R0 row's well 1.75..4.17 merged with the MX row's 3.39..5.81)
 NW_LO = 1.75

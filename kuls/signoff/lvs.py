@@ -11,7 +11,9 @@ its netlists are empty after the deck's alignment and it reports a mismatch, for
 such a cell's verdict is the ties check alone (its ports, no short, each body on the supply its tap policy says).
 The command line checks the ties of every cell (--no-ties: the kit's compare alone, for a cell with devices);
 run_lvs() checks them where the kit cannot compare, or when asked.
-Writes build/results/lvs_<name>.json and exits 1 unless the netlists match (and the ties hold).
+The kit pairs pins by name, so the CDL's subckt line is held against the interface order read from the layout's
+extraction (kuls.signoff.ports: inputs, outputs, then VDD VDDL VSS): two ports exchanged there are a mismatch.
+Writes build/results/lvs_<name>.json and exits 1 unless the netlists match (and the ties and port order hold).
 """
 from __future__ import annotations
 
@@ -26,7 +28,7 @@ import time
 from pathlib import Path
 from typing import Dict, Optional
 
-from kuls.signoff import write_result
+from kuls.signoff import ports, write_result
 
 REPO = Path(__file__).resolve().parents[2]
 MATCH = "Congratulations! Netlists match."
@@ -105,10 +107,13 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, timeout: int = 900, t
     if ties:
         from kuls.signoff import ties as T
         tie = T.check(gds, top, cdl, run_dir / "ties", cell=cell or top)
-    if n_dev == 0:
-        verdict = "match" if tie["ok"] else "mismatch"
+    if n_dev == 0:      # the layout's pins are the labels of its nets (no device: every pin a supply or input)
+        order = ports.order_faults(ports.subckt(cdl.read_text(), top)[0],
+                                   [p for lab in tie["labels"] for p in lab.split(",") if p])
+        verdict = "match" if tie["ok"] and not order else "mismatch"
         return {"gds": str(gds), "cdl": str(cdl), "top": top, "run_dir": str(run_dir), "kit_lvs": NO_DEVICES,
-                "verdict": verdict, "match": verdict == "match", "seconds": tie["seconds"], "ties": tie}
+                "verdict": verdict, "match": verdict == "match", "seconds": tie["seconds"], "ties": tie,
+                "port_order": order}
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     cmd = [python_exe(), str(kit_tech() / "lvs" / "run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={top}", "--run_mode=deep", f"--run_dir={run_dir}"]
@@ -121,11 +126,17 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, timeout: int = 900, t
     verdict = judge(text)
     if tie is not None and verdict == "match" and not tie["ok"]:
         verdict = "mismatch"
+    # the kit pairs pins by name: the subckt line's order is held against the layout's extraction here
+    extracted = sorted(run_dir.glob("*_extracted.cir"))
+    order = ports.file_faults(cdl, top, extracted[0]) if len(extracted) == 1 else \
+        [f"{len(extracted)} extracted netlists (*_extracted.cir) to read the layout's pins from, not one"]
+    if order and verdict == "match":
+        verdict = "mismatch"
     res = {
         "gds": str(gds), "cdl": str(cdl), "top": top, "run_dir": str(run_dir), "command": " ".join(cmd),
         "exit_code": p.returncode, "logs": [str(l) for l in logs], "verdict": verdict,
         "match": verdict == "match", "seconds": round(time.time() - t0, 1),
-        "lvsdb": [str(x) for x in run_dir.glob("*.lvsdb")],
+        "lvsdb": [str(x) for x in run_dir.glob("*.lvsdb")], "port_order": order,
     }
     if tie is not None:
         res["ties"] = tie
@@ -149,6 +160,8 @@ def main(argv=None) -> int:
     print(f"LVS {name}: {res['verdict'].upper()} ({res['seconds']} s) -> {out}")
     if "kit_lvs" in res:
         print(f"  kit LVS {res['kit_lvs']}")
+    for f in res["port_order"]:
+        print(f"  port order: {f}")
     if "ties" in res:
         for b in res["ties"]["bodies"]:
             print(f"  ties: {b['kind']} {b['box_nm']} on {b['net'] or '(no supply)'}")

@@ -14,6 +14,9 @@ elements and/or nodes. Not checked."): its verdict is read from Magic's own extr
 a cell that ties its bodies has its substrate node on the policy's supply and no node that is not a port (a well
 whose tie lost its contacts is a node of its own); a tapless cell has its substrate and a well on no port.
 
+Both pair pins by name, so the schematic's subckt line is also held against the interface order read from
+Magic's extraction (kuls.signoff.ports: inputs, outputs, then VDD VDDL VSS): two ports exchanged there fail.
+
 Netgen exits 0 whatever it finds, so the verdict is read from its report (judge()): "match" only when the text
 after the last "Final result:" is "Circuits match uniquely." and the report has no property error, no port/pin
 error and no mismatch; the JSON report's top cell must agree (no property, net or element errors, same pins).
@@ -34,6 +37,7 @@ import time
 from pathlib import Path
 from typing import Dict, List, Optional, Tuple
 
+from kuls.signoff import ports as P
 from kuls.signoff import write_result
 
 REPO = Path(__file__).resolve().parents[2]
@@ -55,6 +59,16 @@ def magicrc() -> Path:
 
 def netgen_setup() -> Path:
     return kit() / "netgen" / "ihp-sg13g2_setup.tcl"
+
+
+def mos_tolerance(setup: Optional[Path] = None) -> Dict[str, float]:
+    """The relative w and l tolerance the kit setup gives the sg13_lv MOS devices ({"w": 0.01, "l": 0.01})."""
+    text = Path(setup or netgen_setup()).read_text()
+    i = text.find("lappend devices sg13_lv_nmos")
+    m = re.search(r"tolerance((?:\s*\{\w+\s+[0-9.eE+-]+\})+)", text[i:]) if i >= 0 else None
+    if not m:
+        raise ValueError(f"{setup or netgen_setup()}: no MOS tolerance after sg13_lv_nmos")
+    return {k: float(v) for k, v in re.findall(r"\{(\w+)\s+([0-9.eE+-]+)\}", m.group(1))}
 
 
 def final_result(report: str) -> Optional[str]:
@@ -206,10 +220,18 @@ def run_lvs_magic(gds: Path, spice: Path, top: str, run_dir: Path) -> Dict:
 
         ext = run_dir / f"{top}.ext"
         faults = judge_ext(ext.read_text(), ports, policy(top)) if ext.is_file() else [f"Magic wrote no {ext.name}"]
+        if ext.is_file():   # the layout's pins: the ports of Magic's extraction
+            faults += P.order_faults(ports, re.findall(r'^port "([^"]+)"', ext.read_text(), re.M))
         ng = {"verdict": "mismatch" if faults else "match", "reasons": faults, "seconds": 0,
               "note": "no device: not compared by Netgen; ports and ties read from Magic's extraction"}
     elif mag["ok"]:
         ng = compare(Path(mag["spice"]), spice, top, run_dir)
+        # Netgen pairs pins by name: the subckt line's order against the interface read from Magic's netlist
+        order = P.file_faults(spice, top, Path(mag["spice"]))
+        if order:
+            ng["reasons"] = order + ng["reasons"]
+            if ng["verdict"] == "match":
+                ng["verdict"] = "mismatch"
     else:
         ng = {"verdict": "error", "reasons": ["Magic wrote no netlist of " + top] + mag["errors"], "seconds": 0}
     verdict = ng["verdict"]

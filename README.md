@@ -86,9 +86,15 @@ traces every number printed in `reports/*.md`, `cells/*/datasheet.md` and `docs/
 file or view it comes from, with its own reading of both (kuls/signoff/figcheck.py), so that a writer that
 prints a figure wrong fails CI even when every view was regenerated with it.
 
+Both LVS paths (`lvs`: the kit's KLayout deck; `lvs-magic`: Magic and Netgen) pair pins by name; each also holds
+the schematic's `.SUBCKT` port order against the library's interface order read from the layout (inputs,
+outputs, then VDD VDDL VSS: docs/naming.md), so two exchanged ports fail both. Sizes: the KLayout path compares W
+and L exactly, Netgen within the kit setup's 1 %; tests hold each path one grid step (0.005 um) past its tolerance
+on both sides.
+
 Make targets: `netlists cells drc drc-mixed lvs lvs-magic pex bench bench-check drive drive-check mc-ci vmin-check
-char views lef lefcheck viewcheck indep indep-bench compare compare-check pinaccess figcheck xor block report`
-(each a CI step or a view; `CELLS=<cell> ...` limits any of them to some cells; the steps that simulate a
+char views lef lefcheck viewcheck indep indep-bench compare compare-check pinaccess figcheck xor block report cases`
+(each a CI step or a view; `cases` runs the issues' cases, `../shared/cases/*/run.sh`, every one of which must exit 0; `CELLS=<cell> ...` limits any of them to some cells; the steps that simulate a
 shifter's A -> X run on the shifters only (`SHIFTERS`), not on the row cells kuls_tap, kuls_fill_x1 and
 kuls_fill_x2 (`ROW_CELLS`: no device, their Liberty from their extraction's operating point, their LVS the ties
 check of docs/frame.md); `drc-mixed` is the array of every shifter beside every other and the array of every cell
