@@ -189,69 +189,6 @@ def test_bench_extracted_tt_duty(extracted: Path, tmp_path: Path):
     assert v.ok, v.reasons
 
 
-# ---------------------------------------------------------------- damaged copy: VOB -> MC5 feedback cut
-
-def _mc5_gate(netlist: Path) -> tuple[str, set[str]]:
-    """(MC5's gate net, the other devices' gate nets) of an extracted netlist, found by topology: MC3 is the
-    diode-connected pmos on VDD (its net is VM), MC5 the pmos with VM on a source/drain and another gate."""
-    ports, body = pex.subckt(netlist.read_text(), f"{CELL}__pex")
-    devs = pex.mos_devices(body)
-    vm = {d["nodes"][1] for d in devs if d["model"].endswith("pmos") and d["nodes"][1] in (d["nodes"][0], d["nodes"][2])
-          and "VDD" in (d["nodes"][0], d["nodes"][2])}
-    assert len(vm) == 1, f"no unique diode-connected pmos (MC3) in {netlist}"
-    vm_net = vm.pop()
-    mc5 = [d for d in devs if d["model"].endswith("pmos") and vm_net in (d["nodes"][0], d["nodes"][2])
-           and d["nodes"][1] != vm_net]
-    assert len(mc5) == 1, f"MC5 not found uniquely: {mc5}"
-    gate = mc5[0]["nodes"][1]
-    others = {d["nodes"][1] for d in devs if d is not mc5[0]}
-    return gate, others
-
-
-def _pinned(netlist: Path, node: str, rail: str, out: Path) -> Path:
-    """Copy of an extracted netlist with `node` held at `rail` by a 0 V source inside the extracted subckt."""
-    text = netlist.read_text().replace(f".ENDS {CELL}__pex", f"Vpin_mc5 {node} {rail} 0\n.ENDS {CELL}__pex")
-    out.write_text(text)
-    return out
-
-
-def test_feedback_cut_copy(root: Path, extracted: Path, tmp_path: Path):
-    """The layout with the VOB -> MC5 gate wire cut (kuls.layout.damage.cut_feedback).
-
-    Extraction refuses it (LVS against the CDL fails). Extracted anyway, MC5's gate is a net of its own, left
-    floating: its voltage is then whatever charge the gate holds, which a simulator cannot know (ngspice's DC
-    solution put it low enough that the cell still converted, with a 20 ns instead of 12 ns delay). So the test
-    pins the floating gate at each rail: held at VDD (MC5 off, the mirror never charges VC) the bench fails,
-    X stuck high; held at VSS (MC5 always on: the uncontrolled Wilson mirror) it converts but draws a
-    static current at A low more than 100x the intact cell's."""
-    from kuls.layout import damage
-    from kuls.layout.gen import generate
-
-    gds = damage.write(damage.cut_feedback(generate(CELL, None)), tmp_path / f"{CELL}_feedback_cut.gds", CELL)
-    cdl = root / "cells" / CELL / f"{CELL}.cdl"
-    with pytest.raises(pex.PexError, match="mismatch"):
-        pex.extract(CELL, Path(gds), cdl, tmp_path / "pex_strict")
-    r = pex.extract(CELL, Path(gds), cdl, tmp_path / "pex", allow_lvs_mismatch=True)
-    assert r["lvs_combined"] == "mismatch" and r["devices"]["problems"] == []
-    damaged = Path(r["netlist"])
-
-    gate_ok, others_ok = _mc5_gate(extracted)
-    assert gate_ok in others_ok           # intact: MC5's gate is VOB, which also drives the output inverter
-    gate, others = _mc5_gate(damaged)
-    assert gate not in others             # damaged: nothing else on MC5's gate
-
-    off = bench.run_bench(_pinned(damaged, gate, "VDD", tmp_path / "off.pex.spice"), CELL,
-                          BenchSetup(corner="mos_tt"), tmp_path / "off", static=False)["figures"]
-    v = judge(off)
-    assert not v.ok and not (0.45 <= off["duty"] <= 0.55), off
-
-    on = bench.run_bench(_pinned(damaged, gate, "VSS", tmp_path / "on.pex.spice"), CELL,
-                         BenchSetup(corner="mos_tt"), tmp_path / "on")["figures"]
-    intact = bench.run_bench(extracted, CELL, BenchSetup(corner="mos_tt"), tmp_path / "intact")["figures"]
-    assert judge(intact).ok
-    assert on["static_a_low_w"] > 100 * intact["static_a_low_w"], (on["static_a_low_w"], intact["static_a_low_w"])
-
-
 def test_mc_seed_is_repeatable(extracted: Path, tmp_path: Path):
     """kuls.char.mc's fixed seeds: the same `.option seed` gives the same mismatch draw, another seed another."""
     from kuls.char import mc

@@ -108,3 +108,25 @@ by bisection to 5 mV with a spot check above it), `sizing` (the seeded sizing se
 `reports/results/` (committed) and every point or sample to `build/results/`; `bench-check`, `drive-check`,
 `compare-check`, `mc-ci` and `vmin-check` are CI's gates on them (CI never writes a committed file: the run fails
 if a step changed one).
+
+## The feedback cut: what fails it, and where the duty-cycle test stops
+
+The brief asks that cutting the feedback from the inverted output to the mirror's series device (VOB -> MC5's
+gate, `kuls.layout.damage.cut_feedback`) fail both LVS and the duty-cycle test. **Only the LVS half holds for
+every cut.** Both LVS paths fail every cut copy (tests/test_drc_lvs.py, tests/test_lvs_magic.py, and the
+extraction's own LVS). The duty-cycle test (the paper's bench, duty in 0.45..0.55) fails the cut only while the
+cut gate sits high: MC5's gate is then a net of its own, and its level decides what the cell does
+(tests/test_feedback_cut.py, kuls_tscwls_x1 and x2, extracted, mos_tt, VDDL 0.4 V):
+
+| MC5's cut gate | the cell | duty-cycle test | static power (intact 0.70 nW; limit static-tt 1 nW) |
+|---|---|---|---|
+| at VDD (MC5 off) | the mirror never charges VC: X never switches | fails | — |
+| at 0.6 V or above | X's high phase stretches (duty 0.555 at 0.6 V) | fails | — |
+| below about 0.6 V, or floating | converts: MC5 always (partly) on, the uncontrolled Wilson mirror | **passes** | 7.8 nW at 0.59 V, 65 nW at 0.4 V |
+| at VSS (MC5 fully on) | converts, duty 0.500, delay 9.70 ns (intact 9.62 ns) | **passes** | 1355 nW, about 1900 times the intact cell's |
+
+A floating gate sits where its charge puts it; ngspice's DC solution put it low enough that the copy converted
+(duty 0.513, delay 15.9 ns, 19.9 nW). So where the cut gate sits low the duty-cycle test does not catch the
+damage, and the static-power gate stands in for it: at every level tried (VSS, 0.3 V, 0.6 V, VDD and floating)
+the cut copy fails the duty-cycle test or exceeds the static-tt limit of 1 nW (the smallest static power seen
+while it still converts, 7.8 nW, is about 8 times the limit). Which of the two fails depends on the level.
