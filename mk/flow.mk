@@ -27,20 +27,33 @@ release: setup
 # the committed short report of each cell (reports/<cell>.md): figures against targets (docs/targets.yaml on the
 # committed results), sizes beside kit cells, bench figures, Monte Carlo, pin access; a row cell's: its size and
 # area and its leakage beside the kit's fills
+# Every file a report reads is a prerequisite (tests/test_make.py runs each writer and checks what it opened):
+# the code it imports, the catalogue and targets, the kit's LEF, and each result file docs/targets.yaml names
+# for its cell (target_files: the figures table prints them all, e.g. compare.json, the drive record)
 KIT_LEF    := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
-REPORT_SRC := kuls/flow/report.py kuls/flow/targets.py docs/targets.yaml $(wildcard $(KIT_LEF))
+PKG_INIT   := $(wildcard kuls/__init__.py kuls/*/__init__.py)
+REPORT_SRC := kuls/flow/report.py kuls/flow/targets.py kuls/flow/catalogue.py kuls/char/row_char.py \
+              kuls/char/liberty_char.py kuls/char/spice.py kuls/layout/taps.py kuls/layout/frame.py \
+              $(PKG_INIT) docs/targets.yaml docs/catalogue.yaml $(wildcard $(KIT_LEF))
+# the `file` of every target of docs/targets.yaml whose `cell` is $1, {cell} filled in (keys in any order), those
+# that exist (a result not measured yet is printed as such; once made, it is newer than the report)
+target_files = $(wildcard $(shell awk -v c='$1' 'function done() { if (cell == c && f != "") { gsub(/[{]cell[}]/, \
+    cell, f); print f } cell = ""; f = "" } /^  - /{ done() } /^  (- |  )cell:/{ cell = $$NF } \
+    /^  (- |  )file:/{ f = $$NF } END { done() }' docs/targets.yaml))
 
 report: $(foreach c,$(CELLS),$(call report_md,$c))
 
 define report_rules
 $(call report_md,$1): $(call lef,$1) $(call bench_js,$1) $(call bench_rec,$1) $(call vmin_rec,$1) \
-    $(wildcard $(REPORT_RESULTS)/mc_$1_*.json) $(call pinacc_js,$1) $(REPORT_SRC) | $(SETUP_MAIN)
+    $(call target_files,$1) $(wildcard $(REPORT_RESULTS)/mc_$1_*.json) $(call pinacc_js,$1) $(REPORT_SRC) \
+    | $(SETUP_MAIN)
 	$(PY) -m kuls.flow.report $1
 endef
 
 # a row cell's report: its size and area beside the kit's fills, its Liberty leakage beside theirs
 define row_report_rules
-$(call report_md,$1): $(call lef,$1) $(call lib,$1) $(wildcard $(KIT_LIB)) $(REPORT_SRC) | $(SETUP_MAIN)
+$(call report_md,$1): $(call lef,$1) $(call lib,$1) $(wildcard $(KIT_LIB)) $(REPORT_SRC) $(ROW_DATASHEET_SRC) \
+    | $(SETUP_MAIN)
 	$(PY) -m kuls.flow.report $1
 endef
 

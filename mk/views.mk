@@ -25,8 +25,12 @@ CHAR_SRC      := kuls/char/liberty_char.py kuls/char/spice.py kuls/views/liberty
 ROW_CHAR_SRC  := kuls/char/row_char.py kuls/char/liberty_char.py kuls/char/spice.py kuls/signoff/ties.py kuls/layout/taps.py kuls/views/liberty.py
 # the kit's own fills, beside which a row cell's datasheet puts its area and leakage
 KIT_LIB       := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+# every file a datasheet reads (tests/test_make.py checks what the writer opened): its code, the catalogue
 DATASHEET_SRC := kuls/views/datasheet.py kuls/views/liberty.py kuls/signoff/viewcheck.py kuls/layout/cdl.py \
-                 $(CIRCUITS_SRC)
+                 kuls/char/liberty_char.py kuls/char/spice.py $(PKG_INIT) docs/catalogue.yaml $(CIRCUITS_SRC)
+# a row cell's (and its report's, which reads the same kit fills): the tap policy, the kit's LEF reader
+ROW_DATASHEET_SRC := $(DATASHEET_SRC) kuls/flow/catalogue.py kuls/layout/taps.py kuls/layout/frame.py \
+                 kuls/views/lef.py
 
 char: $(foreach c,$(CELLS),$(call char_js,$c) $(call char_lib,$c))
 
@@ -58,7 +62,7 @@ $(call lib,$1): $(call char_js,$1) kuls/views/liberty.py | $(SETUP_MAIN)
 $(call verilog,$1): $(call lib,$1) kuls/views/verilog.py kuls/views/liberty.py | $(SETUP_MAIN)
 	$(PY) -m kuls.views.verilog --lib $(call lib,$1) --out $$@
 
-$(call datasheet,$1): $(call lib,$1) $(call lef,$1) $(call cdl,$1) $(wildcard $(KIT_LEF) $(KIT_LIB)) $(DATASHEET_SRC) \
+$(call datasheet,$1): $(call lib,$1) $(call lef,$1) $(call cdl,$1) $(wildcard $(KIT_LEF) $(KIT_LIB)) $(ROW_DATASHEET_SRC) \
     | $(SETUP_MAIN)
 	$(PY) -m kuls.views.datasheet --cell $1 --results $(BUILD)/results --out $$@
 endef

@@ -216,7 +216,7 @@ def test_hdl_source_loaded_by_another_cell_rebuilds_both(repo):
     ("kuls/circuits/pieces.py", ()),              # every view: the netlists, and all that is made from them
     ("requirements/hdl21.txt", ()),
     ("kuls/signoff/pex.py", ("pex", "bench", "char", "liberty", "verilog", "datasheet", "report")),
-    ("kuls/char/liberty_char.py", FROM_CHAR),
+    ("kuls/char/liberty_char.py", FROM_CHAR + ("report",)),   # the report imports it (is_row_cell, row_char)
     ("kuls/views/verilog.py", ("verilog",)),
     ("kuls/flow/report.py", ("report",)),
 ])
@@ -228,6 +228,87 @@ def test_generator_touched_rebuilds_its_stage_of_every_cell(repo, src, stages):
 def test_committed_vmin_record_is_an_input_of_the_liberty(repo):
     touch(repo, f"reports/results/vmin_{X1}.json")
     assert out_of_date(repo) == files(X1, *FROM_CHAR, "report")
+
+
+# ------------------------------------------------------------------------ what a report or datasheet reads
+def _target_files() -> list[tuple[str, str]]:
+    from kuls.flow import targets
+    return sorted({(t["cell"], t["file"].format(cell=t["cell"])) for t in targets.load(ROOT)})
+
+
+@pytest.mark.parametrize("cell,rel", _target_files())
+def test_every_result_a_report_prints_makes_it_out_of_date(repo, cell, rel):
+    """Every result file docs/targets.yaml names for a cell is printed in that cell's report (its figures table):
+    that file newer makes the report out of date (compare.json, the drive record, ... as much as the bench)."""
+    if not (repo / rel).is_file():
+        pytest.fail(f"{rel}: a target's result file is not committed")
+    touch(repo, rel)
+    assert f"reports/{cell}.md" in out_of_date(repo, [cell]), rel
+
+
+# a writer run under an audit hook: every file it opens for reading, printed one per line on stderr
+_AUDITED = r"""
+import os, sys
+seen = []
+def hook(event, args):
+    if event == "open" and isinstance(args[0], (str, bytes, os.PathLike)) and (args[1] is None or "r" in str(args[1])):
+        seen.append(os.fsdecode(args[0]))
+sys.addaudithook(hook)
+sys.path.insert(0, os.getcwd())
+exec(sys.argv[1])
+sys.stderr.write("\n".join(seen))
+"""
+
+
+def files_read(code: str) -> set[str]:
+    """The files `code` (a writer's call) opens for reading, run in this checkout: project files relative to the
+    root, the kit's absolute; no Python bytecode, nothing of the tool environments or the interpreter."""
+    r = subprocess.run([str(ROOT / "build/venv/bin/python"), "-c", _AUDITED, code], cwd=ROOT, capture_output=True,
+                       text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert r.returncode == 0, r.stderr[-3000:]
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
+    out = set()
+    for line in r.stderr.splitlines():
+        p = Path(line) if Path(line).is_absolute() else ROOT / line
+        p = p.resolve()
+        if not p.is_file() or p.suffix == ".pyc":
+            continue
+        if p.is_relative_to(ROOT.resolve()):
+            rel = p.relative_to(ROOT.resolve()).as_posix()
+            if not rel.startswith("build/venv"):
+                out.add(rel)
+        elif p.is_relative_to(kit):
+            out.add(str(p))
+    return out
+
+
+def prerequisites(target: str) -> set[str]:
+    """The prerequisites make's database gives `target` in this checkout (normal and order-only)."""
+    r = make(ROOT, "-p", "-q", target)
+    line = next((ln for ln in r.stdout.splitlines() if ln.startswith(f"{target}:")), None)
+    assert line is not None, f"make has no rule for {target}"
+    return set(line.split(":", 1)[1].replace("|", " ").split())
+
+
+WRITERS = {
+    "report": ("reports/{cell}.md", "from kuls.flow import report; report.render({cell!r})"),
+    "datasheet": ("cells/{cell}/datasheet.md",
+                  "from kuls.views import datasheet; datasheet.main(['--cell', {cell!r}, '--out', {out!r}])"),
+}
+
+
+@pytest.mark.parametrize("writer", sorted(WRITERS))
+@pytest.mark.parametrize("cell", [X1, X2, WLS, *ROW])
+def test_every_file_a_writer_reads_is_a_prerequisite(tmp_path, writer, cell):
+    """The report and the datasheet of every cell, run as make runs them (on the built library of this checkout)
+    under an audit hook: each project or kit file the writer opened (data and code) is a prerequisite of the file
+    it writes, so a change to any of them makes that view out of date."""
+    target, code = WRITERS[writer]
+    target = target.format(cell=cell)
+    read = files_read(code.format(cell=cell, out=str(tmp_path / "out.md")))
+    assert f"cells/{cell}/{cell}.lef" in read          # the writer ran and read its cell
+    missing = sorted(read - prerequisites(target))
+    assert not missing, f"{target} reads {missing}, which make does not list among its prerequisites"
 
 
 # ---------------------------------------------------------------------------------------------- the sign-off

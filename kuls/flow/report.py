@@ -46,7 +46,7 @@ def figures_table(cell: str, root: Path = ROOT) -> list[str]:
     out = ["## Figures against targets", "",
            f"Extracted netlist, the paper's bench{vdd} (docs/targets.yaml). A figure not met is a row of "
            "docs/pending.yaml.", "", "| figure | now | target | met? | from |", "|---|---|---|---|---|"]
-    for f in targets.figures(root):
+    for f in targets.figures(root, cell):
         if f.target["cell"] == cell:
             out.append(f"| {f.target['figure']} | {f.measured} | {f.limit_text} | {'yes' if f.met else 'NO'} "
                        f"| `{f.source}` |")

@@ -157,5 +157,6 @@ def evaluate(t: dict, root: Path = ROOT) -> Figure:
     return Figure(t, rel, value, measured, met)
 
 
-def figures(root: Path = ROOT) -> list[Figure]:
-    return [evaluate(t, root) for t in load(root)]
+def figures(root: Path = ROOT, cell: str | None = None) -> list[Figure]:
+    """Every target's figure (or one cell's only: nothing of another cell's results is read)."""
+    return [evaluate(t, root) for t in load(root) if cell is None or t["cell"] == cell]

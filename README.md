@@ -22,7 +22,10 @@ Run the sign-off and the tests (what CI runs, through `.ci/run`):
 does nothing (`make -q library` exits 0 when all is up to date), and a change to one cell's source rebuilds that
 cell's views only, and those of the cells that load it (kuls_tscwls_x2 loads kuls_tscwls_x1's sizes and sticks): its
 stick diagram, its GDS and all made from it; its Hdl21 source, its netlists first. A change to a generator
-(`kuls/layout`, `kuls/char`, ...) rebuilds its stage for every cell. `make -q FILE` says whether one file is out of
+(`kuls/layout`, `kuls/char`, ...) rebuilds its stage for every cell. A report or datasheet is remade when any file it reads changes: every result file
+docs/targets.yaml names for its cell (the compare and drive records as much as the bench), the catalogue, the
+kit's files and its code (tests/test_make.py runs each writer under an audit hook and holds every file it opened
+against make's prerequisites). `make -q FILE` says whether one file is out of
 date (GNU make's `make -n` plan stops at a step that writes several files, such as the GDS and its layout summary,
 without listing what follows it); `make -B library` rebuilds everything (the vmin records included). The sign-off
 targets CI runs (`drc`, `lvs`, ... `block`) run every time.
