@@ -3,6 +3,8 @@
 #   make pex    klayout-pex 2.5D ($(PEX_MODE)) of build/<cell>/<cell>.gds against cells/<cell>/<cell>.cdl
 #               -> build/<cell>/pex/<cell>.pex.spice (+ pex_report.json); fails on missing devices/ports or LVS
 #               (a file target: remade when the GDS, the CDL, kuls/signoff/pex.py or the pinned kpex is newer)
+#   make capcheck  each shifter's extracted netlist against Magic's extraction of its GDS (ext2spice, every
+#               capacitor): every net's capacitance and the total within [0.55, 1.10] x Magic's
 #   make bench  paper bench (1 MHz, 0..VDDL 0.4 V, VDD 1.2 V, 100 fF) at $(BENCH_CORNERS), 27 C, on that netlist
 #               -> build/results/bench_<cell>_<corner>.json and the committed copy reports/results/ (same
 #               schema kuls.bench/1); fails if any corner fails the duty/swing/sense judge (files: remade when
@@ -34,7 +36,7 @@ MC_CI_RUNS_OTHER ?= 8
 CENTRAL_CELL  := kuls_tscwls_x1
 MC_CI_SEED    ?= 1
 
-.PHONY: pex bench bench-check mc mc-ci vmin vmin-check
+.PHONY: pex capcheck bench bench-check mc mc-ci vmin vmin-check
 
 BENCH_SRC := kuls/char/bench.py kuls/char/spice.py
 
@@ -59,6 +61,13 @@ $(call vmin_rec,$1): $(if $(wildcard $(call vmin_rec,$1)),,$(call pexnet,$1) kul
 	$(PY) -m kuls.char.vmin --cell $1 --netlist $(call pexnet,$1) --kind pex --jobs $(NUM_CORES) --build $(BUILD) \
 	  --report $(REPORT_RESULTS)
 endef
+
+# the extracted netlist's capacitance, net by net and in total, against Magic's extraction of the same GDS
+# (kuls/signoff/capcheck.py: nets paired by their devices; kpex within 0.55..1.10 x Magic's)
+capcheck: $(foreach c,$(SHIFTERS),$(call pexnet,$c))
+	@rc=0; for c in $(SHIFTERS); do \
+	  $(PY) -m kuls.signoff.capcheck --cell $$c || rc=1; \
+	done; exit $$rc
 
 # CI's bench: the same runs, compared with the committed records (kuls.char.bench --check), which it never writes
 bench-check:

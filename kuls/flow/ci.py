@@ -31,6 +31,8 @@ STEPS = [
                   "against the interface read from Magic's extraction; pin shapes rectangles; a cell without "
                   "devices: ports and ties from Magic's extraction"),
     ("pex", "parasitic extraction (klayout-pex)"),
+    ("capcheck", "the extraction read a second way: each net's and the total capacitance within 0.55..1.10 x "
+                 "Magic's extraction of the same GDS"),
     ("bench-check", "paper bench on the extracted netlist, mos_tt and mos_ss: the committed records within 0.1 %"),
     ("drive-check", "each xN into N x 100 fF against its x1 into 100 fF: the committed ratio within 0.1 %"),
     ("mc-ci", "local-mismatch Monte Carlo at tt VDDL 0.30 V, fixed seeds (central cell 20 samples, other shifters 8): every sample converts"),

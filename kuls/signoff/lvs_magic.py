@@ -164,11 +164,11 @@ def judge_ext(ext: str, ports: List[str], ties) -> List[str]:
     return faults
 
 
-def extract(gds: Path, top: str, run_dir: Path, timeout: int = 600) -> Dict:
-    """Magic batch extraction of `top` into run_dir/<top>_magic.spice."""
+def extract(gds: Path, top: str, run_dir: Path, timeout: int = 600, caps: bool = False) -> Dict:
+    """Magic batch extraction of `top` into run_dir/<top>_magic.spice (with its capacitors when `caps`)."""
     out = run_dir / f"{top}_magic.spice"
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit().parents[1]), OMP_NUM_THREADS="1",
-               KULS_GDS=str(gds), KULS_TOP=top, KULS_SPICE=str(out))
+               KULS_GDS=str(gds), KULS_TOP=top, KULS_SPICE=str(out), KULS_CAPS="1" if caps else "0")
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(TCL)]
     t0 = time.time()
     p = subprocess.run(cmd, cwd=run_dir, env=env, capture_output=True, text=True, timeout=timeout,

@@ -1,4 +1,5 @@
-# Magic extraction for LVS (kuls.signoff.lvs_magic): the top cell of a GDS -> a SPICE netlist for Netgen.
+# Magic extraction for LVS (kuls.signoff.lvs_magic): the top cell of a GDS -> a SPICE netlist for Netgen; with
+# KULS_CAPS=1 its parasitic capacitors as well (kuls.signoff.capcheck).
 #   KULS_GDS=X.gds KULS_TOP=X KULS_SPICE=X.spice \
 #     magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc lvs_magic.tcl
 # Run it in a folder of its own: Magic writes <top>.ext into the current directory.
@@ -26,8 +27,15 @@ extract style ngspice()
 extract unique notopports
 extract all
 
-# ext2spice lvs: hierarchy on, no parasitics, names as labelled
-ext2spice lvs
+if {[info exists ::env(KULS_CAPS)] && $::env(KULS_CAPS) eq "1"} {
+    # the parasitic capacitance too (kuls.signoff.capcheck): every capacitor, coupling ones included (Magic's
+    # extraction does capacitance and coupling by default), the top cell as a subckt with its ports
+    ext2spice subcircuit top on
+    ext2spice cthresh 0
+} else {
+    # ext2spice lvs: hierarchy on, no parasitics, names as labelled
+    ext2spice lvs
+}
 ext2spice -o $out
 puts stdout "KULS-MAGIC-DONE $out"
 quit -noprompt

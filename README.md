@@ -89,13 +89,18 @@ traces every number printed in `reports/*.md`, `cells/*/datasheet.md` and `docs/
 file or view it comes from, with its own reading of both (kuls/signoff/figcheck.py), so that a writer that
 prints a figure wrong fails CI even when every view was regenerated with it.
 
+Every post-layout figure stands on klayout-pex's netlist, whose capacitance `capcheck` reads a second way: Magic
+extracts the same GDS (every capacitor, coupling included), the nets of the two are paired by the devices on them,
+and each net's capacitance and the total must lie within 0.55..1.10 times Magic's (kpex gives 0.68..0.92 of
+Magic's on every net of every shifter; half or twice any net's falls outside: kuls/signoff/capcheck.py).
+
 Both LVS paths (`lvs`: the kit's KLayout deck; `lvs-magic`: Magic and Netgen) pair pins by name; each also holds
 the schematic's `.SUBCKT` port order against the library's interface order read from the layout (inputs,
 outputs, then VDD VDDL VSS: docs/naming.md), so two exchanged ports fail both. Sizes: the KLayout path compares W
 and L exactly, Netgen within the kit setup's 1 %; tests hold each path one grid step (0.005 um) past its tolerance
 on both sides.
 
-Make targets: `netlists cells drc drc-mixed lvs lvs-magic pex bench bench-check drive drive-check mc-ci vmin-check
+Make targets: `netlists cells drc drc-mixed lvs lvs-magic pex capcheck bench bench-check drive drive-check mc-ci vmin-check
 char views lef lefcheck viewcheck indep indep-bench compare compare-check pinaccess figcheck xor block report cases`
 (each a CI step or a view; `cases` runs the issues' cases, `../shared/cases/*/run.sh`, every one of which must exit 0; `CELLS=<cell> ...` limits any of them to some cells; the steps that simulate a
 shifter's A -> X run on the shifters only (`SHIFTERS`), not on the row cells kuls_tap, kuls_fill_x1 and
