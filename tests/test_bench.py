@@ -12,6 +12,8 @@ from kuls.char import bench
 from kuls.char.bench import BenchSetup, judge
 from kuls.signoff import pex
 
+from helpers import synthetic
+
 ROOT = Path(__file__).resolve().parents[1]
 
 CELL = "kuls_tscwls_x1"
@@ -75,21 +77,6 @@ def test_judge_rejects_ringing_output_and_missing_edge():
     assert judge(good() | {"x_edges": 4}, edges=False).ok  # the paper's criterion alone
     assert not judge(good() | {"delay_fall_s": None}).ok
     assert not judge(good() | {"duty": None}).ok
-
-
-def synthetic(s: BenchSetup, d_rise: float, d_fall: float, i_vdd: float, i_vddl: float, edge: float = 1e-9):
-    """A as the bench's PULSE, X an ideal 0..VDD copy delayed by d_rise/d_fall (edges `edge`), constant currents."""
-    T = s.period_s
-    t = np.arange(0.0, s.tstop + 1e-12, 0.05e-9)
-    ph = t - s.td_s
-    k = np.floor(ph / T)
-    u = ph - k * T  # time within a period
-    tr = s.edge_s
-    a = np.where(ph < 0, 0.0, np.clip(np.minimum(u / tr, (T / 2 + tr - u) / tr), 0, 1)) * s.vddl
-    # X: rises edge-long ramp centred at A's 50 % rise + d_rise, falls centred at A's 50 % fall + d_fall
-    r50, f50 = tr / 2 + d_rise, T / 2 + tr / 2 + d_fall
-    x = np.where(ph < 0, 0.0, np.clip(np.minimum((u - r50) / edge + 0.5, (f50 - u) / edge + 0.5), 0, 1)) * VDD
-    return {"time": t, "v(a)": a, "v(x)": x, "i(vdd)": np.full_like(t, i_vdd), "i(vddl)": np.full_like(t, i_vddl)}
 
 
 def test_analyse_known_waveform():

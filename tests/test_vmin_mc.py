@@ -326,9 +326,10 @@ def test_ci_steps_hold_the_gates():
     names = [t for t, _ in ci.STEPS]
     i = names.index("bench-check")
     assert names[i + 1:i + 4] == ["drive-check", "mc-ci", "vmin-check"]
-    assert names[:i + 1] == ["netlist-check", "cells", "drc", "drc-mixed", "lvs", "lvs-magic", "pex", "bench-check"]
+    assert names[:i + 1] == ["netlist-check", "cells", "drc", "drc-mixed", "lvs", "lvs-magic", "pex", "capcheck",
+                             "bench-check"]
     assert names[i + 4:] == ["lefcheck", "viewcheck", "indep", "indep-bench", "compare-check", "pinaccess",
-                               "figcheck", "xor", "block", "pytest"]
+                               "figcheck", "xor", "block", "pytest", "cases"]
 
 
 # ---------------------------------------------------------------- vmin-check's quick gate (--verify)

@@ -173,6 +173,19 @@ def _between(text: str, start: str, end: str) -> str:
     return text[i + len(start): j if j >= 0 else len(text)]
 
 
+def least_slack(rows: list[dict]) -> dict | None:
+    """The row of least slack (the worst check), by value whatever order OpenSTA printed them in; a row without a
+    slack figure only when no row has one."""
+    rows = [r for r in rows if r.get("slack") is not None] or rows
+    return min(rows, key=lambda r: r["slack"] if r.get("slack") is not None else math.inf, default=None)
+
+
+def peak_value(rows: list[dict]) -> dict | None:
+    """The row of greatest value (the peak slew, capacitance or fanout), by value."""
+    vals = [r for r in rows if r.get("value") is not None]
+    return max(vals, key=lambda r: r["value"]) if vals else None
+
+
 def parse_sta(text: str) -> dict:
     """Facts printed by kuls/block/sta_signoff.tcl."""
     libs, corners, ports, errors = [], [], {}, []
@@ -190,13 +203,10 @@ def parse_sta(text: str) -> dict:
     worst = parse_check_types(_between(text, "KULS begin checks", "KULS end checks"))
     viol = parse_check_types(_between(text, "KULS begin violators", "KULS end violators"))
     census = parse_check_types(_between(text, "KULS begin census", "KULS end census"))
-    peak = {}
-    for kind, rows in census.items():
-        vals = [r for r in rows if r["value"] is not None]
-        peak[kind] = max(vals, key=lambda r: r["value"]) if vals else None
+    peak = {kind: peak_value(rows) for kind, rows in census.items()}
     return {"libraries": libs, "corners": corners, "ports": ports, "errors": errors,
             "setup_ws": ws.get("max"), "hold_ws": ws.get("min"),
-            "worst": {k: (v[0] if v else None) for k, v in worst.items()},
+            "worst": {k: least_slack(v) for k, v in worst.items()},
             "violators": {k: len(v) for k, v in viol.items()},
             "census_pins": {k: len(v) for k, v in census.items()}, "peak": peak}
 

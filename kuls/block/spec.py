@@ -415,6 +415,11 @@ def compare_pdn(spec: dict, pdn: dict, cmp: Comparison) -> None:
     cmp.eq("pdn.connects", sorted(map(tuple, p["connects"])), sorted(map(tuple, pdn["connects"])))
 
 
+def core_margin(die: list[float], core: list[float]) -> float:
+    """The narrowest of the four gaps between the die's and the core's edges (x0 y0 x1 y1 each), by value."""
+    return min(core[0] - die[0], core[1] - die[1], die[2] - core[2], die[3] - core[3])
+
+
 def _area(s: str) -> list[float]:
     return [float(x) for x in s.split()]
 
@@ -473,7 +478,7 @@ def compare_config(spec: dict, cfg: dict[str, str], views: dict[str, dict[str, s
     for i, v in enumerate(fp["core_area"]):
         cmp.num(f"config.CORE_AREA[{i}]", v, core[i] if i < len(core) else None)
     if len(die) == 4 and len(core) == 4:
-        margin = min(core[0] - die[0], core[1] - die[1], die[2] - core[2], die[3] - core[3])
+        margin = core_margin(die, core)
         need = spec["pdn"]["ring"]["required_margin_um"]
         cmp.rows.append({"what": "floorplan.core_margin_um >= ring need", "spec": need, "actual": margin,
                          "pass": margin >= need})

@@ -279,6 +279,11 @@ def evaluate(sp: Space, template: str, internal: list[str], cell: str, sizes: di
     return rec
 
 
+def rank(records) -> list[dict]:
+    """The candidates from the least cost up, by value (ties by id), whatever order they were evaluated in."""
+    return sorted(records, key=lambda x: (x["cost"], x["id"]))
+
+
 def check_key(case: str, v: float) -> str:
     return f"check_{case}_{v:g}"
 
@@ -334,7 +339,7 @@ def search(cell: str, space_path: Path, out_dir: Path, jobs: int) -> dict:
             for n, r in enumerate(ex.map(one, enumerate(todo)), 1):
                 done[key({k: Size(*v) for k, v in r["sizes"].items()})] = r
                 if n % 20 == 0 or n == len(todo):
-                    best = min(done.values(), key=lambda x: x["cost"])
+                    best = rank(done.values())[0]
                     print(f"sizing {cell} {stage}: {n}/{len(todo)} (all {len(done)}/{n_total}), "
                           f"screen passes {sum(x['screen_pass'] for x in done.values())}, best cost "
                           f"{best['cost']} [{time.monotonic() - t0:.0f} s]", flush=True)
@@ -343,11 +348,11 @@ def search(cell: str, space_path: Path, out_dir: Path, jobs: int) -> dict:
         batch([{n: make_size(*wl, kinds[n]) for n, wl in sp.start.items()}], "start")
     batch([sp.draw(rng, kinds) for _ in range(sp.n_random)], "random")
     for rd in range(sp.rounds):
-        best = sorted(done.values(), key=lambda x: x["cost"])[:sp.keep]
+        best = rank(done.values())[:sp.keep]
         cands = [sp.neighbour({k: Size(*v) for k, v in rng.choice(best)["sizes"].items()}, rng, kinds)
                  for _ in range(sp.per_round)]
         batch(cands, f"refine{rd + 1}")
-    ranked = sorted(done.values(), key=lambda x: x["cost"])
+    ranked = rank(done.values())
     finals = []
 
     def vmins(r):

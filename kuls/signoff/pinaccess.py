@@ -240,6 +240,11 @@ for ap in d.getBlock().getAccessPoints():
 """
 
 
+def fewest(configs: dict, pins) -> dict:
+    """Per pin, the fewest access points OpenROAD found over the configurations (placement phases), by value."""
+    return {p: min(v[p]["all"] for v in configs.values()) for p in pins}
+
+
 def openroad_check(lef_path: Path, cell: str, pins: list[str], w: int, h: int, workdir: Path,
                    orfs: bool = True) -> dict:
     """Run OpenROAD's detailed-router pin access (FlexPA) on a tiny design of two instances of the cell.
@@ -312,7 +317,7 @@ def openroad_check(lef_path: Path, cell: str, pins: list[str], w: int, h: int, w
         out["configs"][name] = entry
     done = {k: v for k, v in out["configs"].items() if k.startswith("orfs") and "error" not in v}
     if done:
-        out["orfs_min_all"] = {p: min(v[p]["all"] for v in done.values()) for p in pins}
+        out["orfs_min_all"] = fewest(done, pins)
     errs = [k for k, v in out["configs"].items() if "error" in v]
     if errs:
         out["errors"] = errs

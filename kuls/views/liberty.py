@@ -69,6 +69,13 @@ def measured_vddl_range(summary: dict, process: str, temp: float, vdd: float, so
     raise ValueError(f"{source}: no vmin case at {process}, {temp:g} C, VDD {vdd:g} V, VDDL factor 1")
 
 
+def limits(s1, c2, cap: dict) -> dict:
+    """The Liberty's limits and the input pin's capacitance, by value whatever the order of the characterisation's
+    figures: max_transition (and default_max_transition) the largest characterised input slew, max_capacitance
+    the largest load (LIMIT_RULE), capacitance the larger of the rise and fall capacitances."""
+    return {"max_transition": max(s1), "max_capacitance": max(c2), "capacitance": max(cap["rise"], cap["fall"])}
+
+
 def fmt(v: float) -> str:
     """Fixed number format of every figure in the file: 6 significant digits, no exponent for usual ranges."""
     if v == 0 or not math.isfinite(v):
@@ -184,6 +191,9 @@ def write_liberty(data: dict) -> str:
     lib = library_name(cell, data["corner"], vdd, vddl, temp)
     opc = lib[len(cell) + 1:]
     s1, c2 = data["index_slew_ns"], data["index_load_ff"]
+    for name, idx in (("index_slew_ns", s1), ("index_load_ff", c2)):
+        if any(b <= a for a, b in zip(idx, idx[1:])):      # a Liberty index rises strictly
+            raise ValueError(f"{name} {idx} does not rise strictly: a Liberty table index must")
     n1, n2 = len(s1), len(c2)
     dt, pt = DELAY_TEMPLATE.format(n1=n1, n2=n2), POWER_TEMPLATE.format(n1=n1, n2=n2)
     area = float(data["area_um2"])
@@ -232,7 +242,8 @@ def write_liberty(data: dict) -> str:
         a(f"  slew_lower_threshold_pct_{edge} : {fmt(SLEW_LOW_PCT)};")
         a(f"  slew_upper_threshold_pct_{edge} : {fmt(SLEW_HIGH_PCT)};")
     a("  slew_derate_from_library : 1;")
-    a("  default_max_transition : " + fmt(max(s1)) + ";")
+    lim = limits(s1, c2, data["cap_ff"])
+    a("  default_max_transition : " + fmt(lim["max_transition"]) + ";")
     a("  default_fanout_load : 1;")
     a("  default_inout_pin_cap : 0;")
     a("  default_input_pin_cap : 0;")
@@ -280,10 +291,10 @@ def write_liberty(data: dict) -> str:
     a("      level_shifter_data_pin : true;")
     a("      input_signal_level : VDDL;")
     a(f"      input_voltage_range ({fmt(float(vr[0]))}, {fmt(float(vr[1]))});")
-    a(f"      capacitance : {fmt(max(cap['rise'], cap['fall']))};")
+    a(f"      capacitance : {fmt(lim['capacitance'])};")
     a(f"      rise_capacitance : {fmt(cap['rise'])};")
     a(f"      fall_capacitance : {fmt(cap['fall'])};")
-    a(f"      max_transition : {fmt(max(s1))};")
+    a(f"      max_transition : {fmt(lim['max_transition'])};")
     a("    }")
     a("    pin (X) {")
     a("      direction : output;")
@@ -292,7 +303,7 @@ def write_liberty(data: dict) -> str:
     a("      related_ground_pin : VSS;")
     a("      output_signal_level : VDD;")
     a(f"      output_voltage_range ({fmt(vdd)}, {fmt(vdd)});")
-    a(f"      max_capacitance : {fmt(max(c2))};")
+    a(f"      max_capacitance : {fmt(lim['max_capacitance'])};")
     a("      timing () {")
     a('        related_pin : "A";')
     a("        timing_sense : positive_unate;")

@@ -117,6 +117,14 @@ by bisection to 5 mV with a spot check above it), `sizing` (the seeded sizing se
 `compare-check`, `mc-ci` and `vmin-check` are CI's gates on them (CI never writes a committed file: the run fails
 if a step changed one).
 
+## Least and greatest values
+
+Every least or greatest value the library judges, reports or writes -- the Monte Carlo delay min/max and static
+max, the Verilog specify min:typ:max, the Liberty limits and input_voltage_range, the lowest converting VDDL, the
+bench's worst output levels, the block's worst check and peak slew, the fewest pin access points, the core
+margin, the sizing ranking and the independent check's expected limits -- is taken by value, never by position:
+tests/test_minmax.py feeds each unequal inputs ascending, descending and with the extremes in the middle.
+
 ## The feedback cut: what fails it, and where the duty-cycle test stops
 
 The brief asks that cutting the feedback from the inverted output to the mirror's series device (VOB -> MC5's
