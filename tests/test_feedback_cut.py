@@ -59,47 +59,54 @@ def _static_limit() -> float:
     return t["limit"]
 
 
-@pytest.fixture(scope="module", params=FEEDBACK_CELLS)
-def feedback_cut(request, root: Path, tmp_path_factory):
-    """(cell, the cut copy's extraction, MC5's gate net in it, the intact cell's bench figures at mos_tt)."""
+_CUTS: dict = {}
+
+
+@pytest.fixture(scope="module")
+def cuts(root: Path, tmp_path_factory):
+    """cut(cell) -> (cell, the cut copy's extraction, MC5's gate net in it, the intact cell's bench figures at
+    mos_tt, a work folder), made once per cell for the module."""
     from kuls.layout import damage
     from kuls.layout.gen import generate
 
-    cell = request.param
-    work = tmp_path_factory.mktemp(f"fb_{cell}")
-    cdl = root / "cells" / cell / f"{cell}.cdl"
-    gds = damage.write(damage.cut_feedback(generate(cell, None)), work / f"{cell}_feedback_cut.gds", cell)
-    with pytest.raises(pex.PexError, match="mismatch"):         # LVS fails the cut (the extraction's own LVS)
-        pex.extract(cell, Path(gds), cdl, work / "pex_strict")
-    r = pex.extract(cell, Path(gds), cdl, work / "pex", allow_lvs_mismatch=True)
-    assert r["lvs_combined"] == "mismatch" and r["devices"]["problems"] == []
-    damaged = Path(r["netlist"])
-    gate, others = _mc5_gate(damaged, cell)
-    assert gate not in others             # damaged: nothing else on MC5's gate
-    good = pex.extract(cell, root / "build" / cell / f"{cell}.gds", cdl, work / "pex_intact")
-    gate_ok, others_ok = _mc5_gate(Path(good["netlist"]), cell)
-    assert gate_ok in others_ok           # intact: MC5's gate is VOB, which also drives the output inverter
-    # the intact cell's figures at the same bench: its committed record (CI's bench-check re-runs it within 0.1 %)
-    rec = json.loads((root / "reports" / "results" / f"bench_{cell}_mos_tt.json").read_text())
-    intact = rec["figures"]
-    assert rec["netlist_kind"] == "pex" and rec["judge"]["pass"] and intact["vddl_v"] == FB_SETUP.vddl
-    assert intact["static_w"] <= _static_limit()
-    return cell, damaged, gate, intact, work
+    def cut(cell: str):
+        if cell not in _CUTS:
+            work = tmp_path_factory.mktemp(f"fb_{cell}")
+            cdl = root / "cells" / cell / f"{cell}.cdl"
+            gds = damage.write(damage.cut_feedback(generate(cell, None)), work / f"{cell}_feedback_cut.gds", cell)
+            r = pex.extract(cell, Path(gds), cdl, work / "pex", allow_lvs_mismatch=True)
+            assert r["lvs_combined"] == "mismatch" and r["devices"]["problems"] == []   # LVS fails the cut
+            damaged = Path(r["netlist"])
+            gate, others = _mc5_gate(damaged, cell)
+            assert gate not in others             # damaged: nothing else on MC5's gate
+            # intact (the build's extraction, CI's pex step): MC5's gate is VOB, which also drives the buffer
+            gate_ok, others_ok = _mc5_gate(root / "build" / cell / "pex" / f"{cell}.pex.spice", cell)
+            assert gate_ok in others_ok
+            # its figures at the same bench: the committed record (CI's bench-check re-runs it within 0.1 %)
+            rec = json.loads((root / "reports" / "results" / f"bench_{cell}_mos_tt.json").read_text())
+            intact = rec["figures"]
+            assert rec["netlist_kind"] == "pex" and rec["judge"]["pass"] and intact["vddl_v"] == FB_SETUP.vddl
+            assert intact["static_w"] <= _static_limit()
+            _CUTS[cell] = (cell, damaged, gate, intact, work)
+        return _CUTS[cell]
+    return cut
 
 
-def test_feedback_cut_gate_high_fails_the_duty_test(feedback_cut):
+@pytest.mark.parametrize("cell", FEEDBACK_CELLS)
+def test_feedback_cut_gate_high_fails_the_duty_test(cuts, cell):
     """MC5's cut gate at VDD (MC5 off): the mirror never charges VC and X stays put -- the duty test fails."""
-    cell, damaged, gate, _, work = feedback_cut
+    cell, damaged, gate, _, work = cuts(cell)
     f = bench.run_bench(_pinned(damaged, gate, 1.2, work / "high.pex.spice", cell), cell, FB_SETUP,
                         work / "high", static=False)["figures"]
     assert f["duty"] is None or not (bench.DUTY_MIN <= f["duty"] <= bench.DUTY_MAX), f
     assert any("duty" in r or "follow" in r for r in judge(f).reasons), judge(f).reasons
 
 
-def test_feedback_cut_gate_low_passes_the_duty_test_and_fails_static_power(feedback_cut):
+@pytest.mark.parametrize("cell", FEEDBACK_CELLS)
+def test_feedback_cut_gate_low_passes_the_duty_test_and_fails_static_power(cuts, cell):
     """MC5's cut gate at VSS (MC5 always on): the duty test does NOT catch it -- the cell converts, duty in range --
     but its static power is more than 100x the intact cell's and past the static-tt limit, which stands in."""
-    cell, damaged, gate, intact, work = feedback_cut
+    cell, damaged, gate, intact, work = cuts(cell)
     f = bench.run_bench(_pinned(damaged, gate, 0.0, work / "low.pex.spice", cell), cell, FB_SETUP,
                         work / "low")["figures"]
     assert bench.DUTY_MIN <= f["duty"] <= bench.DUTY_MAX and judge(f).ok, (f, judge(f).reasons)
@@ -107,12 +114,11 @@ def test_feedback_cut_gate_low_passes_the_duty_test_and_fails_static_power(feedb
 
 
 # between the rails on the central cell; x2 (the same core) floating, and at the rails above
-@pytest.mark.parametrize("feedback_cut,level", [(CELL, None), (CELL, 0.3), (CELL, 0.6), ("kuls_tscwls_x2", None)],
-                         indirect=["feedback_cut"])
-def test_feedback_cut_any_gate_level_fails_duty_or_static_power(feedback_cut, level):
+@pytest.mark.parametrize("cell,level", [(CELL, None), (CELL, 0.3), (CELL, 0.6), ("kuls_tscwls_x2", None)])
+def test_feedback_cut_any_gate_level_fails_duty_or_static_power(cuts, cell, level):
     """Between the rails (and floating: ngspice's DC solution picks its level, None here) the cut copy fails the
     duty test or, where it converts, the static-power limit: no level of the cut gate passes both."""
-    cell, damaged, gate, _, work = feedback_cut
+    cell, damaged, gate, _, work = cuts(cell)
     net = damaged if level is None else _pinned(damaged, gate, level, work / f"lvl_{level}.pex.spice", cell)
     f = bench.run_bench(net, cell, FB_SETUP, work / f"lvl_{level}")["figures"]
     duty_fails = f["duty"] is None or not (bench.DUTY_MIN <= f["duty"] <= bench.DUTY_MAX) or not judge(f).ok

@@ -5,8 +5,9 @@ Every kit run here really runs (the kit's DRC deck; its LVS deck files through k
 alone has its substrate on VSS and its well on VDD, beside a fill and a shifter the fill's well and substrate are
 tied through it and the shifter's VDDL well is on VDDL, two fills alone leave both on no supply; the tap with its
 VDD tie's contacts (or its VSS tie's) removed fails kit-deck LVS and Magic LVS; its band pSD one grid step too
-close to the n-tap fails pSD.d1 while exactly at the rule it is clean; every cell beside every other, abutted and
-with each fill between, in R0/MY and MX/R180 rows among kit cells, is DRC clean.
+close to the n-tap fails pSD.d1 while exactly at the rule it is clean; the mixed row array holds every cell beside
+every other, abutted and with each fill between, in R0/MY and MX/R180 rows among kit cells (CI's drc-mixed step
+runs the kit's DRC on it, and its drc step on each row cell and its arrays).
 """
 from __future__ import annotations
 
@@ -19,7 +20,7 @@ import pytest
 from kuls.layout import damage
 from kuls.layout import frame as F
 from kuls.layout import taps
-from kuls.layout.array import FILLS, build_arrays, build_row_mixed
+from kuls.layout.array import FILLS, build_row_mixed
 from kuls.layout.gen import LayoutError, generate, load_stick, nm, write_gds
 from kuls.rules import load_rules
 from kuls.signoff import ties
@@ -332,16 +333,10 @@ def test_lvs_reference_of_a_cell_without_devices(tmp_path):
 
 # ---------------------------------------------------------------------------------------------- DRC
 
-def test_row_cells_and_their_arrays_pass_drc(gds, work):
-    for cell in ROW:
-        res = run_drc(gds[cell], cell, work / f"drc_{cell}")
-        assert res["merged"] and res["violations"] == 0, (cell, res["by_rule"])
-    for name, path in build_arrays(TAP, gds[TAP], work / "arr_tap"):
-        res = run_drc(path, name, work / f"drc_{name}")
-        assert res["merged"] and res["violations"] == 0, (name, res["by_rule"])
-
-
-def test_row_array_holds_every_pair_with_each_fill_between_and_passes_drc(gds, work):
+# The row cells alone and in their abutment arrays, and the mixed row array below, pass the kit's DRC in CI's drc
+# and drc-mixed steps (every cell, the same array builders); here the array's make-up is checked, and the failing
+# and at-the-rule DRC cases of the tap run (test_tap_spacing_cut_fails_drc_and_at_the_rule_passes).
+def test_row_array_holds_every_pair_with_each_fill_between(gds, work):
     cells = list(SHIFTERS) + list(ROW)
     name, path = build_row_mixed({c: gds[c] for c in cells}, work / "row_mixed")
     ly = db.Layout()
@@ -370,9 +365,6 @@ def test_row_array_holds_every_pair_with_each_fill_between_and_passes_drc(gds, w
             if all(seq[i] == fill for i in range(1, len(seq), 2)) and want <= between:
                 kinds.setdefault(fill, set()).add(r0)
     assert kinds == {"abutted": {True, False}, FILL1: {True, False}, FILL2: {True, False}}, kinds
-    res = run_drc(path, name, work / "drc_row_mixed")
-    assert res["merged"], res.get("error")
-    assert res["violations"] == 0, res["by_rule"]
 
 
 def test_row_array_needs_the_fills(gds, work):

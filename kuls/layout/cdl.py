@@ -53,14 +53,19 @@ class Subckt:
     devices: Dict[str, Device]
 
 
-def read_cdl(path: str | Path, cell: str) -> Subckt:
-    text = Path(path).read_text()
+def joined_lines(text: str) -> List[str]:
+    """The text's lines with each '+' continuation joined to the line before it."""
     lines: List[str] = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
+    return lines
+
+
+def read_cdl(path: str | Path, cell: str) -> Subckt:
+    lines = joined_lines(Path(path).read_text())
     cur = None
     for ln in lines:
         t = ln.split()
@@ -91,14 +96,8 @@ def read_subckt(text: str, top: str) -> Tuple[List[str], List[Tuple[str, List[st
     """(ports, elements) of subckt `top` in a SPICE/CDL text: each element (name, its nets, its model or ''),
     '+' continuations joined. M lines and X lines of MOS models give their four nets d g s b; another element
     all its tokens before the first parameter but the last (its model/value)."""
-    lines: List[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     ports, elements, inside, seen = [], [], False, False
-    for ln in lines:
+    for ln in joined_lines(text):
         t = ln.split()
         if not t or t[0].startswith("*"):
             continue

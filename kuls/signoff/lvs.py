@@ -28,6 +28,7 @@ import time
 from pathlib import Path
 from typing import Dict, Optional
 
+from kuls.layout.cdl import joined_lines
 from kuls.signoff import ports, write_result
 
 REPO = Path(__file__).resolve().parents[2]
@@ -50,12 +51,7 @@ def check_cdl(cdl: Path, top: str) -> int:
     """The kit's LVS reads X-instance device lines (Hdl21's form) as empty circuits: insist that every device
     is an M line. Instances of subcircuits (a block's cells) may be X lines. Returns the number of M lines; none
     only for a CDL whose subckts hold no element line at all (cells without devices, like the kit's fills)."""
-    lines: list[str] = []
-    for raw in Path(cdl).read_text().splitlines():  # join '+' continuations: a model name may sit on one
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    lines = joined_lines(Path(cdl).read_text())     # a model name may sit on a '+' continuation
     subckts, n_m, n_top, cur = set(), 0, 0, None
     for ln in lines:
         t = ln.split()

@@ -37,6 +37,7 @@ import time
 from pathlib import Path
 from typing import Dict, List, Optional, Tuple
 
+from kuls.layout.cdl import read_subckt
 from kuls.signoff import ports as P
 from kuls.signoff import write_result
 
@@ -116,31 +117,6 @@ def subckt_names(spice: Path) -> List[str]:
     return re.findall(r"^\s*\.subckt\s+(\S+)", Path(spice).read_text(), re.I | re.M)
 
 
-def subckt_body(spice: Path, top: str) -> Tuple[List[str], List[str]]:
-    """(ports, element lines) of one subckt of a SPICE file ('+' continuations joined)."""
-    lines: List[str] = []
-    for raw in Path(spice).read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    ports, body, inside = [], [], False
-    for ln in lines:
-        t = ln.split()
-        if not t or t[0].startswith("*"):
-            continue
-        if t[0].lower() == ".subckt":
-            inside = t[1] == top
-            if inside:
-                ports = t[2:]
-            continue
-        if t[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            body.append(ln)
-    return ports, body
-
-
 def judge_ext(ext: str, ports: List[str], ties) -> List[str]:
     """Faults of Magic's extraction (.ext text) of a cell without devices against its schematic ports and its
     tap policy (kuls.layout.taps.Ties)."""
@@ -214,7 +190,7 @@ def run_lvs_magic(gds: Path, spice: Path, top: str, run_dir: Path) -> Dict:
     except LefError as e:        # e.g. no such cell: Magic will say so too
         pins, unread = [], str(e)
     mag = extract(gds, top, run_dir)
-    ports, elements = subckt_body(spice, top)
+    ports, elements = read_subckt(spice.read_text(), top)
     if mag["ok"] and not elements:      # nothing for Netgen to compare: Magic's own extraction of the ties
         from kuls.layout.taps import policy
 
