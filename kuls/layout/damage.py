@@ -619,7 +619,8 @@ def _size_re(key: str) -> re.Pattern:
 
 def size(text: str, dev: str, key: str) -> float:
     """Device `dev`'s w or l in um, as its line writes it (in u)."""
-    found = [m.group(2) for i in _device_lines(text.split("\n"), dev) for m in _size_re(key).finditer(text.split("\n")[i])]
+    lines = text.split("\n")
+    found = [m.group(2) for i in _device_lines(lines, dev) for m in _size_re(key).finditer(lines[i])]
     if len(found) != 1:
         raise LayoutError(f"{len(found)} {key}= of device {dev} found, not one")
     return float(found[0])
