@@ -14,6 +14,8 @@ from kuls.char import liberty_char as lc
 from kuls.signoff import vfunc, viewcheck
 from kuls.views import datasheet, liberty, verilog
 
+from helpers import synthetic_char as _synthetic
+
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "kuls_tscwls_x1"
 PATHS = viewcheck.committed_paths(CELL)
@@ -95,19 +97,6 @@ def test_area_is_lef_size(lib_text):
     w, h = lc.area_from_lef(lef, CELL)
     area = float(liberty.find_cell(liberty.parse(lib_text), CELL).attr("area"))
     assert area == pytest.approx(w * h, rel=1e-6)
-
-
-def _synthetic() -> dict:
-    return {"cell": "kuls_t", "corner": "typ", "process": "mos_tt", "temp": 27.0, "vdd": 1.2, "vddl": 0.4,
-            "netlist_kind": "schematic", "netlist_name": "t.spice", "index_slew_ns": [0.5, 6.0],
-            "index_load_ff": [2.0, 100.0], "area_um2": 72.576,
-            "cell_rise": [[1.5, 2.5], [3.5, 4.5]], "cell_fall": [[5.0, 6.0], [7.0, 8.0]],
-            "rise_transition": [[0.02, 0.5], [0.021, 0.51]], "fall_transition": [[0.1, 0.4], [0.11, 0.41]],
-            "energy_fj": {"VDD": {"rise": [[60.0, 61.0], [62.0, 63.0]], "fall": [[20.0, 21.0], [22.0, 23.0]]},
-                          "VDDL": {"rise": [[-0.2, -0.21], [-0.22, -0.23]], "fall": [[3.0, 3.1], [3.2, 3.3]]}},
-            "cap_ff": {"rise": 15.0, "fall": 15.1},
-            "leakage_nw": {"VDD": {"A": 1.05, "!A": 0.12}, "VDDL": {"A": 0.026, "!A": 0.014}},
-            "input_voltage_range_v": [0.21, 0.6], "input_voltage_range_source": "synthetic"}
 
 
 def _vmin(lo=0.21, spots=(0.225, 0.6), fail_at=None) -> dict:

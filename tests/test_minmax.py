@@ -31,7 +31,7 @@ from kuls.char.bench import BenchSetup
 from kuls.signoff import indep, pinaccess
 from kuls.views import liberty, verilog
 
-from helpers import synthetic
+from helpers import synthetic, synthetic_char
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "kuls_tscwls_x1"
@@ -111,8 +111,7 @@ def test_liberty_limits_by_value(order):
 
 
 def test_liberty_writer_refuses_an_index_that_does_not_rise():
-    import json
-    data = json.loads((ROOT / "build" / CELL / "char" / "typ" / "char.json").read_text())
+    data = synthetic_char()
     text = liberty.write_liberty(data)
     assert f"max_transition : {liberty.fmt(max(data['index_slew_ns']))};" in text
     assert f"max_capacitance : {liberty.fmt(max(data['index_load_ff']))};" in text
