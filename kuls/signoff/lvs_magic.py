@@ -117,10 +117,15 @@ def subckt_names(spice: Path) -> List[str]:
     return re.findall(r"^\s*\.subckt\s+(\S+)", Path(spice).read_text(), re.I | re.M)
 
 
+def ext_ports(ext: str) -> List[str]:
+    """The ports of a Magic .ext text, in its order."""
+    return re.findall(r'^port "([^"]+)"', ext, re.M)
+
+
 def judge_ext(ext: str, ports: List[str], ties) -> List[str]:
     """Faults of Magic's extraction (.ext text) of a cell without devices against its schematic ports and its
     tap policy (kuls.layout.taps.Ties)."""
-    got = re.findall(r'^port "([^"]+)"', ext, re.M)
+    got = ext_ports(ext)
     nodes = re.findall(r'^node "([^"]+)"\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)', ext, re.M)
     sub = re.findall(r'^substrate "([^"]+)"', ext, re.M)
     faults = []
@@ -195,9 +200,11 @@ def run_lvs_magic(gds: Path, spice: Path, top: str, run_dir: Path) -> Dict:
         from kuls.layout.taps import policy
 
         ext = run_dir / f"{top}.ext"
-        faults = judge_ext(ext.read_text(), ports, policy(top)) if ext.is_file() else [f"Magic wrote no {ext.name}"]
-        if ext.is_file():   # the layout's pins: the ports of Magic's extraction
-            faults += P.order_faults(ports, re.findall(r'^port "([^"]+)"', ext.read_text(), re.M))
+        if ext.is_file():   # its ties, and the layout's pins (the extraction's ports) against the subckt line
+            text = ext.read_text()
+            faults = judge_ext(text, ports, policy(top)) + P.order_faults(ports, ext_ports(text))
+        else:
+            faults = [f"Magic wrote no {ext.name}"]
         ng = {"verdict": "mismatch" if faults else "match", "reasons": faults, "seconds": 0,
               "note": "no device: not compared by Netgen; ports and ties read from Magic's extraction"}
     elif mag["ok"]:
