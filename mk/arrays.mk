@@ -1,8 +1,9 @@
 # Abutment arrays (kuls/layout/array.py), kit DRC (full deck, --no_density) clean on each:
 #   every shifter beside every other in both orders, R0/MY and MX/R180 rows, kit cells around (build_mixed)
 #     -> $(BUILD)/arrays/kuls_shifters_arr_mixed.gds, $(BUILD)/results/drc_kuls_shifters_arr_mixed.json
-#   every cell beside every other, row cells too, directly and with each fill between, in the same rows with kit
-#   cells around (build_row_mixed; when CELLS holds both fills)
+#   every cell beside every other, row cells too, directly and with each fill between (ours, and the kit's
+#   sg13g2_fill_1 also ending the row, between bands of our fills), in the same rows with kit cells around
+#   (build_row_mixed; when CELLS holds both fills)
 #     -> $(BUILD)/arrays/kuls_row_arr_mixed.gds, $(BUILD)/results/drc_kuls_row_arr_mixed.json
 .PHONY: drc-mixed
 drc-mixed: cells

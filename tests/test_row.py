@@ -6,8 +6,11 @@ alone has its substrate on VSS and its well on VDD, beside a fill and a shifter 
 tied through it and the shifter's VDDL well is on VDDL, two fills alone leave both on no supply; the tap with its
 VDD tie's contacts (or its VSS tie's) removed fails kit-deck LVS and Magic LVS; its band pSD one grid step too
 close to the n-tap fails pSD.d1 while exactly at the rule it is clean; the mixed row array holds every cell beside
-every other, abutted and with each fill between, in R0/MY and MX/R180 rows among kit cells (CI's drc-mixed step
-runs the kit's DRC on it, and its drc step on each row cell and its arrays).
+every other, abutted and with each fill between (the kit's sg13g2_fill_1 too, between bands of our fills), in R0/MY
+and MX/R180 rows among kit cells (CI's drc-mixed step runs the kit's DRC on it, and its drc step on each row cell
+and its arrays); every cell carries the pSD strip under its VSS rails (alone clean under pSD.k, the fill of one
+site one grid step short fails it), every kit cell has pSD where it reaches, and the fills' array without their
+strips fails pSD.k at the kit fill.
 """
 from __future__ import annotations
 
@@ -20,8 +23,8 @@ import pytest
 from kuls.layout import damage
 from kuls.layout import frame as F
 from kuls.layout import taps
-from kuls.layout.array import FILLS, build_row_mixed
-from kuls.layout.gen import LayoutError, generate, load_stick, nm, write_gds
+from kuls.layout.array import FILLS, KIT_FILL, build_row_mixed, kit_gds
+from kuls.layout.gen import LayoutError, generate, load_stick, nm, vss_psd_over_edge, write_gds
 from kuls.rules import load_rules
 from kuls.signoff import ties
 from kuls.signoff.drc import run_drc
@@ -91,6 +94,85 @@ def test_row_cell_is_in_the_frame(gds, R, cell):
         assert act.count() == 3 and cont.count() == 3 * SITES[cell]
     else:                   # tapless: nothing to tie with
         assert act.is_empty() and cont.is_empty()
+
+
+# the pSD strip under the VSS rails: every cell carries it, tapless or not, as every kit cell does
+@pytest.mark.parametrize("cell", ROW + SHIFTERS)
+def test_every_cell_carries_the_vss_psd_strip(gens, gds, R, cell):
+    """Under both VSS rails the cell's pSD covers +-TAP_PSD_HALF over its whole width and vss_psd_over_edge
+    beyond both edges (at least the kit's 0.07), and that strip alone meets pSD.k."""
+    W, ps = gens[cell].width, nm(F.TAP_PSD_HALF)
+    po = vss_psd_over_edge(W, R)
+    assert po >= nm(F.PSD_OVER_EDGE)
+    psd = _region(gds[cell], cell, R.layers["pSD"])
+    for y in (0, nm(F.CELL_H)):
+        strip = db.Region(db.Box(-po, y - ps, W + po, y + ps))
+        assert (strip - psd).is_empty(), f"{cell}: pSD strip at y={y}"
+        assert psd.interacting(strip).area() >= R.pSD_k * 1e6, f"{cell}: pSD.k"
+
+
+def test_vss_psd_over_edge_is_the_least_that_meets_psd_k(R):
+    """One site: the least grid value whose strip meets pSD.k (0.11: 0.70 x 0.36 = 0.252 um2; 0.105 gives
+    0.2484); two sites and more: the kit's 0.07."""
+    area = lambda w, po: (w + 2 * po) * 2 * nm(F.TAP_PSD_HALF) / 1e6
+    one = nm(F.SITE_W)
+    po = vss_psd_over_edge(one, R)
+    assert area(one, po) >= R.pSD_k > area(one, po - 5) and po == 110
+    for sites in (2, 3, 20):
+        assert vss_psd_over_edge(sites * one, R) == nm(F.PSD_OVER_EDGE)
+
+
+def test_every_kit_cell_has_psd_where_a_strip_reaches_into_it(R):
+    """A strip's reach beyond our edge lies where any neighbour has pSD of its own: every kit cell carries pSD
+    under its VSS rail (+-TAP_PSD_HALF) over its whole width, and is wider than the farthest reach; so the reach
+    adds no pSD in a row (the shifters' and row cells' own strips: test_every_cell_carries_the_vss_psd_strip)."""
+    kit = db.Layout()
+    kit.read(str(kit_gds()))
+    L = R.layers
+    psd_l, bnd_l = kit.find_layer(*L["pSD"]), kit.find_layer(*L["prBoundary.bnd"])
+    reach = vss_psd_over_edge(nm(F.SITE_W), R)
+    ps, n = nm(F.TAP_PSD_HALF), 0
+    for c in kit.each_cell():
+        b = c.bbox_per_layer(bnd_l)
+        if not c.name.startswith("sg13g2_") or b.empty() or b.height() != nm(F.ROW_H):
+            continue
+        psd = db.Region(c.begin_shapes_rec(psd_l)).merged()
+        assert (db.Region(db.Box(b.left, b.bottom - ps, b.right, b.bottom + ps)) - psd).is_empty(), c.name
+        assert b.width() >= reach, c.name
+        n += 1
+    assert n >= 80, n
+
+
+def _stripped(g, over: int | None = None):
+    """A copy of a fill whose VSS pSD strips are gone (over None) or reach only `over` nm beyond its edges."""
+    d = damage._clone(g)
+    ps = nm(F.TAP_PSD_HALF)
+    for y in (0, nm(F.CELL_H)):
+        if over is None:
+            damage._sub(d, "pSD", db.Box(-nm(1), y - ps, d.width + nm(1), y + ps))
+        else:
+            damage._sub(d, "pSD", db.Box(-nm(1), y - ps, -over, y + ps))
+            damage._sub(d, "pSD", db.Box(d.width + over, y - ps, d.width + nm(1), y + ps))
+    return d
+
+
+def test_kit_fill_between_stripless_fills_fails_psd_k(gens, work):
+    """The row array of the fills alone (a kit fill_1 between, over and under them: build_row_mixed) with the
+    fills' VSS pSD strips removed leaves the kit fill's strip alone: pSD.k (CI's drc-mixed runs the same
+    array with the fills as drawn, clean)."""
+    paths = {c: write_gds(_stripped(gens[c]), work / "stripless" / f"{c}.gds", c) for c in FILLS}
+    name, path = build_row_mixed(paths, work / "stripless")
+    res = run_drc(path, name, work / "drc_stripless")
+    assert res["merged"] and res["by_rule"].get("pSD.k", 0) >= 1, res["by_rule"]
+
+
+def test_one_site_fill_strip_one_grid_step_short_fails_psd_k(gens, work, R):
+    """kuls_fill_x1 alone with its strips reaching one grid step less than vss_psd_over_edge: pSD.k under both
+    rails (as drawn, the cell alone is clean: CI's drc step)."""
+    po = vss_psd_over_edge(gens[FILL1].width, R)
+    path = write_gds(_stripped(gens[FILL1], po - 5), work / "short" / f"{FILL1}.gds", FILL1)
+    res = run_drc(path, FILL1, work / "drc_short")
+    assert res["merged"] and res["by_rule"] == {"pSD.k": 2}, res["by_rule"]
 
 
 def test_sticks_draw_the_policy():
@@ -342,29 +424,42 @@ def test_row_array_holds_every_pair_with_each_fill_between(gds, work):
     ly = db.Layout()
     ly.read(str(path))
     bl = ly.layer(189, 4)
+    H, RH = nm(F.CELL_H), nm(F.ROW_H)
     rows: dict = {}
-    kit_y = set()
+    kit: list = []
     for inst in ly.cell(name).each_inst():
         b = inst.cell.bbox_per_layer(bl).transformed(inst.trans)       # the placed PR boundary
         if inst.cell.name in cells:
-            rows.setdefault(b.bottom, []).append((b.left, inst.cell.name))
+            rows.setdefault(b.bottom, []).append((b.left, b.right, inst.cell.name))
         else:
-            kit_y.add(b.bottom)
-    H = nm(F.CELL_H)
-    assert sorted(rows) == [k * H for k in range(6)]
-    assert min(kit_y) == -nm(F.ROW_H) and max(kit_y) == 6 * H          # kit rows under and over the block
+            kit.append((b, inst.cell.name))
+    for b, n in kit:                       # a kit fill in a row's slot: its bottom half stands for it
+        if n == KIT_FILL and b.bottom % H == 0 and b.bottom in rows:
+            rows[b.bottom].append((b.left, b.right, n))
+    assert sorted(rows) == [k * H for k in range(10)]
+    kit_y = {b.bottom for b, _ in kit}
+    assert min(kit_y) == -RH and max(kit_y) == 10 * H                   # kit rows under and over the block
     want = {(a, b) for a in cells for b in cells if a != b}
     kinds: dict = {}
     for y, row in sorted(rows.items()):
-        seq = [c for _, c in sorted(row)]
+        seq = [c for _, _, c in sorted(row)]
         r0 = (y // H) % 2 == 0                                          # R0/MY rows, MX/R180 rows above them
         if want <= set(zip(seq, seq[1:])):
             kinds.setdefault("abutted", set()).add(r0)
-        for fill in FILLS:
+        for fill in FILLS + (KIT_FILL,):
             between = {(a, c) for a, b, c in zip(seq, seq[1:], seq[2:]) if b == fill}
-            if all(seq[i] == fill for i in range(1, len(seq), 2)) and want <= between:
+            start = 0 if seq[0] == fill else 1                         # the kit fill also ends its rows
+            if all(seq[i] == fill for i in range(start, len(seq), 2)) and want <= between:
                 kinds.setdefault(fill, set()).add(r0)
-    assert kinds == {"abutted": {True, False}, FILL1: {True, False}, FILL2: {True, False}}, kinds
+        if set(seq) <= set(FILLS):
+            kinds.setdefault("band", []).append(y // H)
+        if seq[0] == seq[-1] == KIT_FILL:   # a row's end: nothing beyond the kit fills
+            lo, hi = min(x for x, _, _ in row), max(x for _, x, _ in row)
+            assert not [n for b, n in kit if y <= b.bottom < y + H and (b.left < lo or b.right > hi)], y
+            kinds.setdefault("kit fill ends", set()).add(r0)
+    assert kinds == {"abutted": {True, False}, FILL1: {True, False}, FILL2: {True, False},
+                     KIT_FILL: {True, False}, "kit fill ends": {True, False}, "band": [6, 9]}, kinds
+    assert {c for _, _, c in rows[6 * H]} == {FILL1} and {c for _, _, c in rows[9 * H]} <= set(FILLS)
 
 
 def test_row_array_needs_the_fills(gds, work):

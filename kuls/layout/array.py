@@ -13,9 +13,10 @@ Arrays (names: <cell>_arr_stack, <cell>_arr_single):
 - mixed (kuls_shifters_arr_mixed, `--mixed CELL...`): every shifter beside every other in both orders, R0/MY
           and MX/R180 rows (build_mixed), kit cells around as in stack.
 - row mixed (kuls_row_arr_mixed, `--row-mixed CELL...`, build_row_mixed): every cell (shifters, the tap, the
-          fills) beside every other in both orders, in three pairs of rows: abutted directly, with kuls_fill_x1
-          between each two, with kuls_fill_x2 between each two; each pair an R0/MY row and an MX/R180 row, kit
-          cells around as in stack.
+          fills) beside every other in both orders, in four pairs of rows: abutted directly, with kuls_fill_x1
+          between each two, with kuls_fill_x2 between each two, with the kit's sg13g2_fill_1 between each two
+          and ending the row (that pair between a band of kuls_fill_x1 and one of kuls_fill_x2); each pair an
+          R0/MY row and an MX/R180 row, kit cells around as in stack.
 
     python -m kuls.layout.array --cell kuls_tscwls_x1 [--gds build/<cell>/<cell>.gds] [--out-dir build/<cell>]
 """
@@ -82,23 +83,47 @@ def build_mixed(gds: dict, out_dir: Path, name: str = "kuls_shifters_arr_mixed")
 FILLS = ("kuls_fill_x1", "kuls_fill_x2")
 
 
+# the kit cell a filler puts in a gap of one site: a single-height cell, so in a double-height row it stands in
+# both halves (docs/frame.md, "Checks that hold the frame")
+KIT_FILL = "sg13g2_fill_1"
+
+
 def build_row_mixed(gds: dict, out_dir: Path, name: str = "kuls_row_arr_mixed") -> Tuple[str, Path]:
     """Every cell of `gds` beside every other (the pair walk), abutted and with each fill of FILLS (which `gds`
-    must hold) between each two; R0/MY and MX/R180 rows of each (module doc)."""
+    must hold) between each two; R0/MY and MX/R180 rows of each. Then the same walk with the kit's KIT_FILL
+    between each two and at both row ends (nothing beyond them: a row's end), between a band of kuls_fill_x1 and
+    one of kuls_fill_x2 as wide, so that a kit fill stands between, over and under tapless fills (module doc)."""
     missing = [f for f in FILLS if f not in gds]
     if missing:
         raise RuntimeError(f"the row array needs the fills {missing}")
     seq = pair_walk(list(gds))
     rows = []
-    for fill in (None,) + FILLS:
-        slots = []
+    for fill in (None,) + FILLS + (KIT_FILL,):
+        slots = [KIT_FILL] if fill == KIT_FILL else []
         for i, c in enumerate(seq):
             if fill and i:
                 slots.append(fill)
             slots.append(c)
+        slots += [KIT_FILL] if fill == KIT_FILL else []
         rows.append([(c, "R0" if i % 2 == 0 else "MY") for i, c in enumerate(slots)])
         rows.append([(c, "MX" if i % 2 == 0 else "R180") for i, c in enumerate(slots[::-1])])
-    return _array(name, gds, rows, out_dir)
+    sites = {c: _sites(path, c) for c, path in gds.items()}
+    width = sum(sites.get(c, 1) for c, _ in rows[-1])          # KIT_FILL: one site
+    band = lambda f: [(f, "R0")] * (width // sites[f]) + [("kuls_fill_x1", "R0")] * (width % sites[f])
+    rows[-2:] = [band("kuls_fill_x1"), *rows[-2:], band("kuls_fill_x2")]
+    bare = {len(rows) - 3, len(rows) - 2}                      # the kit-fill rows end in KIT_FILL, bare
+    return _array(name, gds, rows, out_dir, bare=bare)
+
+
+def _sites(path: Path, cell: str) -> int:
+    """A cell's width in sites, from its PR boundary."""
+    ly = db.Layout()
+    ly.read(str(path))
+    c = ly.cell(cell)
+    if c is None:
+        raise RuntimeError(f"{path} has no cell {cell}")
+    w = _bnd_width(c, ly.layer(*load_rules().layers["prBoundary.bnd"]))
+    return int(round(w * ly.dbu / F.SITE_W))
 
 
 def pair_walk(cells: List[str]) -> List[str]:
@@ -117,9 +142,11 @@ def pair_walk(cells: List[str]) -> List[str]:
     return walk[::-1]
 
 
-def _array(name: str, gds: dict, rows: list, out_dir: Path) -> Tuple[str, Path]:
+def _array(name: str, gds: dict, rows: list, out_dir: Path, bare: set = frozenset()) -> Tuple[str, Path]:
     """Rows of (cell, orientation) slots from y = 0 up (double height each), kit cells at both ends of each row
-    and kit rows under and over the block; written to out_dir/<name>.gds with only the array's hierarchy."""
+    (not of the rows numbered in `bare`: their ends are a row's end) and kit rows under and over the block;
+    written to out_dir/<name>.gds with only the array's hierarchy. A slot may hold a single-height kit cell
+    (sg13g2_*): it stands in both halves, as a placer puts it there (R0 under MX; MY under R180)."""
     rules = load_rules()
     bnd = rules.layers["prBoundary.bnd"]
     ly = db.Layout()
@@ -131,7 +158,8 @@ def _array(name: str, gds: dict, rows: list, out_dir: Path) -> Tuple[str, Path]:
     kit.read(str(kit_gds()))
     # copy the kit cells we use into our layout (test array only)
     kitcells = {}
-    for n in KIT_CELLS:
+    in_rows = {c for row in rows for c, _ in row if c.startswith("sg13g2_")}
+    for n in KIT_CELLS + tuple(sorted(in_rows - set(KIT_CELLS))):
         dst = ly.create_cell(n)
         dst.copy_tree(kit.cell(n))
         kitcells[n] = dst
@@ -185,9 +213,14 @@ def _array(name: str, gds: dict, rows: list, out_dir: Path) -> Tuple[str, Path]:
         y = r_i * H
         x = 0
         for cell, rot in row:
-            x += place(ly.cell(cell), x, y, rot)
-        kit_side(0, y, left=True)
-        kit_side(x, y, left=False)
+            if cell in kitcells:      # a kit cell in both halves of the double-height slot
+                place(kitcells[cell], x, y, "MY" if rot in ("MY", "R180") else "R0")
+                x += place(kitcells[cell], x, y + RH, "R180" if rot in ("MY", "R180") else "MX")
+            else:
+                x += place(ly.cell(cell), x, y, rot)
+        if r_i not in bare:
+            kit_side(0, y, left=True)
+            kit_side(x, y, left=False)
         right = max(right, x)
     # kit rows below and above the whole block, spanning it and its side cells
     widest = max(_bnd_width(c, bl) for c in kitcells.values())   # reach past the side cells

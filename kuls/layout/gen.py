@@ -41,6 +41,18 @@ class LayoutError(RuntimeError):
     pass
 
 
+def vss_psd_over_edge(width: int, rules: Rules) -> int:
+    """How far (nm) the pSD strip under each VSS rail reaches beyond each edge of a cell `width` nm wide: the
+    kit's PSD_OVER_EDGE, or more where the cell is too narrow for its strip alone to meet pSD.k (one site: 0.11).
+    Every cell carries the strip, tapless or not, as every kit cell does over its whole width: in a row it merges
+    with both neighbours', so no neighbour's strip (a kit fill_1's, say) is left alone under pSD.k. The extra
+    reach lies inside the neighbour's own strip (tests/test_row.py measures the kit's cells), so it adds no pSD
+    in any row; the cell alone is clean."""
+    height = 2 * nm(F.TAP_PSD_HALF)
+    least_w = math.ceil(rules.pSD_k * 1e6 / height)          # pSD.k is an area, in um^2
+    return max(nm(F.PSD_OVER_EDGE), snap_up((least_w - width) / 2))
+
+
 def pin_rects(reg: db.Region) -> List[db.Box]:
     """A pin's merged region as non-overlapping rectangles, cut as the LEF writer cuts its PORT
     (kuls.views.lef.rects_of): Magic makes no port from a label on a non-rectangular pin polygon."""
@@ -727,14 +739,15 @@ class Gen:
                 raise LayoutError(f"VDDL well at x={well.left} nm closer than NW.b1 to a neighbour's well")
             if pacts and self.vdd_well_left - well.right < r("NW_b1"):
                 raise LayoutError("VDDL well closer than NW.b1 to the VDD well")
-        # p-tap strips under the VSS rails
+        # the pSD strips under the VSS rails (every cell: vss_psd_over_edge) and the p-taps in them
         t, ps = nm(F.TAP_ACT_HALF), nm(F.TAP_PSD_HALF)
+        po = vss_psd_over_edge(W, self.R)
         for y in (0, H):
-            if "VSS" not in self.s.ties:    # a tapless row cell: neither the tie nor its implant
+            self.add("pSD", "", db.Box(-po, y - ps, W + po, y + ps))
+            if "VSS" not in self.s.ties:    # a tapless row cell: the implant strip, no tie
                 continue
             tap = db.Box(0, y - t, W, y + t)
             self.add("Activ", "VSS", tap)
-            self.add("pSD", "", db.Box(-nm(F.PSD_OVER_EDGE), y - ps, W + nm(F.PSD_OVER_EDGE), y + ps))
             self._tap_conts(tap, "VSS")
         # rails
         rw = nm(F.RAIL_W) // 2

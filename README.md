@@ -106,7 +106,7 @@ char views lef lefcheck viewcheck indep indep-bench compare compare-check pinacc
 shifter's A -> X run on the shifters only (`SHIFTERS`), not on the row cells kuls_tap, kuls_fill_x1 and
 kuls_fill_x2 (`ROW_CELLS`: no device, their Liberty from their extraction's operating point, their LVS the ties
 check of docs/frame.md); `drc-mixed` is the array of every shifter beside every other and the array of every cell
-beside every other, abutted and with each fill between, `drive` each xN into N x 100 fF against its x1, `compare`
+beside every other, abutted and with each fill (ours, and the kit's sg13g2_fill_1) between, `drive` each xN into N x 100 fF against its x1, `compare`
 TSCWLS x1 against WLS x1 on one bench: `reports/compare.md`), `mc` (local-mismatch Monte Carlo:
 `MC_CASE` tt_0p30 / sf_0p35, `MC_RUNS`, `MC_SEED`), `vmin` (lowest converting VDDL at tt, ss and the worst corner,
 by bisection to 5 mV with a spot check above it), `sizing` (the seeded sizing search on the schematic),

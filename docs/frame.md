@@ -34,7 +34,8 @@ one VDDL net on its own (LVS of the cell alone sees one VDDL pin).
 |---|---|---|
 | VDD NWell | y = **1.75 … 5.81**, from the VDD PMOS region to **0.24 beyond the right edge** | the merged wells of a kit R0 row (1.75 … 4.17) and MX row (3.39 … 5.81); a kit cell's well reaches 0.24 beyond its boundary, ours does the same |
 | pSD (PMOS) | y = 1.75 … 3.60 and 3.96 … 5.81 over the VDD well, to 0.07 beyond the right edge | stops pSD.d1 (0.03) short of the n-tap under the VDD rail, like the kit's (1.76 … 3.60) |
-| p-tap | Activ 0.30 high under each VSS rail (±0.15), pSD ±0.18, full width (pSD 0.07 beyond both edges) | kit-style substrate tie strip, contacts every 0.48 at x = (k + ½)·0.48 |
+| pSD under the VSS rails | ±0.18 about each VSS rail, full width and beyond both edges: 0.07 (the kit's), or in a cell of one site 0.11, the least grid value at which the strip alone meets pSD.k (0.70 × 0.36 = 0.252 µm²; `vss_psd_over_edge` in `kuls/layout/gen.py`) | **every** cell, tapless or not, as every kit cell carries it over its whole width: in a row it merges with both neighbours' strips, so no neighbour's (a kit `sg13g2_fill_1`'s 0.62 × 0.36 = 0.223 µm², say) is left alone under pSD.k; beyond our edge the strip lies where every kit cell (and every KULS cell) has its own, so the longer reach adds no pSD in a row (`tests/test_row.py` measures the kit's GDS) |
+| p-tap | Activ 0.30 high under each VSS rail (±0.15), in that pSD strip | kit-style substrate tie strip, contacts every 0.48 at x = (k + ½)·0.48 |
 | n-tap | Activ 0.30 high under the VDD rail, inside the VDD well (from NW.e inside its left edge to the right edge) | kit-style well tie, contacts on the same 0.48 grid |
 | VDDL NWell | its own island around the VDDL PMOS (MI1P, MI2P) and its tap | must stay **≥ NW.b1 = 1.80** of p-substrate from every VDD well: from ours, and from a kit neighbour's well that reaches up to **0.30** into our cell (`KIT_NW_REACH`: sg13g2_slgcp_1 on both sides, sg13g2_dlhq_1 and sg13g2_o21ai_1 on one; most kit cells 0.24; `tests/test_layout.py` measures it on the kit's GDS), so its left edge is at x ≥ 0.30 + 1.80 = **2.10** (same on the right in an MY placement, by symmetry of the argument: the cell's right side is our own VDD well) |
 
@@ -82,14 +83,18 @@ its VDDL well untied.**
     holding an n-tie with NW.e around it), and the shifter's well would still not reach it.
 - **kuls_tap** (2 sites, CLASS CORE WELLTAP): the p-tap strips under both VSS rails and the n-tap strip under the
   VDD rail of the frame, the VDD well running through it beyond both edges (as a kit cell's); no device, no VDDL
-  well. Two sites: in one, the p-tap's pSD (the strip and its 0.07 beyond both edges) stays under pSD.k. It ties
+  well. Two sites: it was sized when every strip reached the kit's 0.07 beyond the edges, at which a site's
+  strip stays under pSD.k; with the fills' 0.11 one site would meet it, but a one-site tap is a new cell and is
+  not built. It ties
   the well and substrate of the row where it stands: a run of fills between two zone-L sides (two shifters whose
   VDDL sides face each other) holds a VDD-well segment that only a tap in it ties; the block places it by
   OpenROAD's tapcell.
 - **kuls_fill_x1, kuls_fill_x2** (1 and 2 sites, CLASS CORE SPACER): tapless. Rails, both VDDL stripes, the VDD
-  well band (0.24 beyond both edges, like a kit cell's) and its pSD run through; no Activ, no contact, no pSD
-  under the VSS rails (no p-tap to implant; and in one site that strip would stay under pSD.k). Their well
-  merges with the neighbours' tied wells, their substrate is the chip's.
+  well band (0.24 beyond both edges, like a kit cell's) and its pSD run through, and the pSD strips under the
+  VSS rails (kuls_fill_x1's reaching 0.11 beyond its edges: see "Wells and implants"); no Activ, no contact.
+  Their well merges with the neighbours' tied wells, their substrate is the chip's. The strip is there for the
+  neighbours: without it a kit `sg13g2_fill_1` placed between two of our fills (or between one and the row's
+  end) keeps its own strip alone, 0.223 µm² < pSD.k.
 
 **How far a tapless cell may be from a tap** (the kit's latch-up rules, `kuls.rules` `LU_*`, `lu_limits`):
 LU.a (20.00 µm: P+ Activ in an NWell to an n-tie of that well; coded in the kit's maximal deck) and LU.b
@@ -143,5 +148,7 @@ VDDL well on VDDL), and a copy with the VDD tie's contacts removed fails both.
   `KIT_NW_REACH` into either side, checked against the kit's GDS) and the pins' access points.
 - The abutment arrays put the kit cell whose NWell reaches farthest toward us beside our cell on both sides.
 - `make drc-mixed`: every shifter beside every other (kuls_shifters_arr_mixed), and every cell of the library,
-  the row cells too, beside every other in both orders, abutted and with kuls_fill_x1 and kuls_fill_x2 between
-  each two, in R0/MY and MX/R180 rows with kit cells on all four sides (kuls_row_arr_mixed).
+  the row cells too, beside every other in both orders, abutted, with kuls_fill_x1, with kuls_fill_x2 and with
+  the kit's `sg13g2_fill_1` between each two (the kit fill also ending the row, nothing beyond it; those rows
+  between a band of kuls_fill_x1 and one of kuls_fill_x2, so that a kit fill stands beside, over and under our
+  fills), in R0/MY and MX/R180 rows with kit cells on all four sides (kuls_row_arr_mixed).
