@@ -45,3 +45,13 @@ def synthetic_char() -> dict:
             "cap_ff": {"rise": 15.0, "fall": 15.1},
             "leakage_nw": {"VDD": {"A": 1.05, "!A": 0.12}, "VDDL": {"A": 0.026, "!A": 0.014}},
             "input_voltage_range_v": [0.21, 0.6], "input_voltage_range_source": "synthetic"}
+
+
+def orders(xs: list) -> dict[str, list]:
+    """The same values ascending, descending, and with the least and the greatest both in the middle."""
+    asc = sorted(xs)
+    mid = asc[1:-1]
+    half = len(mid) // 2
+    middle = mid[:half] + [asc[-1], asc[0]] + mid[half:]
+    assert middle[0] != asc[0] and middle[-1] != asc[-1] and middle[0] != asc[-1] and middle[-1] != asc[0]
+    return {"ascending": asc, "descending": asc[::-1], "extremes in the middle": middle}

@@ -768,10 +768,15 @@ def test_signoff_lvs_bits_swapped_between_kinds_fails():
     assert _has(_sig(r), "kuls_tscwls_x2 A pins on")
 
 
-def test_record_step_refuses_a_stale_part(tmp_path, monkeypatch):
+@pytest.mark.parametrize("where", ["first", "middle", "last"])
+def test_record_step_refuses_a_stale_part(tmp_path, monkeypatch, where):
+    """The record is written from every step's result of this run; one part of an earlier run (the first, a
+    middle one or the last of RECORD_PARTS) is refused and the record not rewritten."""
     from types import SimpleNamespace
 
     from kuls.block import run
+    parts_ = run.RECORD_PARTS
+    stale = {"first": parts_[0], "middle": parts_[len(parts_) // 2], "last": parts_[-1]}[where]
 
     monkeypatch.setattr(run, "RESULTS", tmp_path / "results")
     monkeypatch.setattr(run, "RECORD", tmp_path / "record.json")
@@ -789,14 +794,15 @@ def test_record_step_refuses_a_stale_part(tmp_path, monkeypatch):
     written = json.loads((tmp_path / "record.json").read_text())
     assert written["signoff"] == rec["signoff"] and written["placement"] == rec["placement"]
     assert written["view_libs"] == rec["view_libs"] and written["schema"] == readback.SCHEMA
-    # the LVS result of an earlier run (another 6_final.gds): refused, the record not rewritten
+    # one part's result of an earlier run (another 6_final.gds): refused, the record not rewritten
+    assert set(parts) == set(parts_)
     (tmp_path / "record.json").unlink()
-    lvs = json.loads((tmp_path / "results" / "block_lvs.json").read_text())
-    (tmp_path / "results" / "block_lvs.json").write_text(json.dumps({**lvs, "final_gds_sha256": "old"}))
+    old = json.loads((tmp_path / "results" / f"block_{stale}.json").read_text())
+    (tmp_path / "results" / f"block_{stale}.json").write_text(json.dumps({**old, "final_gds_sha256": "old"}))
     assert not run.step_record(c)
     assert not (tmp_path / "record.json").exists()
     res = json.loads((tmp_path / "results" / "block_record.json").read_text())
-    assert res["reasons"] == ["step lvs: result is not of this run's 6_final.gds (run it again)"]
+    assert res["reasons"] == [f"step {stale}: result is not of this run's 6_final.gds (run it again)"]
 
 
 # ------------------------------------------------------------------ row cells in the routed block

@@ -31,20 +31,10 @@ from kuls.char.bench import BenchSetup
 from kuls.signoff import indep, pinaccess
 from kuls.views import liberty, verilog
 
-from helpers import synthetic, synthetic_char
+from helpers import orders, synthetic, synthetic_char
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "kuls_tscwls_x1"
-
-
-def orders(xs: list) -> dict[str, list]:
-    """The same values ascending, descending, and with the least and the greatest both in the middle."""
-    asc = sorted(xs)
-    mid = asc[1:-1]
-    half = len(mid) // 2
-    middle = mid[:half] + [asc[-1], asc[0]] + mid[half:]
-    assert middle[0] != asc[0] and middle[-1] != asc[-1] and middle[0] != asc[-1] and middle[-1] != asc[0]
-    return {"ascending": asc, "descending": asc[::-1], "extremes in the middle": middle}
 
 
 DELAYS = [4.2e-9, 1.5e-9, 9.9e-9, 3.3e-9, 7.0e-9, 2.8e-9]      # least 1.5 ns, greatest 9.9 ns

@@ -119,11 +119,26 @@ if a step changed one).
 
 ## Least and greatest values
 
-Every least or greatest value the library judges, reports or writes -- the Monte Carlo delay min/max and static
-max, the Verilog specify min:typ:max, the Liberty limits and input_voltage_range, the lowest converting VDDL, the
-bench's worst output levels, the block's worst check and peak slew, the fewest pin access points, the core
-margin, the sizing ranking and the independent check's expected limits -- is taken by value, never by position:
-tests/test_minmax.py feeds each unequal inputs ascending, descending and with the extremes in the middle.
+Every least or greatest value the library judges, reports or writes is taken by value, never by position, and
+every check over several items (cells, corners, steps, pins, nets, points, samples) fails when exactly one item
+fails, wherever it stands. The tests feed each unequal inputs ascending, descending and with the extremes in the
+middle, and each aggregate one failing item first, in the middle and last, with the answer stated as a literal:
+- tests/test_minmax.py: the Monte Carlo delay min/max and static max, the Verilog specify min:typ:max, the
+  Liberty limits and input_voltage_range, the lowest converting VDDL, the bench's worst output levels, the
+  block's worst check and peak slew, the fewest pin access points, the core margin, the sizing ranking and the
+  independent check's expected limits;
+- tests/test_minmax_signoff.py: CI's per-cell steps (the step's exit code is the greatest of its cells') and CI's
+  verdict over its steps and over the issues' cases, the XOR check's closest kit cell and orientation, the pin
+  access sweep, the tie, LEF, capacitance, LVS, Liberty-view, Verilog and figure checks over their items, the
+  catalogue's and targets' checks, the report's Monte Carlo columns;
+- tests/test_minmax_indep.py: the independent Liberty check -- A's expected capacitance (the larger of the rise
+  and fall means, on means that differ), each entry type's worst agreement, the table and limit wrong values, the
+  range ends and spot points, the verdicts over checks -- and the independent bench's;
+- tests/test_minmax_more.py: the block's judges (instances, nets, rows, tap ends and gaps, steps), the bench,
+  drive, compare, Monte Carlo, vmin and sizing verdicts and costs, the characteriser's first crossings and
+  leakage figures, the Liberty writer's refusals;
+- tests/test_minmax_loops.py: every loop target of mk/*.mk over several cells (`make drc`, `viewcheck`,
+  `capcheck`, ...) and drc-mixed over its two arrays fail when one cell (array) fails.
 
 ## The feedback cut: what fails it, and where the duty-cycle test stops
 
