@@ -104,6 +104,29 @@ def test_pdn_change_fails(tmp_path, old, new, what):
     assert what in _failing(res)
 
 
+DOMAIN = "set_voltage_domain -name {CORE} -power {VDD} -ground {VSS} -secondary_power {VDDL}\n"
+OTHER_DOMAIN = "set_voltage_domain -name {AON} -power {VDDL} -ground {VSS}\n"
+
+
+@pytest.mark.parametrize("where", ["before", "after"])
+@pytest.mark.parametrize("kind", ["domain", "ring"])
+def test_pdn_second_domain_or_ring_anywhere_fails(tmp_path, kind, where):
+    """The spec has one voltage domain and one ring: a second one before or after the right one fails, not
+    only when it comes first."""
+    text = (BLOCK / "pdn.tcl").read_text()
+    if kind == "domain":
+        extra, at = OTHER_DOMAIN, DOMAIN
+    else:
+        at = text[text.index("add_pdn_ring"):]
+        at = at[:at.index("\n", at.index("-core_offsets")) + 1]       # the ring command, continuations too
+        extra = at.replace("-widths {5.0}", "-widths {2.0}")
+    assert text.count(at) == 1 and extra != at
+    new = extra + at if where == "before" else at + extra
+    failing = _failing(spec.check_all(views=VIEWS, pdn_path=_pdn_with(tmp_path, at, new)))
+    assert f"pdn.{kind}s" in failing, failing
+    assert not _failing(spec.check_all(views=VIEWS, pdn_path=_pdn_with(tmp_path, at, at)))
+
+
 
 
 def _cfg_with(tmp_path: Path, old: str, new: str) -> Path:

@@ -180,6 +180,16 @@ def test_drive_check_one_pair_off_fails(where):
     assert len(diffs) == 1 and diffs[0].startswith(name + ":"), diffs
 
 
+@pytest.mark.parametrize("side", ["committed", "fresh"])
+def test_drive_check_a_run_on_one_side_only_fails(side):
+    """A run only one of the two records holds (the committed one's as much as the fresh one's) is a difference."""
+    c, f = _drive_record(0.95), _drive_record(0.95)
+    extra = {"cload_f": 4e-13, "delay_s": 9e-9, "delay_rise_s": 8e-9, "delay_fall_s": 10e-9, "duty": 0.5}
+    ({"committed": c, "fresh": f}[side])["runs"]["extra_run"] = extra
+    diffs = drive.compare(c, f)
+    assert diffs and all(d.startswith("runs.extra_run.") for d in diffs), diffs
+
+
 # ====================================================================== kuls.char.compare
 def _compare_result() -> dict:
     figs = {f: 1.0 + i for i, f in enumerate(compare.CHECKED)}
@@ -570,7 +580,7 @@ GOOD5 = [(m, o, o, "VDDL", 2, 1) for m, o in PLAN5]
 FAULTS = {"not on a stripe": lambda r: (*r[:5], 0), "no pin shapes": lambda r: (*r[:4], 0, r[5]),
           "wrong net": lambda r: (*r[:3], "VDD", *r[4:]),
           "row of the other orientation": lambda r: (r[0], r[1], "R0" if r[1] == "MX" else "MX", *r[3:]),
-          "other master": lambda r: ("kuls_tscwls_x4", *r[1:])}
+          "other master": lambda r: ("extra_run", *r[1:])}
 
 
 @pytest.mark.parametrize("fault", list(FAULTS))
@@ -652,8 +662,8 @@ def test_plan_coverage_one_bad_placement_anywhere(where):
     rows[k] = (rows[k][0], "R180")
     assert any(x.startswith(f"u{k}: orientation R180") for x in judge.plan_coverage(_placements(rows), CELLS))
     rows = list(PLAN6)
-    rows[k] = ("kuls_tscwls_x4", rows[k][1])
-    assert any("kuls_tscwls_x4: placed (1x) but not one of" in x for x in judge.plan_coverage(_placements(rows), CELLS))
+    rows[k] = ("extra_run", rows[k][1])
+    assert any("extra_run: placed (1x) but not one of" in x for x in judge.plan_coverage(_placements(rows), CELLS))
 
 
 # ====================================================================== kuls.block.judge: taps in the rows

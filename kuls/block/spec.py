@@ -380,6 +380,9 @@ def compare_sdc_flow(spec: dict, sdc: dict, ports: dict[str, str], cmp: Comparis
 
 def compare_pdn(spec: dict, pdn: dict, cmp: Comparison) -> None:
     p = spec["pdn"]
+    # one domain and one ring, as the spec has: a second one anywhere in the file is a difference
+    cmp.eq("pdn.domains", 1, len(pdn["domains"]))
+    cmp.eq("pdn.rings", 1, len(pdn["rings"]))
     dom = pdn["domains"][0] if pdn["domains"] else {}
     cmp.eq("pdn.domain", {"power": "VDD", "ground": "VSS", "secondary_power": [p["supply"]]}, dom)
     gc = [g for g in pdn["global_connections"] if g["net"] == p["supply"]]

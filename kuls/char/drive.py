@@ -68,9 +68,11 @@ def compare(committed: dict, fresh: dict) -> list[str]:
         if committed.get(k) != fresh.get(k):
             out.append(f"{k}: committed {committed.get(k)!r}, fresh {fresh.get(k)!r}")
     pairs = [("ratio", committed.get("ratio"), fresh.get("ratio"))]
-    for c in fresh.get("runs", {}):
+    # every run of either side: a run only one of them holds is a difference too
+    for c in sorted(set(committed.get("runs", {})) | set(fresh.get("runs", {}))):
         for k in ("cload_f", "delay_s", "delay_rise_s", "delay_fall_s", "duty"):
-            pairs.append((f"runs.{c}.{k}", committed.get("runs", {}).get(c, {}).get(k), fresh["runs"][c][k]))
+            pairs.append((f"runs.{c}.{k}", committed.get("runs", {}).get(c, {}).get(k),
+                          fresh.get("runs", {}).get(c, {}).get(k)))
     for name, a, b in pairs:
         if a is None or b is None:
             if a != b:

@@ -135,8 +135,10 @@ middle, and each aggregate one failing item first, in the middle and last, with 
   and fall means, on means that differ), each entry type's worst agreement, the table and limit wrong values, the
   range ends and spot points, the verdicts over checks -- and the independent bench's;
 - tests/test_minmax_more.py: the block's judges (instances, nets, rows, tap ends and gaps, steps), the bench,
-  drive, compare, Monte Carlo, vmin and sizing verdicts and costs, the characteriser's first crossings and
+  drive (over the runs of either record), compare, Monte Carlo, vmin and sizing verdicts and costs, the characteriser's first crossings and
   leakage figures, the Liberty writer's refusals;
+- tests/test_block.py: the block's PDN holds one voltage domain and one ring (a second one before or after
+  the right one fails);
 - tests/test_minmax_loops.py: every loop target of mk/*.mk over several cells (`make drc`, `viewcheck`,
   `capcheck`, ...) and drc-mixed over its two arrays fail when one cell (array) fails.
 
