@@ -34,6 +34,13 @@ REPORT_RESULTS := reports/results
 # one thread per tool run: the cores are shared
 export OMP_NUM_THREADS := 1
 
+# the package __init__ files a writer imports through ($1: its subpackages), which its code lists with it; all of them
+inits      = kuls/__init__.py $(foreach p,$1,kuls/$p/__init__.py)
+PKG_INIT   := $(wildcard kuls/__init__.py kuls/*/__init__.py)
+# the kit's ngspice set-up, models and compiled device models: every simulation reads them
+KIT_NGSPICE := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice
+KIT_SPICE  := $(wildcard $(KIT_NGSPICE)/.spiceinit $(KIT_NGSPICE)/models/*.lib $(KIT_NGSPICE)/osdi/*.osdi)
+
 # ---- the files of one cell ($1 = cell name); every mk/*.mk names them through these
 src_py     = cells/$1/$1.py
 sticks     = cells/$1/sticks.py

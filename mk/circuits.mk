@@ -10,14 +10,14 @@
 # parallel runs). `make sizing-report` rewrites the report from the committed summary alone.
 .PHONY: netlists netlist-check sizing-bench sizing sizing-report
 
-CIRCUITS_SRC := $(wildcard kuls/circuits/*.py)
+CIRCUITS_SRC := $(wildcard kuls/circuits/*.py) $(call inits)
 
 netlists: $(foreach c,$(CELLS),$(call cdl,$c) $(call spice,$c))
 
 define netlist_rules
 $(call cdl,$1) $(call spice,$1) &: $(call src_py,$1) $(call reads,$(call src_py,$1)) $(CIRCUITS_SRC) \
     requirements/hdl21.txt | $(SETUP_HDL21)
-	$(PYH) -m kuls.circuits.export $1
+	$(PYH) -m kuls.circuits.export $1 --outdir $$(@D)
 endef
 
 netlist-check:

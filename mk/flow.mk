@@ -31,7 +31,6 @@ release: setup
 # the code it imports, the catalogue and targets, the kit's LEF, and each result file docs/targets.yaml names
 # for its cell (target_files: the figures table prints them all, e.g. compare.json, the drive record)
 KIT_LEF    := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
-PKG_INIT   := $(wildcard kuls/__init__.py kuls/*/__init__.py)
 REPORT_SRC := kuls/flow/report.py kuls/flow/targets.py kuls/flow/catalogue.py kuls/char/row_char.py \
               kuls/char/liberty_char.py kuls/char/spice.py kuls/layout/taps.py kuls/layout/frame.py \
               $(PKG_INIT) docs/targets.yaml docs/catalogue.yaml $(wildcard $(KIT_LEF))
@@ -47,14 +46,14 @@ define report_rules
 $(call report_md,$1): $(call lef,$1) $(call bench_js,$1) $(call bench_rec,$1) $(call vmin_rec,$1) \
     $(call target_files,$1) $(wildcard $(REPORT_RESULTS)/mc_$1_*.json) $(call pinacc_js,$1) $(REPORT_SRC) \
     | $(SETUP_MAIN)
-	$(PY) -m kuls.flow.report $1
+	$(PY) -m kuls.flow.report $1 --out $$@
 endef
 
 # a row cell's report: its size and area beside the kit's fills, its Liberty leakage beside theirs
 define row_report_rules
 $(call report_md,$1): $(call lef,$1) $(call lib,$1) $(wildcard $(KIT_LIB)) $(REPORT_SRC) $(ROW_DATASHEET_SRC) \
     | $(SETUP_MAIN)
-	$(PY) -m kuls.flow.report $1
+	$(PY) -m kuls.flow.report $1 --out $$@
 endef
 
 # CI's cost per cell and per step (kuls/flow/benchmark.py: each CI step run for one cell at a time, then the steps

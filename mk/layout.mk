@@ -16,8 +16,10 @@
 KIT_TECH   := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech
 KIT_RULES  := $(wildcard $(addprefix $(KIT_TECH)/,drc/rule_decks/sg13g2_tech_default.json \
                 drc/rule_decks/layers_def.drc drc/rule_decks/sg13g2_maximal.drc sg13g2.map))
+# the kit's LVS deck files (kuls.signoff.ties runs them up to the device extraction)
+KIT_LVS    := $(wildcard $(KIT_TECH)/lvs/rule_decks/*.lvs)
 RULES_SRC  := $(wildcard kuls/rules/*.py)
-LAYOUT_SRC := $(wildcard kuls/layout/*.py kuls/sticks/*.py) $(RULES_SRC)
+LAYOUT_SRC := $(wildcard kuls/layout/*.py kuls/sticks/*.py) $(RULES_SRC) $(call inits)
 
 cells: $(foreach c,$(CELLS),$(call gds,$c) $(call layout_js,$c))
 

@@ -4,7 +4,8 @@
 # ($(BUILD)/results/pinaccess_<cell>.json, part of `make library`) are files; the checks are phony.
 .PHONY: lef lefcheck pinaccess xor
 
-LEF_SRC := kuls/views/lef.py $(RULES_SRC)
+# the writer's code and what it reads: the MACRO CLASS comes from the cell's family in the catalogue
+LEF_SRC := kuls/views/lef.py $(RULES_SRC) kuls/flow/catalogue.py docs/catalogue.yaml $(call inits,views flow)
 
 # write the committed LEF from the GDS (the SITE kuls_dh is declared at the head of the same file)
 lef: $(foreach c,$(CELLS),$(call lef,$c))
@@ -13,7 +14,8 @@ define lef_rules
 $(call lef,$1): $(call gds,$1) $(call cdl,$1) $(LEF_SRC) $(KIT_RULES) | $(SETUP_MAIN)
 	$(PY) -m kuls.views.lef --gds $(call gds,$1) --cell $1 --out $$@ --cdl $(call cdl,$1)
 
-$(call pinacc_js,$1): $(call lef,$1) kuls/signoff/pinaccess.py $(LEF_SRC) $(KIT_RULES) | $(SETUP_MAIN)
+$(call pinacc_js,$1): $(call lef,$1) kuls/signoff/pinaccess.py $(call inits,signoff) $(LEF_SRC) $(KIT_RULES) \
+    | $(SETUP_MAIN)
 	$(PY) -m kuls.signoff.pinaccess --lef $(call lef,$1) --cell $1 --openroad --json $$@
 endef
 

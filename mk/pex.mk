@@ -38,7 +38,7 @@ MC_CI_SEED    ?= 1
 
 .PHONY: pex capcheck bench bench-check mc mc-ci vmin vmin-check
 
-BENCH_SRC := kuls/char/bench.py kuls/char/spice.py
+BENCH_SRC := kuls/char/bench.py kuls/char/spice.py $(call inits,char) $(KIT_SPICE)
 
 pex: $(foreach c,$(SHIFTERS),$(call pexnet,$c))
 
@@ -47,7 +47,7 @@ bench: $(foreach c,$(SHIFTERS),$(call bench_js,$c) $(call bench_rec,$c))
 # the vmin record is a committed input of the Liberty (its input_voltage_range): measured here only when a cell
 # has none, from the extracted netlist; `make vmin` re-measures it
 define pex_rules
-$(call pexnet,$1): $(call gds,$1) $(call cdl,$1) kuls/signoff/pex.py requirements/kpex.txt \
+$(call pexnet,$1): $(call gds,$1) $(call cdl,$1) kuls/signoff/pex.py $(call inits,signoff) requirements/kpex.txt \
     | $(SETUP_MAIN) $(SETUP_KPEX)
 	KPEX=$(KPEX) $(PY) -m kuls.signoff.pex --cell $1 --mode $(PEX_MODE) --gds $(call gds,$1) --cdl $(call cdl,$1) \
 	  --out $$(@D)

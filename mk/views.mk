@@ -21,8 +21,11 @@
 #                   -> $(BUILD)/results/indep_<cell>.json (runs reused from $(BUILD)/indep/<cell>/runs/)
 .PHONY: char views viewcheck indep
 
-CHAR_SRC      := kuls/char/liberty_char.py kuls/char/spice.py kuls/views/liberty.py
-ROW_CHAR_SRC  := kuls/char/row_char.py kuls/char/liberty_char.py kuls/char/spice.py kuls/signoff/ties.py kuls/layout/taps.py kuls/views/liberty.py
+CHAR_SRC      := kuls/char/liberty_char.py kuls/char/spice.py kuls/views/liberty.py $(call inits,char views) $(KIT_SPICE)
+ROW_CHAR_SRC  := kuls/char/row_char.py kuls/char/liberty_char.py kuls/char/spice.py kuls/signoff/ties.py kuls/layout/taps.py kuls/views/liberty.py \
+                 kuls/signoff/lvs.py kuls/signoff/ports.py $(call inits,char signoff layout views) $(KIT_SPICE) $(KIT_LVS)
+LIBERTY_SRC   := kuls/views/liberty.py $(call inits,views)
+VERILOG_SRC   := kuls/views/verilog.py $(LIBERTY_SRC)
 # the kit's own fills, beside which a row cell's datasheet puts its area and leakage
 KIT_LIB       := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 # every file a datasheet reads (tests/test_make.py checks what the writer opened): its code, the catalogue
@@ -41,10 +44,10 @@ $(call char_js,$1) $(call char_lib,$1) &: $(call pexnet,$1) $(call lef,$1) $(cal
     | $(SETUP_MAIN)
 	$(PY) -m kuls.char.liberty_char --cell $1 --jobs $(NUM_CORES) --out $(call char_dir,$1)
 
-$(call lib,$1): $(call char_js,$1) kuls/views/liberty.py | $(SETUP_MAIN)
+$(call lib,$1): $(call char_js,$1) $(LIBERTY_SRC) | $(SETUP_MAIN)
 	$(PY) -m kuls.views.liberty --json $(call char_js,$1) --out-dir $$(@D)
 
-$(call verilog,$1): $(call lib,$1) kuls/views/verilog.py kuls/views/liberty.py | $(SETUP_MAIN)
+$(call verilog,$1): $(call lib,$1) $(VERILOG_SRC) | $(SETUP_MAIN)
 	$(PY) -m kuls.views.verilog --lib $(call lib,$1) --out $$@
 
 $(call datasheet,$1): $(call lib,$1) $(call lef,$1) $(call cdl,$1) $(call bench_js,$1) $(DATASHEET_SRC) \
@@ -56,10 +59,10 @@ define row_views_rules
 $(call char_js,$1) $(call char_lib,$1) &: $(call gds,$1) $(call cdl,$1) $(call lef,$1) $(ROW_CHAR_SRC) | $(SETUP_MAIN)
 	$(PY) -m kuls.char.row_char --cell $1 --gds $(call gds,$1) --out $(call char_dir,$1)
 
-$(call lib,$1): $(call char_js,$1) kuls/views/liberty.py | $(SETUP_MAIN)
+$(call lib,$1): $(call char_js,$1) $(LIBERTY_SRC) | $(SETUP_MAIN)
 	$(PY) -m kuls.views.liberty --json $(call char_js,$1) --out-dir $$(@D)
 
-$(call verilog,$1): $(call lib,$1) kuls/views/verilog.py kuls/views/liberty.py | $(SETUP_MAIN)
+$(call verilog,$1): $(call lib,$1) $(VERILOG_SRC) | $(SETUP_MAIN)
 	$(PY) -m kuls.views.verilog --lib $(call lib,$1) --out $$@
 
 $(call datasheet,$1): $(call lib,$1) $(call lef,$1) $(call cdl,$1) $(wildcard $(KIT_LEF) $(KIT_LIB)) $(ROW_DATASHEET_SRC) \

@@ -1,8 +1,10 @@
 """The Makefile's dependency graph (issue 7): the build targets are files with their true prerequisites.
 
-Every test runs make on a scratch copy of the repository's tracked files in make's dry modes only, never a tool:
-`make -t library` stands for a full build (it touches every file the build would make, in dependency order),
-`make -q FILE` says whether FILE is out of date, `make -n` prints the plan. No layout, extraction or simulation.
+The graph's tests run make on a scratch copy of the repository's tracked files in make's dry modes only, never a
+tool: `make -t library` stands for a full build (it touches every file the build would make, in dependency order),
+`make -q FILE` says whether FILE is out of date, `make -n` prints the plan. The writers' tests (below, "what each
+view's writer reads") run each library file's own recipe on this checkout's built library under strace, its
+output redirected into a scratch folder, and hold what it read to what make says the file is made from.
 - after a full build `make -q library` is up to date and `make -n library` plans nothing;
 - a cell's stick diagram touched: exactly that cell's GDS and what is made from it are out of date (and the cells
   that load its sticks), never its netlists nor another cell's views;
@@ -12,10 +14,14 @@ Every test runs make on a scratch copy of the repository's tracked files in make
 """
 from __future__ import annotations
 
+import functools
 import os
+import re
+import shlex
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -199,7 +205,7 @@ def test_hdl_source_touched_rebuilds_its_netlists(repo):
     assert files(WLS, "netlists") <= out_of_date(repo, [WLS])
     assert out_of_date(repo) == files(WLS)
     plan = make(repo, "-n", "netlists").stdout.strip().splitlines()
-    assert plan == [f"build/venv-hdl21/bin/python -m kuls.circuits.export {WLS}"], plan
+    assert plan == [f"build/venv-hdl21/bin/python -m kuls.circuits.export {WLS} --outdir cells/{WLS}"], plan
 
 
 def test_hdl_source_loaded_by_another_cell_rebuilds_both(repo):
@@ -218,6 +224,9 @@ def test_hdl_source_loaded_by_another_cell_rebuilds_both(repo):
     ("kuls/signoff/pex.py", ("pex", "bench", "char", "liberty", "verilog", "datasheet", "report")),
     ("kuls/char/liberty_char.py", FROM_CHAR + ("report",)),   # the report imports it (is_row_cell, row_char)
     ("kuls/views/verilog.py", ("verilog",)),
+    # the LEF writer takes the MACRO CLASS from the cell's family: the LEF and all made from it
+    ("docs/catalogue.yaml", ("lef", "pinaccess", "char", "liberty", "verilog", "datasheet", "report")),
+    ("kuls/flow/catalogue.py", ("lef", "pinaccess", "char", "liberty", "verilog", "datasheet", "report")),
     ("kuls/flow/report.py", ("report",)),
 ])
 def test_generator_touched_rebuilds_its_stage_of_every_cell(repo, src, stages):
@@ -246,69 +255,140 @@ def test_every_result_a_report_prints_makes_it_out_of_date(repo, cell, rel):
     assert f"reports/{cell}.md" in out_of_date(repo, [cell]), rel
 
 
-# a writer run under an audit hook: every file it opens for reading, printed one per line on stderr
-_AUDITED = r"""
-import os, sys
-seen = []
-def hook(event, args):
-    if event == "open" and isinstance(args[0], (str, bytes, os.PathLike)) and (args[1] is None or "r" in str(args[1])):
-        seen.append(os.fsdecode(args[0]))
-sys.addaudithook(hook)
-sys.path.insert(0, os.getcwd())
-exec(sys.argv[1])
-sys.stderr.write("\n".join(seen))
-"""
+# ------------------------------------------------------------------------------- what each view's writer reads
+# Every library file's own recipe, as make would run it (`make -n -B FILE -o <each prerequisite>`), is run here on
+# this checkout's built library with its output redirected into a scratch folder, under strace (the recipe and
+# every process it starts: ngspice, KLayout, Magic): each project or kit file it opened for reading must be among
+# FILE's prerequisites, direct or through the files they are made from. So a change to any file a writer reads
+# makes the view out of date. The recipes that run for minutes (LONG: the extraction, the benches, a shifter's
+# characterisation, OpenROAD's pin-access sweep) are held to what their modules import instead, and README.md
+# ("Incremental builds") says so.
+LONG = {"kuls.signoff.pex": "the klayout-pex extraction", "kuls.char.bench": "the transient benches",
+        "kuls.char.liberty_char": "a shifter's characterisation", "kuls.signoff.pinaccess": "OpenROAD's pin access"}
+OUT_OPTS = ("--out", "--out-dir", "--outdir")
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
 
 
-def files_read(code: str) -> set[str]:
-    """The files `code` (a writer's call) opens for reading, run in this checkout: project files relative to the
-    root, the kit's absolute; no Python bytecode, nothing of the tool environments or the interpreter."""
-    r = subprocess.run([str(ROOT / "build/venv/bin/python"), "-c", _AUDITED, code], cwd=ROOT, capture_output=True,
-                       text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert r.returncode == 0, r.stderr[-3000:]
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
-    out = set()
-    for line in r.stderr.splitlines():
-        p = Path(line) if Path(line).is_absolute() else ROOT / line
-        p = p.resolve()
-        if not p.is_file() or p.suffix == ".pyc":
+@functools.lru_cache(maxsize=None)
+def database() -> dict[str, frozenset]:
+    """make's file database in this checkout: {target: its prerequisites, normal and order-only}."""
+    r = make(ROOT, "-p", "-q", "library")
+    db = {}
+    for line in r.stdout.splitlines():
+        m = re.match(r"^([^\s#$.][^:=]*?):(?![=:])\s*(.*)$", line)
+        if m and " " not in m.group(1):
+            db[m.group(1)] = frozenset(m.group(2).replace("|", " ").split())
+    assert db, r.stderr
+    return db
+
+
+def made_from(target: str) -> set[str]:
+    """Every file `target` is made from: its prerequisites and theirs, all the way down."""
+    db, seen, todo = database(), set(), [target]
+    while todo:
+        for p in db.get(todo.pop(), ()):
+            if p not in seen:
+                seen.add(p)
+                todo.append(p)
+    return seen
+
+
+def recipe(target: str) -> list[str]:
+    """The command make runs to make `target` (its prerequisites taken as made)."""
+    olds = [a for p in sorted(database()[target]) for a in ("-o", p)]
+    r = make(ROOT, "-n", "-B", target, *olds)
+    lines = [ln for ln in r.stdout.splitlines() if ln.strip()]
+    assert r.returncode == 0 and len(lines) == 1, (target, r.stdout, r.stderr)
+    return shlex.split(lines[0])
+
+
+def redirected(argv: list[str], target: str, scratch: Path) -> list[str]:
+    """The recipe with its output option (OUT_OPTS) pointed into `scratch`, keeping the file's name."""
+    opt = [i for i, a in enumerate(argv) if a in OUT_OPTS]
+    assert len(opt) == 1, f"{target}: the recipe {argv} names its output by none or several of {OUT_OPTS}"
+    i = opt[0] + 1
+    out = argv[i]
+    if out == target:
+        new = scratch / Path(target).name
+    else:
+        assert target.startswith(out.rstrip("/") + "/"), f"{target}: the recipe writes {out}"
+        new = scratch / "out"
+        new.mkdir()
+    return argv[:i] + [str(new)] + argv[i + 1:]
+
+
+_OPEN = re.compile(r'open(?:at)?\((?:[^,"]+, )?"[^"]*", ([A-Z_|]+)[^)]*\) = \d+<(.+)>$')
+
+
+def traced(argv: list[str], scratch: Path) -> set[str]:
+    """Run argv under strace (every process); the files it opened for reading and did not write: project files
+    relative to the root (not the tool environments, bytecode or scratch), the kit's absolute."""
+    log = scratch / "strace.log"
+    r = subprocess.run(["strace", "-f", "-qq", "-y", "-e", "trace=open,openat", "-o", str(log), *argv], cwd=ROOT,
+                       capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"),
+                       stdin=subprocess.DEVNULL, timeout=600)
+    assert r.returncode == 0, f"{argv}: exit {r.returncode}\n{r.stdout[-2000:]}{r.stderr[-2000:]}"
+    read, written = set(), set()
+    for line in log.read_text(errors="replace").splitlines():
+        m = _OPEN.search(line)
+        if not m or "O_DIRECTORY" in m.group(1):
             continue
-        if p.is_relative_to(ROOT.resolve()):
-            rel = p.relative_to(ROOT.resolve()).as_posix()
-            if not rel.startswith("build/venv"):
+        p = Path(m.group(2))
+        (written if re.search(r"O_WRONLY|O_RDWR|O_CREAT", m.group(1)) else read).add(p)
+    out = set()
+    for p in read - written:
+        p = p.resolve()
+        if not p.is_file() or p.suffix == ".pyc" or p.is_relative_to(scratch.resolve()):
+            continue
+        if p.is_relative_to(ROOT):
+            rel = p.relative_to(ROOT).as_posix()
+            if not re.match(r"build/(venv|setup)|\.git/", rel):
                 out.add(rel)
-        elif p.is_relative_to(kit):
+        elif p.is_relative_to(KIT):
             out.add(str(p))
     return out
 
 
-def prerequisites(target: str) -> set[str]:
-    """The prerequisites make's database gives `target` in this checkout (normal and order-only)."""
-    r = make(ROOT, "-p", "-q", target)
-    line = next((ln for ln in r.stdout.splitlines() if ln.startswith(f"{target}:")), None)
-    assert line is not None, f"make has no rule for {target}"
-    return set(line.split(":", 1)[1].replace("|", " ").split())
+def _audited() -> list[tuple[str, str]]:
+    """(cell, stage) of every library file whose recipe is run here: one file of each stage (a stage's files
+    share one recipe), every stage but the LONG ones."""
+    long_stages = {"pinaccess", "pex", "bench"}
+    return [(c, s) for c in (X1, X2, WLS, *ROW) for s, fs in views(c).items()
+            if fs and s not in long_stages and not (s == "char" and c not in ROW)]
 
 
-WRITERS = {
-    "report": ("reports/{cell}.md", "from kuls.flow import report; report.render({cell!r})"),
-    "datasheet": ("cells/{cell}/datasheet.md",
-                  "from kuls.views import datasheet; datasheet.main(['--cell', {cell!r}, '--out', {out!r}])"),
-}
+@pytest.mark.parametrize("cell,stage", _audited())
+def test_every_file_a_writer_reads_is_a_prerequisite(tmp_path, cell, stage):
+    """The stage's recipe run under strace on the built library: each project or kit file it read is a
+    prerequisite of the file it writes (directly or through what that is made from)."""
+    target = views(cell)[stage][0]
+    argv = recipe(target)
+    assert not {a for a in argv if a in LONG}, argv
+    read = traced(redirected(argv, target, tmp_path), tmp_path)
+    assert {f for f in read if f.startswith((f"cells/{cell}/", f"build/{cell}/"))}, (target, sorted(read))
+    missing = sorted(read - made_from(target))
+    assert not missing, f"{target} reads {missing}, which make does not list among what it is made from"
 
 
-@pytest.mark.parametrize("writer", sorted(WRITERS))
-@pytest.mark.parametrize("cell", [X1, X2, WLS, *ROW])
-def test_every_file_a_writer_reads_is_a_prerequisite(tmp_path, writer, cell):
-    """The report and the datasheet of every cell, run as make runs them (on the built library of this checkout)
-    under an audit hook: each project or kit file the writer opened (data and code) is a prerequisite of the file
-    it writes, so a change to any of them makes that view out of date."""
-    target, code = WRITERS[writer]
-    target = target.format(cell=cell)
-    read = files_read(code.format(cell=cell, out=str(tmp_path / "out.md")))
-    assert f"cells/{cell}/{cell}.lef" in read          # the writer ran and read its cell
-    missing = sorted(read - prerequisites(target))
-    assert not missing, f"{target} reads {missing}, which make does not list among its prerequisites"
+def test_the_recipes_not_run_are_the_long_ones():
+    """Every library file left out of the run above has a LONG recipe, and each LONG module's imports (the code
+    it reads, as far as importing it shows) are prerequisites of its files."""
+    audited = {views(c)[s][0] for c, s in _audited()}
+    left = {}
+    for c in (X1, X2, WLS, *ROW):
+        for s, fs in views(c).items():
+            if fs and fs[0] not in audited:
+                mods = [a for a in recipe(fs[0]) if a in LONG]
+                assert mods, f"{fs[0]} is not audited, yet its recipe is not a LONG one"
+                left.setdefault(mods[0], []).append(fs[0])
+    assert set(left) == set(LONG), left
+    for mod, targets in sorted(left.items()):
+        with tempfile.TemporaryDirectory() as tmp:
+            read = traced([str(ROOT / "build/venv/bin/python"), "-c", f"import {mod}"], Path(tmp))
+        assert f"{mod.replace('.', '/')}.py" in read
+        for t in targets:
+            missing = sorted(read - made_from(t))
+            assert not missing, f"{t}: its writer {mod} imports {missing}, which make does not list"
 
 
 # ---------------------------------------------------------------------------------------------- the sign-off

@@ -8,6 +8,7 @@ from build results. `make report` writes reports/<cell>.md, which is committed.
 """
 from __future__ import annotations
 
+import argparse
 import json
 import os
 import re
@@ -147,13 +148,16 @@ def render(cell: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def main(argv: list[str]) -> int:
-    cell = argv[1] if len(argv) > 1 else "kuls_tscwls_x1"
-    dest = ROOT / "reports" / f"{cell}.md"
-    dest.write_text(render(cell))
-    print(f"wrote {dest.relative_to(ROOT)}")
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description="write a cell's report (reports/<cell>.md)")
+    ap.add_argument("cell", nargs="?", default="kuls_tscwls_x1")
+    ap.add_argument("--out", type=Path, help="write here instead of reports/<cell>.md")
+    a = ap.parse_args(argv)
+    dest = a.out or ROOT / "reports" / f"{a.cell}.md"
+    dest.write_text(render(a.cell))
+    print(f"wrote {dest}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())

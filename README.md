@@ -22,10 +22,16 @@ Run the sign-off and the tests (what CI runs, through `.ci/run`):
 does nothing (`make -q library` exits 0 when all is up to date), and a change to one cell's source rebuilds that
 cell's views only, and those of the cells that load it (kuls_tscwls_x2 loads kuls_tscwls_x1's sizes and sticks): its
 stick diagram, its GDS and all made from it; its Hdl21 source, its netlists first. A change to a generator
-(`kuls/layout`, `kuls/char`, ...) rebuilds its stage for every cell. A report or datasheet is remade when any file it reads changes: every result file
-docs/targets.yaml names for its cell (the compare and drive records as much as the bench), the catalogue, the
-kit's files and its code (tests/test_make.py runs each writer under an audit hook and holds every file it opened
-against make's prerequisites). `make -q FILE` says whether one file is out of
+(`kuls/layout`, `kuls/char`, ...) rebuilds its stage for every cell. Every view is remade when any file its
+writer reads changes: its code (the package `__init__` files too), the catalogue (a LEF's MACRO CLASS is the
+cell's family), the kit's files (rule decks, LVS deck files, ngspice models) and, for a report, every result file
+docs/targets.yaml names for its cell (the compare and drive records as much as the bench).
+tests/test_make.py runs each library file's own recipe (as `make -n` prints it, its output redirected) under
+`strace -f` and holds every project or kit file it or a tool it starts opened against what make says the file is
+made from. **Not run so:** the recipes that take minutes -- the extraction (klayout-pex), the benches and a
+shifter's characterisation (ngspice), the pin-access record (OpenROAD) -- are held only to what their Python
+modules import; their prerequisites beyond that (the kit's ngspice models, the extraction's inputs) are listed by
+hand, so a file one of those tools reads and the list misses would not remake them. `make -q FILE` says whether one file is out of
 date (GNU make's `make -n` plan stops at a step that writes several files, such as the GDS and its layout summary,
 without listing what follows it); `make -B library` rebuilds everything (the vmin records included). The sign-off
 targets CI runs (`drc`, `lvs`, ... `block`) run every time.
@@ -35,7 +41,7 @@ targets CI runs (`drc`, `lvs`, ... `block`) run every time.
 A fresh machine must have (`.ci/run` checks the tools and the kit before it starts):
 
 - **Tools on PATH**: `klayout`, `magic`, `netgen`, `ngspice`, `openroad`, `sta` (OpenSTA), `yosys`, `iverilog`
-  and `vvp`, GNU `make` 4.3 or newer (grouped targets `&:`; the Makefile stops on an older one), `git` and
+  and `vvp`, `strace` (tests/test_make.py traces the view writers), GNU `make` 4.3 or newer (grouped targets `&:`; the Makefile stops on an older one), `git` and
   `bash`. Known to work: KLayout 0.30.8, Magic 8.3.629, Netgen 1.5.321, ngspice 45, OpenSTA 3.1.0, Yosys 0.69,
   Icarus Verilog 13.0, GNU make 4.4.1.
 - **The kit**: `PDK_ROOT` (default `/opt/pdk`) holding `ihp-sg13g2` (KLayout DRC/LVS decks, ngspice models,
