@@ -49,7 +49,8 @@ def vss_psd_over_edge(width: int, rules: Rules) -> int:
     reach lies inside the neighbour's own strip (tests/test_row.py measures the kit's cells), so it adds no pSD
     in any row; the cell alone is clean."""
     height = 2 * nm(F.TAP_PSD_HALF)
-    least_w = math.ceil(rules.pSD_k * 1e6 / height)          # pSD.k is an area, in um^2
+    area = round(rules.pSD_k * 1000 * 1000)                   # pSD.k is an area: um^2 -> nm^2
+    least_w = -(-area // height)                              # the strip's least length, rounded up
     return max(nm(F.PSD_OVER_EDGE), snap_up((least_w - width) / 2))
 
 
