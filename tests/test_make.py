@@ -15,6 +15,7 @@ output redirected into a scratch folder, and hold what it read to what make says
 from __future__ import annotations
 
 import functools
+import json
 import os
 import re
 import shlex
@@ -338,6 +339,9 @@ def traced(argv: list[str], scratch: Path) -> set[str]:
     out = set()
     for p in read - written:
         p = p.resolve()
+        if p.suffix == ".pyc" and p.parent.name == "__pycache__":
+            # a module imported from its cached bytecode: Python read it in place of the source
+            p = p.parent.parent / f"{p.name.split('.')[0]}.py"
         if not p.is_file() or p.suffix == ".pyc" or p.is_relative_to(scratch.resolve()):
             continue
         if p.is_relative_to(ROOT):
@@ -357,15 +361,39 @@ def _audited() -> list[tuple[str, str]]:
             if fs and s not in long_stages and not (s == "char" and c not in ROW)]
 
 
+def stand_in(cell: str, made: str, scratch: Path) -> Path:
+    """A characterisation (char.json) for a recipe whose input this checkout has not made (CI checks the
+    committed Liberty and never characterises into the library's place): a row cell's made here by its own
+    (short) recipe, a shifter's the shared synthetic one under the cell's name (helpers.synthetic_char)."""
+    from helpers import synthetic_char
+    assert made == views(cell)["char"][0], f"{made} is missing and has no stand-in"
+    out = scratch / "stand_in"
+    if cell in ROW:
+        argv = recipe(made)
+        i = argv.index("--out") + 1
+        r = subprocess.run(argv[:i] + [str(out)] + argv[i + 1:], cwd=ROOT, capture_output=True, text=True,
+                           env=dict(os.environ, PDK="ihp-sg13g2"), stdin=subprocess.DEVNULL, timeout=600)
+        assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    else:
+        out.mkdir()
+        (out / "char.json").write_text(json.dumps(dict(synthetic_char(), cell=cell)))
+    return out / "char.json"
+
+
 @pytest.mark.parametrize("cell,stage", _audited())
 def test_every_file_a_writer_reads_is_a_prerequisite(tmp_path, cell, stage):
     """The stage's recipe run under strace on the built library: each project or kit file it read is a
-    prerequisite of the file it writes (directly or through what that is made from)."""
+    prerequisite of the file it writes (directly or through what that is made from). An input the checkout has
+    not made (the characterisation, in CI) is given a stand-in (stand_in)."""
     target = views(cell)[stage][0]
     argv = recipe(target)
     assert not {a for a in argv if a in LONG}, argv
-    read = traced(redirected(argv, target, tmp_path), tmp_path)
-    assert {f for f in read if f.startswith((f"cells/{cell}/", f"build/{cell}/"))}, (target, sorted(read))
+    stood = {a: str(stand_in(cell, a, tmp_path)) for a in argv if a in database()[target] and not (ROOT / a).exists()}
+    read = traced(redirected([stood.get(a, a) for a in argv], target, tmp_path), tmp_path)
+    # the writer ran and read its cell (its own files, or the stand-in given for one)
+    log = (tmp_path / "strace.log").read_text(errors="replace")
+    assert {f for f in read if f.startswith((f"cells/{cell}/", f"build/{cell}/"))} or \
+        (stood and all(f'<{Path(p).resolve()}>' in log for p in stood.values())), (target, sorted(read))
     missing = sorted(read - made_from(target))
     assert not missing, f"{target} reads {missing}, which make does not list among what it is made from"
 
