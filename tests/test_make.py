@@ -368,15 +368,11 @@ def stand_in(cell: str, made: str, scratch: Path) -> Path:
     from helpers import synthetic_char
     assert made == views(cell)["char"][0], f"{made} is missing and has no stand-in"
     out = scratch / "stand_in"
-    if cell in ROW:
-        argv = recipe(made)
-        i = argv.index("--out") + 1
-        r = subprocess.run(argv[:i] + [str(out)] + argv[i + 1:], cwd=ROOT, capture_output=True, text=True,
-                           env=dict(os.environ, PDK="ihp-sg13g2"), stdin=subprocess.DEVNULL, timeout=600)
-        assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
-    else:
-        out.mkdir()
-        (out / "char.json").write_text(json.dumps(dict(synthetic_char(), cell=cell)))
+    out.mkdir()
+    if cell in ROW:                        # its recipe, run as the audit runs one (output under out/out)
+        traced(redirected(recipe(made), made, out), out)
+        return out / "out" / Path(made).name
+    (out / "char.json").write_text(json.dumps(dict(synthetic_char(), cell=cell)))
     return out / "char.json"
 
 
